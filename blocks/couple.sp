@@ -1,0 +1,46 @@
+* couple: AC coupling and gate feeds (architecture, section 1).
+* Ports: lad g1 vb1 d1 g2 vb2 d2 rfout vss.
+.subckt couple lad g1 vb1 d1 g2 vb2 d2 rfout vss
+* Cc1: lad -> g1, ~ 30 pF (>= 10 x C2, so the ladder absorbs it); 16 MIM units of 30 x 30 um,
+* bottom plate (c1) toward L2 (lad), where its parasitic joins the ladder, not the gate.
+XCc1a g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1b g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1c g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1d g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1e g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1f g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1g g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1h g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1i g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1j g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1k g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1l g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1m g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1n g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1o g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1p g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Rf1: gate feed vb1 -> g1, res_high_po 0.35 um x 30 um ~ 28 kohm (>= 25 kohm, review R4:
+* its noise current against |Zth|^2/Re(Zth) ~ 270 ohm costs < 0.05 dB).
+XRf1 vb1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=30
+* Cc2: d1 -> g2, ~ 3.5 pF (>= 10 x Cgs2), two units; bottom plate toward d1, part of CL1.
+XCc2a g2 d1 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCc2b g2 d1 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* Rf2: gate feed vb2 -> g2, as Rf1.
+XRf2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+* Cout: d2 -> rfout, ~ 21 pF (>= 20 pF: 7.5 ohm at 0.8 GHz), 12 units; bottom plate toward d2.
+XCoa rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCob rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoc rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCod rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoe rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCof rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCog rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoh rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoi rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoj rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCok rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCol rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* Wire loads (estimated: 150 um of met3/met4 bus between the MIM arrays and the port, 0.08 fF/um):
+Cwlad lad vss 12f
+Cwout rfout vss 12f
+.ends couple
