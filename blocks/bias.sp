@@ -1,23 +1,24 @@
 * bias: gate bias of both stages from the 100 uA bench reference (architecture, section 2, "Bias").
 * Ports: iref (sinks the reference)  vb1  vb2  vdd  vss.
+* No block is self-biased: the reference sets the replica's VGS as soon as the supply is up.
 .subckt bias iref vb1 vb2 vdd vss
-* MR: diode-connected replica of one finger of M1 and M2 (2 um x 0.15 um, same orientation);
-* 100 uA sets the current density that M1 (48 fingers) and M2 (58 fingers) copy: ~ 5 and 6 mA.
-XMR iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* Dummies either side of the replica, gates and drains tied off to vss.
-XMDa vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XMDb vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* MR: diode-connected replica, 4 fingers of the M1/M2 unit (2 um x 0.15 um, same orientation):
+* 100 uA sets 12.5 uA/um, which M1 (207 fingers) and M2 (169 fingers) copy: 5.4 and 6.1 mA at tt.
+* The replica's VDS (= VGS ~ 0.6 V) is below M1's and M2's, so they run ~ 4 % above the ratio;
+* the currents are checked at every corner (datasheet). mult = m scales the mismatch sigma.
+XMR iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4
++ ad=0.29 as=0.29 pd=2.29 ps=2.29
+* Dummies either side of the replica, gate, drain and source tied to vss.
+XMDa vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XMDb vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 * RC filters, one per gate so that the stages do not couple through the bias line:
-* 20 kohm (res_high_po 0.35 x 21 um) with 2.4 pF (MIM 34 x 34 um ... two 25 x 25 units): 3.3 MHz.
+* 20 kohm (res_high_po 0.35 x 21 um) with 2.6 pF (two MIM units of 25 x 25 um): 3 MHz.
 XRb1 iref vb1 vss sky130_fd_pr__res_high_po w=0.35 l=21
 XCb1a vb1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCb1b vb1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRb2 iref vb2 vss sky130_fd_pr__res_high_po w=0.35 l=21
 XCb2a vb2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCb2b vb2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* Supply decoupling beside the bias: 1.3 pF MIM, vdd to vss.
+* Cdec: supply decoupling beside the bias, 25 x 25 um ~ 1.3 pF, vdd to vss.
 XCdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends bias

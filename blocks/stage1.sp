@@ -1,25 +1,32 @@
 * stage1: first gain stage, capacitive shunt-shunt feedback (architecture, section 2).
 * Ports: g1 (gate, from Cc1 and Rf1)  d1 (drain, to Cc2)  vdd  vss.
-* M1 sets the Miller input: R = Re{(ZL1 + 1/(jw CBC))/(1 + gm1 ZL1)} ~ 50 ohm and
-* C2 ~ 3.1 pF with CBC = Cgd1 + CF (eq. 9; eq. 1 is out of range in this band, review R3).
+* M1's Miller input is the ladder's series R and C2: Z = (ZL1 + 1/(jw CBC)) / (1 + gm1 ZL1),
+* ZL1 = RL1 || CL1 || Zin2, CBC = Cgd1 + CF (eq. 9; eq. 1 is out of range in this band, review R3).
+* With gm1 ~ 69 mS and RL1 ~ 180 ohm, R ~ 50 ohm needs CL1 ~ 2.7 CBC: CL1 is a MIM here.
 .subckt stage1 g1 d1 vdd vss
-* M1: 48 fingers of 2 um x 0.15 um (96 um); 5 mA from the bias replica (one finger at 100 uA,
-* ratio 50 less the replica's lower VDS), gm1 ~ 45 mS; two gate contacts per finger give
-* Rg ~ 48 ohm/sq * 2 um / (12 * 0.15 um) / 48 ~ 1.1 ohm (the model has none: rgatemod = 0).
-* ad/as/pd/ps: shared diffusion, 0.29 um contacted strips, xschem's finger formula.
-XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=48
-+ ad={int((48+1)/2)*2*0.29} as={int((48+2)/2)*2*0.29}
-+ pd={2*int((48+1)/2)*(2+0.29)} ps={2*int((48+2)/2)*(2+0.29)}
-* RL1: four parallel res_high_po legs, 5.73 um wide (1.25 mA each, 0.22 mA/um), ~ 480 ohm a leg
-* so RL1 ~ 120 ohm: I1*RL1 = 0.6 V leaves VDS - VDsat >= 0.3 V at tt (budget, section 3).
-XRL1a vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=7.3
-XRL1b vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=7.3
-XRL1c vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=7.3
-XRL1d vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=7.3
-* CF: MIM feedback cap d1 -> g1; with Cgd1 it makes CBC ~ 0.55 pF, which sets C2 of the ladder.
-* Top plate (c0) on g1, bottom plate (c1) on d1, where its parasitic adds to CL1, not to the input.
-XCF g1 d1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* Wire loads (estimated: 60 um of met1/met2 at 0.1 fF/um per net plus via stacks):
+* M1: 207 fingers of 2 um x 0.15 um (414 um), one kit device of one finger repeated by m (ngspice
+* bins sky130 FETs by the instance's total W, so only a one-finger unit matches its replica).
+* 5.4 mA at tt from the bias replica (4 fingers at 100 uA: ratio 51.75, plus the VDS difference);
+* gm1 ~ 69 mS at gm/Id ~ 13: the channel-noise term gamma/gm1 sets most of NF at 0.8 GHz.
+* mult = m scales the kit's mismatch sigma to the whole device.
+* ad/as/pd/ps per finger: half of each shared 0.29 um diffusion strip; Rg ~ 48 ohm/sq * 2 um /
+* (12 * 0.15 um) / 207 ~ 0.26 ohm with gates contacted at both ends (the model has none).
+XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=207 mult=207
++ ad=0.29 as=0.29 pd=2.29 ps=2.29
+* RL1: four parallel res_high_po legs 5.73 um wide, ~ 720 ohm a leg, so RL1 ~ 180 ohm
+* (1.35 mA a leg, 0.24 mA/um); I1*RL1 ~ 0.97 V leaves VDS - VDsat ~ 0.75 V at tt, 0.52 V at ss_hot.
+XRL1a vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
+XRL1b vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
+XRL1c vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
+XRL1d vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
+* CF: MIM feedback cap d1 -> g1, 11.9 x 11.9 um ~ 0.29 pF; with Cgd1 it is CBC, which with the
+* gain sets C2 of the ladder (a larger CF lowers the top-edge gain: vd1 ~ i_in/(jw CBC), review R2).
+* Top plate (c0) on g1, bottom plate (c1) on d1, where its parasitic joins CL1, not the input.
+XCF g1 d1 sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+* CL1: MIM d1 -> vss, 24.8 x 24.8 um ~ 1.25 pF: the budgeted load capacitance that makes the
+* Miller resistance 50 ohm (eq. 9); with Cgs2 and the couplers' bottom plates it is CL1.
+XCL1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+* Wire loads (estimated: about 60 um of met1/met2 a net at 0.1 fF/um, plus via stacks):
 Cwg1 g1 vss 6f
 Cwd1 d1 vss 8f
 .ends stage1

@@ -1,21 +1,24 @@
 * stage2: second gain stage, shunt-peaked, drives the 50-ohm port (architecture, section 2).
 * Ports: g2 (gate, from Cc2 and Rf2)  d2 (drain, to Cout)  pk (to the peaking coil Lpk)  vdd  vss.
 .subckt stage2 g2 d2 pk vdd vss
-* M2: 58 fingers of 2 um x 0.15 um (116 um); 6 mA at the same current density as M1, so one
-* replica serves both gates; gm2 ~ 55 mS into RL2 || 50-ohm port.
-XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=116 l=0.15 nf=58
-+ ad={int((58+1)/2)*2*0.29} as={int((58+2)/2)*2*0.29}
-+ pd={2*int((58+1)/2)*(2+0.29)} ps={2*int((58+2)/2)*(2+0.29)}
-* RL2: six parallel res_high_po legs 5.73 um wide (1 mA each), ~ 300 ohm a leg -> ~ 50 ohm,
-* the output's back termination; Lpk (off core) lifts it toward 50 ohm || port at the top edge.
+* M2: 169 fingers of 2 um x 0.15 um (338 um), the same unit and current density as M1, so the
+* one bias replica serves both gates; 6.1 mA at tt (its VDS is higher than M1's), gm2 ~ 73 mS
+* into RL2 || 50-ohm port. mult = m scales the kit's mismatch sigma to the whole device.
+XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=169 mult=169
++ ad=0.29 as=0.29 pd=2.29 ps=2.29
+* RL2: six parallel res_high_po legs 5.73 um wide (1 mA each), ~ 305 ohm a leg -> ~ 51 ohm:
+* the output's back termination; Lpk (off core, 6.8 nH) lifts the load toward 50 ohm || port
+* at the top edge (+3 to 4 dB at 2.5 GHz).
 XRL2a d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2b d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2c d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2d d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2e d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2f d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
-* Rdamp: across Lpk (pk to vdd), damps the d2 resonance (review R7); ~ 300 ohm, one leg.
-XRD pk vdd vss sky130_fd_pr__res_high_po w=5.73 l=4.1
+* No damping resistor across Lpk: mu stays >= 1.19 from 100 MHz to 20 GHz at every corner
+* without one (review R7; the row mu and the kick bench hold it). The place stays free in layout.
+* Cdec: local supply decoupling at the cell's vdd pin, where Lpk returns: 25 x 25 um ~ 1.3 pF.
+XCdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Wire loads (estimated as in stage1):
 Cwg2 g2 vss 6f
 Cwd2 d2 vss 8f
