@@ -1,5 +1,9 @@
 * power: supply power at the settled bias, reference included
-* the coil subcircuit arrives with the ladder cell
+* vdd rises from 0 over 100 ns (a real edge); the 100 uA reference is a current source from vdd
+* with 1 Mohm beside it, so its draw comes from the same supply and is counted. The slowest pole
+* of the bias is Cc1 (~ 30 pF) charging through Rf1 + Rb1 (~ 50 kohm), ~ 1.5 to 2.2 us over the
+* corners: the average is taken over 14 to 15 us, more than 6 time constants after the ramp.
+* p_mw = vdd * mean supply current, in mW.
 .include $ROOT/blocks/blolad.sp
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Iref vdd iref 100u
@@ -7,7 +11,7 @@ Rref vdd iref 1meg
 Xd p1 p2 iref vdd 0 blolad
 R1 p1 0 50
 R2 p2 0 50
-.tran 1n 1u
-.meas tran iavg avg i(Vdd) from=0.8u to=1u
+.tran 1n 15u 0 10n
+.meas tran iavg avg i(Vdd) from=14u to=15u
 .meas tran p_mw param='-iavg*vdd*1000'
 .end

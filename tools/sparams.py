@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+"""S-parameters and the Edwards-Sinsky stability factor mu of a two-port, from benches/sparams.sp.
+
+The bench drives port k with an EMF Ek behind Z0 = 50 ohm and ends the other port in Z0. For
+equal real port impedances the incident wave at the driven port is Ek/2, so
+
+    S11 = 2*V1/E1 - 1,  S21 = 2*V2/E1   (run 1, port 1 driven)
+    S22 = 2*V2/E2 - 1,  S12 = 2*V1/E2   (run 2, port 2 driven)
+
+    Delta = S11*S22 - S12*S21
+    mu    = (1 - |S11|^2) / (|S22 - Delta*conj(S11)| + |S12*S21|)
+
+Each run is written by ngspice's wrdata (wr_singlescale, wr_vecnames) as a log sweep over the
+whole span and a linear sweep over the band; the two are merged. The columns are frequency, then
+the real and imaginary parts of v(e1), v(e2), v(p1), v(p2).
+
+Prints, as "name = number":
+    s21_min_db   least |S21| in dB from 0.8 to 2.5 GHz, edges included
+    s11_max_db   most |S11| in dB over the band
+    s22_max_db   most |S22| in dB over the band
+    s21_0g8_db, s21_1g6_db, s21_2g5_db   |S21| in dB at 0.8, 1.6 and 2.5 GHz
+    mu_min       least mu from 10 MHz to 20 GHz, edges included
+    mu_min_ghz   the frequency of that least mu, GHz
+
+Usage: python3 tools/sparams.py [DIR]   (DIR defaults to $SIGNOFF_DIR)
+Any missing file, unparsed line, non-finite value, missing point or short grid is an error on
+stderr with a non-zero exit, and no figure is printed.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+BAND_HZ = (0.8e9, 2.5e9)
+SPAN_HZ = (10e6, 20e9)
+SPOT_HZ = {"0g8": 0.8e9, "1g6": 1.6e9, "2g5": 2.5e9}
+FREQ_RTOL = 1e-6          # a grid point within this relative distance is the point asked for
+MAX_STEP_RATIO = 1.1      # largest ratio of neighbouring frequencies that still covers a range
+DB_FLOOR = -300.0         # dB reading of an exact zero (a perfect match or isolation)
+PORT_COLUMNS = ("v(e1)", "v(e2)", "v(p1)", "v(p2)")
+RUN_FILES = {
+    1: ("port1_wide.txt", "port1_band.txt"),
+    2: ("port2_wide.txt", "port2_band.txt"),
+}
+
+
+class MeasurementError(Exception):
+    """The input cannot give a trustworthy figure."""
+
+
+# ---- reading ngspice wrdata files ----
+
+def read_wrdata(path, names, is_complex):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns (freq, {name: values}). The header must be 'frequency' followed by each name (twice
+    for complex vectors, real and imaginary part), every line must hold that many finite numbers,
+    the file must end in a newline (a cut last line is refused), and frequency must rise strictly.
+    """
+    try:
+        with open(path, "r", encoding="ascii") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as err:
+        raise MeasurementError(f"cannot read {path}: {err}") from err
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path}: does not end in a newline (cut short?)")
+    lines = text.splitlines()
+    if not lines:
+        raise MeasurementError(f"{path}: empty")
+    per = 2 if is_complex else 1
+    header = lines[0].split()
+    expected = ["frequency"] + [n for n in names for _ in range(per)]
+    if header != expected:
+        raise MeasurementError(f"{path}: header {header} is not {expected}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(expected):
+            raise MeasurementError(
+                f"{path}:{number}: {len(fields)} fields, expected {len(expected)}")
+        try:
+            row = [float(f) for f in fields]
+        except ValueError as err:
+            raise MeasurementError(f"{path}:{number}: unparsed number: {err}") from err
+        if not all(np.isfinite(row)):
+            raise MeasurementError(f"{path}:{number}: non-finite value")
+        rows.append(row)
+    if not rows:
+        raise MeasurementError(f"{path}: no data rows")
+    data = np.array(rows)
+    freq = data[:, 0]
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasurementError(f"{path}: frequency is not positive and strictly rising")
+    values = {}
+    for i, name in enumerate(names):
+        if is_complex:
+            values[name] = data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i]
+        else:
+            values[name] = data[:, 1 + i]
+    return freq, values
+
+
+def merge_sweeps(sweeps):
+    """Merge several (freq, {name: values}) sweeps into one grid sorted by frequency.
+
+    A frequency met in more than one sweep (within FREQ_RTOL) is kept once, from the first sweep.
+    """
+    freq = np.concatenate([s[0] for s in sweeps])
+    names = list(sweeps[0][1])
+    values = {n: np.concatenate([s[1][n] for s in sweeps]) for n in names}
+    order = np.argsort(freq, kind="stable")
+    freq = freq[order]
+    values = {n: v[order] for n, v in values.items()}
+    keep = np.ones(len(freq), dtype=bool)
+    keep[1:] = np.diff(freq) > FREQ_RTOL * freq[1:]
+    return freq[keep], {n: v[keep] for n, v in values.items()}
+
+
+# ---- frequency grid ----
+
+def span_mask(freq, lo, hi):
+    """Points from lo to hi, both edges included (to FREQ_RTOL)."""
+    return (freq >= lo * (1 - FREQ_RTOL)) & (freq <= hi * (1 + FREQ_RTOL))
+
+
+def check_covers(freq, lo, hi, what):
+    """The grid must hold lo and hi as points and have no gap wider than MAX_STEP_RATIO."""
+    for edge in (lo, hi):
+        if not np.any(np.abs(freq - edge) <= FREQ_RTOL * edge):
+            raise MeasurementError(f"{what}: no point at {edge / 1e9:g} GHz")
+    inside = freq[span_mask(freq, lo, hi)]
+    if len(inside) < 2 or np.max(inside[1:] / inside[:-1]) > MAX_STEP_RATIO:
+        raise MeasurementError(
+            f"{what}: grid from {lo / 1e9:g} to {hi / 1e9:g} GHz has a gap over {MAX_STEP_RATIO}x")
+
+
+def value_at(freq, values, f0):
+    """The value at the grid point f0; an error if f0 is not a point."""
+    hits = np.flatnonzero(np.abs(freq - f0) <= FREQ_RTOL * f0)
+    if len(hits) != 1:
+        raise MeasurementError(f"no single point at {f0 / 1e9:g} GHz")
+    return values[hits[0]]
+
+
+# ---- the equations ----
+
+def reflection(v_port, emf):
+    """S_kk = 2*V_k/E_k - 1: reflection at the driven port k (equal 50-ohm ports)."""
+    return 2.0 * v_port / emf - 1.0
+
+
+def transmission(v_port, emf):
+    """S_jk = 2*V_j/E_k: transmission to the ended port j from the driven port k."""
+    return 2.0 * v_port / emf
+
+
+def delta(s11, s12, s21, s22):
+    """Determinant of the S matrix, Delta = S11*S22 - S12*S21."""
+    return s11 * s22 - s12 * s21
+
+
+def mu_factor(s11, s12, s21, s22):
+    """Edwards-Sinsky mu = (1 - |S11|^2) / (|S22 - Delta*conj(S11)| + |S12*S21|)."""
+    d = delta(s11, s12, s21, s22)
+    return (1.0 - np.abs(s11) ** 2) / (np.abs(s22 - d * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def db(s):
+    """Magnitude in dB, 20*log10|s|; an exact zero reads as the floor DB_FLOOR (-300 dB)."""
+    return 20.0 * np.log10(np.maximum(np.abs(s), 10.0 ** (DB_FLOOR / 20.0)))
+
+
+# ---- from bench files to S-parameters and figures ----
+
+def driven_emf(values, driven, other, path):
+    """The driven port's EMF; the other port's must be zero (ended in its 50 ohm only)."""
+    e_on, e_off = values[driven], values[other]
+    if np.any(np.abs(e_on) == 0):
+        raise MeasurementError(f"{path}: {driven} is zero at some point (port not driven)")
+    if np.any(np.abs(e_off) > 1e-9 * np.abs(e_on)):
+        raise MeasurementError(f"{path}: {other} is not zero (both ports driven)")
+    return e_on
+
+
+def read_run(directory, port):
+    """Read and merge one run's sweeps: (freq, {column: complex values})."""
+    sweeps = [read_wrdata(os.path.join(directory, name), PORT_COLUMNS, True)
+              for name in RUN_FILES[port]]
+    return merge_sweeps(sweeps)
+
+
+def s_parameters(directory):
+    """(freq, s11, s12, s21, s22) from the two runs in directory."""
+    f1, run1 = read_run(directory, 1)
+    f2, run2 = read_run(directory, 2)
+    if len(f1) != len(f2) or np.any(np.abs(f1 - f2) > FREQ_RTOL * f1):
+        raise MeasurementError("the two runs are not on the same frequency grid")
+    e1 = driven_emf(run1, "v(e1)", "v(e2)", "run 1")
+    e2 = driven_emf(run2, "v(e2)", "v(e1)", "run 2")
+    s11 = reflection(run1["v(p1)"], e1)
+    s21 = transmission(run1["v(p2)"], e1)
+    s22 = reflection(run2["v(p2)"], e2)
+    s12 = transmission(run2["v(p1)"], e2)
+    return f1, s11, s12, s21, s22
+
+
+def figures(freq, s11, s12, s21, s22):
+    """The bench's figures, in print order, as (name, value) pairs."""
+    check_covers(freq, *BAND_HZ, "band")
+    check_covers(freq, *SPAN_HZ, "span")
+    for f0 in SPOT_HZ.values():
+        value_at(freq, freq, f0)
+    band = span_mask(freq, *BAND_HZ)
+    span = span_mask(freq, *SPAN_HZ)
+    s21_db, s11_db, s22_db = db(s21), db(s11), db(s22)
+    mu = mu_factor(s11, s12, s21, s22)
+    i_mu = np.flatnonzero(span)[np.argmin(mu[span])]
+    out = [
+        ("s21_min_db", float(np.min(s21_db[band]))),
+        ("s11_max_db", float(np.max(s11_db[band]))),
+        ("mu_min", float(mu[i_mu])),
+    ]
+    out += [(f"s21_{tag}_db", float(value_at(freq, s21_db, f0))) for tag, f0 in SPOT_HZ.items()]
+    out += [
+        ("s22_max_db", float(np.max(s22_db[band]))),
+        ("mu_min_ghz", float(freq[i_mu] / 1e9)),
+    ]
+    for name, value in out:
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    return out
+
+
+def main(argv):
+    """CLI: print the figures of the run in DIR (default $SIGNOFF_DIR)."""
+    prog = "sparams"
+    if len(argv) > 2 or (len(argv) == 2 and argv[1].startswith("-")):
+        print(f"usage: python3 tools/{prog}.py [DIR]", file=sys.stderr)
+        return 2
+    directory = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print(f"{prog}: error: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        out = figures(*s_parameters(directory))
+    except MeasurementError as err:
+        print(f"{prog}: error: {err}", file=sys.stderr)
+        return 1
+    for name, value in out:
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
