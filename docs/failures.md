@@ -1,0 +1,47 @@
+# Design failures met, with cause and fix
+
+Each entry is a failure that a run showed, what caused it, and what mended it. Figures are from
+the schematic (no block is drawn yet) and name the run that showed them.
+
+## 1. First cut: NF 6.4 dB at 0.8 GHz and S21 9.7 dB at 2.5 GHz (tt)
+- Seen: `signoff sim signoff/blolad.toml noise --corner tt` and `... sparams ...` on the first-cut
+  blocks (commit 72da95b): nf_max_db 6.37 at 0.8 GHz, s21_min_db 9.70 at 2.5 GHz.
+- Cause: M1 was 96 um at 5.8 mA (gm1 36 mS, gm/Id 6.2, from an operating point of the first cut),
+  so its channel noise dominated; the kit's flicker noise of a short, small M1 is large even at
+  GHz (in a scratch .noise run of a 136 um M1 at 5.3 mA it was 40 % of M1's output noise at
+  0.8 GHz); L1 at 7.8 nH with Q = 5 at 0.8 GHz added 0.19. Low gm1 and gm2 also took the
+  top-edge gain.
+- Fix: a lower current density (the replica has 4 fingers at 100 uA), so M1 is 207 fingers of
+  2 um (gm1 69 mS) and M2 169 (gm2 73 mS); L1 11.3 nH with C1 0.81 pF; CL1 as a MIM to keep the
+  Miller resistance at 50 ohm; Lpk 6.8 nH. Now NF 3.38 dB and S21 14.2 dB at 2.5 GHz at tt
+  (commit c5ebccd, same benches).
+
+## 2. A wide transistor and its one-finger replica sat in different model bins
+- Seen: at the same VGS of 0.75 V, one kit instance of w=120 nf=60 drew 0.79 mA while 30 copies
+  of w=4 nf=2 drew 5.45 mA (a scratch ngspice deck); the first cut's M1 ran at 5.8 mA against the
+  5 mA that its finger ratio meant, and one replica size gave no operating point at all.
+- Cause: ngspice chooses the sky130 model bin from the instance's total W, not W per finger, so a
+  wide multi-finger instance takes the wide-device bin while the replica takes a narrow one.
+- Fix: every transistor is the same one-finger unit (w=2 l=0.15 nf=1) repeated with m on the kit
+  device, with mult = m so that the kit's mismatch sigma is that of the whole device.
+
+## 3. The noise bench's source resistor was at 317 K, not 290 K
+- Seen: a matched 6 dB pad in tests/cases/noise_pads.sp read 0.1 dB above its closed-form NF.
+- Cause: ngspice 45 takes the noise temperature of a resistor with an instance `temp` as that
+  temperature plus its model's tnom in Celsius (27 by default).
+- Fix: the source resistor uses a model with tnom=0 (`.model rs290 r tnom=0`, `temp=16.85`);
+  tests/test_noisefig.py holds it.
+
+## 4. The power bench read the supply current before the bias had settled
+- Seen: the first power deck averaged the current over 0.8 to 1 us after the ramp (24.7 mW with
+  the first cut).
+- Cause: the slowest pole of the bias is Cc1 (~ 30 pF) charging through Rf1 + Rb1 (~ 50 kohm),
+  1.5 to 2.2 us over the corners, not the 3 MHz RC filter.
+- Fix: benches/power.sp averages over 14 to 15 us; the function bench starts its tones at 10 us.
+
+## 5. A resistor in series with CF cost gain and noise here
+- Seen: in a scratch sweep at tt and ss_hot, 25 to 150 ohm in series with CF lowered S21 at
+  2.5 GHz by up to 0.4 dB and raised NF by up to 0.5 dB (tt) and 1 dB (ss_hot).
+- Cause: with CL1 as large as the match needs, the zero 1/(R_F CF) lands above the band and the
+  resistor's noise is injected at the gate through CF.
+- Fix: not taken; the top-edge gain comes from gm1, gm2 (unit density) and Lpk instead.
