@@ -19,15 +19,15 @@ XCc1m g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc1n g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc1o g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc1p g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Rf1: gate feed vb1 -> g1, res_high_po 0.35 um x 30 um ~ 28 kohm (>= 25 kohm, review R4:
+* Rf1: gate feed vb1 -> g1, res_high_po 0.35 um x 30 um ~ 29 kohm (>= 25 kohm, review R4:
 * its noise current against |Zth|^2/Re(Zth) ~ 270 ohm costs < 0.05 dB).
 XRf1 vb1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=30
-* Cc2: d1 -> g2, ~ 3.5 pF (>= 10 x Cgs2), two units; bottom plate toward d1, part of CL1.
+* Cc2: d1 -> g2, ~ 3.4 pF (>= 10 x Cgs2 ~ 0.25 pF), two units; bottom plate toward d1, in CL1.
 XCc2a g2 d1 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCc2b g2 d1 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * Rf2: gate feed vb2 -> g2, as Rf1.
 XRf2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=30
-* Cout: d2 -> rfout, ~ 21 pF (>= 20 pF: 7.5 ohm at 0.8 GHz), 12 units; bottom plate toward d2.
+* Cout: d2 -> rfout, ~ 20.4 pF (>= 20 pF: 9.8 ohm at 0.8 GHz), 12 units; bottom plate toward d2.
 XCoa rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCob rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCoc rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29

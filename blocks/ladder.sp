@@ -5,11 +5,11 @@
 * (CBC = Cgd1 + CF; eq. 9 of "Design Trade-offs and Limitations of a LC-Ladder and Capacitive
 * Feedback LNA", section 4) supplies through Cc1. Coils are the lumped model in coil.sp, off core.
 * Sizes: from the prototype (L1 7.8 nH, C1 1.6 pF, L2 4.1 nH), then moved in ngspice against the
-* five corners: L1 up to 11.3 nH halves its loss term at 0.8 GHz (Q = 5 there; NF budget), with
+* five corners: L1 up to 11.3 nH cuts its loss term at 0.8 GHz by a third (Q = 5 there), with
 * C1 down to keep f0; the match then holds S11 <= -9.5 dB at every corner.
 .include coil.sp
 .subckt ladder rfin lad vss
-XL1 rfin vss coil l=11.3n              ; shunt coil: Rs/Rp = 0.15 at 0.8 GHz (0.19 with 7.8 nH)
+XL1 rfin vss coil l=11.3n              ; shunt coil: Rs/Rp = 0.17 at 0.8 GHz (0.25 with 7.8 nH)
 * C1: shunt MIM 20 x 20 um, 0.81 pF (2 fF/um2 at the kit's drawn-width bias); bottom plate to vss
 XC1 rfin vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XL2 rfin lad coil l=4.2n               ; series coil: resonates with C2 (Miller) near f0

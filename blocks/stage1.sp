@@ -6,7 +6,7 @@
 .subckt stage1 g1 d1 vdd vss
 * M1: 207 fingers of 2 um x 0.15 um (414 um), one kit device of one finger repeated by m (ngspice
 * bins sky130 FETs by the instance's total W, so only a one-finger unit matches its replica).
-* 5.4 mA at tt from the bias replica (4 fingers at 100 uA: ratio 51.75, plus the VDS difference);
+* 5.4 mA at tt from the bias replica (4 fingers at 100 uA: ratio 51.75, plus 4 % from VDS);
 * gm1 ~ 69 mS at gm/Id ~ 13: the channel-noise term gamma/gm1 sets most of NF at 0.8 GHz.
 * mult = m scales the kit's mismatch sigma to the whole device.
 * ad/as/pd/ps per finger: half of each shared 0.29 um diffusion strip; Rg ~ 48 ohm/sq * 2 um /
@@ -14,7 +14,8 @@
 XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=207 mult=207
 + ad=0.29 as=0.29 pd=2.29 ps=2.29
 * RL1: four parallel res_high_po legs 5.73 um wide, ~ 720 ohm a leg, so RL1 ~ 180 ohm
-* (1.35 mA a leg, 0.24 mA/um); I1*RL1 ~ 0.97 V leaves VDS - VDsat ~ 0.75 V at tt, 0.52 V at ss_hot.
+* (1.35 mA a leg, 0.24 mA/um); I1*RL1 ~ 0.96 V puts d1 at 0.84 V (tt) and 0.63 V (ss_hot), so
+* VDS - VDsat ~ 0.75 V at tt and 0.52 V at ss_hot (VDsat ~ 0.1 V at this low density).
 XRL1a vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
 XRL1b vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
 XRL1c vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3

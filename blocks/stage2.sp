@@ -1,9 +1,10 @@
 * stage2: second gain stage, shunt-peaked, drives the 50-ohm port (architecture, section 2).
 * Ports: g2 (gate, from Cc2 and Rf2)  d2 (drain, to Cout)  pk (to the peaking coil Lpk)  vdd  vss.
 .subckt stage2 g2 d2 pk vdd vss
-* M2: 169 fingers of 2 um x 0.15 um (338 um), the same unit and current density as M1, so the
-* one bias replica serves both gates; 6.1 mA at tt (its VDS is higher than M1's), gm2 ~ 73 mS
-* into RL2 || 50-ohm port. mult = m scales the kit's mismatch sigma to the whole device.
+* M2: 169 fingers of 2 um x 0.15 um (338 um), the same unit as M1 at the same VGS, so the one
+* bias replica serves both gates; at VDS 1.45 V (tt), against the replica's 0.79 V, DIBL lifts it
+* from the ratio's 4.2 mA to 6.1 mA; gm2 ~ 73 mS into RL2 || 50-ohm port.
+* mult = m scales the kit's mismatch sigma to the whole device.
 XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=169 mult=169
 + ad=0.29 as=0.29 pd=2.29 ps=2.29
 * RL2: six parallel res_high_po legs 5.73 um wide (1 mA each), ~ 305 ohm a leg -> ~ 51 ohm:

@@ -9,7 +9,7 @@ the schematic (no block is drawn yet) and name the run that showed them.
 - Cause: M1 was 96 um at 5.8 mA (gm1 36 mS, gm/Id 6.2, from an operating point of the first cut),
   so its channel noise dominated; the kit's flicker noise of a short, small M1 is large even at
   GHz (in a scratch .noise run of a 136 um M1 at 5.3 mA it was 40 % of M1's output noise at
-  0.8 GHz); L1 at 7.8 nH with Q = 5 at 0.8 GHz added 0.19. Low gm1 and gm2 also took the
+  0.8 GHz); L1 at 7.8 nH with Q = 5 at 0.8 GHz added about 0.25 (Rs/Rp). Low gm1 and gm2 also took the
   top-edge gain.
 - Fix: a lower current density (the replica has 4 fingers at 100 uA), so M1 is 207 fingers of
   2 um (gm1 69 mS) and M2 169 (gm2 73 mS); L1 11.3 nH with C1 0.81 pF; CL1 as a MIM to keep the
