@@ -216,6 +216,16 @@ def test_mu_dip_in_the_middle(tmp_path, capsys):
     assert figs["mu_min_ghz"] == pytest.approx(fdip / 1e9, rel=1e-6)
 
 
+@pytest.mark.parametrize("low, high", [(0.9, 0.6), (0.6, 0.9)])
+def test_mu_above_100m_leaves_out_lower_points(tmp_path, capsys, low, high):
+    # |S22| = low below 100 MHz and high from 100 MHz up: mu_min takes the worse of the two,
+    # mu_min_above_100m only the upper part, in both orders.
+    write_bench(tmp_path, lambda f: (0.2, 0, 4, np.where(f < 1e8, low, high)))
+    figs = figures_of(tmp_path, capsys)
+    assert figs["mu_min"] == pytest.approx(1 / max(low, high), rel=1e-6)
+    assert figs["mu_min_above_100m"] == pytest.approx(1 / high, rel=1e-6)
+
+
 # ---- (c) missing and garbled inputs fail, and print no figure ----
 
 def good_bench(directory):
@@ -254,7 +264,7 @@ def test_good_bench_passes(tmp_path, capsys):
     good_bench(tmp_path)
     figs = figures_of(tmp_path, capsys)
     assert list(figs) == ["s21_min_db", "s11_max_db", "mu_min", "s21_0g8_db", "s21_1g6_db",
-                          "s21_2g5_db", "s22_max_db", "mu_min_ghz"]
+                          "s21_2g5_db", "s22_max_db", "mu_min_ghz", "mu_min_above_100m"]
 
 
 @pytest.mark.parametrize("garble", [

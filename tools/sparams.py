@@ -35,6 +35,8 @@ import numpy as np
 BAND_HZ = (0.8e9, 2.5e9)
 SPAN_HZ = (10e6, 20e9)
 SPOT_HZ = {"0g8": 0.8e9, "1g6": 1.6e9, "2g5": 2.5e9}
+# Above 100 MHz, where the architecture budgets mu (>= 1.05); informative, beside mu_min.
+HIGH_HZ = (100e6, 20e9)
 FREQ_RTOL = 1e-6          # a grid point within this relative distance is the point asked for
 MAX_STEP_RATIO = 1.1      # largest ratio of neighbouring frequencies that still covers a range
 DB_FLOOR = -300.0         # dB reading of an exact zero (a perfect match or isolation)
@@ -216,6 +218,8 @@ def figures(freq, s11, s12, s21, s22):
     s21_db, s11_db, s22_db = db(s21), db(s11), db(s22)
     mu = mu_factor(s11, s12, s21, s22)
     i_mu = np.flatnonzero(span)[np.argmin(mu[span])]
+    high = span_mask(freq, *HIGH_HZ)
+    i_high = np.flatnonzero(high)[np.argmin(mu[high])]
     out = [
         ("s21_min_db", float(np.min(s21_db[band]))),
         ("s11_max_db", float(np.max(s11_db[band]))),
@@ -225,6 +229,7 @@ def figures(freq, s11, s12, s21, s22):
     out += [
         ("s22_max_db", float(np.max(s22_db[band]))),
         ("mu_min_ghz", float(freq[i_mu] / 1e9)),
+        ("mu_min_above_100m", float(mu[i_high])),
     ]
     for name, value in out:
         if not np.isfinite(value):
