@@ -27,7 +27,7 @@ import sys
 
 import numpy as np
 
-from sparams import (BAND_HZ, SPOT_HZ, MeasurementError, check_covers, read_wrdata, span_mask,
+from sparams import (BAND_HZ, SPOT_HZ, MeasurementError, check_covers, cli, read_wrdata, span_mask,
                      value_at)
 
 BOLTZMANN = 1.380649e-23  # J/K, exact in SI
@@ -79,22 +79,7 @@ def figures(freq, inoise):
 
 def main(argv):
     """CLI: print the figures of the run in DIR (default $SIGNOFF_DIR)."""
-    prog = "noisefig"
-    if len(argv) > 2 or (len(argv) == 2 and argv[1].startswith("-")):
-        print(f"usage: python3 tools/{prog}.py [DIR]", file=sys.stderr)
-        return 2
-    directory = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print(f"{prog}: error: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        out = figures(*read_noise(directory))
-    except MeasurementError as err:
-        print(f"{prog}: error: {err}", file=sys.stderr)
-        return 1
-    for name, value in out:
-        print(f"{name} = {value:.9g}")
-    return 0
+    return cli("noisefig", argv, lambda directory: figures(*read_noise(directory)))
 
 
 if __name__ == "__main__":

@@ -237,9 +237,9 @@ def figures(freq, s11, s12, s21, s22):
     return out
 
 
-def main(argv):
-    """CLI: print the figures of the run in DIR (default $SIGNOFF_DIR)."""
-    prog = "sparams"
+def cli(prog, argv, measure):
+    """The posts' command line: print measure(DIR) as 'name = value' lines, DIR being the
+    argument or $SIGNOFF_DIR; a usage slip exits 2, a failed measurement 1, with no figure."""
     if len(argv) > 2 or (len(argv) == 2 and argv[1].startswith("-")):
         print(f"usage: python3 tools/{prog}.py [DIR]", file=sys.stderr)
         return 2
@@ -248,13 +248,18 @@ def main(argv):
         print(f"{prog}: error: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        out = figures(*s_parameters(directory))
+        out = measure(directory)
     except MeasurementError as err:
         print(f"{prog}: error: {err}", file=sys.stderr)
         return 1
     for name, value in out:
         print(f"{name} = {value:.9g}")
     return 0
+
+
+def main(argv):
+    """CLI: print the figures of the run in DIR (default $SIGNOFF_DIR)."""
+    return cli("sparams", argv, lambda directory: figures(*s_parameters(directory)))
 
 
 if __name__ == "__main__":
