@@ -45,3 +45,27 @@ the schematic (no block is drawn yet) and name the run that showed them.
 - Cause: with CL1 as large as the match needs, the zero 1/(R_F CF) lands above the band and the
   resistor's noise is injected at the gate through CF.
 - Fix: not taken; the top-edge gain comes from gm1, gm2 (unit density) and Lpk instead.
+
+## 6. The function bench read the 2.5 GHz gain 0.6 dB low
+- Seen: with ngspice's default tolerances the transient took ~ 50 ps steps once the tones ran, and
+  the 2.5 GHz gain read 0.6 dB below an AC run at the operating point.
+- Cause: the local truncation-error control allowed steps far too coarse for a 2.5 GHz tone.
+- Fix: `reltol=1e-5 trtol=1` in benches/function.sp (~ 5 ps steps in the tone window); the gains
+  agree with fixed 2.5 ps steps within 0.006 dB and with AC within 0.01 dB.
+
+## 7. The function bench's tones moved their own gains
+- Seen: at -40 dBm a tone, the gains read up to 0.05 dB off AC, and the rectified part shifted
+  the bias enough to fail the bench's own settling check (two windows must agree within 0.005 dB).
+- Cause: 1.6 GHz is the second harmonic of 0.8 GHz and 0.8 GHz is 1.6 - 0.8 GHz, so the
+  second-order products land on the tones.
+- Fix: -60 dBm tones; the gains then move by less than 0.01 dB.
+
+## 8. The function bench's tones started before the bias had settled
+- Seen: with the tones at 1 us the gain drifted 0.14 dB over 0.5 us.
+- Cause: as in 4, Cc1 charging through Rf1 + Rb1, ~ 1.8 us at tt and 2.3 us at ff_cold.
+- Fix: the tones start at 10 us, and the post fails unless two windows 160 ns apart agree.
+
+## 9. A kick at port 2 read as ringing
+- Seen: a pulse at the output port filled the 15 to 20 ns window at -61 dB.
+- Cause: Cout (20 pF) into the two 50-ohm ends is a first-order ~ 2 ns tail, not a loop.
+- Fix: no port-2 kick; the output stage's loops are kicked through 10 fF into g2.
