@@ -38,8 +38,8 @@ layout yet.
 
 ## Results
 
-From `signoff run signoff/blolad.toml` (the test command below, run on a clean clone at commit
-241865c; the circuit has not changed since): every bench at the five locked corners plus the
+From `signoff run signoff/blolad.toml` (the test command below, `.ci/run` on a clean clone at
+commit bd68e83; the same figures as at 241865c, the circuit unchanged between them): every bench at the five locked corners plus the
 crossing ss_hot_rlow_chigh (ss, 1.62 V, 85 C, resistors low, MIM high), and ten mismatch samples
 at tt. "Worst" is the worst corner's figure.
 

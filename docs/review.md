@@ -3,7 +3,7 @@
 The project's own record of the design-review findings and what covers each. "Covered by" names a
 test or run that exists in this repository; a finding whose covering part is not built yet says
 so and names its row in `signoff/pending`. Figures are from the schematic (no block is drawn yet),
-from `signoff run signoff/blolad.toml` at commit 241865c (make check, clean clone), unless a line
+from `signoff run signoff/blolad.toml` at commit bd68e83 (make check in `.ci/run`, clean clone), unless a line
 says otherwise.
 
 ## First review of the plan (R1 to R8)
