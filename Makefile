@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparams noise twotone power function kick
 
-.PHONY: all bench tests check lock plots clean
+.PHONY: all bench tests check lock plots ground-sweep crossings clean
 
 all: check
 
@@ -37,7 +37,7 @@ lock:
 	signoff lock
 
 # Datasheet plots (committed PNGs, generated here): sparams and noise at every corner of
-# signoff/blolad.toml, one bench at one corner a run, then tools/plots.py draws docs/plots/*.png.
+# signoff/blolad.toml, one bench at one corner a run, then tools/plots.py draws doc/plots/*.png.
 PLOT_CORNERS := tt ss_cold ss_hot ss_hot_rlow ff_cold ss_hot_rlow_chigh
 plots:
 	rm -rf build/plots
@@ -45,7 +45,36 @@ plots:
 	  signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 > /dev/null || exit 1; \
 	  mkdir -p build/plots/$$c && cp -r build/signoff/blolad.sim.$$b/spec/$$b/$$c build/plots/$$c/$$b; \
 	done; done
-	PLOT_RUN="make plots, commit $$(git rev-parse --short HEAD)" $(PYTHON) tools/plots.py docs/plots build/plots
+	PLOT_RUN="make plots, commit $$(git rev-parse --short HEAD)" $(PYTHON) tools/plots.py doc/plots build/plots
+
+# Ground bond sweep: 0 to 1 nH in each ground bond (50 mohm) at tt and ff_cold, bench sparams;
+# doc/ground_sweep.md gives the largest inductance that keeps mu above 1. signoff sim exits 1 when a
+# row misses, as the larger inductances must; simtable.py fails unless every value was simulated.
+SWEEP_LGND := 0,0.025n,0.05n,0.075n,0.1n,0.125n,0.15n,0.175n,0.2n,0.25n,0.3n,0.35n,0.4n,0.5n,0.6n,0.7n,0.8n,0.9n,1n
+ground-sweep:
+	rm -rf build/sweep && mkdir -p build/sweep
+	@for c in tt ff_cold; do \
+	  signoff sim signoff/blolad.toml sparams --corner $$c --samples 0 --at lgnd=$(SWEEP_LGND) --at rgnd=0.05 > /dev/null; \
+	  cp build/signoff/blolad.sim.sparams/spec/values.csv build/sweep/$$c.csv; \
+	done
+	{ echo "# Ground bond sweep"; echo; \
+	  echo "Made by \`make ground-sweep\` (tools/simtable.py), commit $$(git describe --always --dirty)."; \
+	  echo "Each ground pin (vss, vssin) reaches the ports' ground through lgnd and 50 mohm; bench sparams."; echo; \
+	  $(PYTHON) tools/simtable.py --largest mu lgnd 1 $(SWEEP_LGND) build/sweep/tt.csv build/sweep/ff_cold.csv && echo && \
+	  $(PYTHON) tools/simtable.py mu,s11,s21 build/sweep/tt.csv build/sweep/ff_cold.csv; } > doc/ground_sweep.md
+
+# Crossings beyond the corners (signoff/extra/crossings.toml), each short bench once, outside CI;
+# recorded in doc/crossings.md.
+CROSSINGS := ff_hot_lowv_rlow ff_hot_lowv_rhigh ss_cold_rlow ss_hot_highv tt_rlow tt_rhigh ff_cold_lowv_rlow
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	@for c in $(CROSSINGS); do for b in sparams noise power kick; do \
+	  signoff sim signoff/extra/crossings.toml $$b --corner $$c --samples 0 > /dev/null || exit 1; \
+	  cp build/signoff/crossings.sim.$$b/spec/values.csv build/crossings/$$c.$$b.csv; \
+	done; done
+	{ echo "# Crossings"; echo; \
+	  echo "Made by \`make crossings\` (tools/simtable.py), commit $$(git describe --always --dirty)."; echo; \
+	  $(PYTHON) tools/simtable.py s21,s11,nf,mu,mu_ground,power,stability build/crossings/*.csv; } > doc/crossings.md
 
 clean:
 	rm -rf build

@@ -25,7 +25,11 @@ Vk1 k1 0 pulse(0 1 3n 50p 50p 200p 1)
 Ck1 k1 xd.g1 10f
 Vk2 k2 0 pulse(0 1 5n 50p 50p 200p 1)
 Ck2 k2 xd.g2 10f
-Xd p1 p2 iref vdd 0 blolad
+* Ground bonds: 0 by default, 0.1 nH and 50 mohm for the row stability_ground
+.include $ROOT/benches/bonds.sp
+.param lgnd=0 rgnd=0
+Xd p1 p2 iref vdd gip gin blolad
+Xb gip gin bonds
 R2 p2 0 50
 .control
 set num_threads=1

@@ -12,7 +12,7 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Rref vdd iref 1meg
-Xd p1 p2 iref vdd 0 blolad
+Xd p1 p2 iref vdd 0 0 blolad
 Vs es 0 dc 0 ac 1
 Rs es p1 rs290 r=50 temp=16.85
 .model rs290 r tnom=0

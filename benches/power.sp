@@ -9,7 +9,7 @@
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Iref vdd iref 100u
 Rref vdd iref 1meg
-Xd p1 p2 iref vdd 0 blolad
+Xd p1 p2 iref vdd 0 0 blolad
 R1 p1 0 50
 R2 p2 0 50
 .tran 1n 15u 0 10n

@@ -9,7 +9,11 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Rref vdd iref 1meg
-Xd p1 p2 iref vdd 0 blolad
+* Ground bonds: 0 by default, 0.1 nH and 50 mohm for the row mu_ground
+.include $ROOT/benches/bonds.sp
+.param lgnd=0 rgnd=0
+Xd p1 p2 iref vdd gip gin blolad
+Xb gip gin bonds
 V1 e1 0 dc 0 ac 1
 R1 e1 p1 50
 V2 e2 0 dc 0 ac 0

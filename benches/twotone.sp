@@ -23,7 +23,7 @@ Rref vdd iref 1meg
 Vt1 e1 0 sin(0 11.25m 1.6g)
 Vt2 e e1 sin(0 11.25m 1.8g)
 Rs e p1 50
-Xd p1 p2 iref vdd 0 blolad
+Xd p1 p2 iref vdd 0 0 blolad
 R2 p2 0 50
 .control
 set num_threads=1

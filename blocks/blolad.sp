@@ -1,12 +1,44 @@
-* blolad: the whole LNA (architecture, section 1). Decks .include this file; signoff supplies the
-* five leaf blocks (ladder, couple, stage1, stage2, bias) and this file joins them.
-* Ports: rfin  rfout  iref (sinks the 100 uA bench reference)  vdd  vss.
-.subckt blolad rfin rfout iref vdd vss
-Xlad rfin lad vss ladder
-Xcpl lad g1 vb1 d1 g2 vb2 d2 rfout vss couple
-Xs1 g1 d1 vdd vss stage1
-Xs2 g2 d2 pk vdd vss stage2
-Xbias iref vb1 vb2 vdd vss bias
+* blolad: the whole LNA. Decks .include this file; signoff supplies the five leaf blocks
+* (ladder, couple, stage1, stage2, bias) and this file joins them.
+.subckt blolad rfin rfout iref vdd vss vssin
+* The ladder's shunt L1 || C1 returns to its own pin beside rfin. On the core's vss it shared the
+* bond with stage 2's output current, and 20 pH there took mu below 1 at the d2 resonance.
+Xlad rfin lad vssin ladder
+Xcpl lad g1 vb1 d1 g2 vb2 d2 rfout gc couple
+Xs1 g1m d1 vd1 gs1 stage1
+Xs2 g2 d2 pk vd2 gs2 stage2
+Xbias iref vb1 vb2 vdb gb bias
 * Lpk: peaking coil vdd -> pk, off core, 6.8 nH: lifts stage 2's load toward the top edge (review R2).
 XLpk vdd pk coil l=6.8n
+
+* M1 gate resistance, estimated
+RgM1 g1 g1m 2.5                        ; drawn fingers and straps (layout prints it); .noise sees it here
+
+* Ground star and supply straps
+* The vss pad lands on M2's source bus: 20 pH between M2's source and the rest of the ground
+* closes a loop through Cgs2 and CL1 that took mu to 0.91 near 15 GHz. The other blocks reach the
+* pad over met4/met5 straps (about 1 nH/mm, 30 mohm/sq); vdd straps likewise from the vdd pad.
+Lgs2 gs2 gs2r 10p                      ; M2 source bus to the pad, 10 um
+Rgs2 gs2r vss 0.02
+Lgs1 gs1 gs1r 50p                      ; stage1, 50 um, 20 um wide
+Rgs1 gs1r vss 0.1
+Lgc gc gcr 100p                        ; couple, 100 um
+Rgc gcr vss 0.2
+Lgb gb gbr 150p                        ; bias, 150 um, 10 um wide
+Rgb gbr vss 0.5
+Lvd1 vdd vd1r 100p                     ; RL1 heads, 100 um
+Rvd1 vd1r vd1 0.2
+Lvd2 vdd vd2r 60p                      ; stage2 Cdec and Rd, 60 um
+Rvd2 vd2r vd2 0.1
+Lvdb vdd vdbr 150p                     ; bias, 150 um
+Rvdb vdbr vdb 0.5
+
+* Node loads, estimated from a first draw of the kit's generator cells
+Cwlad lad gc 230f                      ; Cc1 bottom plates
+Cwg1 g1 gs1 50f                        ; Cc1 top plates, Rf1 head, M1 gate strap
+Cwgd1 g1 d1 22f                        ; CF fringe, M1 gate-drain straps: adds to CBC
+Cwd1 d1 gs1 160f                       ; CF, CL1, Cc2 bottom plates, M1 drain straps
+Cwg2 g2 gs2 40f                        ; Cc2 top plates, Rf2 head, M2 gate strap
+Cwd2 d2 gs2 240f                       ; Cout bottom plates, RL2 heads, M2 drain straps
+Cwout rfout gc 12f                     ; 150 um bus to the port
 .ends blolad

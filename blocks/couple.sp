@@ -27,7 +27,9 @@ XCc2a g2 d1 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCc2b g2 d1 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * Rf2: gate feed vb2 -> g2, as Rf1.
 XRf2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=30
-* Cout: d2 -> rfout, ~ 20.4 pF (>= 20 pF: 9.8 ohm at 0.8 GHz), 12 units; bottom plate toward d2.
+* Cout: d2 -> rfout, ~ 20.4 pF, 12 units; bottom plate toward d2. Its size is set by mu at 10 MHz,
+* where both ports are nearly lossless, not by the band: 8 units give the same S21 but mu 1.0025
+* at ss_hot_rlow against 1.0056.
 XCoa rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCob rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCoc rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -40,7 +42,4 @@ XCoi rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCoj rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCok rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCol rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-* Wire loads (estimated: 150 um of met3/met4 bus between the MIM arrays and the port, 0.08 fF/um):
-Cwlad lad vss 12f
-Cwout rfout vss 12f
 .ends couple

@@ -20,14 +20,11 @@ XRL1a vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
 XRL1b vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
 XRL1c vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
 XRL1d vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
-* CF: MIM feedback cap d1 -> g1, 11.9 x 11.9 um ~ 0.29 pF; with Cgd1 it is CBC, which with the
-* gain sets C2 of the ladder (a larger CF lowers the top-edge gain: vd1 ~ i_in/(jw CBC), review R2).
-* Top plate (c0) on g1, bottom plate (c1) on d1, where its parasitic joins CL1, not the input.
-XCF g1 d1 sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-* CL1: MIM d1 -> vss, 24.8 x 24.8 um ~ 1.25 pF: the budgeted load capacitance that makes the
-* Miller resistance 50 ohm (eq. 9); with Cgs2 and the couplers' bottom plates it is CL1.
-XCL1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
-* Wire loads (estimated: about 60 um of met1/met2 a net at 0.1 fF/um, plus via stacks):
-Cwg1 g1 vss 6f
-Cwd1 d1 vss 8f
+* CF: MIM feedback cap d1 -> g1, 10.5 x 10.5 um ~ 0.23 pF; with Cgd1 and the drawn g1-d1 coupling
+* (~ 35 fF) it is CBC, which with the gain sets C2 of the ladder (a larger CF lowers the top-edge
+* gain: vd1 ~ i_in/(jw CBC), review R2). Top plate on g1, bottom plate on d1, in CL1.
+XCF g1 d1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* CL1: MIM d1 -> vss, 19 x 19 um ~ 0.74 pF: with Cgs2 and ~ 160 fF of drawn load at d1 (Cc2 and
+* CF bottom plates, drain straps) it is the load that makes the Miller resistance 50 ohm (eq. 9).
+XCL1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 .ends stage1

@@ -16,11 +16,10 @@ XRL2c d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2d d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2e d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2f d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
-* No damping resistor across Lpk: mu stays >= 1.19 from 100 MHz to 20 GHz at every corner
-* without one (review R7; the row mu and the kick bench hold it). The place stays free in layout.
+* Rd: damping across Lpk (pk -> vdd), ~ 500 ohm, one res_high_po leg 5.73 x 7.7 um (80 uA DC):
+* holds mu above 1 at the d2 resonance (6.6 GHz) with 0.1 nH in the ground bond (review R7, L4);
+* 0.3 dB of S21 at 2.5 GHz.
+XRd pk vdd vss sky130_fd_pr__res_high_po w=5.73 l=7.7
 * Cdec: local supply decoupling at the cell's vdd pin, where Lpk returns: 25 x 25 um ~ 1.3 pF.
 XCdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* Wire loads (estimated as in stage1):
-Cwg2 g2 vss 6f
-Cwd2 d2 vss 8f
 .ends stage2

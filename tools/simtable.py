@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Tables for doc/ from the spec/values.csv files that `signoff sim` leaves."""
+
+import csv
+import math
+import re
+import sys
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+
+class TableError(Exception):
+    """The records cannot give a trustworthy table."""
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", text.strip().lower())
+    if not match:
+        raise TableError(f"not a number: {text!r}")
+    return float(match.group(1)) * SI[match.group(2)]
+
+
+def read_values(paths):
+    """Rows of values.csv files: [(row, where, value, unit, netlist)], in file order."""
+    records = []
+    for path in paths:
+        try:
+            with open(path, newline="") as handle:
+                reader = csv.reader(handle)
+                header = next(reader, None)
+                if tuple(header or ()) != COLUMNS:
+                    raise TableError(f"{path}: header is {header}, not {list(COLUMNS)}")
+                for number, fields in enumerate(reader, start=2):
+                    if len(fields) != len(COLUMNS):
+                        raise TableError(f"{path}:{number}: {len(fields)} fields")
+                    value = float(fields[2])
+                    if not math.isfinite(value):
+                        raise TableError(f"{path}:{number}: value {fields[2]}")
+                    records.append((fields[0], fields[1], value, fields[3], fields[4]))
+        except OSError as error:
+            raise TableError(str(error)) from error
+    if not records:
+        raise TableError("no records")
+    return records
+
+
+def split_where(where):
+    """'tt lgnd=0.1n rgnd=0.05' -> ('tt', {'lgnd': '0.1n', 'rgnd': '0.05'})."""
+    corner, *settings = where.split()
+    params = {}
+    for setting in settings:
+        name, sep, value = setting.partition("=")
+        if not sep or not name or not value:
+            raise TableError(f"unreadable setting {setting!r} in {where!r}")
+        params[name] = value
+    return corner, params
+
+
+def table(records, rows):
+    """A markdown table: one line per place (corner and settings), one column per row."""
+    places, values, units = [], {}, {}
+    for row, where, value, unit, _ in records:
+        if row not in rows:
+            continue
+        if where not in places:
+            places.append(where)
+        values[(where, row)] = value
+        units[row] = unit
+    missing = [(w, r) for w in places for r in rows if (w, r) not in values]
+    if not places or missing:
+        raise TableError(f"missing figures: {missing or rows}")
+    head = ["where"] + [f"{r} ({units[r]})" if units[r] else r for r in rows]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for where in places:
+        lines.append("| " + " | ".join([where] + [f"{values[(where, r)]:.4g}" for r in rows]) + " |")
+    return "\n".join(lines)
+
+
+def largest_holding(records, row, param, bound, swept):
+    """Per corner, the largest setting of param below the first one whose row figure is not above bound.
+
+    swept lists every value of the sweep; a corner that lacks one of them is an error. Returns
+    {corner: (largest holding value text or None, first failing value text or None)}.
+    """
+    sweeps = {}
+    for name, where, value, _, _ in records:
+        if name != row:
+            continue
+        corner, params = split_where(where)
+        if param not in params:
+            raise TableError(f"{where!r} has no {param}")
+        sweeps.setdefault(corner, []).append((spice_number(params[param]), params[param], value))
+    if not sweeps:
+        raise TableError(f"no records of row {row}")
+    result = {}
+    wanted = sorted(spice_number(v) for v in swept)
+    for corner, points in sweeps.items():
+        points.sort()
+        if [p[0] for p in points] != wanted:
+            raise TableError(f"{corner}: {param} values {[p[1] for p in points]}, not the sweep {swept}")
+        holding, failing = None, None
+        for _, text, value in points:
+            if value > bound:
+                holding = text
+            else:
+                failing = text
+                break
+        result[corner] = (holding, failing)
+    return result
+
+
+def main(argv):
+    """simtable.py ROW[,ROW...] FILE...   or   simtable.py --largest ROW PARAM BOUND V1,V2,... FILE..."""
+    try:
+        if len(argv) >= 7 and argv[1] == "--largest":
+            row, param, bound, swept = argv[2], argv[3], float(argv[4]), argv[5].split(",")
+            records = read_values(argv[6:])
+            result = largest_holding(records, row, param, bound, swept)
+            print(f"| corner | largest {param} with {row} > {bound:g} | first {param} that misses |")
+            print("|---|---|---|")
+            for corner, (holding, failing) in result.items():
+                print(f"| {corner} | {holding or 'none'} | {failing or 'none in the sweep'} |")
+            print(f"\nNetlist (signoff's record): {', '.join(sorted({r[4] for r in records}))}.")
+        elif len(argv) >= 3 and not argv[1].startswith("-"):
+            records = read_values(argv[2:])
+            print(table(records, argv[1].split(",")))
+            print(f"\nNetlist (signoff's record): {', '.join(sorted({r[4] for r in records}))}.")
+        else:
+            raise TableError(main.__doc__)
+    except (TableError, ValueError) as error:
+        print(f"simtable: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -69,3 +69,42 @@ the schematic (no block is drawn yet) and name the run that showed them.
 - Seen: a pulse at the output port filled the 15 to 20 ns window at -61 dB.
 - Cause: Cout (20 pF) into the two 50-ohm ends is a first-order ~ 2 ns tail, not a loop.
 - Fix: no port-2 kick; the output stage's loops are kicked through 10 fF into g2.
+
+## 10. Unstable on a real ground: the input match returned through stage 2's ground
+- Seen: `signoff sim signoff/blolad.toml sparams --corner tt --at lgnd=0.1n --at rgnd=0.05` with one
+  ground pin (0.1 nH and 50 mohm between the IP's vss and the ports' ground): mu 0.47 at 6.2 GHz at
+  tt and 0.32 at ff_cold. 200 or 100 ohm across Lpk, a 10 or 30 ohm gate stopper at M2, or a ground
+  pin of its own for stage 2 left mu between 0.26 and 0.73.
+- Cause: moving one block at a time onto an ideal ground showed that the ladder is the one that
+  matters: its shunt L1 || C1 at rfin shared the bond with stage 2's output current, so the output
+  drove the input match through the ground.
+- Fix: the ladder's shunt returns to a pin of its own, vssin, beside rfin, with its own bond. Each
+  pin with 0.1 nH: mu at least 1.0056 at every corner (schematic, commit of this note).
+
+## 11. The ground strap of stage 2 made a loop of its own near 15 GHz
+- Seen: with the ground plan's straps in the top (stage 2 60 pH from the vss pad), mu 0.73 at
+  13 GHz at tt on an ideal external ground; 20 pH alone gave 0.94 at 16 GHz, and 40 ohm in series
+  with M2's gate still left 0.91 at ff_cold.
+- Cause: M2's output current through its source strap sits in the loop of Cgs2 that closes
+  through Cc2, CL1 and stage 1's ground: the strap is a source inductance that is not shared by the
+  network that drives g2.
+- Fix: the vss pad lands on M2's source bus (10 pH), and the other blocks reach it in a star.
+
+## 12. The d2 resonance with a bond in the ground
+- Seen: with the pad at M2's source and 0.1 nH in each bond, mu 0.983 at 6.8 GHz at ff_cold.
+- Cause: Lpk with d2's capacitance resonates near 6.6 GHz (review R7); the bond adds to the
+  negative conductance that g2 sees just below it.
+- Fix: Rd, about 500 ohm across Lpk in stage 2 (pk to vdd), the place the plan kept for it: mu
+  above 100 MHz at least 1.07 at every corner with the bonds, for 0.3 dB of S21 at 2.5 GHz.
+
+## 13. The layout loads took the top-edge gain below 10 dB
+- Seen: the plan's node loads of a first draw (lad 230 fF, g1 50 fF, g1-d1 22 fF, d1 160 fF, g2
+  40 fF, d2 240 fF) in the top: S21 at 2.5 GHz at ss_hot 9.82 dB and NF at 2.5 GHz 4.78 dB
+  (`signoff sim ... sparams/noise --corner ss_hot`, schematic with those loads), then 9.37 dB once
+  Rd was in.
+- Cause: the added d1 load and CBC (review L1, L2).
+- Fix: CF 11.9 -> 10.5 um square (0.29 -> 0.23 pF) and CL1 24.8 -> 19 um square (1.25 -> 0.74 pF):
+  S21 at ss_hot 11.35 dB, NF at most 4.31 dB, S11 at most -10.3 dB over the corners.
+- Tried and not taken: fewer Cc1 units (10, 8, 6) won 0.1 to 0.2 dB at 2.5 GHz but cost 0.1 to
+  0.3 dB of NF at 0.8 GHz, which L2 from 4.0 to 4.5 nH did not win back; 8 Cout units read the
+  same S21 but lowered mu at 10 MHz to 1.0025 (ss_hot_rlow), so Cout stays at 12.
