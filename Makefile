@@ -2,11 +2,15 @@
 # and signoff, the project's sign-off tool (only SIGNOFF PASS, its last line, is signed off).
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS   := couple stage1 stage2 bias
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparams noise twotone power function kick
 
-.PHONY: all bench tests check lock plots ground-sweep crossings clean
+.PHONY: all bench tests layout layout-plot check lock plots ground-sweep crossings clean
 
 all: check
 
@@ -16,13 +20,29 @@ bench:
 	  signoff sim signoff/blolad.toml $$b --corner tt --samples 0 || exit 1; \
 	done
 
+# The drawn core: one Magic run a cell (layout/core.tcl), GDS into build/gds/. Magic exits 0 when
+# its script fails, so a run counts only if it wrote a new GDS and logged no Tcl error.
+layout:
+	@mkdir -p build/gds
+	@for c in $(CELLS); do \
+	  rm -f build/gds/$$c.gds; \
+	  CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/gds/$$c.log 2>&1; \
+	  if [ ! -s build/gds/$$c.gds ] || grep -q "^Error\|while executing" build/gds/$$c.log; then \
+	    echo "layout: $$c failed, see build/gds/$$c.log" >&2; exit 1; fi; \
+	  grep -h "Rg =\|um$$" build/gds/$$c.log || true; \
+	done
+
+# The layout plot for the README and datasheet, from the built GDS.
+layout-plot: layout
+	$(KLAYOUT_PYTHON) tools/layout_png.py doc/plots/layout.png $(foreach c,$(CELLS),build/gds/$(c).gds)
+
 # The measurement code's own tests.
 tests:
 	$(PYTHON) -m pytest -q tests
 
 # The README's test command: the tests, then signoff run, whole, on each configuration; the open
 # list is printed; SIGNOFF FAIL or ERROR (or any other last line but PASS and OPEN) fails.
-check: tests
+check: tests layout
 	@status=0; \
 	for c in $(CONFIGS); do \
 	  signoff run $$c > build.signoff.log 2>&1; rc=$$?; cat build.signoff.log; \
@@ -54,11 +74,12 @@ SWEEP_LGND := 0,0.025n,0.05n,0.075n,0.1n,0.125n,0.15n,0.175n,0.2n,0.25n,0.3n,0.3
 ground-sweep:
 	rm -rf build/sweep && mkdir -p build/sweep
 	@for c in tt ff_cold; do \
-	  signoff sim signoff/blolad.toml sparams --corner $$c --samples 0 --at lgnd=$(SWEEP_LGND) --at rgnd=0.05 > /dev/null; \
+	  signoff sim signoff/blolad.toml sparams --corner $$c --samples 0 --at lgnd=$(SWEEP_LGND) --at rgnd=0.05 > build/sweep/$$c.log; \
 	  cp build/signoff/blolad.sim.sparams/spec/values.csv build/sweep/$$c.csv; \
 	done
 	{ echo "# Ground bond sweep"; echo; \
 	  echo "Made by \`make ground-sweep\` (tools/simtable.py), commit $$(git describe --always --dirty)."; \
+	  echo "The last line of signoff sim: \"$$(tail -n 1 build/sweep/tt.log | sed 's/; runs in.*//')\" (so every other block is its extracted layout)."; \
 	  echo "Each ground pin (vss, vssin) reaches the ports' ground through lgnd and 50 mohm; bench sparams."; echo; \
 	  $(PYTHON) tools/simtable.py --largest mu lgnd 1 $(SWEEP_LGND) build/sweep/tt.csv build/sweep/ff_cold.csv && echo && \
 	  $(PYTHON) tools/simtable.py mu,s11,s21 build/sweep/tt.csv build/sweep/ff_cold.csv; } > doc/ground_sweep.md
@@ -69,11 +90,12 @@ CROSSINGS := ff_hot_lowv_rlow ff_hot_lowv_rhigh ss_cold_rlow ss_hot_highv tt_rlo
 crossings:
 	rm -rf build/crossings && mkdir -p build/crossings
 	@for c in $(CROSSINGS); do for b in sparams noise power kick; do \
-	  signoff sim signoff/extra/crossings.toml $$b --corner $$c --samples 0 > /dev/null || exit 1; \
+	  signoff sim signoff/extra/crossings.toml $$b --corner $$c --samples 0 > build/crossings/$$c.$$b.log; \
 	  cp build/signoff/crossings.sim.$$b/spec/values.csv build/crossings/$$c.$$b.csv; \
 	done; done
 	{ echo "# Crossings"; echo; \
-	  echo "Made by \`make crossings\` (tools/simtable.py), commit $$(git describe --always --dirty)."; echo; \
+	  echo "Made by \`make crossings\` (tools/simtable.py), commit $$(git describe --always --dirty)."; \
+	  echo "The last line of signoff sim: \"$$(tail -n 1 build/crossings/tt_rlow.sparams.log | sed 's/; runs in.*//')\" (so every other block is its extracted layout)."; echo; \
 	  $(PYTHON) tools/simtable.py s21,s11,nf,mu,mu_ground,power,stability build/crossings/*.csv; } > doc/crossings.md
 
 clean:

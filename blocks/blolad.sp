@@ -12,7 +12,7 @@ Xbias iref vb1 vb2 vdb gb bias
 XLpk vdd pk coil l=6.8n
 
 * M1 gate resistance, estimated
-RgM1 g1 g1m 2.5                        ; drawn fingers and straps (layout prints it); .noise sees it here
+RgM1 g1 g1m 0.9                        ; as drawn, printed by layout/core.tcl; .noise sees it here
 
 * Ground star and supply straps
 * The vss pad lands on M2's source bus: 20 pH between M2's source and the rest of the ground
@@ -33,12 +33,12 @@ Rvd2 vd2r vd2 0.1
 Lvdb vdd vdbr 150p                     ; bias, 150 um
 Rvdb vdbr vdb 0.5
 
-* Node loads, estimated from a first draw of the kit's generator cells
-Cwlad lad gc 230f                      ; Cc1 bottom plates
-Cwg1 g1 gs1 50f                        ; Cc1 top plates, Rf1 head, M1 gate strap
-Cwgd1 g1 d1 22f                        ; CF fringe, M1 gate-drain straps: adds to CBC
-Cwd1 d1 gs1 160f                       ; CF, CL1, Cc2 bottom plates, M1 drain straps
-Cwg2 g2 gs2 40f                        ; Cc2 top plates, Rf2 head, M2 gate strap
-Cwd2 d2 gs2 240f                       ; Cout bottom plates, RL2 heads, M2 drain straps
-Cwout rfout gc 12f                     ; 150 um bus to the port
+* Inter-block wires, estimated from the floorplan: 2 um met3 to met5 over the substrate at
+* 0.08 fF/um. Each drawn block's own loads come with its extraction.
+Cwlad lad gc 4f                        ; L2 pad to Cc1, 50 um
+Cwg1 g1 gs1 3f                         ; Cc1 spine to M1 gate bus, 40 um
+Cwd1 d1 gs1 10f                        ; M1 drain bus to Cc2, 120 um
+Cwg2 g2 gs2 5f                         ; Cc2 spine to M2 gate bus, 60 um
+Cwd2 d2 gs2 6f                         ; M2 drain bus to Cout, 80 um
+Cwout rfout gc 8f                      ; Cout spine to the rfout pad, 100 um
 .ends blolad

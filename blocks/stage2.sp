@@ -6,7 +6,7 @@
 * from the ratio's 4.2 mA to 6.1 mA; gm2 ~ 73 mS into RL2 || 50-ohm port.
 * mult = m scales the kit's mismatch sigma to the whole device.
 XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=169 mult=169
-+ ad=0.29 as=0.29 pd=2.29 ps=2.29
++ ad=0.39 as=0.39 pd=2.39 ps=2.39
 * RL2: six parallel res_high_po legs 5.73 um wide (1 mA each), ~ 305 ohm a leg -> ~ 51 ohm:
 * the output's back termination; Lpk (off core, 6.8 nH) lifts the load toward 50 ohm || port
 * at the top edge (+3 to 4 dB at 2.5 GHz).

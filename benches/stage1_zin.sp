@@ -1,0 +1,27 @@
+* stage1_zin: Miller input resistance of stage1 at g1 at 1.6 GHz, neighbours as schematics
+* lad is tied to g1, so Cc1 is shorted and Zin is the stage's own with Rf1 at its gate.
+.include $ROOT/blocks/couple.sp
+.include $ROOT/blocks/stage2.sp
+.include $ROOT/blocks/bias.sp
+.include $ROOT/blocks/coil.sp
+* supply and bias
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Rref vdd iref 1meg
+Xbias iref vb1 vb2 vdd 0 bias
+* neighbours: Cc2, stage 2, Lpk, port
+Xcpl g1 g1 vb1 d1 g2 vb2 d2 rfout 0 couple
+Xdut g1 d1 vdd 0 stage1
+Xs2 g2 d2 pk vdd 0 stage2
+XLpk vdd pk coil l=6.8n
+Rport rfout 0 50
+* 1 A into g1: v(g1) is Zin
+Iin 0 g1 dc 0 ac 1
+.control
+ac lin 1 1.6g 1.6g
+let zr = real(v(g1))
+let zi = imag(v(g1))
+echo zin_re_ohm = $&zr
+echo zin_im_ohm = $&zi
+.endc
+.end
