@@ -96,3 +96,59 @@ def test_wrong_header_and_missing_file_fail(tmp_path):
 def test_sweep_without_the_parameter_fails(tmp_path):
     path = values_file(tmp_path, ["mu,tt,1.0,,schematic"])
     assert simtable.main(["simtable.py", "--largest", "mu", "lgnd", "1", "0", path]) == 1
+
+
+def write_config(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "s21"\nfigure = "sparams.s21_min_db"\nmin = 10\nunit = "dB"\n'
+                                          '[[spec]]\nname = "nf"\nfigure = "noise.nf_max_db"\nmax = 5\nunit = "dB"\n')
+    (tmp_path / "own.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
+                                       '[[spec]]\nname = "mu_ground"\nfigure = "sparams.mu_min"\nmin = 1.001\n')
+    return str(tmp_path / "own.toml")
+
+
+def test_spec_rows_follow_the_include(tmp_path):
+    assert [r["name"] for r in simtable.spec_rows(write_config(tmp_path))] == ["s21", "nf", "mu_ground"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_by_the_bound_in_either_order(order):
+    records = [("s21", "tt", 14.5, "dB", "x"), ("s21", "ss_hot", 11.6, "dB", "x"),
+               ("nf", "tt", 3.3, "dB", "x"), ("nf", "ss_hot", 4.2, "dB", "x")][::order]
+    assert simtable.worst(records, "s21", {"min": 10}) == (11.6, "ss_hot")
+    assert simtable.worst(records, "nf", {"max": 5}) == (4.2, "ss_hot")
+    assert simtable.worst(records, "mu", {"min": 1}) is None
+
+
+def test_results_table_known(tmp_path):
+    rows = simtable.spec_rows(write_config(tmp_path))
+    extracted = [("s21", "ss_hot", 11.6, "dB", "x"), ("nf", "ss_hot", 4.17, "dB", "x"),
+                 ("mu_ground", "ss_hot_rlow lgnd=0.1n", 1.0061, "", "x")]
+    schematic = [("s21", "ss_hot", 13.68, "dB", "x"), ("s21", "tt", 16.0, "dB", "x")]
+    states = {"s21": "pass", "nf": "pass", "mu_ground": "pass"}
+    lines = simtable.results_table(rows, extracted, schematic, states).splitlines()
+    assert lines[2] == "| s21 | >= 10 dB | 13.68 dB (ss_hot) | 11.6 dB (ss_hot) | pass |"
+    assert lines[3] == "| nf | <= 5 dB | not run | 4.17 dB (ss_hot) | pass |"
+    assert lines[4] == "| mu_ground | >= 1.001 | not run | 1.006 (ss_hot_rlow lgnd=0.1n) | pass |"
+    with pytest.raises(simtable.TableError):
+        simtable.results_table(rows, extracted, schematic, {"s21": "pass"})
+
+
+def test_report_without_spec_items_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"checks": {"lock": {"items": []}}}')
+    with pytest.raises(simtable.TableError):
+        simtable.report_states(str(path))
+    path.write_text("not json")
+    with pytest.raises(simtable.TableError):
+        simtable.report_states(str(path))
+
+
+def test_report_states_with_stretch_notes(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"checks": {"spec": {"items": [{"name": "nf", "status": "pass", "text": ""}, '
+                    '{"name": "s21", "status": "fail", "text": ""}, '
+                    '{"name": "iip3", "status": "fail", "text": "", "pending": "not built"}], '
+                    '"notes": ["stretch row nf_stretch, met on the schematic: 3.27 dB", '
+                    '"stretch row iip3_stretch, missed on the schematic: -11.1 dBm"]}}}')
+    assert simtable.report_states(str(path)) == {"nf": "met", "s21": "missed", "iip3": "open (pending)",
+                                                 "nf_stretch": "met", "iip3_stretch": "missed"}

@@ -2,9 +2,11 @@
 """Tables for doc/ from the spec/values.csv files that `signoff sim` leaves."""
 
 import csv
+import json
 import math
 import re
 import sys
+import tomllib
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -110,22 +112,76 @@ def largest_holding(records, row, param, bound, swept):
     return result
 
 
+def spec_rows(config):
+    """The [[spec]] rows of a configuration and the files it includes, in order."""
+    try:
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{config}: {error}") from error
+    rows = spec_rows(data["include"]) if "include" in data else []
+    return rows + data.get("spec", [])
+
+
+def worst(records, row, spec):
+    """The worst (value, where) of a row's records against its bound; None when there is none."""
+    points = [(value, where) for name, where, value, _, _ in records if name == row]
+    if not points:
+        return None
+    return min(points) if "min" in spec else max(points)
+
+
+def results_table(rows, extracted, schematic, states):
+    """Markdown: each row's limit, its worst figure on the schematic and on the extracted core."""
+    lines = ["| Row | Limit | Schematic, worst | Extracted, worst | State |", "|---|---|---|---|---|"]
+    for spec in rows:
+        name, unit = spec["name"], spec.get("unit", "")
+        if name not in states:
+            raise TableError(f"row {name} has no state in the report")
+        bound = f">= {spec['min']:g}" if "min" in spec else f"<= {spec['max']:g}"
+        cells = []
+        for records in (schematic, extracted):
+            found = worst(records, name, spec)
+            cells.append("not run" if found is None else f"{found[0]:.4g} {unit} ({found[1]})".replace("  ", " "))
+        state = states[name] + (", stretch" if spec.get("stretch") else "")
+        lines.append(f"| {name} | {bound} {unit} | {cells[0]} | {cells[1]} | {state} |".replace("  ", " "))
+    return "\n".join(lines)
+
+
+def report_states(path):
+    """Row name -> status of the spec check in a signoff report.json."""
+    try:
+        with open(path) as handle:
+            spec = json.load(handle)["checks"]["spec"]
+        states = {item["name"]: "open (pending)" if item.get("pending") else {"pass": "met", "fail": "missed"}
+                  .get(item["status"], item["status"]) for item in spec["items"]}
+        # Stretch rows gate nothing and stand among the notes: "stretch row NAME, met ..."
+        for note in spec.get("notes", []):
+            match = re.match(r"stretch row (\w+), (met|missed)\b", note)
+            if match:
+                states[match.group(1)] = match.group(2)
+        return states
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: no spec items ({error})") from error
+
+
 def main(argv):
-    """simtable.py ROW[,ROW...] FILE...   or   simtable.py --largest ROW PARAM BOUND V1,V2,... FILE..."""
+    """simtable.py ROW[,ROW...] FILE...
+    simtable.py --largest ROW PARAM BOUND V1,V2,... FILE...
+    simtable.py --results CONFIG REPORT.json EXTRACTED.csv SCHEMATIC.csv..."""
     try:
         if len(argv) >= 7 and argv[1] == "--largest":
             row, param, bound, swept = argv[2], argv[3], float(argv[4]), argv[5].split(",")
-            records = read_values(argv[6:])
-            result = largest_holding(records, row, param, bound, swept)
+            result = largest_holding(read_values(argv[6:]), row, param, bound, swept)
             print(f"| corner | largest {param} with {row} > {bound:g} | first {param} that misses |")
             print("|---|---|---|")
             for corner, (holding, failing) in result.items():
                 print(f"| {corner} | {holding or 'none'} | {failing or 'none in the sweep'} |")
-            print(f"\nNetlist (signoff's record): {', '.join(sorted({r[4] for r in records}))}.")
+        elif len(argv) >= 6 and argv[1] == "--results":
+            rows = spec_rows(argv[2])
+            print(results_table(rows, read_values([argv[4]]), read_values(argv[5:]), report_states(argv[3])))
         elif len(argv) >= 3 and not argv[1].startswith("-"):
-            records = read_values(argv[2:])
-            print(table(records, argv[1].split(",")))
-            print(f"\nNetlist (signoff's record): {', '.join(sorted({r[4] for r in records}))}.")
+            print(table(read_values(argv[2:]), argv[1].split(",")))
         else:
             raise TableError(main.__doc__)
     except (TableError, ValueError) as error:

@@ -108,3 +108,25 @@ the schematic (no block is drawn yet) and name the run that showed them.
 - Tried and not taken: fewer Cc1 units (10, 8, 6) won 0.1 to 0.2 dB at 2.5 GHz but cost 0.1 to
   0.3 dB of NF at 0.8 GHz, which L2 from 4.0 to 4.5 nH did not win back; 8 Cout units read the
   same S21 but lowered mu at 10 MHz to 1.0025 (ss_hot_rlow), so Cout stays at 12.
+
+## 14. A filter capacitor pair vanished from the first bias draw
+- Seen: LVS of bias (`signoff run signoff/bias.toml`) counted 3 MIM capacitors against the
+  schematic's 5.
+- Cause: Magic's gencell does not place a second copy of an identical generated cell on the spot
+  of the first ("Can't place a cell on an exact copy of itself") and drops the instance silently.
+- Fix: the second copy is generated at another box position before it is moved into place.
+
+## 15. The GDS changed on every build
+- Seen: two builds of the same script gave different GDS bytes.
+- Cause: `gds nodatestamp yes` zeroes only the library's creation date; Magic still stamps each
+  structure with the time of writing.
+- Fix: the layout script sets those structure dates to 1970 after writing, so a build is
+  byte-for-byte repeatable.
+
+## 16. MIM columns of the couple block broke the metal-4 spacing rule
+- Seen: Magic's full DRC on the first couple draw: met4.5b at every column gap.
+- Cause: the bottom-plate contact strip on metal4 sat 0.2 um from the next column's top plate,
+  under the 0.4 um spacing of wide metal4.
+- Fix: 0.3 um more column pitch, with a metal3 fill joining the bottom plates across the gap;
+  the top plates take their via4 on metal4 necks in the row gaps, since Magic allows no contact
+  over the MIM contact layer.
