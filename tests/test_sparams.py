@@ -1,6 +1,7 @@
 """Tests of tools/sparams.py: known answers, worst-point picks both ways, bad inputs, and a
 cross-check of benches/sparams.sp plus tools/sparams.py against ngspice's own .sp analysis."""
 
+import os
 import shutil
 import subprocess
 import sys
@@ -402,7 +403,7 @@ def reference_deck(dut, case, freqs):
         f".include {case}",
         "V1 p1 0 dc 0 ac 1 portnum 1 z0 50",
         "V2 p2 0 dc 0 ac 0 portnum 2 z0 50",
-        f"Xd p1 p2 0 0 0 {dut}",
+        f"Xd p1 p2 0 0 0 0 {dut}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -420,8 +421,9 @@ def run_ngspice(directory, deck, behaviour):
     if behaviour:
         (directory / ".spiceinit").write_text(f"set ngbehavior={behaviour}\n")
     (directory / "deck.sp").write_text(deck)
+    env = {**os.environ, "ROOT": str(ROOT)}     # the bench includes $ROOT/benches/bonds.sp
     res = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=directory, capture_output=True,
-                         text=True, timeout=300, check=False)
+                         text=True, timeout=300, check=False, env=env)
     assert res.returncode == 0, res.stdout + res.stderr
     assert "error" not in (res.stdout + res.stderr).lower(), res.stdout + res.stderr
 

@@ -130,3 +130,11 @@ the schematic (no block is drawn yet) and name the run that showed them.
 - Fix: 0.3 um more column pitch, with a metal3 fill joining the bottom plates across the gap;
   the top plates take their via4 on metal4 necks in the row gaps, since Magic allows no contact
   over the MIM contact layer.
+
+## 17. The S-parameter tests used a five-port amplifier
+- Seen: `tests/test_sparams.py` and the noise-pad test failed after the top gained its sixth pin
+  vssin; the bench tests had been run only with the whole suite, which was not rerun then.
+- Cause: the test cases `tests/cases/sp_twoports.sp` and `noise_pads.sp` stand in for blolad with
+  its old port list, and the sparams bench now includes `$ROOT/benches/bonds.sp`.
+- Fix: the test cases take the port vssin (their port-1 shunts return to it) and the test passes
+  ROOT to ngspice.
