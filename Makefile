@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparams noise twotone power function kick
 
-.PHONY: all bench tests layout layout-plot check lock plots ground-sweep crossings clean
+.PHONY: all bench tests layout layout-plot check lock plots ground-sweep crossings results results-runs results-doc clean
 
 all: check
 
@@ -96,7 +96,41 @@ crossings:
 	{ echo "# Crossings"; echo; \
 	  echo "Made by \`make crossings\` (tools/simtable.py), commit $$(git describe --always --dirty)."; \
 	  echo "The last line of signoff sim: \"$$(tail -n 1 build/crossings/tt_rlow.sparams.log | sed 's/; runs in.*//')\" (so every other block is its extracted layout)."; echo; \
-	  $(PYTHON) tools/simtable.py s21,s11,nf,mu,mu_ground,power,stability build/crossings/*.csv; } > doc/crossings.md
+	  $(PYTHON) tools/simtable.py --corners signoff/extra/crossings.toml s21,s11,nf,mu,mu_ground,power,stability,stability_ground build/crossings/*.csv; } > doc/crossings.md
+
+# The results table (doc/results.md, spliced into README.md between its results marks): every
+# row's worst figure on the schematic (signoff sim --schematic, each bench at every corner) beside
+# the extracted core's (one signoff run), and S21 at the band points on the extracted core.
+S21_POINTS := s21_0g8_db,s21_1g6_db,s21_2g5_db
+results: results-runs results-doc
+
+results-runs: layout
+	rm -rf build/results && mkdir -p build/results
+	@for b in $(BENCHES); do \
+	  signoff sim signoff/blolad.toml $$b --schematic > build/results/$$b.log; \
+	  tail -n 1 build/results/$$b.log | grep -q "^Not a sign-off" || { echo "results: $$b did not run" >&2; exit 1; }; \
+	  cp build/signoff/blolad.sim.$$b/spec/values.csv build/results/$$b.schematic.csv; \
+	done
+	@start=$$(date +%s); signoff run signoff/blolad.toml > build/results/run.log; \
+	echo $$(( $$(date +%s) - start )) > build/results/run.seconds; \
+	tail -n 1 build/results/run.log | grep -q "^SIGNOFF \(PASS\|OPEN\|FAIL\)" || { echo "results: signoff run did not finish" >&2; exit 1; }
+
+# The document alone, from the records in build/results and build/signoff/blolad.
+results-doc:
+	{ echo "# Results"; echo; \
+	  echo "Made by \`make results\` (tools/simtable.py), commit $$(git describe --always --dirty)."; \
+	  echo "Schematic: \`signoff sim signoff/blolad.toml BENCH --schematic\`, each bench at every corner, every block its schematic."; \
+	  echo "Extracted: \`signoff run signoff/blolad.toml\` ($$(cat build/results/run.seconds) s), couple, stage1, stage2 and bias their extracted layouts (C), the ladder and coils schematic; its last line: \"$$(tail -n 1 build/results/run.log)\"."; \
+	  echo "The schematic has no layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge."; \
+	  echo "Worst figure of each row over the corners (and mismatch samples, where the row takes them), with where it fell."; echo; \
+	  $(PYTHON) tools/simtable.py --results signoff/blolad.toml build/signoff/blolad/report.json build/signoff/blolad/spec/values.csv build/results/*.schematic.csv && echo && \
+	  echo "S21 (dB) at 0.8, 1.6 and 2.5 GHz on the extracted core (same run, bench sparams) at tt, the least corner (ss_hot) and the greatest (ff_cold):"; echo; \
+	  $(PYTHON) tools/simtable.py --figures $(S21_POINTS) $(foreach c,tt ss_hot ff_cold,build/signoff/blolad/spec/sparams/$(c)/post.log); \
+	} > build/results/results.md
+	mv build/results/results.md doc/results.md
+	awk -v f=doc/results.md 'BEGIN { while ((getline l < f) > 0) if (l !~ /^# /) t = t l "\n" } \
+	  /<!-- results: make results -->/ { print; printf "%s", t; skip = 1; next } /<!-- end of results -->/ { skip = 0 } !skip' README.md > build/results/README.md
+	grep -q "<!-- end of results -->" build/results/README.md && mv build/results/README.md README.md
 
 clean:
 	rm -rf build

@@ -152,3 +152,43 @@ def test_report_states_with_stretch_notes(tmp_path):
                     '"stretch row iip3_stretch, missed on the schematic: -11.1 dBm"]}}}')
     assert simtable.report_states(str(path)) == {"nf": "met", "s21": "missed", "iip3": "open (pending)",
                                                  "nf_stretch": "met", "iip3_stretch": "missed"}
+
+
+def test_corner_table_joins_settings_and_marks_misses(tmp_path):
+    path = values_file(tmp_path, [
+        "mu,tt,1.0075,,schematic", "mu_ground,tt lgnd=0.1n rgnd=0.05,1.0005,,schematic",
+        "mu,ss_cold_rlow,1.01,,schematic", "mu_ground,ss_cold_rlow lgnd=0.1n rgnd=0.05,1.01,,schematic"])
+    specs = {"mu": {"name": "mu", "min": 1.001}, "mu_ground": {"name": "mu_ground", "min": 1.001}}
+    lines = simtable.table(simtable.read_values([path]), ["mu", "mu_ground"], by_corner=True,
+                           specs=specs).splitlines()
+    assert lines[2] == "| tt | 1.008 | 1 (misses) |"
+    assert lines[3] == "| ss_cold_rlow | 1.01 | 1.01 |"
+
+
+def test_corner_table_row_twice_at_a_corner_fails(tmp_path):
+    path = values_file(tmp_path, ["mu,tt,1.0075,,schematic", "mu,tt lgnd=0.1n,1.0,,schematic"])
+    with pytest.raises(simtable.TableError):
+        simtable.table(simtable.read_values([path]), ["mu"], by_corner=True)
+
+
+def test_results_table_row_without_extracted_record(tmp_path):
+    rows = simtable.spec_rows(write_config(tmp_path))
+    extracted = [("s21", "ss_hot", 11.6, "dB", "x"), ("mu_ground", "tt lgnd=0.1n", 1.0061, "", "x")]
+    states = {"s21": "met", "nf": "met", "mu_ground": "met"}
+    with pytest.raises(simtable.TableError):
+        simtable.results_table(rows, extracted, [], states)
+    states["nf"] = "open (pending)"
+    lines = simtable.results_table(rows, extracted, [], states).splitlines()
+    assert lines[3] == "| nf | <= 5 dB | not run | not run | open (pending) |"
+
+
+def test_log_figures_known_and_missing(tmp_path):
+    for corner, text in (("tt", "s21_0g8_db = 21.54\n  s21_2g5_db = 14.51\n"), ("ss_hot", "s21_0g8_db = 19.8\n")):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "post.log").write_text("Circuit: blolad\n" + text)
+    tt, ss_hot = str(tmp_path / "tt" / "post.log"), str(tmp_path / "ss_hot" / "post.log")
+    lines = simtable.log_figures([tt], ["s21_0g8_db", "s21_2g5_db"]).splitlines()
+    assert lines[2] == "| tt | 21.54 | 14.51 |"
+    with pytest.raises(simtable.TableError):
+        simtable.log_figures([tt, ss_hot], ["s21_0g8_db", "s21_2g5_db"])
+    assert simtable.main(["simtable.py", "--figures", "s21_0g8_db", str(tmp_path / "none" / "post.log")]) == 1

@@ -59,12 +59,25 @@ def split_where(where):
     return corner, params
 
 
-def table(records, rows):
-    """A markdown table: one line per place (corner and settings), one column per row."""
+def holds(value, spec):
+    """Whether a figure meets its row's bound or bounds."""
+    return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+
+
+def table(records, rows, by_corner=False, specs=None):
+    """A markdown table: one line per place (corner and settings), one column per row.
+
+    by_corner: one line per corner, each row's figure wherever it was taken (a row with settings,
+    such as mu_ground's ground bonds, beside the plain ones); a row twice at one corner is an error.
+    specs: {row: spec}; a figure outside its row's bound is marked "(misses)"."""
     places, values, units = [], {}, {}
     for row, where, value, unit, _ in records:
         if row not in rows:
             continue
+        if by_corner:
+            where = split_where(where)[0]
+            if (where, row) in values:
+                raise TableError(f"row {row} twice at {where}")
         if where not in places:
             places.append(where)
         values[(where, row)] = value
@@ -75,7 +88,12 @@ def table(records, rows):
     head = ["where"] + [f"{r} ({units[r]})" if units[r] else r for r in rows]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for where in places:
-        lines.append("| " + " | ".join([where] + [f"{values[(where, r)]:.4g}" for r in rows]) + " |")
+        cells = []
+        for r in rows:
+            value = values[(where, r)]
+            miss = specs is not None and r in specs and not holds(value, specs[r])
+            cells.append(f"{value:.4g}" + (" (misses)" if miss else ""))
+        lines.append("| " + " | ".join([where] + cells) + " |")
     return "\n".join(lines)
 
 
@@ -132,19 +150,48 @@ def worst(records, row, spec):
 
 
 def results_table(rows, extracted, schematic, states):
-    """Markdown: each row's limit, its worst figure on the schematic and on the extracted core."""
+    """Markdown: each row's limit, its worst figure on the schematic and on the extracted core.
+
+    A row with no extracted record is an error unless the report holds it open."""
     lines = ["| Row | Limit | Schematic, worst | Extracted, worst | State |", "|---|---|---|---|---|"]
     for spec in rows:
         name, unit = spec["name"], spec.get("unit", "")
         if name not in states:
             raise TableError(f"row {name} has no state in the report")
         bound = f">= {spec['min']:g}" if "min" in spec else f"<= {spec['max']:g}"
+        if worst(extracted, name, spec) is None and states[name] != "open (pending)":
+            raise TableError(f"row {name} is {states[name]} but has no extracted record")
         cells = []
         for records in (schematic, extracted):
             found = worst(records, name, spec)
             cells.append("not run" if found is None else f"{found[0]:.4g} {unit} ({found[1]})".replace("  ", " "))
         state = states[name] + (", stretch" if spec.get("stretch") else "")
         lines.append(f"| {name} | {bound} {unit} | {cells[0]} | {cells[1]} | {state} |".replace("  ", " "))
+    return "\n".join(lines)
+
+
+def log_figures(paths, names):
+    """Markdown: one line per post.log (labelled by its folder, the corner), one column per figure.
+
+    Reads the bench's 'name = number' lines; a figure missing from a log is an error."""
+    lines = ["| corner | " + " | ".join(names) + " |", "|" + "---|" * (len(names) + 1)]
+    for path in paths:
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise TableError(str(error)) from error
+        found = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, flags=re.M))
+        cells = []
+        for name in names:
+            if name not in found:
+                raise TableError(f"{path}: no figure {name}")
+            value = float(found[name])
+            if not math.isfinite(value):
+                raise TableError(f"{path}: {name} = {found[name]}")
+            cells.append(f"{value:.4g}")
+        corner = path.replace("\\", "/").split("/")[-2]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -168,7 +215,9 @@ def report_states(path):
 def main(argv):
     """simtable.py ROW[,ROW...] FILE...
     simtable.py --largest ROW PARAM BOUND V1,V2,... FILE...
-    simtable.py --results CONFIG REPORT.json EXTRACTED.csv SCHEMATIC.csv..."""
+    simtable.py --results CONFIG REPORT.json EXTRACTED.csv SCHEMATIC.csv...
+    simtable.py --corners CONFIG ROW[,ROW...] FILE...
+    simtable.py --figures NAME[,NAME...] POST.log..."""
     try:
         if len(argv) >= 7 and argv[1] == "--largest":
             row, param, bound, swept = argv[2], argv[3], float(argv[4]), argv[5].split(",")
@@ -180,6 +229,15 @@ def main(argv):
         elif len(argv) >= 6 and argv[1] == "--results":
             rows = spec_rows(argv[2])
             print(results_table(rows, read_values([argv[4]]), read_values(argv[5:]), report_states(argv[3])))
+        elif len(argv) >= 5 and argv[1] == "--corners":
+            specs = {spec["name"]: spec for spec in spec_rows(argv[2])}
+            rows = argv[3].split(",")
+            unknown = [r for r in rows if r not in specs]
+            if unknown:
+                raise TableError(f"{argv[2]} has no rows {unknown}")
+            print(table(read_values(argv[4:]), rows, by_corner=True, specs=specs))
+        elif len(argv) >= 4 and argv[1] == "--figures":
+            print(log_figures(argv[3:], argv[2].split(",")))
         elif len(argv) >= 3 and not argv[1].startswith("-"):
             print(table(read_values(argv[2:]), argv[1].split(",")))
         else:
