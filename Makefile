@@ -1,4 +1,5 @@
-# Blolad: build, benches and checks. Needs ngspice 45, python3 with numpy (pytest for the tests),
+# Blolad: build, benches and checks. Needs ngspice 45, python3 with numpy (pytest for the tests,
+# matplotlib for the plots),
 # and signoff, the project's sign-off tool (only SIGNOFF PASS, its last line, is signed off).
 
 PYTHON  ?= python3
@@ -65,7 +66,7 @@ plots:
 	  signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 > /dev/null || exit 1; \
 	  mkdir -p build/plots/$$c && cp -r build/signoff/blolad.sim.$$b/spec/$$b/$$c build/plots/$$c/$$b; \
 	done; done
-	PLOT_RUN="make plots, commit $$(git rev-parse --short HEAD)" $(PYTHON) tools/plots.py doc/plots build/plots
+	PLOT_RUN="make plots, commit $$(git describe --always --dirty), extracted core" $(PYTHON) tools/plots.py doc/plots build/plots
 
 # Ground bond sweep: 0 to 1 nH in each ground bond (50 mohm) at tt and ff_cold, bench sparams;
 # doc/ground_sweep.md gives the largest inductance that keeps mu above 1. signoff sim exits 1 when a
@@ -95,7 +96,8 @@ crossings:
 	done; done
 	{ echo "# Crossings"; echo; \
 	  echo "Made by \`make crossings\` (tools/simtable.py), commit $$(git describe --always --dirty)."; \
-	  echo "The last line of signoff sim: \"$$(tail -n 1 build/crossings/tt_rlow.sparams.log | sed 's/; runs in.*//')\" (so every other block is its extracted layout)."; echo; \
+	  echo "The last line of signoff sim: \"$$(tail -n 1 build/crossings/tt_rlow.sparams.log | sed 's/; runs in.*//')\" (so every other block is its extracted layout)."; \
+	  echo "Benches sparams, noise, power and kick, one run each; settings in signoff/extra/crossings.toml; a figure outside its row's limit is marked (misses)."; echo; \
 	  $(PYTHON) tools/simtable.py --corners signoff/extra/crossings.toml s21,s11,nf,mu,mu_ground,power,stability,stability_ground build/crossings/*.csv; } > doc/crossings.md
 
 # The results table (doc/results.md, spliced into README.md between its results marks): every

@@ -37,7 +37,7 @@ def main(argv):
 
     os.makedirs(out, exist_ok=True)
     names = corners(root)
-    stamp = f"schematic, signoff sim at each corner; tools/plots.py ({os.environ.get('PLOT_RUN', 'make plots')})"
+    stamp = f"signoff sim at each corner; tools/plots.py ({os.environ.get('PLOT_RUN', 'make plots')})"
 
     fig, (a21, a11) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for c in names:

@@ -1,0 +1,179 @@
+Design review
+=============
+
+Each finding of the design reviews, with its failing case, its severity, the fix (or the reason
+for none) and the test or run that covers it today. Severity: *high* where a binding row would
+fail, *medium* where a row would pass for the wrong reason or without margin, *low* for an error in
+the plan that no row would show. Figures named "extracted" come from ``make results`` (``doc/results.md``: one ``signoff run
+signoff/blolad.toml`` with couple, stage1, stage2 and bias extracted, the ladder and coils
+schematic, at b5a693a with only documents and tests changed), worst over the six corners.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A ladder with its -3 dB points on the band edges gives S11 = -3 dB at 0.8 and 2.5 GHz.
+     - high
+     - Return-loss point on the edges (Omega = 0.62), then L1 11.3 nH and C1 0.81 pF against the corners.
+     - Row ``s11`` at every corner; ``sparams`` has both edges as points. Extracted: S11 at most -9.99 dB (ss_hot_rlow).
+   * - R2
+     - Stage 1's pole is pinned inside the band by the match, so S21 tilts down by 6 dB and the
+       top edge sets the gain.
+     - high
+     - S21 budgeted from 2.5 GHz; gm1, gm2 raised, Lpk 6.8 nH; CF and CL1 re-centred on the layout
+       loads.
+     - Row ``s21`` at every corner, ss_hot_rlow_chigh included; README shows 0.8, 1.6 and 2.5 GHz. Extracted: S21 at least 11.60 dB (ss_hot, at 2.5 GHz); at tt 21.54, 17.97 and 14.51 dB at
+       0.8, 1.6 and 2.5 GHz.
+   * - R3
+     - Eq. 1 used outside its range misses the Miller resistance and C2.
+     - medium
+     - Sizes and the model use eq. 9 with Cpi1 in parallel.
+     - ``tests/test_miller.py`` (eq. 9 against ngspice AC of ``tests/cases/miller_stage1.sp``); row
+       ``model_s21`` waits on the model (``signoff/pending``).
+   * - R4
+     - Coil loss at 0.8 GHz was half counted and never cascaded: NF near 4.9 dB at 85 C.
+     - high
+     - L1 11.3 nH, Rf 29 kohm, M1 at gm/Id 13; the source resistor held at 290 K.
+     - Row ``nf`` at every corner. Extracted: NF at most 4.17 dB (ss_hot).
+   * - R5
+     - The corners did not bound gain, match or noise.
+     - high
+     - Five locked corners plus ss_hot_rlow_chigh; the other crossings run once.
+     - ``signoff/blolad.toml`` corners; ``make crossings`` (``doc/crossings.md``).
+   * - R6
+     - The model's IIP3 left out the cascade's second-order term and was never held against the
+       transistors.
+     - medium
+     - Two-tone on transistors at tt now; the model and its transistor check come with it.
+     - Row ``iip3_schematic`` (two-tone at tt). Extracted: -11.08 dBm at tt. The model, row ``iip3`` and the transistor
+       two-tones at ff_cold and ss_hot_rlow are open (``model``, ``iip3-transistor-corners``).
+   * - R7
+     - mu falls below 1 near stage 2's drain resonance.
+     - high
+     - Rd, about 500 ohm across Lpk, in stage 2.
+     - Rows ``mu`` and ``mu_ground`` at every corner. Extracted: mu at least 1.006 (ss_hot_rlow), 1.006 with the ground bonds too.
+   * - R8
+     - mu > 1 does not prove that the terminated amplifier has no unstable pole.
+     - high
+     - Bench ``kick``: real-edge kicks at port 1, g1 and g2.
+     - Rows ``stability`` and ``stability_ground`` at every corner. Extracted: ringing at most -85.4 dB (ss_hot), -86.5 dB with the ground bonds.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Each drawn block would pass its own row while the joined amplifier misses S21 at 2.5 GHz.
+     - high
+     - Every drawn block's ``[[cell]]`` in ``signoff/blolad.toml`` has ``layout`` and
+       ``parasitics = "c"``: every locked row runs on the extracted core, only the ladder and coils
+       schematic.
+     - Every locked row in ``signoff run signoff/blolad.toml``. Extracted: SIGNOFF OPEN with every transistor row met at every corner; only iip3 and
+       model_s21 open, which wait on the model.
+   * - C2
+     - Slow, hot, res low and cap high, the least top-edge gain, was never simulated.
+     - high
+     - A sixth corner ``ss_hot_rlow_chigh``.
+     - Every row at that corner. Extracted there: S21 12.01 dB, S11 -11.88 dB, NF 4.05 dB, mu 1.0097.
+
+Errors in the plan found while building
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Eq. 1 reads R 31 % high already at 0.1 GHz (Cpi1 in series, a missing A/(1 + A)).
+     - medium
+     - Eq. 9 with Cpi1 in parallel.
+     - ``tests/test_miller.py``.
+   * - P2
+     - C2 from eq. 9 moves about 4 times across the band, not a constant 3.1 pF.
+     - medium
+     - The ladder is tuned on the whole network.
+     - Row ``s11`` at every corner.
+   * - P3
+     - L2's NF term at 0.8 GHz was budgeted at 0.3; it is 0.18.
+     - low
+     - Budget corrected in the plan.
+     - Row ``nf``; ``tests/test_miller.py`` (coil terms against .noise of a linear network).
+   * - P4
+     - The NF bound cannot equal ``.noise`` per frequency: eq. 10 sits 0.3 to 1.6 dB above it.
+     - medium
+     - The bound is compared as a bound (within 2 dB at both edges), the linear-model NF point by
+       point.
+     - Not built: ``nf-bound`` in ``signoff/pending``.
+   * - P5
+     - The bias settles through Cc1, Rf1 and Rb1 in 1.5 to 2.2 us, not through its RC filter.
+     - medium
+     - Benches read the bias 10 us after the supply ramp.
+     - Benches ``power`` and ``function`` (their two-window settling check).
+
+Review of the layout, model and NF-bound plan
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The node loads of a first draw take S21 at 2.5 GHz at ss_hot from 10.87 to 9.5-9.8 dB.
+     - high
+     - Loads put into the top first (9.82 dB seen), then CF 0.29 -> 0.23 pF and CL1 1.25 -> 0.74 pF;
+       once drawn, the extraction carries the loads and CF 0.19 pF, CL1 0.59 pF are re-centred on
+       it (``doc/failures.md`` 13).
+     - Row ``s21`` on the extracted core at every corner. Extracted: S21 at 2.5 GHz at ss_hot 11.60 dB.
+   * - L2
+     - The input shunt raises NF at 2.5 GHz: ss_hot 4.12 -> 4.8 dB there.
+     - high
+     - The same re-centring; NF checked at every band point.
+     - Row ``nf`` on the extracted core at every corner. Extracted: NF at most 4.17 dB (ss_hot).
+   * - L3
+     - M1's gate resistance (2.3-3.9 ohm) is invisible to a capacitance-only extraction and to
+       .noise.
+     - medium
+     - The top carries M1's drawn gate resistance as a series resistor at g1, from the figure that
+       the layout script prints.
+     - Row ``nf`` with ``RgM1`` in ``blocks/blolad.sp``. Drawn with gates contacted at both ends: 0.90 ohm (``make layout`` prints it).
+   * - L4
+     - 20 pH between the IP's vss and the ports' ground gives mu 0.91; 1 nH oscillates.
+     - high
+     - The ladder's shunt returns to its own pin ``vssin``; the vss pad lands on M2's source and the
+       other blocks reach it in a star; Rd across Lpk.
+     - Rows ``mu_ground`` and ``stability_ground`` at every corner (0.1 nH and 50 mohm in each
+       bond); ``make ground-sweep`` (``doc/ground_sweep.md``). Extracted: mu_ground at least 1.006, ringing -86.5 dB; the largest bond inductance that keeps
+       mu above 1 is 0.125 nH at tt and ff_cold.
+   * - L5
+     - The NF-bound check as first written could not pass or fail for the right reasons.
+     - medium
+     - Like with like: the bound on the extracted input network, the linear model within 0.3 dB,
+       the bound within 2 dB at both edges.
+     - Not built: ``nf-bound`` in ``signoff/pending``.

@@ -7,93 +7,148 @@ series R and C are the Miller impedance of the first stage through Cgd1 plus a M
 capacitor CF (capacitive shunt-shunt feedback; "Design Trade-offs and Limitations of a LC-Ladder and
 Capacitive Feedback LNA", sections 3.1 and 4). Two common-source stages of nfet_01v8, kit poly
 resistors and MIM capacitors; the coils are lumped models with Q = 10 at 1.6 GHz, outside the core.
+Blolad has no logic: no digital block, no Liberty view.
 
 ```
-                        vdd                               vdd
-                         │                                 │
-                        RL1  4 x res_high_po              Lpk  6.8 nH coil, off core
-                         │                                 │ pk
-               ┌── CF ───┤ d1 ── CL1 ── vss               RL2  6 x res_high_po, 51 Ω
-               │         │                                 │
- rfin ─L2─Cc1──┴─ g1 ──┤M1         d1 ─Cc2─┬─ g2 ──┤M2 ────┴ d2 ─Cout─ rfout
-   │           │         │                 │         │
- L1 ∥ C1      Rf1       vss               Rf2       vss
-   │           │                           │
-  vss         vb1 ◄──────── bias ────────► vb2        bias ◄── iref (100 µA)
+                            vdd                         vdd
+                             │                           │
+                            RL1 4 x res_high_po         Lpk ∥ Rd  6.8 nH coil off core, Rd ~500 Ω
+                             │                           │ pk
+                     ┌─ CF ──┤ d1 ── CL1 ── vss         RL2 6 x res_high_po, 51 Ω
+                     │       │                           │
+ rfin ─L2─Cc1─┬─RgM1─┴─ g1 ─┤M1   d1 ─Cc2─┬─ g2 ─┤M2 ────┴ d2 ─Cout─ rfout
+   │          │              │             │        │
+ L1 ∥ C1     Rf1            vss           Rf2      vss  (pad on M2's source: the star)
+   │          │                            │
+ vssin       vb1 ◄──────── bias ─────────► vb2      bias ◄── iref (100 µA)
 ```
 
-| Block | File | Holds |
-|---|---|---|
-| input ladder | `blocks/ladder.sp` | L1 11.3 nH ∥ C1 0.81 pF shunt at rfin, L2 4.2 nH series |
-| coupling and gate feed | `blocks/couple.sp` | Cc1 29 pF, Cc2 3.4 pF, Cout 20.4 pF (MIM); Rf1, Rf2 29 kΩ (res_high_po) |
-| first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm), 5.4 mA; RL1 178 Ω; CF 0.29 pF; CL1 1.25 pF |
-| second stage | `blocks/stage2.sp` | M2 169 × (2 µm / 0.15 µm), 6.1 mA; RL2 51 Ω; local decoupling |
-| bias | `blocks/bias.sp` | 4-finger diode replica of the M1/M2 unit with dummies, two RC gate filters |
-| coil model | `blocks/coil.sp` | L with series R = 2π·1.6 GHz·L/10 |
-| top | `blocks/blolad.sp` | the five blocks and Lpk; ports `rfin rfout iref vdd vss` |
+## Ports
 
-Each device carries the reason for its size beside it. Every figure below is from the schematic
-(transistors, no layout yet: no block is drawn) unless it says model; nothing is from an extracted
-layout yet.
+| Port | What |
+|---|---|
+| rfin | RF input, 50 Ω, DC-blocked by Cc1 |
+| rfout | RF output, 50 Ω, DC-blocked by Cout |
+| iref | bias reference, 100 µA sunk into the replica |
+| vdd | 1.8 V supply (1.62 to 1.98 V) |
+| vss | core ground; its pad lands on M2's source bus, the ground star |
+| vssin | the input ladder's shunt return (L1 ∥ C1), its own pin beside rfin (design review L4) |
+
+Both grounds are pins so that stage 2's output current never returns through the input's ground.
+
+## Blocks
+
+| Block | File | Holds | Drawn |
+|---|---|---|---|
+| input ladder | `blocks/ladder.sp` | L1 11.3 nH ∥ C1 0.81 pF shunt at rfin, L2 4.2 nH series | no: coils off core |
+| coupling and gate feed | `blocks/couple.sp` | Cc1 16 × 30×30 µm MIM ≈ 30 pF, Cc2 2 × 29×29 µm ≈ 3.4 pF, Cout 12 × 29×29 µm ≈ 20.4 pF; Rf1, Rf2 29 kΩ (res_high_po) | yes |
+| first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm), 5.4 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF; CL1 17×17 µm ≈ 0.59 pF | yes |
+| second stage | `blocks/stage2.sp` | M2 169 × (2 µm / 0.15 µm), 6.1 mA; RL2 6 legs ≈ 51 Ω; Rd ≈ 500 Ω across Lpk; local decoupling | yes |
+| bias | `blocks/bias.sp` | 4-finger diode replica of the M1/M2 unit with dummies, two RC gate filters | yes |
+| coil model | `blocks/coil.sp` | L with series R = 2π·1.6 GHz·L/10 | no |
+| top | `blocks/blolad.sp` | the five blocks and Lpk; the ground star and supply straps as series L and R; inter-block wires; M1's drawn gate resistance RgM1 0.9 Ω | — |
+
+Each device carries the reason for its size beside it. CF and CL1 are smaller than the first
+schematic's (0.29 and 1.25 pF) by what the drawn blocks add at g1 and d1 (design review L1). The
+top keeps, as estimates, what no block's extraction holds: the ground and supply straps from the
+floorplan (about 1 nH/mm), the wires between blocks and M1's gate resistance, which the layout
+script prints from the drawn finger and strap geometry (`make layout`: M1 Rg = 0.90 Ω, M2 1.06 Ω)
+and which a capacitance-only extraction never shows.
+
+## Layout
+
+`layout/core.tcl` draws couple, stage1, stage2 and bias as separate cells with the kit's
+generators through Magic (`make layout`, GDS into `build/gds/`, never committed): M1 and M2 with
+shared drains, gates contacted at both ends, guard rings and substrate ties; the bias replica in
+the same orientation as the stages' unit, with dummies; MIM bottom plates toward the node that
+tolerates them; resistor legs sized for their current; every port labelled on metal in the top
+cell. Each drawn block has its own analog configuration, `signoff/{couple,stage1,stage2,bias}.toml`
+(DRC, LVS, extraction and one row with a bench that loads the block with its neighbours), and
+`signoff/blolad.toml` simulates their extracted netlists (C) in every bench.
+
+![The four drawn blocks](doc/plots/layout.png)
+
+(`make layout-plot`, tools/layout_png.py, from the built GDS.)
 
 ## Results
 
-From `signoff run signoff/blolad.toml` (the test command below, `.ci/run` on a clean clone at
-commit bd68e83; the same figures as at 241865c, the circuit unchanged between them): every bench at the five locked corners plus the
-crossing ss_hot_rlow_chigh (ss, 1.62 V, 85 C, resistors low, MIM high), and ten mismatch samples
-at tt. "Worst" is the worst corner's figure.
+<!-- results: make results -->
 
-| Row | Limit | tt | Worst (corner) | From | State |
-|---|---|---|---|---|---|
-| S21, least 0.8–2.5 GHz | ≥ 10 dB | 14.18 dB | 10.86 dB (ss_hot) | schematic | met |
-| S11, most in band | ≤ -6 dB | -12.50 dB | -9.63 dB (ss_hot_rlow) | schematic | met |
-| Noise figure, most in band (50 Ω source at 290 K) | ≤ 5 dB | 3.38 dB | 4.35 dB (ss_hot) | schematic | met |
-| IIP3, model, every corner | ≥ -15 dBm | — | — | model | not built (pending) |
-| IIP3, two-tone transient at tt | ≥ -15 dBm | -11.34 dBm | tt only | schematic | met |
-| mu, least 10 MHz–20 GHz | > 1 (1.001) | 1.0076 | 1.0056 (ss_hot_rlow, at 10 MHz) | schematic | met |
-| Supply power at tt, reference included | ≤ 42 mW | 20.92 mW | tt only | schematic | met |
-| Model S21 at 1.6 GHz against transistors | within 1 dB | — | — | model | not built (pending) |
-| Ringing after kicks, 15–20 ns | ≤ -40 dB | -89.3 dB | -85.3 dB (ss_hot) | schematic | met |
-| Function at tt (transient from a supply ramp, tones at 0.8/1.6/2.5 GHz) | ≥ 10 dB | 14.17 dB | tt only | schematic | met |
-| Function, every corner | ≥ 10 dB | 14.17 dB | 10.86 dB (ss_hot) | schematic | met |
-| S21 under mismatch, 10 samples at tt | ≥ 10 dB | — | 13.56 dB (sample 6) | schematic | met |
-| Stretch: NF at tt | 3.5 dB | 3.38 dB | tt only | schematic | met (gates nothing) |
-| Stretch: IIP3 two-tone at tt | -10 dBm | -11.34 dBm | tt only | schematic | missed (gates nothing) |
+Made by `make results` (tools/simtable.py), commit b5a693a-dirty.
+Schematic: `signoff sim signoff/blolad.toml BENCH --schematic`, each bench at every corner, every block its schematic.
+Extracted: `signoff run signoff/blolad.toml` (382 s), couple, stage1, stage2 and bias their extracted layouts (C), the ladder and coils schematic; its last line: "SIGNOFF OPEN blolad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals".
+The schematic has no layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge.
+Worst figure of each row over the corners (and mismatch samples, where the row takes them), with where it fell.
 
-S21 across the band (bench `sparams`, schematic; the gain tilts down by design, design review R2):
+| Row | Limit | Schematic, worst | Extracted, worst | State |
+|---|---|---|---|---|
+| s21 | >= 10 dB | 13.68 dB (ss_hot) | 11.6 dB (ss_hot) | met |
+| s11 | <= -6 dB | -7.843 dB (ss_hot_rlow) | -9.989 dB (ss_hot_rlow) | met |
+| nf | <= 5 dB | 4.368 dB (ss_hot) | 4.167 dB (ss_hot) | met |
+| iip3 | >= -15 dBm | not run | not run | open (pending) |
+| iip3_schematic | >= -15 dBm | -11.93 dBm (tt) | -11.08 dBm (tt) | met |
+| mu | >= 1.001 | 1.006 (ss_hot_rlow) | 1.006 (ss_hot_rlow) | met |
+| power | <= 42 mW | 20.87 mW (tt) | 20.87 mW (tt) | met |
+| model_s21 | <= 1 dB | not run | not run | open (pending) |
+| stability | <= -40 dB | -86.74 dB (ss_hot_rlow) | -85.43 dB (ss_hot) | met |
+| function_tt | >= 10 dB | 16.75 dB (tt) | 14.51 dB (tt) | met |
+| function | >= 10 dB | 13.68 dB (ss_hot) | 11.59 dB (ss_hot) | met |
+| s21_mismatch | >= 10 dB | 16.11 dB (tt sample 9) | 14.13 dB (tt sample 2) | met |
+| nf_stretch | <= 3.5 dB | 3.449 dB (tt) | 3.271 dB (tt) | met, stretch |
+| iip3_stretch | >= -10 dBm | -11.93 dBm (tt) | -11.08 dBm (tt) | missed, stretch |
+| mu_ground | >= 1.001 | 1.006 (ss_hot_rlow lgnd=0.1n rgnd=0.05) | 1.006 (ss_hot_rlow lgnd=0.1n rgnd=0.05) | met |
+| stability_ground | <= -40 dB | -86.79 dB (ss_hot_rlow lgnd=0.1n rgnd=0.05) | -86.48 dB (ss_hot lgnd=0.1n rgnd=0.05) | met |
 
-| Corner | 0.8 GHz | 1.6 GHz | 2.5 GHz |
+S21 (dB) at 0.8, 1.6 and 2.5 GHz on the extracted core (same run, bench sparams) at tt, the least corner (ss_hot) and the greatest (ff_cold):
+
+| corner | s21_0g8_db | s21_1g6_db | s21_2g5_db |
 |---|---|---|---|
-| tt | 20.41 dB | 17.03 dB | 14.18 dB |
-| ss_hot (least) | 17.11 dB | 13.63 dB | 10.86 dB |
-| ff_cold (most) | 23.28 dB | 19.28 dB | 16.27 dB |
+| tt | 21.54 | 17.97 | 14.51 |
+| ss_hot | 18.59 | 14.92 | 11.6 |
+| ff_cold | 24.55 | 20.38 | 16.89 |
+<!-- end of results -->
 
-(`signoff sim signoff/blolad.toml sparams --corner C --samples 0`, commit 4b125a2.) Curves at
-every corner: `docs/plots/sparams.png` and `docs/plots/nf.png`, made by `make plots`
-(tools/plots.py, schematic, commit d55e0cb blocks, which hold the same sizes as now).
+Between the marks above, the table is generated by `make results` (also `doc/results.md`). On a
+real ground, with 0.1 nH and 50 mΩ in each ground bond, the row `mu_ground` holds at every corner;
+the largest bond inductance that keeps mu above 1 is 0.125 nH at tt and at ff_cold
+(`make ground-sweep`, `doc/ground_sweep.md`, extracted core). The crossings that the
+specification's ranges allow beyond the corners meet every row (`make crossings`,
+`doc/crossings.md`, extracted core). Curves at every corner: `doc/plots/sparams.png` and
+`doc/plots/nf.png` (`make plots`, tools/plots.py). Design review findings and what covers each:
+`doc/design_review.rst`; design failures met while building: `doc/failures.md`.
 
-What is not met or not built yet stands in `signoff/pending` (the model, the layout of the four
-core blocks, two of the three planted faults, the NF bound against the whole circuit, the
-datasheet, the crossings), which CI prints.
+The row mu is "mu > 1" in the specification; signoff judges it against 1.001, so that a figure
+that equals 1 within the simulation's accuracy does not pass. signoff labels a figure "on the
+schematic" whenever the ladder is a netlist; with `layout` and `parasitics = "c"` on the four
+drawn cells, every bench of `signoff run signoff/blolad.toml` runs their extractions.
+
+What is not met or not built yet stands in `signoff/pending` (the model and its rows iip3 and
+model_s21, the model fault, the transistor two-tones at the extreme corners, the NF bound against
+the whole circuit, the datasheet), which CI prints.
 
 ## Commands
 
-The project needs ngspice 45, python3 with numpy and pytest, and `signoff`, the project's sign-off
-tool (on this kind of machine). **Only SIGNOFF PASS, the last line of `signoff run`, is signed off**;
+The project needs ngspice 45, Magic with the sky130A kit under PDK_ROOT, Netgen, KLayout's python
+module (for the plot), python3 with numpy and pytest, and `signoff`, the project's sign-off tool
+(on this kind of machine). **Only SIGNOFF PASS, the last line of `signoff run`, is signed off**;
 SIGNOFF OPEN means that every failing item is on the pending list.
 
 - Main job, every bench once at the typical corner, printing its figures: `make bench`
 - Tests (the README's test command, which CI runs): `make check` — the measurement code's tests
-  (`make tests`, pytest), then `signoff run` whole on each configuration in `signoff/`, then the
-  pending list; it fails on SIGNOFF FAIL or ERROR.
+  (`make tests`, pytest), the layout (`make layout`), then `signoff run` whole on each
+  configuration in `signoff/`, then the pending list; it fails on SIGNOFF FAIL or ERROR.
+- The drawn core: `make layout` (GDS, and the gate resistances it prints), `make layout-plot`.
+- Records outside CI: `make results`, `make ground-sweep`, `make crossings`, `make plots`.
 
-One bench at one corner while working: `signoff sim signoff/blolad.toml BENCH --corner tt`
-(benches: sparams, noise, twotone, power, function, kick).
+The benches (`benches/`, plain ngspice decks) run through `signoff`, which supplies `{vdd}`,
+`$ROOT`, the kit's models at each corner and the cells, schematic or extracted. One bench at one
+corner while working: `signoff sim signoff/blolad.toml BENCH --corner tt` (benches: sparams, noise,
+twotone, power, function, kick).
 
 ## Layout of the repository
 
-`blocks/` one subcircuit a file · `benches/` plain ngspice decks · `tools/` measurement code
-(S-parameters and mu, noise figure, spectra and IIP3, tone gain, ringing, the Miller input and
-NF bound, plots) · `tests/` (`cases/` inputs the project writes, `faults/` planted bugs) ·
-`signoff/` configuration, the locked limits copy and the pending list · `docs/` review table,
-design-failure notes, plots · `Makefile` · `.ci/run`.
+`blocks/` one subcircuit a file · `benches/` plain ngspice decks · `layout/` the core's layout
+script · `tools/` measurement code (S-parameters and mu, noise figure, spectra and IIP3, tone gain,
+ringing, the Miller input and NF bound, tables, plots) · `tests/` (`cases/` inputs the project
+writes, `faults/` planted bugs) · `signoff/` configurations, the locked limits copy and the pending
+list · `doc/` review table, results, records, design-failure notes, plots · `Makefile` · `.ci/run`.
