@@ -1,13 +1,8 @@
 * noise: noise figure of blolad from a 50-ohm source at 290 K, 0.8 to 2.5 GHz in 10 MHz steps
-* The source resistor Rs is held at 290 K while the circuit sits at the corner temperature.
-* ngspice 45 takes the noise temperature of a resistor given an instance temp as that temp plus
-* its model's tnom in Celsius (27 by default, so temp=16.85 alone would be 317 K): the model
-* rs290 sets tnom=0, so Rs is at exactly 290 K (no tc, so still 50 ohm).
-* The load RL is noiseless (noisy=0): the noise figure counts the noise that the amplifier
-* delivers to its load, not the load's own.
-* inoise_spectrum is the output noise referred to the source EMF Vs; it holds Rs's own noise, so
-* tools/noisefig.py takes NF = 10*log10(inoise^2 / (4*k*290*50)).
-* .noise needs the default sparse solver (KLU does not support it).
+* Rs at 290 K while the circuit sits at the corner: ngspice takes an instance temp plus the model's
+* tnom in Celsius, so rs290 has tnom=0. RL is noiseless (noisy=0).
+* NF = 10 log10(inoise^2 / (4 k 290 50)), inoise referred to the source EMF (tools/noisefig.py).
+* Default sparse solver: KLU does not support .noise.
 .include $ROOT/blocks/blolad.sp
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u

@@ -1,10 +1,7 @@
 * power: supply power at the settled bias, reference included
-* vdd rises from 0 over 100 ns (a real edge); the 100 uA reference is a current source from vdd
-* with 1 Mohm beside it, so its draw comes from the same supply and is counted. The slowest pole
-* of the bias is Cc1 (~ 30 pF) charging through Rf1 + Rb1 (~ 50 kohm), ~ 1.5 to 2.2 us over the
-* corners: the average is taken over 14 to 15 us, more than 6 time constants after the ramp.
-* p_mw = vdd * mean supply current, in mW. Also printed (informative): the gate bias vb_v and
-* the drains of M1 and M2 (vd1_v, vd2_v), whose VDS less VDsat is the stages' headroom.
+* Ramp 100 ns; the reference is a current source from vdd, so its draw is counted. Average over
+* 14-15 us, more than 6 time constants of the bias settling (Cc1 through Rf1 + Rb1, review P5).
+* Also printed: gate bias vb_v and the drains vd1_v, vd2_v (stage headroom).
 .include $ROOT/blocks/blolad.sp
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Iref vdd iref 100u

@@ -1,10 +1,7 @@
 * sparams: two-port S-parameters of blolad with 50-ohm ports, 10 MHz to 20 GHz
-* Port k is an EMF ek (DC 0) behind 50 ohm into pk. Run 1 drives port 1 with AC 1 and ends
-* port 2 in its 50 ohm; run 2 is the reverse (alter between the sweeps). Each run is two
-* sweeps: a log sweep, 100 points a decade, whose ends are 10 MHz and 20 GHz, and a linear sweep
-* in 10 MHz steps over the band, which holds 0.8, 1.6 and 2.5 GHz as points.
-* wrdata writes the EMFs and port voltages; tools/sparams.py takes S11 = 2*V1/E1 - 1,
-* S21 = 2*V2/E1 (run 1), S22 = 2*V2/E2 - 1, S12 = 2*V1/E2 (run 2), and mu.
+* Port k: an EMF ek behind 50 ohm into pk; run 1 drives port 1, run 2 port 2 (alter). Each run: a
+* log sweep (100 a decade) and a 10 MHz linear sweep over the band, which holds 0.8, 1.6, 2.5 GHz.
+* tools/sparams.py: S11 = 2 V1/E1 - 1, S21 = 2 V2/E1, S22 = 2 V2/E2 - 1, S12 = 2 V1/E2, and mu.
 .include $ROOT/blocks/blolad.sp
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u

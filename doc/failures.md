@@ -138,3 +138,23 @@ the schematic (no block is drawn yet) and name the run that showed them.
   its old port list, and the sparams bench now includes `$ROOT/benches/bonds.sp`.
 - Fix: the test cases take the port vssin (their port-1 shunts return to it) and the test passes
   ROOT to ngspice.
+
+## 18. Transient benches that read the wrong gain or IIP3
+Evidence moved here from the bench headers; schematic runs at tt unless named.
+- function, tone level: at -40 dBm a tone, second-order products landed on the tones
+  (1.6 = 2 x 0.8 GHz, 0.8 = 1.6 - 0.8 GHz) and their rectified part moved the bias: the gains
+  read up to 0.05 dB off an AC run and moved 0.01 dB between the two windows. Fix: -60 dBm,
+  which agrees with AC within 0.01 dB.
+- function, step control: with the default tolerances ngspice took ~50 ps steps once the tones
+  ran and read 0.6 dB low at 2.5 GHz. Fix: reltol 1e-5 with trtol 1 (~5 ps steps), within
+  0.003 dB of fixed 2.5 ps steps from the operating point; tmax 10 ns keeps the ramp fast.
+- function, settling: in ramp runs the supply current settled in ~1.8 us at tt and ~2.3 us at
+  ff_cold; at 10 us it was within 0.15 % of its final value at every corner (d1 within 1.3 mV).
+- twotone, level: IIP3 moved 0.06 dB from -30 to -40 dBm tones and 0.02 dB from -35 to -40 dBm;
+  -35 dBm is 20 dB below the -15 dBm row, so the post's 15 dB back-off holds down to -20 dBm. The
+  empty bins beside IM3 (1.35, 1.45, 1.95, 2.05 GHz) read at least 35 dB below it at both levels.
+- twotone, sampling: tmax = tstep = 2.5 ps and linearize put the run on a uniform grid (error
+  below 1.2e-4 of a tone at 2 GHz); 1 ps steps moved IIP3 by 0.0004 dB. The tones are plain SINs
+  from zero phase at t = 0, in series, so no step is applied.
+- kick: a port-2 kick filled the 15-20 ns window with Cout's first-order tail into the two
+  50-ohm ends (about 2 ns), which is not a loop; the output stage's loops are kicked through g2.
