@@ -1,0 +1,55 @@
+"""Tests of tools/datasheet.py: a known table, a missing run or figure and a nan fail."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import datasheet  # noqa: E402
+
+COLUMNS = [("S21 1.6 GHz (dB)", "sparams", "s21_1g6_db"), ("p (mW)", "power", "p_mw")]
+
+
+def write_run(root, bench, corner, name, text):
+    folder = root / bench / corner
+    folder.mkdir(parents=True)
+    (folder / name).write_text(text)
+
+
+def test_known_table_reads_post_and_run_logs(tmp_path):
+    for corner, s21, p in (("tt", "17.97", "2.08733e+01"), ("ss_hot", "14.92", "2.0e+01")):
+        write_run(tmp_path, "sparams", corner, "post.log", f"s21_min_db = 11.6\ns21_1g6_db = {s21}\n")
+        write_run(tmp_path, "power", corner, "run.log",
+                  f"iavg                =  -1.159629e-02 from=  1.4e-05 to=  1.5e-05\np_mw                =  {p}\n")
+    lines = datasheet.table(str(tmp_path), ["tt", "ss_hot"], COLUMNS).splitlines()
+    assert lines[0] == "| corner | S21 1.6 GHz (dB) | p (mW) |"
+    assert lines[2] == "| tt | 17.97 | 20.87 |"
+    assert lines[3] == "| ss_hot | 14.92 | 20 |"
+
+
+@pytest.mark.parametrize("power_text", [None, "p_w = 0.02\n", "p_mw = nan\n", "p_mw is 20\n"])
+def test_missing_or_unreadable_figure_fails(tmp_path, power_text):
+    write_run(tmp_path, "sparams", "tt", "post.log", "s21_1g6_db = 17.97\n")
+    if power_text is not None:
+        write_run(tmp_path, "power", "tt", "run.log", power_text)
+    with pytest.raises(datasheet.SheetError):
+        datasheet.table(str(tmp_path), ["tt"], COLUMNS)
+
+
+def test_command_line_fails_on_a_missing_folder(tmp_path):
+    assert datasheet.main(["datasheet.py", "sparams", str(tmp_path), "tt"]) == 1
+    assert datasheet.main(["datasheet.py", "nokind", str(tmp_path), "tt"]) == 2
+
+
+def test_splice_replaces_between_the_marks_only():
+    text = "a\n<!-- generated: bias -->\nold\n<!-- end of bias -->\nb\n"
+    assert datasheet.splice(text, "bias", "| new |\n") == "a\n<!-- generated: bias -->\n| new |\n<!-- end of bias -->\nb\n"
+
+
+@pytest.mark.parametrize("text", ["a\n", "<!-- end of bias -->\n<!-- generated: bias -->\n",
+                                  "<!-- generated: bias -->\n<!-- end of bias -->\n<!-- end of bias -->\n"])
+def test_splice_without_one_pair_of_marks_fails(text):
+    with pytest.raises(datasheet.SheetError):
+        datasheet.splice(text, "bias", "x")

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Datasheet tables by corner from the run folders of one `signoff run`."""
+
+import math
+import os
+import re
+import sys
+
+# (heading, bench, figure): each figure a "name = number" line of the bench's post.log or run.log.
+TABLES = {
+    "sparams": [
+        ("S21 0.8 GHz (dB)", "sparams", "s21_0g8_db"),
+        ("S21 1.6 GHz (dB)", "sparams", "s21_1g6_db"),
+        ("S21 2.5 GHz (dB)", "sparams", "s21_2g5_db"),
+        ("S11 most (dB)", "sparams", "s11_max_db"),
+        ("S22 most (dB)", "sparams", "s22_max_db"),
+        ("NF most (dB)", "noise", "nf_max_db"),
+        ("mu least", "sparams", "mu_min"),
+        ("ringing (dB)", "kick", "ring_db"),
+    ],
+    "compress": [
+        ("S21 1.6 GHz, small signal (dB)", "compress", "gain_small_db"),
+        ("input P1dB 1.6 GHz (dBm)", "compress", "p1db_dbm"),
+    ],
+    "bias": [
+        ("power (mW)", "power", "p_mw"),
+        ("I1 (mA)", "power", "i1_ma"),
+        ("I2 (mA)", "power", "i2_ma"),
+        ("vb1 (V)", "power", "vb_v"),
+        ("d1 (V)", "power", "vd1_v"),
+        ("d2 (V)", "power", "vd2_v"),
+    ],
+}
+LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?|nan|inf|-inf)\b", re.M)
+
+
+class SheetError(Exception):
+    """A figure the table needs is missing or unreadable."""
+
+
+def run_figures(folder):
+    """name -> value from a run folder's post.log and run.log (post.log wins)."""
+    found = {}
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            with open(path) as handle:
+                for key, text in LINE.findall(handle.read()):
+                    found[key] = float(text)
+    if not found:
+        raise SheetError(f"{folder}: no figures (no run.log or post.log with 'name = number')")
+    return found
+
+
+def table(spec_dir, corners, columns):
+    """Markdown: a line per corner, a column per (heading, bench, figure)."""
+    lines = ["| corner | " + " | ".join(c[0] for c in columns) + " |", "|" + "---|" * (len(columns) + 1)]
+    cache = {}
+    for corner in corners:
+        cells = []
+        for _, bench, name in columns:
+            folder = os.path.join(spec_dir, bench, corner)
+            if folder not in cache:
+                if not os.path.isdir(folder):
+                    raise SheetError(f"{folder}: no run of {bench} at {corner}")
+                cache[folder] = run_figures(folder)
+            if name not in cache[folder]:
+                raise SheetError(f"{folder}: no figure {name}")
+            value = cache[folder][name]
+            if not math.isfinite(value):
+                raise SheetError(f"{folder}: {name} = {value}")
+            cells.append(f"{value:.4g}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def splice(text, name, content):
+    """Replace what stands between '<!-- generated: NAME -->' and '<!-- end of NAME -->'."""
+    start, end = f"<!-- generated: {name} -->", f"<!-- end of {name} -->"
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise SheetError(f"the marks of {name} are not there once each, in order")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    return f"{head}{start}\n{content.strip()}\n{end}{tail}"
+
+
+def main(argv):
+    """datasheet.py TABLE SPEC_DIR CORNER[,CORNER...]   (TABLE: sparams, compress or bias)
+    datasheet.py --splice DOC NAME FILE                 (FILE's text between NAME's marks in DOC)"""
+    try:
+        if len(argv) == 5 and argv[1] == "--splice":
+            with open(argv[2]) as handle:
+                text = handle.read()
+            with open(argv[4]) as handle:
+                text = splice(text, argv[3], handle.read())
+            with open(argv[2], "w") as handle:
+                handle.write(text)
+            return 0
+        if len(argv) != 4 or argv[1] not in TABLES:
+            print(main.__doc__, file=sys.stderr)
+            return 2
+        print(table(argv[2], argv[3].split(","), TABLES[argv[1]]))
+    except (SheetError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
