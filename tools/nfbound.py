@@ -1,0 +1,690 @@
+#!/usr/bin/env python3
+"""The NF bound of eq. (10) and the linear-model NF of Blolad's input, against the noise bench.
+
+Equations (10)-(13) of "Design Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback
+LNA", section 5.1, with eq. (11) in its MOSFET form (channel noise over gm1 plus the gate
+resistance, tools/miller.py), evaluated on the circuit's own input network at one corner and
+compared like with like with ngspice .noise of the whole amplifier (benches/noise.sp).
+
+The command bench `nfbound` (signoff/blolad.toml) runs two ngspice decks in $SIGNOFF_DIR, each with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+  1. benches/noise.sp itself: the whole amplifier's .noise (noise.txt), and its operating point.
+  2. The parts, on a copy of the top (blocks/blolad.sp) whose stage-1 instance is cut loose at its
+     gate and drain. Bias tees (1 mH in, 1 uF out) feed stage 1 the copy's own DC, so every part
+     sits at the whole amplifier's operating point while its AC ports are the fixtures':
+     - the input network at M1's gate (after RgM1), stage 1 removed: Ts, the open-circuit
+       transfer from the source EMF, and Zth, the Thevenin impedance (AC);
+     - stage 1 in place (its straps included), gate and drain driven: Y11 Y12 Y21 Y22 (AC), and
+       the drain's short-circuit noise Sd with the gate shorted (.noise);
+     - stage 1's passives alone (the stage1 cell without M1): its Y, for RL1, CF and their noise;
+     - stage 2 as the load sees it: d1 driven through a noiseless test impedance Zt, five .noise
+       runs (Zt = 0, 100 ohm, 1 pF, 10 nH, 300 ohm) give its input noise as a two-port,
+           S(Zt) = <|vn + Zt in|^2> = Sv + |Zt|^2 Si + 2 Re(Zt C),   C = <in vn*>,
+       four runs for Sv, Si, C and the fifth as a check of that form.
+
+Noise factor, every term referred to the source EMF (source at T0 = 290 K, circuit at T):
+  input network (passive):  F_net - 1 = (T/T0) (Re Zth / (RS |Ts|^2) - 1)
+                            (L1 and L2 losses, Rf1, RgM1, straps; Nyquist's theorem on Zth)
+  a noise current Sn at d1 (d1 shorted):  Sn |1 + Zth Y11|^2 / (|Y21|^2 |Ts|^2 4k T0 RS)
+  stage 2 at d1 (Norton):  Sn2 = |Yd1|^2 S(1/Yd1),  Yd1 = Y22 - Y12 Y21 / (Y11 + 1/Zth)
+
+The linear model takes stage 1 as the paper's lumped network, read from its Y at the band centre
+1.6 GHz:  Y11 = jw (Cpi1 + CBC), Y12 = -jw CBC, Y21 = gm1 - jw CBC, Y22 = Gd + jw (Cd + CBC),
+with Sd the measured drain noise density at each frequency (channel, flicker, RL1, straps), and
+  F_lin = F_net + (Sd + Sn2) |1 + Zth Y11|^2 / (|Y21|^2 |Ts|^2 4k T0 RS).
+
+The bound is eq. (10) on the same input network. Any passive input network maps onto eq. (10)'s
+ZS (the source's Thevenin impedance at the port node) and Z2 (the series branch to the gate) by
+ZS = RS Ts and Z2 = Zth - RS Ts (for the bare ladder Ts = ZS/RS and Zth = ZS + Z2), so the
+extracted shunts at lad and g1 are in it:
+  F_bound = 1 + F_net' + Rn RS (1/|ZS|^2 + |1 + Z2/ZS|^2 |w C|^2),
+  C = Cpi1 + CBC,  Rn = Rg T/T0 + Sm / (4k T0 gm1^2)   (eq. 11, MOSFET form),
+where Sm = Sd - 4kT Re(Y22 of the passives) is M1's own drain noise and F_net' is F_net - 1 with
+RgM1 taken out (eq. 11 holds it in Rn). Eq. (10) leaves out RL1, stage 2, the factor
+|gm1/(gm1 - jw CBC)|^2 and the cross term of tools/miller.py; it is printed against .noise, signed.
+
+Eq. (13) at fu = 2.5 GHz: the least lower corner for an NF of nf_max_db (5 dB, the row) with
+ZS, Z2 and F_net' held at this network's; eq. (12) in its MOSFET form, C2 = Cpi1 + CBC (1 + A) =
+1/(wl RS), A = gm1/Gd. --plot draws the bound at fu against the lower corner from a recorded run.
+
+Usage:
+    python3 tools/nfbound.py [--top FILE] [--deck FILE]   run at this corner ($SIGNOFF_DIR,
+                                   $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP), print figures
+    python3 tools/nfbound.py --from DIR                   the figures of a recorded run
+    python3 tools/nfbound.py --plot DIR PNG STAMP         eq. (13) plot from a recorded run
+Prints, as "name = number":
+    nf_lin_err_db     largest |NF_lin - NF(.noise)| over the noise bench's points, 0.8-2.5 GHz
+    nf_bound_err_db   largest |NF_bound - NF(.noise)| of the two band edges
+    nf_bound_minus_noise_0g8_db, nf_bound_minus_noise_2g5_db   the same, signed, at each edge
+    nf_noise_E_db, nf_linear_E_db, nf_bound_E_db   at each edge E (0g8, 2g5)
+    f_net_E, f_stage1_E, f_stage2_E   noise-factor shares of the linear model at each edge
+    gm1_ms, cpi1_ff, cbc_ff, cgd1_ff, cf_ff, gd_ms, cd_ff, rl1_ohm, rg_ohm   stage 1 at 1.6 GHz
+    gamma_0g8, gamma_2g5   M1's drain noise Sm / (4kT gm1), flicker included
+    shunt_lad_ff, shunt_g1_ff   the couple cell's capacitance to vss at lad and g1, read from
+                                $SIGNOFF_NETLIST (a record: the AC of the cut top holds them)
+    fl_eq12_ghz       the lower corner that eq. (12) gives this CBC, 1/(2 pi RS C2)
+    fl_min_eq13_ghz   eq. (13), least lower corner for nf_max_db at fu (inf: none)
+Any failed simulation, missing or garbled file, mismatched grid or non-finite result is an error
+on stderr with a non-zero exit, and no figure is printed.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import miller  # noqa: E402
+import noisefig  # noqa: E402
+
+K = 1.380649e-23           # J/K
+T0 = 290.0                 # K, the noise figure's reference and the source's temperature
+RS = 50.0                  # ohm
+EDGES = {"0g8": 0.8e9, "2g5": 2.5e9}
+CENTRE_HZ = 1.6e9          # where stage 1's lumped values are read
+FU_HZ = 2.5e9              # eq. (13)'s upper corner
+NF_MAX_DB = 5.0            # the specification's NF row, for eq. (13)
+FREQ_RTOL = 1e-6
+# the stage-2 runs: (R, L, C) of the noiseless test branch; C = 1 F and L = 1 fH stand for none
+ZT_RUNS = ((1e-3, 1e-15, 1.0), (100.0, 1e-15, 1.0), (1e-3, 1e-15, 1e-12),
+           (1e-3, 10e-9, 1.0), (300.0, 1e-15, 1.0))
+FORM_RTOL = 1e-3           # the fifth run against the two-port form fitted on the first four
+OP_ATOL = 1e-3             # V, the cut copy's bias against the whole amplifier's
+LOG_FAULTS = ("error", "singular", "no convergence", "too small", "failed", "aborted")
+
+AC_FILES = {"nfb_ac1.txt": ("v(gmc)", "i(vga)", "i(vda)", "i(vgp)", "i(vdp)", "i(vgq)", "i(vdq)"),
+            "nfb_ac2.txt": ("v(gmc)", "i(vga)", "i(vda)")}
+NOISE_COLUMNS = ("inoise_spectrum", "onoise_spectrum")
+RUN_FILE = "nfb_run.txt"
+RUN_KEYS = ("temp_c", "rg_ohm", "shunt_lad_ff", "shunt_g1_ff")
+OP_FILES = ("nfb_op_whole.txt", "nfb_op_cut.txt")
+
+
+class BenchError(Exception):
+    """The run cannot give a trustworthy figure."""
+
+
+# ---- netlists ----
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
+                    re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (units after it ignored, as SPICE does)."""
+    m = NUMBER.match(text.strip())
+    if not m:
+        raise BenchError(f"'{text}' is not a number")
+    value = float(m.group(1)) * (SCALE[m.group(2).lower()] if m.group(2) else 1.0)
+    if not math.isfinite(value):
+        raise BenchError(f"'{text}' is not finite")
+    return value
+
+
+def logical_lines(text):
+    """SPICE lines with '+' continuations joined, comments ('*' lines, '; ...') dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise BenchError(f"continuation with nothing before it: '{raw.strip()}'")
+            out[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def subckt(text, name):
+    """(ports, element lines) of subcircuit name; exactly one definition."""
+    lines = logical_lines(text)
+    found = []
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name.lower():
+            body, ended = [], False
+            for nxt in lines[i + 1:]:
+                ended = nxt.split()[0].lower() == ".ends"
+                if ended or nxt.split()[0].lower() == ".subckt":
+                    break
+                body.append(nxt)
+            if not ended:
+                raise BenchError(f"subckt {name} has no .ends")
+            ports = [t for t in tok[2:] if "=" not in t and t.lower() != "params:"]
+            found.append((ports, body))
+    if len(found) != 1:
+        raise BenchError(f"subckt {name}: {len(found)} definitions, expected 1")
+    return found[0]
+
+
+def instance(line):
+    """(name, nodes, model) of an X line, parameters left out."""
+    tok = [t for t in line.split() if "=" not in t]
+    if len(tok) < 3 or tok[0][0] not in "xX":
+        raise BenchError(f"not a subcircuit instance: '{line}'")
+    return tok[0], tok[1:-1], tok[-1]
+
+
+def stage1_instance(top_body):
+    """(index, gate net, drain net) of the top's one stage1 instance."""
+    hits = [(i, line) for i, line in enumerate(top_body)
+            if line[0] in "xX" and instance(line)[2].lower() == "stage1"]
+    if len(hits) != 1:
+        raise BenchError(f"the top holds {len(hits)} stage1 instances, expected 1")
+    i, line = hits[0]
+    nodes = instance(line)[1]
+    if len(nodes) != 4:
+        raise BenchError(f"stage1 instance '{line}' has {len(nodes)} nodes, expected 4")
+    return i, nodes[0], nodes[1]
+
+
+def cut_top(ports, body):
+    """The top with stage 1's gate and drain on new ports g1s and d1s: (lines, gate, drain)."""
+    i, gate, drain = stage1_instance(body)
+    if {"g1s", "d1s"} & set(ports):
+        raise BenchError("the top already has a port g1s or d1s")
+    tok = body[i].split()
+    tok[1], tok[2] = "g1s", "d1s"
+    lines = [f".subckt nfb_cut {' '.join(ports)} {gate} {drain} g1s d1s"]
+    lines += body[:i] + [" ".join(tok)] + body[i + 1:] + [".ends nfb_cut"]
+    return lines, gate, drain
+
+
+def gate_resistance(body, gate):
+    """The value of the one resistor of the top that ends on stage 1's gate net (RgM1)."""
+    hits = []
+    for line in body:
+        tok = line.split()
+        if tok[0][0] in "rR" and len(tok) >= 4 and gate in tok[1:3]:
+            hits.append(spice_number(tok[3]))
+    if len(hits) != 1:
+        raise BenchError(f"{len(hits)} resistors end on the gate net {gate}, expected 1 (RgM1)")
+    return hits[0]
+
+
+def stage1_passives(netlist):
+    """The stage1 cell without M1 (every 4-node instance whose gate is the cell's gate port)."""
+    ports, body = subckt(netlist, "stage1")
+    if len(ports) != 4:
+        raise BenchError(f"stage1 has ports {ports}, expected g1 d1 vdd vss")
+    keep, fingers = [], 0
+    for line in body:
+        if line[0] in "xX":
+            _, nodes, _ = instance(line)
+            if len(nodes) == 4 and nodes[1] == ports[0]:
+                fingers += 1
+                continue
+        keep.append(line)
+    if fingers == 0:
+        raise BenchError("stage1 holds no transistor on its gate port")
+    return [f".subckt nfb_s1p {' '.join(ports)}"] + keep + [".ends nfb_s1p"]
+
+
+def couple_shunts(netlist):
+    """The couple cell's plain capacitors to vss at lad and g1 (extraction's Cw lines), fF."""
+    ports, body = subckt(netlist, "couple")
+    if len(ports) < 3:
+        raise BenchError(f"couple has ports {ports}")
+    lad, g1, vss = ports[0], ports[1], ports[-1]
+    out = {lad: 0.0, g1: 0.0}
+    for line in body:
+        tok = line.split()
+        if tok[0][0] in "cC" and len(tok) >= 4:
+            a, b = tok[1], tok[2]
+            for node in (lad, g1):
+                if {a, b} == {node, vss}:
+                    out[node] += spice_number(tok[3]) * 1e15
+    return out[lad], out[g1]
+
+
+def noise_deck(text):
+    """benches/noise.sp: (title, lines, the whole amplifier's instance name, sweep after 'noise')."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("the noise deck has no title line")
+    sweeps = [line.split()[3:] for line in lines if line.split()[:1] == ["noise"]]
+    if len(sweeps) != 1 or len(sweeps[0]) != 4 or sweeps[0][0] != "lin":
+        raise BenchError("the noise deck needs one 'noise v(out) SRC lin N F1 F2' line")
+    names = [instance(line)[0] for line in logical_lines(text)
+             if line[0] in "xX" and instance(line)[2].lower() == "blolad"]
+    if len(names) != 1:
+        raise BenchError("the noise deck needs one blolad instance")
+    return lines[0], lines[1:], names[0], " ".join(sweeps[0])
+
+
+# ---- decks ----
+
+def deck_whole(title, body, header, netlist_path, root, name, gate, drain):
+    """benches/noise.sp with the header and cells, and the operating point written first."""
+    out = [title, header.rstrip(), f".include {netlist_path}"]
+    dut = name.lower()
+    for line in body:
+        line = line.replace("$ROOT", root)
+        if line.split()[:1] == ["noise"]:
+            out += ["op", f"wrdata {OP_FILES[0]} v({dut}.{gate}) v({dut}.{drain})", "destroy all"]
+        out.append(line)
+    return out
+
+
+def deck_parts(header, netlist_path, top_path, cut, passives, sweep):
+    """The parts of the linear model on the cut copy of the top (see the module's docstring)."""
+    out = ["* nfbound: the parts of the linear model at the whole amplifier's bias",
+           header.rstrip(), f".include {netlist_path}", f".include {top_path}", *cut, *passives]
+    out += """Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Rref vdd iref 1meg
+Xc pc1 pc2 iref vdd 0 0 gmc d1c g1sc d1sc nfb_cut
+Vsc esc 0 dc 0 ac 0
+Rsc esc pc1 50 noisy=0
+RLc pc2 0 50 noisy=0
+* input network: Ts (Vsc) and Zth (Iin) at M1's gate
+Iin 0 gmc dc 0 ac 0
+* stage 1 through bias tees: gate (Vga) and drain (Vda, sensed by Hd)
+Lgt gmc g1sc 1m
+Cgt g1sc gac 1u
+Vga gac 0 dc 0 ac 0
+Ldt d1c d1sc 1m
+Cdt d1sc dac 1u
+Vda dac 0 dc 0 ac 0
+Hd hd 0 Vda 1
+* stage 2 from d1 through a noiseless test branch
+Rt d1c tt2 1m noisy=0
+Lt tt2 tt3 1f
+Ct tt3 tt4 1
+Vt tt4 0 dc 0 ac 0
+* stage 1's passives, gate driven (p) and drain driven (q)
+Xp gp dp 0 0 nfb_s1p
+Vgp gp 0 dc 0 ac 1
+Vdp dp 0 dc 0 ac 0
+Xq gq dq 0 0 nfb_s1p
+Vgq gq 0 dc 0 ac 0
+Vdq dq 0 dc 0 ac 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option sparse
+op""".splitlines()
+    out += [f"wrdata {OP_FILES[1]} v(gmc) v(d1c)", "destroy all",
+            "alter @vsc[acmag] = 1", "alter @vga[acmag] = 1", f"ac {sweep}",
+            "wrdata nfb_ac1.txt " + " ".join(AC_FILES["nfb_ac1.txt"]), "destroy all",
+            "alter @vsc[acmag] = 0", "alter @vga[acmag] = 0",
+            "alter @iin[acmag] = 1", "alter @vda[acmag] = 1", f"ac {sweep}",
+            "wrdata nfb_ac2.txt " + " ".join(AC_FILES["nfb_ac2.txt"]), "destroy all",
+            "alter @iin[acmag] = 0", "alter @vda[acmag] = 0",
+            f"noise v(hd) Vga {sweep}", "setplot noise1",
+            "wrdata nfb_s1.txt " + " ".join(NOISE_COLUMNS), "destroy all"]
+    for n, (r, ind, cap) in enumerate(ZT_RUNS):
+        out += [f"alter rt = {r:g}", f"alter lt = {ind:g}", f"alter ct = {cap:g}",
+                f"noise v(pc2) Vt {sweep}", "setplot noise1",
+                f"wrdata nfb_t{n}.txt " + " ".join(NOISE_COLUMNS), "destroy all"]
+    out += [".endc", ".end"]
+    return out
+
+
+def run_ngspice(directory, deck, lines):
+    """Write and run one deck in directory; any failure is an error."""
+    path = os.path.join(directory, deck)
+    with open(path, "w", encoding="ascii") as fh:
+        fh.write("\n".join(lines) + "\n")
+    log = os.path.join(directory, deck.replace(".sp", ".log"))
+    with open(log, "w", encoding="utf-8") as fh:
+        res = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=fh,
+                             stderr=subprocess.STDOUT, check=False)
+    with open(log, encoding="utf-8", errors="replace") as fh:
+        text = fh.read().lower()
+    if res.returncode != 0:
+        raise BenchError(f"ngspice {deck} exited {res.returncode} (see {log})")
+    for word in LOG_FAULTS:
+        if word in text:
+            raise BenchError(f"ngspice {deck}: '{word}' in {log}")
+
+
+def simulate(directory, header_path, netlist_path, temp_c, root, top_path, noise_path):
+    """Write and run both decks in directory, and the run's own values in RUN_FILE."""
+    def read(path):
+        try:
+            with open(path, encoding="utf-8") as fh:
+                return fh.read()
+        except OSError as err:
+            raise BenchError(f"cannot read {path}: {err}") from err
+    header, netlist = read(header_path), read(netlist_path)
+    top, deck = read(top_path), read(noise_path)
+    ports, body = subckt(top, "blolad")
+    cut, gate, drain = cut_top(ports, body)
+    rg = gate_resistance(body, gate)
+    passives = stage1_passives(netlist)
+    lad, g1 = couple_shunts(netlist)
+    title, lines, name, sweep = noise_deck(deck)
+    run_ngspice(directory, "nfb_whole.sp",
+                deck_whole(title, lines, header, netlist_path, root, name, gate, drain))
+    run_ngspice(directory, "nfb_parts.sp",
+                deck_parts(header, netlist_path, top_path, cut, passives, sweep))
+    with open(os.path.join(directory, RUN_FILE), "w", encoding="ascii") as fh:
+        for key, value in zip(RUN_KEYS, (temp_c, rg, lad, g1)):
+            fh.write(f"{key} = {value:.12g}\n")
+
+
+# ---- reading a run ----
+
+def read_table(path, names, is_complex):
+    """(freq, {name: values}) of a wrdata file (wr_singlescale, wr_vecnames); strict."""
+    try:
+        with open(path, encoding="ascii") as fh:
+            text = fh.read()
+    except (OSError, UnicodeDecodeError) as err:
+        raise BenchError(f"cannot read {path}: {err}") from err
+    lines = text.splitlines()
+    per = 2 if is_complex else 1
+    expected = ["frequency"] + [n for n in names for _ in range(per)]
+    if not text.endswith("\n") or not lines or lines[0].split() != expected:
+        raise BenchError(f"{path}: header is not {expected} or the file is cut short")
+    rows = []
+    for n, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(x) for x in line.split()]
+        except ValueError as err:
+            raise BenchError(f"{path}:{n}: unparsed number") from err
+        if len(row) != len(expected) or not all(math.isfinite(x) for x in row):
+            raise BenchError(f"{path}:{n}: {len(row)} fields or a non-finite value")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    freq = data[:, 0]
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise BenchError(f"{path}: frequency does not rise strictly from above 0")
+    if is_complex:
+        return freq, {n: data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i, n in enumerate(names)}
+    return freq, {n: data[:, 1 + i] for i, n in enumerate(names)}
+
+
+def read_keys(path, keys):
+    """{key: value} from 'key = value' lines; every key once, nothing else."""
+    try:
+        with open(path, encoding="ascii") as fh:
+            lines = fh.read().splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise BenchError(f"cannot read {path}: {err}") from err
+    out = {}
+    for line in lines:
+        key, sep, value = line.partition(" = ")
+        if not sep or key not in keys or key in out:
+            raise BenchError(f"{path}: unexpected line '{line}'")
+        try:
+            out[key] = float(value)
+        except ValueError as err:
+            raise BenchError(f"{path}: '{line}' is not a number") from err
+        if not math.isfinite(out[key]):
+            raise BenchError(f"{path}: '{line}' is not finite")
+    if set(out) != set(keys):
+        raise BenchError(f"{path}: missing {sorted(set(keys) - set(out))}")
+    return out
+
+
+def read_op(path):
+    """The two node voltages of an operating-point file (wrdata puts the plot's scale first)."""
+    try:
+        with open(path, encoding="ascii") as fh:
+            lines = fh.read().splitlines()
+        head = lines[0].split()
+        values = [float(x) for x in lines[1].split()]
+    except (OSError, UnicodeDecodeError, IndexError, ValueError) as err:
+        raise BenchError(f"{path}: no operating point ({err})") from err
+    if (len(lines) != 2 or len(head) != 3 or len(values) != 3 or not head[1].startswith("v(")
+            or not head[2].startswith("v(") or not all(math.isfinite(v) for v in values)):
+        raise BenchError(f"{path}: expected a scale and two node voltages")
+    return np.array(values[1:])
+
+
+def read_run(directory):
+    """Every file of a run, on one frequency grid: a dict of arrays and values."""
+    try:
+        freq, inoise = noisefig.read_noise(directory)
+    except noisefig.MeasurementError as err:
+        raise BenchError(str(err)) from err
+    run = {"f": freq, "inoise": inoise}
+    tables = {}
+    for name, cols in AC_FILES.items():
+        tables[name] = read_table(os.path.join(directory, name), cols, True)
+    names = ["nfb_s1.txt"] + [f"nfb_t{n}.txt" for n in range(len(ZT_RUNS))]
+    for name in names:
+        tables[name] = read_table(os.path.join(directory, name), NOISE_COLUMNS, False)
+    for name, (f, _) in tables.items():
+        if len(f) != len(freq) or np.any(np.abs(f / freq - 1) > FREQ_RTOL):
+            raise BenchError(f"{name}: its grid is not the noise bench's")
+    for tag, f0 in EDGES.items():
+        if not np.any(np.abs(freq / f0 - 1) <= FREQ_RTOL):
+            raise BenchError(f"the noise bench has no point at {f0 / 1e9:g} GHz")
+    if not np.any(np.abs(freq / CENTRE_HZ - 1) <= FREQ_RTOL):
+        raise BenchError(f"no point at {CENTRE_HZ / 1e9:g} GHz")
+    a1, a2 = tables["nfb_ac1.txt"][1], tables["nfb_ac2.txt"][1]
+    run.update(ts=a1["v(gmc)"], zth=a2["v(gmc)"],
+               y11=-a1["i(vga)"], y21=-a1["i(vda)"], y12=-a2["i(vga)"], y22=-a2["i(vda)"],
+               y12p=-a1["i(vgq)"], y22p=-a1["i(vdq)"], y11p=-a1["i(vgp)"])
+    run["sd"] = tables["nfb_s1.txt"][1]["onoise_spectrum"] ** 2
+    run["st"] = [tables[f"nfb_t{n}.txt"][1]["inoise_spectrum"] ** 2 for n in range(len(ZT_RUNS))]
+    run.update(read_keys(os.path.join(directory, RUN_FILE), RUN_KEYS))
+    whole, cut = (read_op(os.path.join(directory, p)) for p in OP_FILES)
+    if np.any(np.abs(whole - cut) > OP_ATOL):
+        raise BenchError(f"the cut copy's bias {cut} is not the whole amplifier's {whole}")
+    return run
+
+
+# ---- the model ----
+
+def z_test(f, r, ind, cap):
+    """The noiseless test branch R + jwL + 1/(jwC)."""
+    w = miller.omega(f)
+    return r + 1j * w * ind + 1.0 / (1j * w * cap)
+
+
+def two_port_noise(f, st):
+    """(Sv, Si, C) of stage 2's input noise from the test runs, and the fifth run's misfit.
+
+    S(Zt) = Sv + |Zt|^2 Si + 2 (Re Zt Re C - Im Zt Im C), solved on the first four runs.
+    """
+    zt = [z_test(f, *run) for run in ZT_RUNS]
+    rows = np.stack([np.stack([np.ones_like(z.real), np.abs(z) ** 2, 2 * z.real, -2 * z.imag],
+                              axis=-1) for z in zt[:4]], axis=1)
+    x = np.linalg.solve(rows, np.stack(st[:4], axis=-1)[..., None])[..., 0]
+    sv, si, c = x[:, 0], x[:, 1], x[:, 2] + 1j * x[:, 3]
+    misfit = np.max(np.abs(s_of_z(sv, si, c, zt[4]) / st[4] - 1))
+    return sv, si, c, misfit
+
+
+def s_of_z(sv, si, c, z):
+    """<|vn + Z in|^2> of a noisy two-port fed from Z."""
+    return sv + np.abs(z) ** 2 * si + 2 * np.real(z * c)
+
+
+def lumped_stage1(f, y11, y12, y21, y22, at):
+    """The paper's stage 1 read from its Y at index at: (gm1, Cpi1, CBC, Gd, Cd)."""
+    w = miller.omega(f[at])
+    cbc = -y12[at].imag / w
+    cpi1 = y11[at].imag / w - cbc
+    return y21[at].real, cpi1, cbc, y22[at].real, y22[at].imag / w - cbc
+
+
+def y_lumped(f, gm1, cpi1, cbc, gd, cd):
+    """Y11, Y12, Y21, Y22 of the lumped stage 1."""
+    w = miller.omega(f)
+    return (1j * w * (cpi1 + cbc), -1j * w * cbc + 0 * w, gm1 - 1j * w * cbc,
+            gd + 1j * w * (cd + cbc))
+
+
+def to_source(f, sn, zth, ts, y11, y21):
+    """Noise-factor share of a noise current density sn at d1 (d1 shorted)."""
+    return sn * np.abs(1 + zth * y11) ** 2 / (np.abs(y21) ** 2 * np.abs(ts) ** 2
+                                              * 4 * K * T0 * RS)
+
+
+def f_network(zth, ts, t_ratio, rg=0.0):
+    """F - 1 of the passive input network (Nyquist on Zth, source at T0), less a series rg."""
+    return t_ratio * ((zth.real - rg) / (RS * np.abs(ts) ** 2) - 1.0)
+
+
+def eq10_network(zth, ts):
+    """Eq. (10)'s ZS and Z2 of any passive input network: ZS = RS Ts, Z2 = Zth - RS Ts."""
+    zs = RS * ts
+    return zs, zth - zs
+
+
+def analyse(run):
+    """Everything the bench prints and plots, from a run (read_run)."""
+    f = run["f"]
+    t = run["temp_c"] + 273.15
+    t_ratio = t / T0
+    nf_noise = noisefig.noise_figure_db(run["inoise"])
+    at = int(np.argmin(np.abs(f - CENTRE_HZ)))
+    gm1, cpi1, cbc, gd, cd = lumped_stage1(f, run["y11"], run["y12"], run["y21"], run["y22"], at)
+    if min(gm1, cpi1, cbc, gd, cd) <= 0:
+        raise BenchError("stage 1's lumped values are not all positive")
+    y11, y12, y21, y22 = y_lumped(f, gm1, cpi1, cbc, gd, cd)
+    zth, ts = run["zth"], run["ts"]
+    # stage 2 as the load sees it
+    sv, si, c, misfit = two_port_noise(f, run["st"])
+    if misfit > FORM_RTOL:
+        raise BenchError(f"stage 2's fifth noise run misses the two-port form by {misfit:.2e}")
+    yd1 = y22 - y12 * y21 / (y11 + 1.0 / zth)
+    sn2 = np.abs(yd1) ** 2 * s_of_z(sv, si, c, 1.0 / yd1)
+    f_net = f_network(zth, ts, t_ratio)
+    f_s1 = to_source(f, run["sd"], zth, ts, y11, y21)
+    f_s2 = to_source(f, sn2, zth, ts, y11, y21)
+    nf_lin = miller.db10(1 + f_net + f_s1 + f_s2)
+    # the bound: eq. (10) with eq. (11) in its MOSFET form on the same network
+    w = miller.omega(f)
+    g_pas = run["y22p"].real
+    sm = run["sd"] - 4 * K * t * g_pas
+    rn = run["rg_ohm"] * t_ratio + sm / (4 * K * T0 * gm1 ** 2)
+    zs, z2 = eq10_network(zth, ts)
+    f_net_rg = f_network(zth, ts, t_ratio, run["rg_ohm"])
+    f_bound = 1 + f_net_rg + (miller.nf_eq10(f, zs, z2, cpi1 + cbc, rn, RS) - 1)
+    nf_bound = miller.db10(f_bound)
+    band = (f >= EDGES["0g8"] * (1 - FREQ_RTOL)) & (f <= EDGES["2g5"] * (1 + FREQ_RTOL))
+    edge = {tag: int(np.argmin(np.abs(f - f0))) for tag, f0 in EDGES.items()}
+    cf = -run["y12p"][at].imag / w[at]
+    a = gm1 / gd
+    c2 = cpi1 + cbc * (1 + a)
+    iu = int(np.argmin(np.abs(f - FU_HZ)))
+    fl13 = float(miller.fl_min_eq13(f[iu], 10 ** (NF_MAX_DB / 10) - f_net_rg[iu], zs[iu], z2[iu],
+                                    rn[iu], gm1, 1 / gd, RS, cpi1))
+    out = {
+        "nf_lin_err_db": np.max(np.abs(nf_lin - nf_noise)[band]),
+        "nf_bound_err_db": max(abs(nf_bound[i] - nf_noise[i]) for i in edge.values()),
+    }
+    for tag, i in edge.items():
+        out[f"nf_bound_minus_noise_{tag}_db"] = nf_bound[i] - nf_noise[i]
+    for tag, i in edge.items():
+        out[f"nf_noise_{tag}_db"] = nf_noise[i]
+        out[f"nf_linear_{tag}_db"] = nf_lin[i]
+        out[f"nf_bound_{tag}_db"] = nf_bound[i]
+        out[f"f_net_{tag}"] = f_net[i]
+        out[f"f_stage1_{tag}"] = f_s1[i]
+        out[f"f_stage2_{tag}"] = f_s2[i]
+    out.update(gm1_ms=gm1 * 1e3, cpi1_ff=cpi1 * 1e15, cbc_ff=cbc * 1e15,
+               cgd1_ff=(cbc - cf) * 1e15, cf_ff=cf * 1e15, gd_ms=gd * 1e3, cd_ff=cd * 1e15,
+               rl1_ohm=1 / g_pas[at], rg_ohm=run["rg_ohm"])
+    for tag, i in edge.items():
+        out[f"gamma_{tag}"] = sm[i] / (4 * K * t * gm1)
+    out.update(shunt_lad_ff=run["shunt_lad_ff"], shunt_g1_ff=run["shunt_g1_ff"],
+               fl_eq12_ghz=1 / (2 * np.pi * RS * c2) / 1e9, fl_min_eq13_ghz=fl13 / 1e9)
+    for name, value in out.items():
+        if not np.isfinite(value) and name != "fl_min_eq13_ghz":
+            raise BenchError(f"{name} is not finite")
+    curves = dict(f=f, nf_noise=nf_noise, nf_lin=nf_lin, nf_bound=nf_bound, zs=zs, z2=z2, rn=rn,
+                  f_net_rg=f_net_rg, gm1=gm1, gd=gd, cpi1=cpi1, cbc=cbc, iu=iu)
+    return out, curves
+
+
+# ---- the plot ----
+
+def plot(directory, png, stamp):
+    """NF bound at fu against the lower band corner (eqs. 10, 12, 13), from a recorded run."""
+    out, cv = analyse(read_run(directory))
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    iu = cv["iu"]
+    a = cv["gm1"] / cv["gd"]
+    fl = np.linspace(0.3e9, 1.6e9, 131)
+    c2 = 1 / (2 * np.pi * fl * RS)                    # eq. (12), MOSFET form: C2 = 1/(wl RS)
+    cbc = (c2 - cv["cpi1"]) / (1 + a)
+    ok = cbc > 0
+    f_b = 1 + cv["f_net_rg"][iu] + (miller.nf_eq10(cv["f"][iu], cv["zs"][iu], cv["z2"][iu],
+                                                    cv["cpi1"] + cbc[ok], cv["rn"][iu], RS) - 1)
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    ax.plot(fl[ok] / 1e9, miller.db10(f_b), label=f"eq. 10 bound at {FU_HZ / 1e9:g} GHz, "
+            "CBC from eq. 12")
+    ax.axhline(NF_MAX_DB, color="k", lw=0.8, ls="--", label=f"NF row, {NF_MAX_DB:g} dB")
+    ax.plot([out["fl_eq12_ghz"]], [out["nf_bound_2g5_db"]], "o", label="this design (its CBC)")
+    ax.plot([out["fl_eq12_ghz"]], [out["nf_noise_2g5_db"]], "s",
+            label=".noise at 2.5 GHz, whole amplifier")
+    if np.isfinite(out["fl_min_eq13_ghz"]):
+        ax.axvline(out["fl_min_eq13_ghz"], color="grey", lw=0.8, ls=":",
+                   label=f"eq. 13: least corner {out['fl_min_eq13_ghz']:.3f} GHz")
+    ax.set_xlabel("lower band corner fl (GHz)")
+    ax.set_ylabel(f"NF at {FU_HZ / 1e9:g} GHz (dB)")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
+    fig.text(0.01, 0.01, stamp, fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(png, dpi=110)
+    plt.close(fig)
+
+
+# ---- CLI ----
+
+def figures_text(out):
+    return "".join(f"{name} = {value:.9g}\n" for name, value in out.items())
+
+
+def main(argv):
+    """CLI: see the module's docstring."""
+    prog = "nfbound"
+    args = argv[1:]
+    try:
+        if args[:1] == ["--plot"]:
+            if len(args) != 4:
+                raise BenchError("usage: --plot DIR PNG STAMP")
+            plot(args[1], args[2], args[3])
+            return 0
+        if args[:1] == ["--from"]:
+            if len(args) != 2:
+                raise BenchError("usage: --from DIR")
+            directory = args[1]
+        else:
+            opts = {"--top": "blocks/blolad.sp", "--deck": "benches/noise.sp"}
+            while args:
+                flag = args.pop(0)
+                if flag not in opts or not args:
+                    raise BenchError(f"unknown option or missing value: '{flag}'")
+                opts[flag] = args.pop(0)
+            env = {}
+            for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+                if not os.environ.get(key):
+                    raise BenchError(f"{key} is not set")
+                env[key] = os.environ[key]
+            directory = env["SIGNOFF_DIR"]
+            root = os.getcwd()
+            simulate(directory, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                     spice_number(env["SIGNOFF_TEMP"]), root,
+                     os.path.join(root, opts["--top"]), os.path.join(root, opts["--deck"]))
+        out, _ = analyse(read_run(directory))
+    except (BenchError, np.linalg.LinAlgError) as err:
+        print(f"{prog}: error: {err}", file=sys.stderr)
+        return 1
+    sys.stdout.write(figures_text(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
