@@ -83,7 +83,8 @@ import noisefig  # noqa: E402
 K = 1.380649e-23           # J/K
 T0 = 290.0                 # K, the noise figure's reference and the source's temperature
 RS = 50.0                  # ohm
-EDGES = {"0g8": 0.8e9, "2g5": 2.5e9}
+BAND_HZ = (0.8e9, 2.5e9)   # the noise bench's band, where the linear model is held to .noise
+EDGES = {"0g8": 0.8e9, "2g5": 2.5e9}   # where the bound is held to .noise
 CENTRE_HZ = 1.6e9          # where stage 1's lumped values are read
 FU_HZ = 2.5e9              # eq. (13)'s upper corner
 NF_MAX_DB = 5.0            # the specification's NF row, for eq. (13)
@@ -92,7 +93,9 @@ FREQ_RTOL = 1e-6
 ZT_RUNS = ((1e-3, 1e-15, 1.0), (100.0, 1e-15, 1.0), (1e-3, 1e-15, 1e-12),
            (1e-3, 10e-9, 1.0), (300.0, 1e-15, 1.0))
 FORM_RTOL = 1e-3           # the fifth run against the two-port form fitted on the first four
+I_TEST = 1e-3             # A, the current that reads Zth: small, so that little leaks into the tee
 OP_ATOL = 1e-3             # V, the cut copy's bias against the whole amplifier's
+TOP_INCLUDE = "/blocks/blolad.sp"   # the noise deck's include of the top, replaced by --top
 LOG_FAULTS = ("error", "singular", "no convergence", "too small", "failed", "aborted")
 
 AC_FILES = {"nfb_ac1.txt": ("v(gmc)", "i(vga)", "i(vda)", "i(vgp)", "i(vdp)", "i(vgq)", "i(vdq)"),
@@ -261,15 +264,22 @@ def noise_deck(text):
 
 # ---- decks ----
 
-def deck_whole(title, body, header, netlist_path, root, name, gate, drain):
-    """benches/noise.sp with the header and cells, and the operating point written first."""
+def deck_whole(title, body, header, netlist_path, root, top_path, name, gate, drain):
+    """benches/noise.sp with the header and cells, its top from top_path, and the operating
+    point written before its noise analysis."""
     out = [title, header.rstrip(), f".include {netlist_path}"]
     dut = name.lower()
+    tops = 0
     for line in body:
         line = line.replace("$ROOT", root)
-        if line.split()[:1] == ["noise"]:
+        tok = line.split()
+        if tok[:1] == [".include"] and len(tok) == 2 and tok[1].endswith(TOP_INCLUDE):
+            line, tops = f".include {top_path}", tops + 1
+        if tok[:1] == ["noise"]:
             out += ["op", f"wrdata {OP_FILES[0]} v({dut}.{gate}) v({dut}.{drain})", "destroy all"]
         out.append(line)
+    if tops != 1:
+        raise BenchError(f"the noise deck includes {TOP_INCLUDE} {tops} times, expected once")
     return out
 
 
@@ -317,7 +327,7 @@ op""".splitlines()
             "alter @vsc[acmag] = 1", "alter @vga[acmag] = 1", f"ac {sweep}",
             "wrdata nfb_ac1.txt " + " ".join(AC_FILES["nfb_ac1.txt"]), "destroy all",
             "alter @vsc[acmag] = 0", "alter @vga[acmag] = 0",
-            "alter @iin[acmag] = 1", "alter @vda[acmag] = 1", f"ac {sweep}",
+            f"alter @iin[acmag] = {I_TEST:g}", "alter @vda[acmag] = 1", f"ac {sweep}",
             "wrdata nfb_ac2.txt " + " ".join(AC_FILES["nfb_ac2.txt"]), "destroy all",
             "alter @iin[acmag] = 0", "alter @vda[acmag] = 0",
             f"noise v(hd) Vga {sweep}", "setplot noise1",
@@ -365,7 +375,7 @@ def simulate(directory, header_path, netlist_path, temp_c, root, top_path, noise
     lad, g1 = couple_shunts(netlist)
     title, lines, name, sweep = noise_deck(deck)
     run_ngspice(directory, "nfb_whole.sp",
-                deck_whole(title, lines, header, netlist_path, root, name, gate, drain))
+                deck_whole(title, lines, header, netlist_path, root, top_path, name, gate, drain))
     run_ngspice(directory, "nfb_parts.sp",
                 deck_parts(header, netlist_path, top_path, cut, passives, sweep))
     with open(os.path.join(directory, RUN_FILE), "w", encoding="ascii") as fh:
@@ -461,13 +471,11 @@ def read_run(directory):
     for name, (f, _) in tables.items():
         if len(f) != len(freq) or np.any(np.abs(f / freq - 1) > FREQ_RTOL):
             raise BenchError(f"{name}: its grid is not the noise bench's")
-    for tag, f0 in EDGES.items():
+    for f0 in (*BAND_HZ, *EDGES.values(), CENTRE_HZ, FU_HZ):
         if not np.any(np.abs(freq / f0 - 1) <= FREQ_RTOL):
             raise BenchError(f"the noise bench has no point at {f0 / 1e9:g} GHz")
-    if not np.any(np.abs(freq / CENTRE_HZ - 1) <= FREQ_RTOL):
-        raise BenchError(f"no point at {CENTRE_HZ / 1e9:g} GHz")
     a1, a2 = tables["nfb_ac1.txt"][1], tables["nfb_ac2.txt"][1]
-    run.update(ts=a1["v(gmc)"], zth=a2["v(gmc)"],
+    run.update(ts=a1["v(gmc)"], zth=a2["v(gmc)"] / I_TEST,
                y11=-a1["i(vga)"], y21=-a1["i(vda)"], y12=-a2["i(vga)"], y22=-a2["i(vda)"],
                y12p=-a1["i(vgq)"], y22p=-a1["i(vdq)"], y11p=-a1["i(vgp)"])
     run["sd"] = tables["nfb_s1.txt"][1]["onoise_spectrum"] ** 2
@@ -569,7 +577,7 @@ def analyse(run):
     f_net_rg = f_network(zth, ts, t_ratio, run["rg_ohm"])
     f_bound = 1 + f_net_rg + (miller.nf_eq10(f, zs, z2, cpi1 + cbc, rn, RS) - 1)
     nf_bound = miller.db10(f_bound)
-    band = (f >= EDGES["0g8"] * (1 - FREQ_RTOL)) & (f <= EDGES["2g5"] * (1 + FREQ_RTOL))
+    band = (f >= BAND_HZ[0] * (1 - FREQ_RTOL)) & (f <= BAND_HZ[1] * (1 + FREQ_RTOL))
     edge = {tag: int(np.argmin(np.abs(f - f0))) for tag, f0 in EDGES.items()}
     cf = -run["y12p"][at].imag / w[at]
     a = gm1 / gd

@@ -1,0 +1,303 @@
+"""Tests of tools/nfbound.py, the command bench `nfbound`: the eq. 10 bound and the linear-model NF
+of "Design Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback LNA", section 5.1,
+against .noise of the whole amplifier. The bench runs on a known linear network
+(tests/cases/nfbound_*.sp) whose bound is worked by hand here; planted bugs (tests/faults/
+nfbound_*.patch, applied to a copy of tools/) must fail that check; garbled input must fail."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import miller  # noqa: E402
+import nfbound  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
+K = 1.380649e-23
+T0 = 290.0
+RS = 50.0
+TEMP_C = 27.0
+
+# The known network (tests/cases/nfbound_cells.sp and nfbound_top.sp), typed in again here.
+NET = dict(l1=7.8e-9, c1=1.6e-12, l2=4.1e-9, c_lad=0.23e-12, cc1=30e-12, c_g1=0.05e-12,
+           rf1=25e3, rg=2.0, gm1=60e-3, cgs=0.4e-12, cgd=0.1e-12, cf=0.25e-12, gamma=1.2,
+           rl1=250.0, cl1=1e-12)
+TOL_DB = 0.005
+
+
+def bench_env(directory):
+    env = dict(os.environ)
+    env.update(SIGNOFF_DIR=str(directory), SIGNOFF_HEADER=str(CASES / "nfbound_header.sp"),
+               SIGNOFF_NETLIST=str(CASES / "nfbound_cells.sp"), SIGNOFF_TEMP=f"{TEMP_C:g}")
+    return env
+
+
+def run_tool(args, env=None, tools=ROOT / "tools"):
+    """Run a copy of nfbound.py from the project's root: (rc, {figure: value}, stderr)."""
+    res = subprocess.run([sys.executable, str(tools / "nfbound.py"), *args], cwd=ROOT, env=env,
+                         capture_output=True, text=True, check=False)
+    figs = {}
+    if res.returncode == 0:
+        for line in res.stdout.splitlines():
+            name, sep, value = line.partition(" = ")
+            assert sep, line
+            figs[name] = float(value)
+    return res.returncode, figs, res.stdout, res.stderr
+
+
+@pytest.fixture(scope="module")
+def known_run(tmp_path_factory):
+    """The bench once on the known network: (run folder, figures)."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    directory = tmp_path_factory.mktemp("nfbound_known")
+    rc, figs, _, err = run_tool(["--top", "tests/cases/nfbound_top.sp"], bench_env(directory))
+    assert rc == 0, err
+    return directory, figs
+
+
+# ---- the known answer, worked by hand ----
+
+def input_network(f, n):
+    """Thevenin at M1's gate of the known input network: (Ts, Zth), step by step."""
+    w = 2 * np.pi * f
+    zc = lambda c: 1 / (1j * w * c)                       # noqa: E731
+    par = lambda a, b: a * b / (a + b)                    # noqa: E731
+    zsh = par(miller.z_coil(f, n["l1"]), zc(n["c1"]))     # L1 (with its loss) || C1 at rfin
+    zs = par(RS, zsh)
+    ts, z = zs / RS, zs + miller.z_coil(f, n["l2"])       # series L2
+    ts, z = ts * zc(n["c_lad"]) / (z + zc(n["c_lad"])), par(z, zc(n["c_lad"]))   # shunt at lad
+    z = z + zc(n["cc1"])                                  # series Cc1
+    zg = par(n["rf1"], zc(n["c_g1"]))                     # Rf1 to AC ground || shunt at g1
+    ts, z = ts * zg / (z + zg), par(z, zg)
+    return ts, z + n["rg"]                                # series RgM1
+
+
+def bound_by_hand(f, n, temp_c=TEMP_C, cap_factor=1.0):
+    """Eq. 10 with eq. 11 in MOSFET form on the known network (cap_factor scales its C term)."""
+    w = 2 * np.pi * f
+    tr = (temp_c + 273.15) / T0
+    ts, zth = input_network(f, n)
+    zs = RS * ts                                          # eq. 10's ZS and Z2 of this network
+    z2 = zth - zs
+    c = n["cgs"] + n["cgd"] + n["cf"]                     # Cpi1 + CBC
+    rn = n["rg"] * tr + n["gamma"] * tr / n["gm1"]        # Rg + gamma/gm1, channel at T
+    f_net = tr * ((zth.real - n["rg"]) / (RS * abs(ts) ** 2) - 1)
+    cap_term = cap_factor * abs(1 + z2 / zs) ** 2 * (w * c) ** 2
+    return 10 * np.log10(1 + f_net + rn * RS * (1 / abs(zs) ** 2 + cap_term))
+
+
+def bound_misses(figs):
+    """The edges where printed bound and hand-worked bound differ by more than TOL_DB."""
+    return [tag for tag, f0 in nfbound.EDGES.items()
+            if abs(figs[f"nf_bound_{tag}_db"] - bound_by_hand(f0, NET)) > TOL_DB]
+
+
+def test_the_known_network_is_sensitive():
+    """On this network a factor of 2 in the capacitive term, or the edges swapped, moves the
+    bound by ten times the tolerance or more at each edge (so the check below can see them):
+    0.058 dB at 0.8 GHz, where the term is small, and 0.6 dB at 2.5 GHz."""
+    for f0 in nfbound.EDGES.values():
+        assert abs(bound_by_hand(f0, NET, cap_factor=2) - bound_by_hand(f0, NET)) > 10 * TOL_DB
+    assert abs(bound_by_hand(0.8e9, NET) - bound_by_hand(2.5e9, NET)) > 20 * TOL_DB
+    # and the shunts at lad and g1 are in it: the bare ladder's bound differs
+    bare = dict(NET, c_lad=1e-30, c_g1=1e-30, rf1=1e30)
+    assert abs(bound_by_hand(2.5e9, bare) - bound_by_hand(2.5e9, NET)) > 20 * TOL_DB
+
+
+def test_bound_on_the_known_network(known_run):
+    _, figs = known_run
+    assert bound_misses(figs) == []
+    assert figs["nf_bound_0g8_db"] == pytest.approx(3.7930, abs=1e-3)   # the hand value
+    assert figs["nf_bound_2g5_db"] == pytest.approx(3.1319, abs=1e-3)
+    for tag in nfbound.EDGES:
+        assert figs[f"nf_bound_minus_noise_{tag}_db"] == pytest.approx(
+            figs[f"nf_bound_{tag}_db"] - figs[f"nf_noise_{tag}_db"], abs=1e-6)
+    assert figs["nf_bound_err_db"] == pytest.approx(
+        max(abs(figs[f"nf_bound_minus_noise_{tag}_db"]) for tag in nfbound.EDGES), abs=1e-9)
+
+
+def test_linear_model_on_the_known_network(known_run):
+    """The stand-in is lumped, so the linear model meets .noise; its readings are the network's."""
+    _, figs = known_run
+    assert figs["nf_lin_err_db"] < 0.005
+    n = NET
+    assert figs["gm1_ms"] == pytest.approx(n["gm1"] * 1e3, rel=1e-4)
+    assert figs["cpi1_ff"] == pytest.approx(n["cgs"] * 1e15, rel=1e-4)
+    assert figs["cbc_ff"] == pytest.approx((n["cgd"] + n["cf"]) * 1e15, rel=1e-4)
+    assert figs["cgd1_ff"] == pytest.approx(n["cgd"] * 1e15, rel=1e-3)
+    assert figs["cf_ff"] == pytest.approx(n["cf"] * 1e15, rel=1e-6)
+    assert figs["rl1_ohm"] == pytest.approx(n["rl1"], rel=1e-6)
+    assert figs["gd_ms"] == pytest.approx(1e3 / n["rl1"], rel=1e-4)
+    assert figs["cd_ff"] == pytest.approx(n["cl1"] * 1e15, rel=1e-4)
+    assert figs["rg_ohm"] == n["rg"]
+    for tag in nfbound.EDGES:
+        assert figs[f"gamma_{tag}"] == pytest.approx(n["gamma"], rel=1e-4)
+    assert figs["shunt_lad_ff"] == pytest.approx(230.0)
+    assert figs["shunt_g1_ff"] == pytest.approx(50.0)
+    # eq. 12's corner of this CBC: C2 = Cpi1 + CBC (1 + gm1 RL1) = 0.4 + 0.35 * 16 = 6.0 pF
+    assert figs["fl_eq12_ghz"] == pytest.approx(1 / (2 * np.pi * 50 * 6.0e-12) / 1e9, rel=1e-4)
+
+
+# ---- planted bugs: each must fail the known-answer check ----
+
+@pytest.mark.parametrize("patch", ["nfbound_cap2.patch", "nfbound_edges.patch"])
+def test_planted_bugs_fail(known_run, tmp_path, patch):
+    directory, _ = known_run
+    text = (FAULTS / patch).read_text()
+    assert text.startswith("This is a deliberate test bug")
+    copy = tmp_path / "tools"
+    shutil.copytree(ROOT / "tools", copy, ignore=shutil.ignore_patterns("__pycache__"))
+    res = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "--no-backup-if-mismatch"],
+                         input=text, capture_output=True, text=True, check=False)
+    assert res.returncode == 0, res.stdout + res.stderr
+    assert (copy / "nfbound.py").read_text() != (ROOT / "tools" / "nfbound.py").read_text()
+    rc, figs, _, err = run_tool(["--from", str(directory)], tools=copy)
+    assert rc == 0, err
+    assert bound_misses(figs) != []
+    # the product, on the same run, passes
+    rc, figs, _, err = run_tool(["--from", str(directory)])
+    assert rc == 0, err
+    assert bound_misses(figs) == []
+
+
+# ---- the parts, by hand ----
+
+def test_eq10_network_of_the_bare_ladder():
+    """For the bare ladder Ts = ZS/RS and Zth = ZS + Z2: the mapping gives eq. 10's own ZS, Z2."""
+    f = np.array([0.8e9, 1.6e9, 2.5e9])
+    zs = miller.z_source(f, 7.8e-9, 1.6e-12)
+    z2 = miller.z_series(f, 4.1e-9, 30e-12, 2.0)
+    got_zs, got_z2 = nfbound.eq10_network(zs + z2, zs / RS)
+    assert got_zs == pytest.approx(zs, rel=1e-12)
+    assert got_z2 == pytest.approx(z2, rel=1e-12)
+    # its passive term at T0 is the coil losses plus Rg's (tools/miller.py)
+    t_l1, t_l2 = miller.coil_loss_terms(f, 7.8e-9, 1.6e-12, 4.1e-9)
+    f_net = nfbound.f_network(zs + z2, zs / RS, 1.0)
+    assert f_net == pytest.approx(t_l1 + t_l2 + miller.f_series_noise(2.0, zs), rel=1e-9)
+    assert nfbound.f_network(zs + z2, zs / RS, 1.0, 2.0) == pytest.approx(t_l1 + t_l2, rel=1e-9)
+    # a hotter network scales the term, not the source's noise
+    assert nfbound.f_network(zs + z2, zs / RS, 1.2) == pytest.approx(1.2 * f_net, rel=1e-12)
+
+
+def test_two_port_noise_by_hand():
+    """Sv, Si and C come back from five runs built from them; a sixth form is refused."""
+    f = np.array([0.8e9, 2.5e9])
+    sv, si, c = np.array([1e-18, 2e-18]), np.array([3e-23, 1e-22]), np.array([2e-21 - 1e-21j,
+                                                                             -1e-21 + 3e-21j])
+    st = [nfbound.s_of_z(sv, si, c, nfbound.z_test(f, *r)) for r in nfbound.ZT_RUNS]
+    got = nfbound.two_port_noise(f, st)
+    assert got[0] == pytest.approx(sv, rel=1e-6)
+    assert got[1] == pytest.approx(si, rel=1e-6)
+    assert got[2] == pytest.approx(c, rel=1e-6)
+    assert got[3] < 1e-9
+    st[4] = st[4] * 1.01
+    assert nfbound.two_port_noise(f, st)[3] > nfbound.FORM_RTOL
+    # a source of 1/Y: |Y|^2 <|vn + in/Y|^2> = <|in + Y vn|^2>
+    y = 0.01 - 0.02j
+    assert abs(y) ** 2 * nfbound.s_of_z(sv, si, c, 1 / y) == pytest.approx(
+        si + abs(y) ** 2 * sv + 2 * np.real(y * np.conj(c)), rel=1e-9)
+
+
+# ---- garbled input must fail ----
+
+def assert_fails(rc, out, err):
+    assert rc != 0
+    assert out == ""
+    assert "error" in err
+
+
+def garble_number(path):
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    fields[1] = "1.2.3e-4"
+    lines[5] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def cut_short(path):
+    text = path.read_text()
+    path.write_text(text[: len(text) - 30])
+
+
+def drop_row(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:10] + lines[11:]) + "\n")
+
+
+def add_key(path):
+    path.write_text(path.read_text() + "gamma = 1\n")
+
+
+def move_bias(path):
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    fields[2] = f"{float(fields[2]) + 0.05:.12e}"
+    lines[1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("name, spoil", [
+    ("nfb_ac1.txt", garble_number),
+    ("nfb_t2.txt", cut_short),
+    ("nfb_s1.txt", drop_row),
+    ("noise.txt", drop_row),
+    ("nfb_run.txt", add_key),
+    ("nfb_op_cut.txt", move_bias),
+    ("nfb_ac2.txt", lambda p: p.unlink()),
+    ("nfb_t4.txt", lambda p: p.write_text(p.read_text().replace("e-", "e+", 3))),
+])
+def test_garbled_run_fails(known_run, tmp_path, name, spoil):
+    directory, _ = known_run
+    copy = tmp_path / "run"
+    shutil.copytree(directory, copy)
+    spoil(copy / name)
+    rc, _, out, err = run_tool(["--from", str(copy)])
+    assert_fails(rc, out, err)
+
+
+def spoiled(tmp_path, source, old, new):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("what, old, new", [
+    ("top", "Xs1 g1m d1 vdd vss stage1", "Xs1 g1m d1 vdd vss stage1x"),     # no stage1
+    ("top", "RgM1 g1 g1m 2", "RgM1 g1 g1x 2"),                             # no RgM1 at the gate
+    ("top", "RgM1 g1 g1m 2", "RgM1 g1 g1m two"),                           # garbled value
+    ("cells", ".subckt stage1 g1 d1 vdd vss", ".subckt stage1 g1 d1 vdd"),  # wrong ports
+    ("cells", "XM1 d1 g1 vss vss lin_nfet", "XM1 d1 d1 vss vss lin_nfet"),  # no M1 on the gate
+    ("cells", "RL1 vdd d1 250", "RL1 vdd d1 {rl1x}"),                     # ngspice refuses it
+    ("deck", "noise v(p2) Vs lin 171 800meg 2.5g", "noise v(p2) Vs dec 10 800meg 2.5g"),
+    ("deck", ".include $ROOT/blocks/blolad.sp", "* no top"),
+])
+def test_garbled_netlist_fails(tmp_path, what, old, new):
+    files = {"top": CASES / "nfbound_top.sp", "cells": CASES / "nfbound_cells.sp",
+             "deck": ROOT / "benches" / "noise.sp"}
+    path = spoiled(tmp_path, files[what], old, new)
+    env = bench_env(tmp_path)
+    args = ["--top", str(files["top"]), "--deck", str(files["deck"])]
+    if what == "cells":
+        env["SIGNOFF_NETLIST"] = str(path)
+    else:
+        args[1 if what == "top" else 3] = str(path)
+    rc, _, out, err = run_tool(args, env)
+    assert_fails(rc, out, err)
+
+
+def test_missing_environment_fails(tmp_path):
+    env = bench_env(tmp_path)
+    del env["SIGNOFF_NETLIST"]
+    rc, _, out, err = run_tool(["--top", "tests/cases/nfbound_top.sp"], env)
+    assert_fails(rc, out, err)
+    rc, _, out, err = run_tool(["--from"])
+    assert_fails(rc, out, err)
