@@ -8,9 +8,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS   := couple stage1 stage2 bias
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparams noise twotone power function kick
+BENCHES := sparams noise twotone power function kick nfbound
 
-.PHONY: all bench tests layout layout-plot check lock plots ground-sweep crossings results results-runs results-doc clean
+.PHONY: all bench tests layout layout-plot check lock plots nf-bound-plot ground-sweep crossings results results-runs results-doc clean
 
 all: check
 
@@ -66,6 +66,16 @@ plots:
 	  mkdir -p build/plots/$$c && cp -r build/signoff/blolad.sim.$$b/spec/$$b/$$c build/plots/$$c/$$b; \
 	done; done
 	PLOT_RUN="make plots, commit $$(git rev-parse --short HEAD)" $(PYTHON) tools/plots.py doc/plots build/plots
+
+# The NF bound at 2.5 GHz against the lower band corner (eqs. 10, 12, 13; tools/nfbound.py) at tt:
+# one recorded run of the bench nfbound (build/nfbound/tt), then the plot from that record alone.
+nf-bound-plot: layout
+	rm -rf build/nfbound && mkdir -p build/nfbound
+	signoff sim signoff/blolad.toml nfbound --corner tt --samples 0 > build/nfbound/sim.log
+	tail -n 1 build/nfbound/sim.log | grep -q "^Not a sign-off" || { echo "nf-bound-plot: nfbound did not run" >&2; exit 1; }
+	cp -r build/signoff/blolad.sim.nfbound/spec/nfbound/tt build/nfbound/tt
+	$(PYTHON) tools/nfbound.py --plot build/nfbound/tt doc/plots/nf_bound.png \
+	  "bench nfbound at tt ($$(tail -n 1 build/nfbound/sim.log | sed 's/; runs in.*//; s/^Not a sign-off. //'); couple, stage1, stage2 and bias their extracted layouts, C only): .noise of the whole amplifier; linear model and eqs. 10, 12, 13 (model) on its block simulations. make nf-bound-plot, commit $$(git describe --always --dirty)"
 
 # Ground bond sweep: 0 to 1 nH in each ground bond (50 mohm) at tt and ff_cold, bench sparams;
 # doc/ground_sweep.md gives the largest inductance that keeps mu above 1. signoff sim exits 1 when a

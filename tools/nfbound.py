@@ -8,12 +8,13 @@ compared like with like with ngspice .noise of the whole amplifier (benches/nois
 
 The command bench `nfbound` (signoff/blolad.toml) runs two ngspice decks in $SIGNOFF_DIR, each with
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-  1. benches/noise.sp itself: the whole amplifier's .noise (noise.txt), and its operating point.
+  1. benches/noise.sp itself (its top from --top): the whole amplifier's .noise (noise.txt), and
+     its operating point.
   2. The parts, on a copy of the top (blocks/blolad.sp) whose stage-1 instance is cut loose at its
      gate and drain. Bias tees (1 mH in, 1 uF out) feed stage 1 the copy's own DC, so every part
      sits at the whole amplifier's operating point while its AC ports are the fixtures':
      - the input network at M1's gate (after RgM1), stage 1 removed: Ts, the open-circuit
-       transfer from the source EMF, and Zth, the Thevenin impedance (AC);
+       transfer from the source EMF, and Zth, the Thevenin impedance (AC, 1 mA in);
      - stage 1 in place (its straps included), gate and drain driven: Y11 Y12 Y21 Y22 (AC), and
        the drain's short-circuit noise Sd with the gate shorted (.noise);
      - stage 1's passives alone (the stage1 cell without M1): its Y, for RL1, CF and their noise;
@@ -73,6 +74,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 
 import numpy as np
 
@@ -629,7 +631,16 @@ def plot(directory, png, stamp):
     ok = cbc > 0
     f_b = 1 + cv["f_net_rg"][iu] + (miller.nf_eq10(cv["f"][iu], cv["zs"][iu], cv["z2"][iu],
                                                     cv["cpi1"] + cbc[ok], cv["rn"][iu], RS) - 1)
-    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    fig, (top, ax) = plt.subplots(2, 1, figsize=(6.4, 6.4))
+    band = (cv["f"] >= BAND_HZ[0] * (1 - FREQ_RTOL)) & (cv["f"] <= BAND_HZ[1] * (1 + FREQ_RTOL))
+    fg = cv["f"][band] / 1e9
+    top.plot(fg, cv["nf_noise"][band], label=".noise, whole amplifier")
+    top.plot(fg, cv["nf_lin"][band], "--", label=f"linear model (within {out['nf_lin_err_db']:.3f} dB)")
+    top.plot(fg, cv["nf_bound"][band], ":", label="eq. 10 bound, same input network")
+    top.set_xlabel("frequency (GHz)")
+    top.set_ylabel("NF (dB)")
+    top.grid(True, lw=0.3)
+    top.legend(fontsize=7)
     ax.plot(fl[ok] / 1e9, miller.db10(f_b), label=f"eq. 10 bound at {FU_HZ / 1e9:g} GHz, "
             "CBC from eq. 12")
     ax.axhline(NF_MAX_DB, color="k", lw=0.8, ls="--", label=f"NF row, {NF_MAX_DB:g} dB")
@@ -643,9 +654,9 @@ def plot(directory, png, stamp):
     ax.set_ylabel(f"NF at {FU_HZ / 1e9:g} GHz (dB)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
-    fig.text(0.01, 0.01, stamp, fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(png, dpi=110)
+    fig.text(0.01, 0.005, "\n".join(textwrap.wrap(stamp, 120)), fontsize=6, va="bottom")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(png, dpi=100)
     plt.close(fig)
 
 

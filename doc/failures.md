@@ -138,3 +138,13 @@ the schematic (no block is drawn yet) and name the run that showed them.
   its old port list, and the sparams bench now includes `$ROOT/benches/bonds.sp`.
 - Fix: the test cases take the port vssin (their port-1 shunts return to it) and the test passes
   ROOT to ngspice.
+
+## 18. The NF bench's Thevenin current leaked into stage 1's bias tee
+- Seen: on the known linear network of `tests/test_nfbound.py`, the bench `nfbound` read CBC as
+  349.4 fF against the network's 350 fF, and its linear model missed .noise by 0.002 dB where the
+  network is exactly lumped.
+- Cause: Zth at M1's gate was read with 1 A into the cut gate node in the same AC run that read
+  stage 1's Y12; the node rose to about 50 V and 5 uA of it crossed the 1 mH feed into the
+  gate's AC short, read as gate current.
+- Fix: Zth is read with 1 mA (tools/nfbound.py, I_TEST): CBC 350.0 fF, linear model within
+  5e-5 dB on the known network.
