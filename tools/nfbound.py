@@ -250,7 +250,7 @@ def couple_shunts(netlist):
 
 
 def noise_deck(text):
-    """benches/noise.sp: (title, lines, the whole amplifier's instance name, sweep after 'noise')."""
+    """benches/noise.sp: (title, lines, the amplifier's instance name, sweep after 'noise')."""
     lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError("the noise deck has no title line")
@@ -635,7 +635,7 @@ def plot(directory, png, stamp):
     band = (cv["f"] >= BAND_HZ[0] * (1 - FREQ_RTOL)) & (cv["f"] <= BAND_HZ[1] * (1 + FREQ_RTOL))
     fg = cv["f"][band] / 1e9
     top.plot(fg, cv["nf_noise"][band], label=".noise, whole amplifier")
-    top.plot(fg, cv["nf_lin"][band], "--", label=f"linear model (within {out['nf_lin_err_db']:.3f} dB)")
+    top.plot(fg, cv["nf_lin"][band], "--", label=f"linear model, {out['nf_lin_err_db']:.3f} dB off")
     top.plot(fg, cv["nf_bound"][band], ":", label="eq. 10 bound, same input network")
     top.set_xlabel("frequency (GHz)")
     top.set_ylabel("NF (dB)")
