@@ -30,16 +30,16 @@ XRf2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=30
 * Cout: d2 -> rfout, ~ 20.4 pF, 12 units; bottom plate toward d2. Its size is set by mu at 10 MHz,
 * where both ports are nearly lossless, not by the band: 8 units give the same S21 but mu 1.0025
 * at ss_hot_rlow against 1.0056.
-XCoa rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCob rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCoc rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCod rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCoe rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCof rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCog rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCoh rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCoi rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCoj rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCok rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCol rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCouta rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoutb rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoutc rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoutd rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoute rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoutf rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoutg rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCouth rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCouti rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoutj rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoutk rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCoutl rfout d2 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 .ends couple

@@ -125,7 +125,23 @@ Errors in the plan found while building
      - medium
      - The bound is compared as a bound (within 2 dB at both edges), the linear-model NF point by
        point.
-     - Not built: ``nf-bound`` in ``signoff/pending``.
+     - Rows ``nf_bound`` and ``nf_linear`` (bench ``nfbound``) at every corner;
+       ``tests/test_nfbound.py``.
+   * - P6
+     - P4 has the NF-bound check fail where ``.noise`` beats the bound. On the extracted amplifier
+       eq. 10 lies below ``.noise`` at 2.5 GHz at ss_hot, ss_hot_rlow and ss_hot_rlow_chigh (by
+       0.05, 0.03 and 0.08 dB), since stage 2's noise, which eq. 10 leaves out, outweighs the cross
+       term that it overstates there.
+     - low
+     - The check follows L5: the bound within 2 dB of ``.noise`` at both edges, its sign printed.
+     - Row ``nf_bound``; bench ``nfbound`` prints ``nf_bound_minus_noise_0g8_db`` and ``_2g5_db``.
+   * - P7
+     - The model's input noise 4kT(gamma/gm1 + Rg) has no flicker part, but the kit's drain noise
+       still carries one at 0.8 GHz: the effective gamma is 1.72 there against 1.50 at 2.5 GHz (tt).
+     - medium
+     - The model's drain noise is read from block simulations at each band point, not a constant
+       gamma.
+     - Bench ``nfbound`` prints ``gamma`` at both edges; row ``nf_linear``.
    * - P5
      - The bias settles through Cc1, Rf1 and Rb1 in 1.5 to 2.2 us, not through its RC filter.
      - medium
@@ -176,4 +192,6 @@ Review of the layout, model and NF-bound plan
      - medium
      - Like with like: the bound on the extracted input network, the linear model within 0.3 dB,
        the bound within 2 dB at both edges.
-     - Not built: ``nf-bound`` in ``signoff/pending``.
+     - Rows ``nf_linear`` (at most 0.034 dB off, ss_hot) and ``nf_bound`` (at most 0.29 dB off,
+       ss_hot) at every corner, bench ``nfbound`` (``signoff sim`` at each corner, extracted core);
+       ``tests/test_nfbound.py`` with the planted bugs ``nfbound_cap2`` and ``nfbound_edges``.

@@ -22,6 +22,28 @@ TABLES = {
         ("S21 1.6 GHz, small signal (dB)", "compress", "gain_small_db"),
         ("input P1dB 1.6 GHz (dBm)", "compress", "p1db_dbm"),
     ],
+    "nfbound": [
+        ("NF 0.8 GHz (dB)", "nfbound", "nf_noise_0g8_db"),
+        ("linear model", "nfbound", "nf_linear_0g8_db"),
+        ("bound, eq. 10", "nfbound", "nf_bound_0g8_db"),
+        ("NF 2.5 GHz (dB)", "nfbound", "nf_noise_2g5_db"),
+        ("linear model", "nfbound", "nf_linear_2g5_db"),
+        ("bound, eq. 10", "nfbound", "nf_bound_2g5_db"),
+        ("fl, eq. 12 (GHz)", "nfbound", "fl_eq12_ghz"),
+        ("least fl, eq. 13 (GHz)", "nfbound", "fl_min_eq13_ghz"),
+    ],
+    "stage1": [
+        ("gm1 (mS)", "nfbound", "gm1_ms"),
+        ("Cpi1 (fF)", "nfbound", "cpi1_ff"),
+        ("Cgd1 (fF)", "nfbound", "cgd1_ff"),
+        ("CF (fF)", "nfbound", "cf_ff"),
+        ("CBC (fF)", "nfbound", "cbc_ff"),
+        ("RL1 (ohm)", "nfbound", "rl1_ohm"),
+        ("gamma 0.8 GHz", "nfbound", "gamma_0g8"),
+        ("gamma 2.5 GHz", "nfbound", "gamma_2g5"),
+        ("shunt at lad (fF)", "nfbound", "shunt_lad_ff"),
+        ("shunt at g1 (fF)", "nfbound", "shunt_g1_ff"),
+    ],
     "bias": [
         ("power (mW)", "power", "p_mw"),
         ("I1 (mA)", "power", "i1_ma"),
@@ -39,16 +61,16 @@ class SheetError(Exception):
 
 
 def run_figures(folder):
-    """name -> value from a run folder's post.log and run.log (post.log wins)."""
+    """name -> value from a run folder's run.log, post.log and command.log (later files win)."""
     found = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, name)
         if os.path.exists(path):
             with open(path) as handle:
                 for key, text in LINE.findall(handle.read()):
                     found[key] = float(text)
     if not found:
-        raise SheetError(f"{folder}: no figures (no run.log or post.log with 'name = number')")
+        raise SheetError(f"{folder}: no figures (no run.log, post.log or command.log with 'name = number')")
     return found
 
 
@@ -85,7 +107,7 @@ def splice(text, name, content):
 
 
 def main(argv):
-    """datasheet.py TABLE SPEC_DIR CORNER[,CORNER...]   (TABLE: sparams, compress or bias)
+    """datasheet.py TABLE SPEC_DIR CORNER[,CORNER...]   (TABLE: one of TABLES)
     datasheet.py --splice DOC NAME FILE                 (FILE's text between NAME's marks in DOC)"""
     try:
         if len(argv) == 5 and argv[1] == "--splice":

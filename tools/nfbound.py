@@ -1,73 +1,5 @@
 #!/usr/bin/env python3
-"""The NF bound of eq. (10) and the linear-model NF of Blolad's input, against the noise bench.
-
-Equations (10)-(13) of "Design Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback
-LNA", section 5.1, with eq. (11) in its MOSFET form (channel noise over gm1 plus the gate
-resistance, tools/miller.py), evaluated on the circuit's own input network at one corner and
-compared like with like with ngspice .noise of the whole amplifier (benches/noise.sp).
-
-The command bench `nfbound` (signoff/blolad.toml) runs two ngspice decks in $SIGNOFF_DIR, each with
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-  1. benches/noise.sp itself (its top from --top): the whole amplifier's .noise (noise.txt), and
-     its operating point.
-  2. The parts, on a copy of the top (blocks/blolad.sp) whose stage-1 instance is cut loose at its
-     gate and drain. Bias tees (1 mH in, 1 uF out) feed stage 1 the copy's own DC, so every part
-     sits at the whole amplifier's operating point while its AC ports are the fixtures':
-     - the input network at M1's gate (after RgM1), stage 1 removed: Ts, the open-circuit
-       transfer from the source EMF, and Zth, the Thevenin impedance (AC, 1 mA in);
-     - stage 1 in place (its straps included), gate and drain driven: Y11 Y12 Y21 Y22 (AC), and
-       the drain's short-circuit noise Sd with the gate shorted (.noise);
-     - stage 1's passives alone (the stage1 cell without M1): its Y, for RL1, CF and their noise;
-     - stage 2 as the load sees it: d1 driven through a noiseless test impedance Zt, five .noise
-       runs (Zt = 0, 100 ohm, 1 pF, 10 nH, 300 ohm) give its input noise as a two-port,
-           S(Zt) = <|vn + Zt in|^2> = Sv + |Zt|^2 Si + 2 Re(Zt C),   C = <in vn*>,
-       four runs for Sv, Si, C and the fifth as a check of that form.
-
-Noise factor, every term referred to the source EMF (source at T0 = 290 K, circuit at T):
-  input network (passive):  F_net - 1 = (T/T0) (Re Zth / (RS |Ts|^2) - 1)
-                            (L1 and L2 losses, Rf1, RgM1, straps; Nyquist's theorem on Zth)
-  a noise current Sn at d1 (d1 shorted):  Sn |1 + Zth Y11|^2 / (|Y21|^2 |Ts|^2 4k T0 RS)
-  stage 2 at d1 (Norton):  Sn2 = |Yd1|^2 S(1/Yd1),  Yd1 = Y22 - Y12 Y21 / (Y11 + 1/Zth)
-
-The linear model takes stage 1 as the paper's lumped network, read from its Y at the band centre
-1.6 GHz:  Y11 = jw (Cpi1 + CBC), Y12 = -jw CBC, Y21 = gm1 - jw CBC, Y22 = Gd + jw (Cd + CBC),
-with Sd the measured drain noise density at each frequency (channel, flicker, RL1, straps), and
-  F_lin = F_net + (Sd + Sn2) |1 + Zth Y11|^2 / (|Y21|^2 |Ts|^2 4k T0 RS).
-
-The bound is eq. (10) on the same input network. Any passive input network maps onto eq. (10)'s
-ZS (the source's Thevenin impedance at the port node) and Z2 (the series branch to the gate) by
-ZS = RS Ts and Z2 = Zth - RS Ts (for the bare ladder Ts = ZS/RS and Zth = ZS + Z2), so the
-extracted shunts at lad and g1 are in it:
-  F_bound = 1 + F_net' + Rn RS (1/|ZS|^2 + |1 + Z2/ZS|^2 |w C|^2),
-  C = Cpi1 + CBC,  Rn = Rg T/T0 + Sm / (4k T0 gm1^2)   (eq. 11, MOSFET form),
-where Sm = Sd - 4kT Re(Y22 of the passives) is M1's own drain noise and F_net' is F_net - 1 with
-RgM1 taken out (eq. 11 holds it in Rn). Eq. (10) leaves out RL1, stage 2, the factor
-|gm1/(gm1 - jw CBC)|^2 and the cross term of tools/miller.py; it is printed against .noise, signed.
-
-Eq. (13) at fu = 2.5 GHz: the least lower corner for an NF of nf_max_db (5 dB, the row) with
-ZS, Z2 and F_net' held at this network's; eq. (12) in its MOSFET form, C2 = Cpi1 + CBC (1 + A) =
-1/(wl RS), A = gm1/Gd. --plot draws the bound at fu against the lower corner from a recorded run.
-
-Usage:
-    python3 tools/nfbound.py [--top FILE] [--deck FILE]   run at this corner ($SIGNOFF_DIR,
-                                   $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP), print figures
-    python3 tools/nfbound.py --from DIR                   the figures of a recorded run
-    python3 tools/nfbound.py --plot DIR PNG STAMP         eq. (13) plot from a recorded run
-Prints, as "name = number":
-    nf_lin_err_db     largest |NF_lin - NF(.noise)| over the noise bench's points, 0.8-2.5 GHz
-    nf_bound_err_db   largest |NF_bound - NF(.noise)| of the two band edges
-    nf_bound_minus_noise_0g8_db, nf_bound_minus_noise_2g5_db   the same, signed, at each edge
-    nf_noise_E_db, nf_linear_E_db, nf_bound_E_db   at each edge E (0g8, 2g5)
-    f_net_E, f_stage1_E, f_stage2_E   noise-factor shares of the linear model at each edge
-    gm1_ms, cpi1_ff, cbc_ff, cgd1_ff, cf_ff, gd_ms, cd_ff, rl1_ohm, rg_ohm   stage 1 at 1.6 GHz
-    gamma_0g8, gamma_2g5   M1's drain noise Sm / (4kT gm1), flicker included
-    shunt_lad_ff, shunt_g1_ff   the couple cell's capacitance to vss at lad and g1, read from
-                                $SIGNOFF_NETLIST (a record: the AC of the cut top holds them)
-    fl_eq12_ghz       the lower corner that eq. (12) gives this CBC, 1/(2 pi RS C2)
-    fl_min_eq13_ghz   eq. (13), least lower corner for nf_max_db at fu (inf: none)
-Any failed simulation, missing or garbled file, mismatched grid or non-finite result is an error
-on stderr with a non-zero exit, and no figure is printed.
-"""
+"""NF bound (eq. 10) and linear-model NF of the input network against .noise: bench nfbound."""
 
 import math
 import os
@@ -549,7 +481,13 @@ def eq10_network(zth, ts):
 
 
 def analyse(run):
-    """Everything the bench prints and plots, from a run (read_run)."""
+    """Everything the bench prints and plots, from a run (read_run).
+
+    Each term is referred to the source EMF (source at T0, circuit at T):
+      F_net - 1 = (T/T0) (Re Zth / (RS |Ts|^2) - 1)                       the passive input
+      Sn at d1:  Sn |1 + Zth Y11|^2 / (|Y21|^2 |Ts|^2 4k T0 RS)            drain, RL1, stage 2
+      F_bound = 1 + F_net' + Rn RS (1/|ZS|^2 + |1 + Z2/ZS|^2 |w C|^2),     eq. 10 with
+      ZS = RS Ts, Z2 = Zth - RS Ts, C = Cpi1 + CBC, Rn = Rg T/T0 + Sm/(4k T0 gm1^2)."""
     f = run["f"]
     t = run["temp_c"] + 273.15
     t_ratio = t / T0
@@ -667,7 +605,9 @@ def figures_text(out):
 
 
 def main(argv):
-    """CLI: see the module's docstring."""
+    """nfbound.py [--top FILE] [--deck FILE]   run at this corner ($SIGNOFF_DIR, _HEADER, _NETLIST, _TEMP)
+    nfbound.py --from DIR                     the figures of a recorded run
+    nfbound.py --plot DIR PNG STAMP           the eq. 13 plot from a recorded run"""
     prog = "nfbound"
     args = argv[1:]
     try:

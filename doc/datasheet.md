@@ -99,7 +99,56 @@ band as the gain of stage 1 falls, so the ladder is tuned on the whole network a
 C2. tools/miller.py evaluates eq. 9 and eq. 1, and tests/test_miller.py holds eq. 9 against an
 ngspice AC run of a linear stage 1 (tests/cases/miller_stage1.sp).
 
-<!-- nf-bound -->
+## Noise figure and its bound
+
+Eq. 10 of "Design Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback LNA" (section
+5.1) gives the noise factor of the ladder-matched stage as
+
+    F = 1 + (1/|ZS|² + |1 + Z2/ZS|²·|ωC|²)·Rn·RS,
+
+where ZS is the source's Thevenin impedance at the port node (RS ∥ L1 ∥ C1 with the coil loss),
+Z2 the series branch from there to the gate (L2, Cc1 and the gate resistance), C the capacitance
+that the channel noise current sees at the gate and Rn the input-referred noise resistance. For a
+bipolar first stage the paper uses Rn = rb + VT/(2IC) (eq. 11). For our MOSFET we substitute the
+channel noise over gm1 plus the gate resistance,
+
+    Rn = Rg + γ/gm1,   C = Cpi1 + CBC,
+
+with γ the drain noise of M1 read at its operating point (it is larger than 2/3 for this short
+channel, and larger at 0.8 GHz, where some flicker noise is left). The match sets CBC through
+eq. 12, C2 = Cpi1 + CBC·(1 + A) = 1/(ωl·RS), so a lower band corner ωl asks for a larger CBC and
+the capacitive term at the top edge grows with it. Setting F = Fmax at ωu in eq. 10 and solving for
+the largest C gives eq. 13, the least lower band corner for a given noise figure at the top edge.
+
+Eq. 10 leaves out the noise of RL1 and of stage 2, the cross term between the two parts of the
+input current (which is negative here, since L2 makes Zth inductive) and the roll-off
+|gm1/(gm1 − jωCBC)|². It is therefore a bound, not an estimate. The bench `nfbound` evaluates it on
+the circuit's own input network, the extracted shunt capacitance at lad and g1 included, and sets it
+beside ngspice `.noise` of the whole amplifier and beside a linear model of the same network that
+carries every noise source (the input network by Nyquist's theorem on Zth, M1's measured drain
+noise, RL1 and stage 2 as a fitted two-port). The linear model is within 0.3 dB of `.noise` at every
+band point (row nf_linear) and the bound within 2 dB at both band edges (row nf_bound), at every
+corner. The bound reads above `.noise` at 0.8 GHz everywhere. At 2.5 GHz it falls slightly below
+`.noise` at the slow, hot corners, because the noise of stage 2, which eq. 10 leaves out, outweighs
+the cross term that it overstates there.
+
+<!-- generated: nfbound -->
+<!-- end of nfbound -->
+
+The small-signal values of stage 1 that the bench reads at each corner (extracted stage 1 at the
+whole amplifier's operating point) are
+
+<!-- generated: stage1 -->
+<!-- end of stage1 -->
+
+![NF bound against the lower band corner](plots/nf_bound.png)
+
+The upper panel shows `.noise`, the linear model and the bound across the band at tt. The lower
+panel shows the bound at 2.5 GHz against the lower band corner, with CBC following eq. 12. This
+design's corner from eq. 12 lies near 1 GHz, above the 0.8 GHz band edge, because Cpi1 is not
+negligible against CBC·(1 + A) and the ladder, not C2 alone, sets the low edge. A 5 dB noise figure
+at 2.5 GHz would allow a lower corner down to about 0.33 GHz (`make nf-bound-plot`, extracted core,
+tt).
 
 ## Performance at every corner
 
