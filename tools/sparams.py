@@ -1,36 +1,12 @@
 #!/usr/bin/env python3
-"""S-parameters and the Edwards-Sinsky stability factor mu of a two-port, from benches/sparams.sp.
-
-The bench drives port k with an EMF Ek behind Z0 = 50 ohm and ends the other port in Z0. For
-equal real port impedances the incident wave at the driven port is Ek/2, so
-
-    S11 = 2*V1/E1 - 1,  S21 = 2*V2/E1   (run 1, port 1 driven)
-    S22 = 2*V2/E2 - 1,  S12 = 2*V1/E2   (run 2, port 2 driven)
-
-    Delta = S11*S22 - S12*S21
-    mu    = (1 - |S11|^2) / (|S22 - Delta*conj(S11)| + |S12*S21|)
-
-Each run is written by ngspice's wrdata (wr_singlescale, wr_vecnames) as a log sweep over the
-whole span and a linear sweep over the band; the two are merged. The columns are frequency, then
-the real and imaginary parts of v(e1), v(e2), v(p1), v(p2).
-
-Prints, as "name = number":
-    s21_min_db   least |S21| in dB from 0.8 to 2.5 GHz, edges included
-    s11_max_db   most |S11| in dB over the band
-    s22_max_db   most |S22| in dB over the band
-    s21_0g8_db, s21_1g6_db, s21_2g5_db   |S21| in dB at 0.8, 1.6 and 2.5 GHz
-    mu_min       least mu from 10 MHz to 20 GHz, edges included
-    mu_min_ghz   the frequency of that least mu, GHz
-
-Usage: python3 tools/sparams.py [DIR]   (DIR defaults to $SIGNOFF_DIR)
-Any missing file, unparsed line, non-finite value, missing point or short grid is an error on
-stderr with a non-zero exit, and no figure is printed.
-"""
+"""S-parameters and mu of benches/sparams.sp, as "name = number" lines."""
 
 import os
 import sys
 
 import numpy as np
+
+from wrdata import MeasureError, read_vectors
 
 BAND_HZ = (0.8e9, 2.5e9)
 SPAN_HZ = (10e6, 20e9)
@@ -47,59 +23,17 @@ RUN_FILES = {
 }
 
 
-class MeasurementError(Exception):
-    """The input cannot give a trustworthy figure."""
+MeasurementError = MeasureError    # the name the posts and tests know
 
 
 # ---- reading ngspice wrdata files ----
 
 def read_wrdata(path, names, is_complex):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames.
-
-    Returns (freq, {name: values}). The header must be 'frequency' followed by each name (twice
-    for complex vectors, real and imaginary part), every line must hold that many finite numbers,
-    the file must end in a newline (a cut last line is refused), and frequency must rise strictly.
-    """
-    try:
-        with open(path, "r", encoding="ascii") as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as err:
-        raise MeasurementError(f"cannot read {path}: {err}") from err
-    if not text.endswith("\n"):
-        raise MeasurementError(f"{path}: does not end in a newline (cut short?)")
-    lines = text.splitlines()
-    if not lines:
-        raise MeasurementError(f"{path}: empty")
-    per = 2 if is_complex else 1
-    header = lines[0].split()
-    expected = ["frequency"] + [n for n in names for _ in range(per)]
-    if header != expected:
-        raise MeasurementError(f"{path}: header {header} is not {expected}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise MeasurementError(
-                f"{path}:{number}: {len(fields)} fields, expected {len(expected)}")
-        try:
-            row = [float(f) for f in fields]
-        except ValueError as err:
-            raise MeasurementError(f"{path}:{number}: unparsed number: {err}") from err
-        if not all(np.isfinite(row)):
-            raise MeasurementError(f"{path}:{number}: non-finite value")
-        rows.append(row)
-    if not rows:
-        raise MeasurementError(f"{path}: no data rows")
-    data = np.array(rows)
-    freq = data[:, 0]
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasurementError(f"{path}: frequency is not positive and strictly rising")
-    values = {}
-    for i, name in enumerate(names):
-        if is_complex:
-            values[name] = data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i]
-        else:
-            values[name] = data[:, 1 + i]
+    """(freq, {name: values}) of a wrdata file whose header is 'frequency' and names (tools/wrdata.py);
+    frequency must be positive."""
+    freq, values = read_vectors(path, "frequency", names, is_complex)
+    if freq[0] <= 0:
+        raise MeasurementError(f"{path}: frequency is not positive")
     return freq, values
 
 
@@ -221,14 +155,14 @@ def figures(freq, s11, s12, s21, s22):
     high = span_mask(freq, *HIGH_HZ)
     i_high = np.flatnonzero(high)[np.argmin(mu[high])]
     out = [
-        ("s21_min_db", float(np.min(s21_db[band]))),
+        ("s21_min_db", float(np.min(s21_db[band]))),     # band edges included
         ("s11_max_db", float(np.max(s11_db[band]))),
-        ("mu_min", float(mu[i_mu])),
+        ("mu_min", float(mu[i_mu])),                     # 10 MHz to 20 GHz
     ]
     out += [(f"s21_{tag}_db", float(value_at(freq, s21_db, f0))) for tag, f0 in SPOT_HZ.items()]
     out += [
         ("s22_max_db", float(np.max(s22_db[band]))),
-        ("mu_min_ghz", float(freq[i_mu] / 1e9)),
+        ("mu_min_ghz", float(freq[i_mu] / 1e9)),         # where mu_min falls
         ("mu_min_above_100m", float(mu[i_high])),
     ]
     for name, value in out:
@@ -237,29 +171,24 @@ def figures(freq, s11, s12, s21, s22):
     return out
 
 
-def cli(prog, argv, measure):
-    """The posts' command line: print measure(DIR) as 'name = value' lines, DIR being the
-    argument or $SIGNOFF_DIR; a usage slip exits 2, a failed measurement 1, with no figure."""
+def main(argv):
+    """Print the figures of the run in DIR (argv[1], default $SIGNOFF_DIR); a usage slip exits 2,
+    a failed measurement 1, with no figure."""
     if len(argv) > 2 or (len(argv) == 2 and argv[1].startswith("-")):
-        print(f"usage: python3 tools/{prog}.py [DIR]", file=sys.stderr)
+        print("usage: python3 tools/sparams.py [DIR]", file=sys.stderr)
         return 2
     directory = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
     if not directory:
-        print(f"{prog}: error: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
+        print("sparams: error: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        out = measure(directory)
+        out = figures(*s_parameters(directory))
     except MeasurementError as err:
-        print(f"{prog}: error: {err}", file=sys.stderr)
+        print(f"sparams: error: {err}", file=sys.stderr)
         return 1
     for name, value in out:
         print(f"{name} = {value:.9g}")
     return 0
-
-
-def main(argv):
-    """CLI: print the figures of the run in DIR (default $SIGNOFF_DIR)."""
-    return cli("sparams", argv, lambda directory: figures(*s_parameters(directory)))
 
 
 if __name__ == "__main__":

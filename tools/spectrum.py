@@ -1,29 +1,13 @@
 #!/usr/bin/env python3
-"""Spectrum measurements for Blolad's transient benches (plain numpy).
-
-Subcommands, each reading the wrdata files that its deck writes into the run folder
-($SIGNOFF_DIR, or a folder given on the command line), and printing "name = number" lines:
-
-  iip3  benches/twotone.sp  -> iip3_dbm (and im3_lo_dbc, im3_hi_dbc, im3_slope, fund_slope,
-                               pin_dbm, gain_1g6_db)
-  gain  benches/function.sp -> gain_db (and gain_0g8_db, gain_1g6_db, gain_2g5_db, gain_drift_db)
-  ring  benches/kick.sp     -> ring_db (and ring_peak_mv, ring_detrended_db)
-
-Conventions. A port is an EMF e(t) behind R0 = 50 ohm. The available power of a tone of EMF
-amplitude A is A^2 / (8 R0); the transducer gain at f is |V_out(f)| / (|E(f)| / 2). Tone
-amplitudes come from a coherent DFT: uniform samples t_n = t0 + n*h over a window [t0, t1) that
-holds a whole number of periods of every tone read, rectangular window, X = (2/N) sum x_n
-exp(-j 2 pi f (t_n - t0)). Every failure (missing file, garbled line, NaN, window not covered,
-samples not uniform, tone not coherent, IM3 slope off 3 or fundamental slope off 1, tones less
-than 15 dB below the IIP3 they give, gains not settled between two windows) raises MeasureError;
-the command line then prints the message on stderr, prints no figure and exits 1.
-"""
+"""Tone gain, IIP3 and ringing of the transient benches, as "name = number" lines."""
 
 import math
 import os
 import sys
 
 import numpy as np
+
+from wrdata import MeasureError, read_columns
 
 R0 = 50.0  # port impedance, ohm
 
@@ -52,50 +36,11 @@ CYCLES_TOL = 1e-6    # a tone is coherent when f*(t1 - t0) is this close to an i
 TIME_EPS = 1e-9      # times this close (relative) to a window edge count as on it
 
 
-class MeasureError(Exception):
-    """A measurement that cannot be made: the caller prints it and exits non-zero."""
-
-
 # ---------------------------------------------------------------- input
 def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-
-    Returns {name: array}, the first column being the scale (time). Every row must hold one
-    finite number per name, and the scale must rise strictly.
-    """
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path, encoding="ascii", errors="replace") as fh:
-        lines = [ln for ln in fh.read().splitlines() if ln.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-    names = lines[0].split()
-    for name in names:
-        try:
-            float(name)
-        except ValueError:
-            continue
-        raise MeasureError(f"{path}: the first line is not a header of vector names")
-    if len(names) < 2 or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: header {names!r} needs a scale and distinct vectors")
-    rows = []
-    for num, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{num}: {len(fields)} fields, header has {len(names)}")
-        try:
-            row = [float(f) for f in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{num}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(v) for v in row):
-            raise MeasureError(f"{path}:{num}: non-finite value in {line.strip()!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows of data")
-    data = np.array(rows, dtype=float)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: the scale {names[0]} does not rise strictly")
-    return {name: data[:, i] for i, name in enumerate(names)}
+    """{name: array} of a wrdata file of real vectors (tools/wrdata.py), the scale (time) first;
+    at least two rows."""
+    return read_columns(path, min_rows=2)
 
 
 def column(data, name, path="data"):
@@ -141,7 +86,8 @@ def uniform_window(t, x, t0, t1):
 
 
 def tone(t, x, f, t0, t1):
-    """Complex amplitude (peak) of the tone at f in x over [t0, t1), by a coherent DFT."""
+    """Complex amplitude (peak) of the tone at f in x over [t0, t1), by a coherent DFT with a
+    rectangular window: X = (2/N) sum x_n exp(-j 2 pi f (t_n - t0))."""
     cycles = f * (t1 - t0)
     if f <= 0 or abs(cycles - round(cycles)) > CYCLES_TOL:
         raise MeasureError(f"{f:g} Hz is not coherent with the window {t1 - t0:g} s "
