@@ -1,7 +1,107 @@
 """Tests of tools/miller.py: the Miller input of stage 1 (eqs. 1, 2, 8, 9) and the noise-figure
 bound (eqs. 10-14) of "Design Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback
 LNA", against ngspice AC and .noise of the linear networks in tests/cases/miller_*.sp, against
-hand-worked answers, and with missing or garbled input."""
+hand-worked answers, and with missing or garbled input.
+
+The equations and derivations that tools/miller.py implements and these tests hold:
+
+Equations of "Design Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback LNA":
+eqs. (1) and (2) of section 3.1, (7)-(9) of section 4, (10)-(13) of section 5.1 and (14) of
+section 5.2, written for the nfet_01v8 first stage of Blolad. Symbols follow the paper:
+gm1, RL1, CL1 (everything at d1), Cpi1 (Cgs1), CBC = Cgd1 + CF, stage 2's Rpi2, Cpi2, Cmu2, gm2
+and its inductive load L3. One function per equation; all take frequency f in Hz (scalar or
+numpy array) and return complex impedances in ohm or admittances in S.
+
+Input impedance
+---------------
+eq. (1)  ZM = RL1/(1 + gm1 RL1) (1 + CL1/CBC) + 1/(jw (Cpi1 + CBC (1 + gm1 RL1)))
+         needs w RL1 CL1 << 1 + gm1 RL1 (design review R3: false inside 0.8-2.5 GHz).
+eq. (2)  ZM = RL1/(1 + jw RL1 CL1 + gm1 RL1)
+              + 1/(jw (Cpi1 + CBC (1 + gm1 RL1/(1 + jw RL1 CL1))))
+eq. (8)  YIN,2 = 1/Rpi2 + jw (Cpi2 + Cmu2) - w^2 gm2 L3 Cmu2
+         ZL1 = RL1 || 1/(jw CL1) || ZIN,2
+eq. (9)  ZT,IN = (ZL1 + 1/(jw CBC)) / (1 + gm1 ZL1)
+
+Derived here (nodal analysis of gm1, CBC gate-drain, ZL1 at the drain): eq. (9) is exactly the
+impedance of the CBC branch, the Miller impedance; the gate's own Cpi1 is in parallel with it, so
+the input of stage 1 is Zin = ZT,IN || 1/(jw Cpi1) (zin_stage1). Eq. (1) instead puts Cpi1 in
+series with R. At low frequency the exact R is
+
+    R(w -> 0) = RL1/(1 + A) (1 + (CL1/CBC) A/(1 + A)) (CBC (1 + A) / C2)^2,
+    A = gm1 RL1,  C2 = Cpi1 + CBC (1 + A),
+
+so eq. (1) overstates R by (C2 / CBC (1 + A))^2 and by the A/(1 + A) on CL1/CBC even where its
+condition holds, and further as w RL1 CL1 grows. With Cpi1 = 0 eq. (2) equals eq. (9) with
+ZL1 = RL1 || 1/(jw CL1) identically. R and C2 are read as Zin = R + 1/(jw C2) (series_rc).
+
+The ladder: shunt L1 || C1 at the 50-ohm port, series L2, then the coupling cap Cc1 in series with
+stage 1. Each coil is an inductance with the specification's fixed series resistance
+R = 2 pi 1.6 GHz L / 10 (Q = 10 at 1.6 GHz, 5 at 0.8 GHz).
+
+Noise figure
+------------
+ZS = RS || (R_L1 + jw L1) || 1/(jw C1) is the source's Thevenin impedance at the port node, and
+Z2 = R_L2 + jw L2 + 1/(jw Cc1) + Rg the series branch from there to the gate, so the gate sees
+Zth = ZS + Z2 and the source EMF reaches it as vs ZS/RS.
+
+eq. (10)  F = 1 + (1/|ZS|^2 + |1 + Z2/ZS|^2 |w C|^2) RS^2 v^2/vRS^2
+eq. (11)  RS^2 v^2/vRS^2 = (rb + VT/(2 IC)) RS  ->  for a MOSFET  (Rg + gamma/gm1) RS
+eq. (12)  CBC = 1/(wl RS (1 + gm1 RL1))
+eq. (13)  wl = [RS (1 + gm1 RL1)/w sqrt(((Fmax - 1)/(Rn RS) - 1/|ZS|^2) / |1 + Z2/ZS|^2)]^-1
+          at w = wu
+eq. (14)  wl,max = 1/(RS (Cpi1 + Cmu1 (1 + gm1 RL1)))
+
+The text of eq. (13) is garbled; it is derived here: set F = Fmax at w = wu in eq. (10) and solve
+for the largest capacitance C_max = sqrt(((Fmax - 1)/(Rn RS) - 1/|ZS|^2) / |1 + Z2/ZS|^2) / wu;
+eq. (12) turns CBC <= C_max into wl >= 1/(RS (1 + gm1 RL1) C_max), which is the printed form.
+Eq. (12) is C2 = CBC (1 + gm1 RL1) = 1/(wl RS), the same relation as eq. (14) without Cpi1.
+
+Derived here for a MOSFET (nodal analysis, drain noise current i_d with the gate fed from Zth):
+the source-referred noise EMF is
+
+    v_eq = (i_d/gm1) (1 + jw (Cpi1 + CBC) Zth) gm1/(gm1 - jw CBC),
+
+whatever ZL1 is. With i_d^2 = 4kT gamma gm1 (channel) and 4kT/RL1 (the load) this gives
+
+    F - 1 = Rn RS |1/ZS + jw Cin (1 + Z2/ZS)|^2 |gm1/(gm1 - jw CBC)|^2,
+            Rn = gamma/gm1 + 1/(gm1^2 RL1),  Cin = Cpi1 + CBC,
+
+and a series resistor r at the gate (Rg, R_L2) gives r RS/|ZS|^2, the shunt coil L1 gives RS/Rp,
+Rp = (R_L1^2 + w^2 L1^2)/R_L1 (nf_linear). Eq. (10) is this with three terms left out:
+  - the cross term 2 Re{conj(1/ZS) jw C (1 + Z2/ZS)} = -2 w C Im(Zth)/|ZS|^2 (f_cross_eq10);
+  - Cpi1 from the capacitance (eq. (10) has CBC alone);
+  - the factor |gm1/(gm1 - jw CBC)|^2;
+and with RL1's noise left out and Rg, lumped into Rn, given the channel's capacitive term.
+So eq. (10) holds where the gate sees a nearly real Zth, Cpi1 << CBC and w CBC << gm1. With
+L2 in the series branch Zth is inductive and the cross term is negative: eq. (10) then lies above
+the true figure, an upper bound. For a MOSFET the channel noise's input current flows through the
+whole gate capacitance, so nf_bound uses eq. (10) with C = Cpi1 + CBC, and eqs. (12) and (13) take
+Cpi1 into C2 = Cpi1 + CBC (1 + gm1 RL1) (cpi1 argument; 0 gives the printed equations). Every
+term is already referred to the source EMF through the lossy ladder: none is multiplied by the
+ladder's own noise factor again.
+
+CLI
+---
+    python3 tools/miller.py --gm1 60m --rl1 250 --cl1 1.3p --cpi1 0.45p --cbc 0.35p [...]
+    python3 tools/miller.py --file FILE [--key value ...]
+
+FILE holds "key = value" lines ('#' starts a comment). Values are numbers with an optional SPICE
+scale suffix (f p n u m k meg g t). Keys (SI units):
+    required  gm1 rl1 cl1 cpi1 cbc
+    optional  gamma (1.0)  rg (2 ohm)  l1 (7.8n)  c1 (1.6p)  l2 (4.1n)  cc1 (30p)  rs (50)
+              nf_max_db (5, the specification's row, for eq. (13))  fu (2.5g)
+              cmu1 (Cgd1 alone, for eq. (14))
+              rpi2 (inf) with cpi2 cmu2 gm2 l3 (all four or none: stage 2's eq.-(8) admittance
+              in ZL1; without them Zin2 is open and CL1 must hold stage 2's input capacitance)
+Prints "name = number" lines: R (ohm) and C2 (pF) of eq. (1) and eq. (9) (with Cpi1 in parallel)
+and S11 (dB) through the ladder at 0.8, 1.6 and 2.5 GHz; at each band edge the noise-factor terms
+of the L1 and L2 losses and of eq. (10), the bound nf_bound (dB) and nf_linear (dB, the exact
+linear model: channel, RL1, Rg and coil noise, stage 2 and the gate feed left out); then CBC from
+eq. (12) in its MOSFET form at 0.8 GHz, the least lower corner of eq. (13) with the coil losses
+at fu taken off nf_max_db (inf when no CBC meets it) and, given cmu1, eq. (14). A missing,
+unknown, repeated or garbled input, a non-finite or out-of-range value, or a non-finite result is
+an error on stderr with a non-zero exit, and nothing is printed.
+"""
 
 import shutil
 import subprocess
