@@ -192,3 +192,52 @@ def test_log_figures_known_and_missing(tmp_path):
     with pytest.raises(simtable.TableError):
         simtable.log_figures([tt, ss_hot], ["s21_0g8_db", "s21_2g5_db"])
     assert simtable.main(["simtable.py", "--figures", "s21_0g8_db", str(tmp_path / "none" / "post.log")]) == 1
+
+
+# ---- mismatch spread ----
+
+SPECS = {"s21": {"name": "s21", "figure": "sparams.s21_min_db", "min": 10, "unit": "dB"},
+         "s21_mismatch": {"name": "s21_mismatch", "figure": "sparams.s21_min_db", "min": 10,
+                          "unit": "dB", "samples": 10},
+         "mu_ground": {"name": "mu_ground", "figure": "sparams.mu_min", "min": 1.001}}
+SAMPLES = ["s21,tt,14.5,dB,schematic", "mu_ground,tt lgnd=0.1n rgnd=0.05,1.008,,schematic",
+           "s21_mismatch,tt sample 1,14.0,dB,schematic", "s21_mismatch,tt sample 2,9.0,dB,schematic",
+           "s21_mismatch,tt sample 4,16.0,dB,schematic", "s21_mismatch,tt sample 5,13.0,dB,schematic"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_known_with_a_failed_run(tmp_path, order):
+    records = simtable.read_values([values_file(tmp_path, SAMPLES[::order])])
+    got = simtable.spread(records, "s21_mismatch", 5)
+    assert got["least"] == (9.0, 2) and got["greatest"] == (16.0, 4)
+    assert got["mean"] == pytest.approx(13.0)
+    assert got["sd"] == pytest.approx((26 / 3) ** 0.5)      # (1 + 16 + 9 + 0) / (4 - 1)
+    assert got["runs"] == 5 and got["failed"] == [3]
+    line = simtable.spread_table(records, ["s21_mismatch"], 5, SPECS).splitlines()[2]
+    assert line == ("| s21_mismatch | >= 10 dB | 14.5 (tt) | 9 (2) | 16 (4) | 13 | 2.94 | 5 | 1 | "
+                    "1 (samples 3) |")
+
+
+def test_spread_failures_at_the_ends_are_counted(tmp_path):
+    records = simtable.read_values([values_file(tmp_path, SAMPLES)])
+    assert simtable.spread(records, "s21_mismatch", 7)["failed"] == [3, 6, 7]
+
+
+@pytest.mark.parametrize("lines,samples", [
+    (SAMPLES[:3], 5),                                           # one sample: no spread
+    (SAMPLES + ["s21_mismatch,tt sample 4,15.0,dB,schematic"], 5),  # a sample twice
+    (SAMPLES, 4),                                               # a sample beyond the count
+])
+def test_spread_bad_records_fail(tmp_path, lines, samples):
+    records = simtable.read_values([values_file(tmp_path, lines)])
+    with pytest.raises(simtable.TableError):
+        simtable.spread(records, "s21_mismatch", samples)
+
+
+def test_spread_table_needs_one_nominal(tmp_path):
+    records = simtable.read_values([values_file(tmp_path, SAMPLES[1:])])
+    with pytest.raises(simtable.TableError, match="nominal"):
+        simtable.spread_table(records, ["s21_mismatch"], 5, SPECS)
+    records = simtable.read_values([values_file(tmp_path, SAMPLES + ["s21,tt,14.6,dB,schematic"])])
+    with pytest.raises(simtable.TableError, match="nominal"):
+        simtable.spread_table(records, ["s21_mismatch"], 5, SPECS)

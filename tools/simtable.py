@@ -195,6 +195,57 @@ def log_figures(paths, names):
     return "\n".join(lines)
 
 
+def spread(records, row, samples):
+    """A row's mismatch samples 1..samples: least and greatest (value, sample), mean, standard
+    deviation (n - 1), the count of runs and the failed runs, a sample with no record being one.
+
+    The failed samples are counted and named, never dropped; no sample at all is an error."""
+    found = {}
+    for name, where, value, _, _ in records:
+        match = re.fullmatch(r"\S+ sample (\d+)", where)
+        if name != row or not match:
+            continue
+        number = int(match.group(1))
+        if number in found or not 1 <= number <= samples:
+            raise TableError(f"row {row}: sample {number} twice or outside 1..{samples}")
+        found[number] = value
+    if len(found) < 2:
+        raise TableError(f"row {row}: {len(found)} of {samples} samples have a figure")
+    values = [found[n] for n in sorted(found)]
+    mean = sum(values) / len(values)
+    sd = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    return {"least": min((v, n) for n, v in found.items()),
+            "greatest": max((v, n) for n, v in found.items()),
+            "mean": mean, "sd": sd, "runs": samples,
+            "failed": [n for n in range(1, samples + 1) if n not in found]}
+
+
+def spread_table(records, rows, samples, specs):
+    """Markdown: one line per row, the nominal figure (a record of a row with the same figure at a
+    plain corner), the spread of its samples, how many miss its bound and which runs failed."""
+    lines = ["| Row | Limit | Nominal | Least (sample) | Greatest (sample) | Mean | Std dev | Runs | "
+             "Outside the limit | Failed runs |", "|" + "---|" * 10]
+    for row in rows:
+        spec, got = specs[row], spread(records, row, samples)
+        unit = spec.get("unit", "")
+        same = {name for name, other in specs.items() if other.get("figure") == spec.get("figure")}
+        nominal = sorted({(value, where) for name, where, value, _, _ in records
+                          if name in same and " " not in where})
+        if len(nominal) != 1:
+            raise TableError(f"row {row}: {len(nominal)} nominal figures of {spec.get('figure')}")
+        bound = f">= {spec['min']:g}" if "min" in spec else f"<= {spec['max']:g}"
+        values = [v for name, where, v, _, _ in records if name == row and " sample " in where]
+        outside = sum(not holds(v, spec) for v in values)
+        failed = f"{len(got['failed'])}" + (f" (samples {', '.join(map(str, got['failed']))})"
+                                            if got["failed"] else "")
+        cells = [row, f"{bound} {unit}".strip(), f"{nominal[0][0]:.4g} ({nominal[0][1]})",
+                 f"{got['least'][0]:.4g} ({got['least'][1]})",
+                 f"{got['greatest'][0]:.4g} ({got['greatest'][1]})",
+                 f"{got['mean']:.4g}", f"{got['sd']:.3g}", str(got["runs"]), str(outside), failed]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def report_states(path):
     """Row name -> status of the spec check in a signoff report.json."""
     try:
@@ -217,7 +268,8 @@ def main(argv):
     simtable.py --largest ROW PARAM BOUND V1,V2,... FILE...
     simtable.py --results CONFIG REPORT.json EXTRACTED.csv SCHEMATIC.csv...
     simtable.py --corners CONFIG ROW[,ROW...] FILE...
-    simtable.py --figures NAME[,NAME...] POST.log..."""
+    simtable.py --figures NAME[,NAME...] POST.log...
+    simtable.py --spread CONFIG SAMPLES ROW[,ROW...] FILE..."""
     try:
         if len(argv) >= 7 and argv[1] == "--largest":
             row, param, bound, swept = argv[2], argv[3], float(argv[4]), argv[5].split(",")
@@ -236,6 +288,13 @@ def main(argv):
             if unknown:
                 raise TableError(f"{argv[2]} has no rows {unknown}")
             print(table(read_values(argv[4:]), rows, by_corner=True, specs=specs))
+        elif len(argv) >= 6 and argv[1] == "--spread":
+            specs = {spec["name"]: spec for spec in spec_rows(argv[2])}
+            rows = argv[4].split(",")
+            unknown = [r for r in rows if r not in specs]
+            if unknown:
+                raise TableError(f"{argv[2]} has no rows {unknown}")
+            print(spread_table(read_values(argv[5:]), rows, int(argv[3]), specs))
         elif len(argv) >= 4 and argv[1] == "--figures":
             print(log_figures(argv[3:], argv[2].split(",")))
         elif len(argv) >= 3 and not argv[1].startswith("-"):
