@@ -44,11 +44,11 @@ def test_known_two_port_reads_back(tmp_path):
     assert text[:3] == ["! a known two-port", "! second line", "# Hz S RI R 50"]
     # Touchstone's column order is S11 S21 S12 S22
     first = [float(x) for x in text[3].split()]
-    assert first[3] + 1j * first[4] == pytest.approx(s21[0], rel=1e-11)
+    assert first[3] + 1j * first[4] == pytest.approx(s21[0], rel=1e-8)
     g = touchstone.read_s2p(path)
     assert np.allclose(g[0], f, rtol=1e-12)
     for got, want in zip(g[1:5], (s11, s12, s21, s22)):
-        assert np.allclose(got, want, rtol=1e-11, atol=0)
+        assert np.allclose(got, want, rtol=1e-8, atol=0)
     assert g[5] == 50
 
 
@@ -117,7 +117,7 @@ def test_cli_writes_the_merged_grid(tmp_path, capsys):
     want = sparams.s_parameters(tmp_path)
     assert len(f) == len(want[0]) == 332 + 171 - 1      # 1 GHz, on both grids, once
     for got, w in zip((f, s11, s12, s21, s22), want):
-        assert np.allclose(got, w, rtol=1e-11, atol=1e-15)
+        assert np.allclose(got, w, rtol=1e-8, atol=0)
     assert out.read_text().startswith("! corner tt\n! a note\n# Hz S RI R 50\n")
 
 

@@ -16,11 +16,12 @@ CHECK_DB = 1e-3        # the file and the bench's printed S21 agree within this
 
 
 def write_s2p(path, freq, s11, s12, s21, s22, comments=(), z0=50.0):
-    """'! ' comment lines, '# Hz S RI R z0', then f and S11 S21 S12 S22 as real, imaginary."""
+    """'! ' comment lines, '# Hz S RI R z0', then f and S11 S21 S12 S22 as real, imaginary
+    (nine significant digits)."""
     lines = [f"! {c}" for c in comments] + [f"# Hz S RI R {z0:g}"]
     for i, f in enumerate(freq):
         pairs = [s[i] for s in (s11, s21, s12, s22)]
-        lines.append(f"{f:.12e} " + " ".join(f"{p.real: .12e} {p.imag: .12e}" for p in pairs))
+        lines.append(f"{f:.11e} " + " ".join(f"{p.real: .8e} {p.imag: .8e}" for p in pairs))
     with open(path, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -114,7 +115,7 @@ def main(argv):
         write_s2p(out, freq, s11, s12, s21, s22, comments)
         back = read_s2p(out)
         for a, b in zip((freq, s11, s12, s21, s22), back):
-            if len(a) != len(b) or not np.allclose(a, b, rtol=1e-10, atol=1e-15):
+            if len(a) != len(b) or not np.allclose(a, b, rtol=1e-8, atol=0):
                 raise MeasureError(f"{out}: does not read back as written")
         printed = printed_figures(os.path.join(run, "post.log"))
         for tag, f0 in SPOT_HZ.items():
