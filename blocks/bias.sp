@@ -2,6 +2,8 @@
 * Ports: iref (sinks the reference)  vb1  vb2  vdd  vss.
 * No block is self-biased: the reference sets the replica's VGS as soon as the supply is up.
 .subckt bias iref vb1 vb2 vdd vss
+* MR's 4 fingers set the mismatch spread: sigma 5.6 mV on both VGS, at 0.056 dB/mV (Iref +-5 %,
+* extracted, tt) sigma S21 0.31 dB, as the 100 samples of doc/mismatch.md show.
 * MR: diode replica, 4 M1/M2 fingers (2 x 0.15 um, same orientation, 0.54 um pitch, both-end gates):
 * 100 uA sets 12.5 uA/um at VGS = 0.79 V (tt). M1 (207 fingers) sits at VDS 0.84 V, close to the
 * replica's, and draws 5.4 mA (ratio 5.2 mA); M2 (169 fingers, ratio 4.2 mA) sits at VDS 1.45 V

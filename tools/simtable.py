@@ -238,10 +238,10 @@ def spread_table(records, rows, samples, specs):
         outside = sum(not holds(v, spec) for v in values)
         failed = f"{len(got['failed'])}" + (f" (samples {', '.join(map(str, got['failed']))})"
                                             if got["failed"] else "")
-        cells = [row, f"{bound} {unit}".strip(), f"{nominal[0][0]:.4g} ({nominal[0][1]})",
-                 f"{got['least'][0]:.4g} ({got['least'][1]})",
-                 f"{got['greatest'][0]:.4g} ({got['greatest'][1]})",
-                 f"{got['mean']:.4g}", f"{got['sd']:.3g}", str(got["runs"]), str(outside), failed]
+        cells = [row, f"{bound} {unit}".strip(), f"{nominal[0][0]:.5g} ({nominal[0][1]})",
+                 f"{got['least'][0]:.5g} ({got['least'][1]})",
+                 f"{got['greatest'][0]:.5g} ({got['greatest'][1]})",
+                 f"{got['mean']:.5g}", f"{got['sd']:.3g}", str(got["runs"]), str(outside), failed]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
