@@ -163,6 +163,7 @@ views: layout
 MISMATCH_SAMPLES := 100
 mismatch: layout
 	rm -rf build/mismatch && mkdir -p build/mismatch
+	git describe --always --dirty > build/mismatch/commit
 	@for b in sparams noise; do \
 	  start=$$(date +%s); \
 	  signoff sim signoff/extra/mismatch.toml $$b --corner tt --samples $(MISMATCH_SAMPLES) -j 2 > build/mismatch/$$b.log; \
@@ -171,8 +172,8 @@ mismatch: layout
 	  cp build/signoff/mismatch.sim.$$b/spec/values.csv build/mismatch/$$b.csv; \
 	done
 	{ echo "# Mismatch at tt"; echo; \
-	  echo "Made by \`make mismatch\` (tools/simtable.py), commit $$(git describe --always --dirty): extracted core (couple, stage1, stage2 and bias from Magic, capacitance; ladder and coils schematic)."; \
-	  echo "Runs: \`signoff sim signoff/extra/mismatch.toml sparams --corner tt --samples $(MISMATCH_SAMPLES) -j 2\` ($$(cat build/mismatch/sparams.seconds) s) and the same for noise ($$(cat build/mismatch/noise.seconds) s); the last line of each: \"$$(tail -n 1 build/mismatch/sparams.log | sed 's/; runs in.*//')\"."; \
+	  echo "Made by \`make mismatch\` (tools/simtable.py), commit $$(cat build/mismatch/commit): extracted core (couple, stage1, stage2 and bias from Magic, capacitance; ladder and coils schematic)."; \
+	  echo "Runs: \`signoff sim signoff/extra/mismatch.toml sparams --corner tt --samples $(MISMATCH_SAMPLES) -j 2\` ($$(cat build/mismatch/sparams.seconds) s) and the same for noise ($$(cat build/mismatch/noise.seconds) s); their last lines: \"$$(tail -n 1 build/mismatch/sparams.log | sed 's/; runs in.*//')\" and \"$$(tail -n 1 build/mismatch/noise.log | sed 's/; runs in.*//')\"."; \
 	  echo "Each sample is one run with the kit's device mismatch (fixed seeds 1 to $(MISMATCH_SAMPLES)); a run that gave no figure is counted under failed runs. Nominal: the same bench at tt without mismatch. Std dev over the samples, n - 1."; echo; \
 	  $(PYTHON) tools/simtable.py --spread signoff/extra/mismatch.toml $(MISMATCH_SAMPLES) s21_mismatch,s11_mismatch,mu_mismatch,nf_mismatch build/mismatch/sparams.csv build/mismatch/noise.csv; \
 	} > build/mismatch/mismatch.md

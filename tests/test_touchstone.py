@@ -3,7 +3,6 @@ format, garbled files, the command line on a bench folder, and a file from the b
 one ngspice's own .sp analysis and wrs2p write for the same non-reciprocal two-port."""
 
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 

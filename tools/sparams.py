@@ -29,8 +29,8 @@ MeasurementError = MeasureError    # the name the posts and tests know
 # ---- reading ngspice wrdata files ----
 
 def read_wrdata(path, names, is_complex):
-    """(freq, {name: values}) of a wrdata file whose header is 'frequency' and names (tools/wrdata.py);
-    frequency must be positive."""
+    """(freq, {name: values}) of a wrdata file whose header is 'frequency' and names
+    (tools/wrdata.py); frequency must be positive."""
     freq, values = read_vectors(path, "frequency", names, is_complex)
     if freq[0] <= 0:
         raise MeasurementError(f"{path}: frequency is not positive")

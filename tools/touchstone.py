@@ -64,7 +64,7 @@ def read_s2p(path):
             try:
                 z0 = float(match.group(3))
             except ValueError:
-                raise MeasureError(f"{where}: reference {match.group(3)!r} is not a number") from None
+                raise MeasureError(f"{where}: reference {match.group(3)!r}: not a number") from None
             if not (math.isfinite(z0) and z0 > 0):
                 raise MeasureError(f"{where}: reference {z0:g} ohm")
             option = (UNITS[match.group(1)], match.group(2), z0)
@@ -104,8 +104,8 @@ def printed_figures(path):
 
 
 def main(argv):
-    """touchstone.py RUNDIR OUT.s2p [COMMENT...]: write the run's S-parameters, read the file back,
-    and check its S21 at 0.8, 1.6 and 2.5 GHz against RUNDIR/post.log, the bench's printed figures."""
+    """touchstone.py RUNDIR OUT.s2p [COMMENT...]: write the run's S-parameters, read the file
+    back, and check its S21 at 0.8, 1.6 and 2.5 GHz against the bench's RUNDIR/post.log."""
     if len(argv) < 3 or argv[1].startswith("-"):
         print("usage: python3 tools/touchstone.py RUNDIR OUT.s2p [COMMENT...]", file=sys.stderr)
         return 2
@@ -124,7 +124,7 @@ def main(argv):
                 raise MeasureError(f"{run}/post.log: no {name}")
             value = float(value_at(back[0], db(back[3]), f0))
             if abs(value - printed[name]) > CHECK_DB:
-                raise MeasureError(f"{out}: {name} {value:.4f}, the bench printed {printed[name]:.4f}")
+                raise MeasureError(f"{out}: {name} {value:.4f}, the bench gave {printed[name]:.4f}")
             print(f"{name} = {value:.4f}")
     except MeasureError as err:
         print(f"touchstone: error: {err}", file=sys.stderr)
