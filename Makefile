@@ -35,7 +35,7 @@ layout:
 
 # The layout plot for the README and datasheet, from the built GDS.
 layout-plot: layout
-	$(KLAYOUT_PYTHON) tools/layout_png.py doc/plots/layout.png $(foreach c,$(CELLS),build/gds/$(c).gds)
+	LAYOUT_STAMP="make layout-plot (tools/layout_png.py), commit $$(git describe --always --dirty)" $(KLAYOUT_PYTHON) tools/layout_png.py doc/plots/layout.png $(foreach c,$(CELLS),build/gds/$(c).gds)
 
 # The measurement code's own tests.
 tests:

@@ -15,8 +15,8 @@ SHOWN = {(64, 20), (65, 20), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (
 LABEL_LAYER = (83, 44)
 
 
-def joined(paths):
-    """One layout holding each GDS's top cell in a row, each named by a text below it."""
+def joined(paths, stamp=""):
+    """One layout holding each GDS's top cell in a row, each named by a text below it, and the stamp."""
     out = db.Layout()
     out.dbu = 0.001
     top = out.create_cell("core_blocks")
@@ -36,6 +36,10 @@ def joined(paths):
         text.size = 6.0
         top.shapes(label).insert(text)
         x += box.width() + GAP_UM
+    if stamp:
+        text = db.DText(stamp, db.DTrans(0.0, -20.0))
+        text.size = 5.0
+        top.shapes(label).insert(text)
     return out
 
 
@@ -45,7 +49,7 @@ def main(argv):
     for path in argv[2:]:
         if not os.path.isfile(path):
             raise SystemExit(f"layout_png: no {path} (make layout first)")
-    layout = joined(argv[2:])
+    layout = joined(argv[2:], os.environ.get("LAYOUT_STAMP", ""))
     with tempfile.TemporaryDirectory() as work:
         gds = os.path.join(work, "core_blocks.gds")
         layout.write(gds)
