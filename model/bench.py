@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""The `model` bench of signoff/blolad.toml: the Verilog-A model fitted at this corner, against
+the transistors.
+
+signoff runs it once a corner, from the project's root, with SIGNOFF_HEADER (the corner's models,
+temperature and vdd), SIGNOFF_NETLIST (the cells: couple, stage1, stage2 and bias as extracted
+from their layouts, the ladder and coils schematic) and SIGNOFF_DIR (the run folder) set. Each
+step works in SIGNOFF_DIR, nothing is kept from another corner or run:
+
+  1. model/amp.sp     the whole amplifier on transistors: its operating point (bias.inc) and S21
+                      at 1.6 GHz (amp_s21.txt);
+  2. model/stages.sp  stage1 and stage2 alone at that bias: Y-parameters over the band, DC grids
+                      of gate and drain voltage, stage 1's drain noise (see its header);
+  3. model/fit.py     the parameters (params.inc, the .model card of blolad_amp);
+  4. openvaf          model/blolad.va -> blolad.osdi;
+  5. model/model.sp   the model in the amplifier: S21 at 1.6 GHz and the two-tone transients of
+                      benches/twotone.sp, whose IIP3 tools/spectrum.py measures as the twotone
+                      bench's (same tones, windows and slope checks);
+  at tt also benches/twotone.sp itself on the transistors (in twotone/), beside the other steps.
+
+Prints iip3_dbm (the model's), s21_err_db = |S21 model - S21 transistors| at 1.6 GHz, both S21s,
+the model's IM3 slope and, at tt, iip3_twotone_dbm (the transistors'), then the parameters
+(informative). Any failed simulation (exit status, an error line, a missing or garbled output), a
+failed fit or measurement, or a mismatch between model/model.sp's stimulus and benches/twotone.sp's
+exits 1 with the reason on stderr.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import fit  # noqa: E402
+import spectrum  # noqa: E402
+
+HERE = os.path.join(ROOT, "model")
+TWOTONE_DECK = os.path.join(ROOT, "benches", "twotone.sp")
+TOP = os.path.join(ROOT, "blocks", "blolad.sp")
+# DC grids about the bias (offset start, stop, step; V): gate and drain
+DVG = "-0.06 0.06 0.01"
+DVD = "-0.2 0.2 0.04"
+# The blocks that the model replaces, with their ports (architecture, section 1) and the model's
+# terminals g1 d1 s1 g2 d2 pk s2 taken from them.
+REPLACED = {"stage1": ("g1", "d1", "vdd", "vss"),
+            "stage2": ("g2", "d2", "pk", "vdd", "vss"),
+            "bias": ("iref", "vb1", "vb2", "vdd", "vss")}
+KEPT = ("ladder", "couple", "coil")
+# The stimulus lines of benches/twotone.sp that model/model.sp must repeat word for word.
+STIMULUS = re.compile(r"^(Vt1|Vt2|Rs|R2|tran|alter|linearize|wrdata|save)\b", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    """A step failed: the bench prints the reason and exits 1."""
+
+
+def env(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set (run the bench through signoff)")
+    return value
+
+
+def fill(template, out, **names):
+    """Copy a deck template into the run folder with its @NAME@ fields filled."""
+    with open(template, encoding="ascii") as fh:
+        text = fh.read()
+    for key, value in names.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise BenchError(f"{template}: unfilled {', '.join(sorted(set(left)))}")
+    with open(out, "w", encoding="ascii") as fh:
+        fh.write(text)
+
+
+def start_ngspice(folder, deck):
+    log = open(os.path.join(folder, deck.replace(".sp", ".log")), "w", encoding="ascii")
+    return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT), log
+
+
+def finish_ngspice(folder, deck, proc_log, outputs):
+    """Wait for a run; fail on a non-zero exit, an error line or a missing output file."""
+    proc, log = proc_log
+    rc = proc.wait()
+    log.close()
+    path = os.path.join(folder, deck.replace(".sp", ".log"))
+    with open(path, encoding="ascii", errors="replace") as fh:
+        text = fh.read()
+    bad = [ln.strip() for ln in text.splitlines()
+           if re.search(r"\berror\b|\bfatal\b|singular matrix|timestep too small", ln, re.I)]
+    if rc != 0 or bad:
+        raise BenchError(f"ngspice {deck} failed (exit {rc}): {bad[0] if bad else 'see ' + path}")
+    for name in outputs:
+        p = os.path.join(folder, name)
+        if not (os.path.isfile(p) and os.path.getsize(p) > 0):
+            raise BenchError(f"ngspice {deck} wrote no {name} (see {path})")
+
+
+def ngspice(folder, deck, outputs):
+    finish_ngspice(folder, deck, start_ngspice(folder, deck), outputs)
+
+
+def figure(path, name):
+    """The number of a 'name = number' line in a file that ngspice wrote."""
+    with open(path, encoding="ascii", errors="replace") as fh:
+        for line in fh:
+            m = re.fullmatch(rf"\s*{name}\s*=\s*(\S+)\s*", line)
+            if m:
+                try:
+                    value = float(m.group(1))
+                except ValueError:
+                    break
+                if not math.isfinite(value):
+                    break
+                return value
+    raise BenchError(f"{path}: no finite {name}")
+
+
+def subckts(path):
+    """{name: text} of the .subckt ... .ends blocks of a netlist."""
+    blocks, name, lines = {}, None, []
+    with open(path, encoding="ascii", errors="replace") as fh:
+        for line in fh:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                name, lines = words[1], []
+            if name is not None:
+                lines.append(line)
+                if words and words[0].lower() == ".ends":
+                    blocks[name] = "".join(lines)
+                    name = None
+    return blocks
+
+
+def passives(netlist, out):
+    """The kept cells (ladder, couple, coil) of signoff's netlist, as they are there."""
+    blocks = subckts(netlist)
+    missing = [c for c in KEPT if c not in blocks]
+    if missing:
+        raise BenchError(f"{netlist}: no subcircuit {', '.join(missing)}")
+    with open(out, "w", encoding="ascii") as fh:
+        fh.write("* ladder, couple and coil from signoff's netlist of this corner\n")
+        fh.write("\n".join(blocks[c] for c in KEPT))
+
+
+def top_model(out):
+    """blocks/blolad.sp with stage1, stage2 and bias replaced by one blolad_amp instance and the
+    gate bias lines held at 0 V (increments) to the bias block's ground."""
+    with open(TOP, encoding="ascii") as fh:
+        lines = fh.read().splitlines()
+    found, kept = {}, []
+    for line in lines:
+        words = line.split(";")[0].split()
+        if words and words[0][0] in "xX" and words[-1] in REPLACED:
+            cell = words[-1]
+            if cell in found or len(words) != len(REPLACED[cell]) + 2:
+                raise BenchError(f"{TOP}: cannot read the instance of {cell}: {line.strip()}")
+            found[cell] = dict(zip(REPLACED[cell], words[1:-1]))
+            continue
+        kept.append(line)
+    if set(found) != set(REPLACED):
+        raise BenchError(f"{TOP}: no instance of {', '.join(sorted(set(REPLACED) - set(found)))}")
+    s1, s2, b = found["stage1"], found["stage2"], found["bias"]
+    model = [f"* blolad_amp in place of stage1, stage2 and bias (model/bench.py)",
+             f"Namp {s1['g1']} {s1['d1']} {s1['vss']} {s2['g2']} {s2['d2']} {s2['pk']} "
+             f"{s2['vss']} amp",
+             f"Vb1 {b['vb1']} {b['vss']} 0",
+             f"Vb2 {b['vb2']} {b['vss']} 0"]
+    at = next(i for i, ln in enumerate(kept) if ln.split() and ln.split()[0].lower() == ".ends")
+    with open(out, "w", encoding="ascii") as fh:
+        fh.write("\n".join(kept[:at] + model + kept[at:]) + "\n")
+
+
+def stimulus(path):
+    with open(path, encoding="ascii") as fh:
+        return [" ".join(ln.split()) for ln in fh if STIMULUS.match(ln.strip())]
+
+
+def check_stimulus():
+    """model/model.sp's sources, ports and analyses are benches/twotone.sp's."""
+    ours, theirs = stimulus(os.path.join(HERE, "model.sp")), stimulus(TWOTONE_DECK)
+    extra = [ln for ln in ours if ln.lower().startswith("alter vt1 ac")]
+    ours = [ln for ln in ours if ln not in extra]
+    if ours != theirs:
+        diff = next((a, b) for a, b in zip(ours + [""] * 99, theirs + [""] * 99) if a != b)
+        raise BenchError(f"model/model.sp's stimulus differs from benches/twotone.sp's: "
+                         f"{diff[0]!r} against {diff[1]!r}")
+
+
+def twotone_deck(folder, header, netlist):
+    """benches/twotone.sp on the transistors, in FOLDER/twotone, with the corner's header."""
+    sub = os.path.join(folder, "twotone")
+    os.makedirs(sub, exist_ok=True)
+    with open(TWOTONE_DECK, encoding="ascii") as fh:
+        lines = fh.read().replace("$ROOT", ROOT).splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
+    with open(os.path.join(sub, "twotone.sp"), "w", encoding="ascii") as fh:
+        fh.write("\n".join(deck) + "\n")
+    return sub
+
+
+def iip3(folder):
+    """tools/spectrum.py's IIP3 of the two-tone files in folder: its dict."""
+    levels = []
+    for name in spectrum.TWOTONE_FILES:
+        path = os.path.join(folder, name)
+        d = spectrum.read_wrdata(path)
+        levels.append(spectrum.twotone_level(
+            spectrum.column(d, "time", path), spectrum.column(d, "v(e)", path),
+            spectrum.column(d, "v(p2)", path), spectrum.TWOTONE_F1, spectrum.TWOTONE_F2,
+            *spectrum.TWOTONE_WINDOW))
+    return spectrum.iip3(levels)
+
+
+def run():
+    folder = env("SIGNOFF_DIR")
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    corner, temp_c = env("SIGNOFF_CORNER"), float(env("SIGNOFF_TEMP"))
+    if not shutil.which("ngspice") or not shutil.which("openvaf"):
+        raise BenchError("ngspice and openvaf must be on PATH")
+    check_stimulus()
+    os.makedirs(folder, exist_ok=True)
+    for name in ("bias.inc", "params.inc", "blolad.osdi"):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+
+    transistor = None
+    if corner == "tt":
+        sub = twotone_deck(folder, header, netlist)
+        transistor = (sub, start_ngspice(sub, "twotone.sp"))
+    try:
+        return steps(folder, header, netlist, temp_c, transistor)
+    finally:
+        if transistor is not None and transistor[1][0].poll() is None:
+            transistor[1][0].kill()
+            transistor[1][0].wait()
+
+
+def steps(folder, header, netlist, temp_c, transistor):
+    """Steps 1 to 5, and the transistors' two-tone when it runs."""
+
+    fill(os.path.join(HERE, "amp.sp"), os.path.join(folder, "amp.sp"),
+         HEADER=header, NETLIST=netlist, ROOT=ROOT)
+    ngspice(folder, "amp.sp", ("bias.inc", "amp_s21.txt"))
+    fill(os.path.join(HERE, "stages.sp"), os.path.join(folder, "stages.sp"),
+         HEADER=header, NETLIST=netlist, DVG=DVG, DVD=DVD)
+    ngspice(folder, "stages.sp", ("y_g.txt", "y_d.txt", "y_p.txt", "dc1.txt", "dc2.txt",
+                                  "noise_on.txt", "noise_off.txt"))
+    params, residuals = fit.fit(folder, temp_c)
+    with open(os.path.join(folder, "params.inc"), "w", encoding="ascii") as fh:
+        fh.write(fit.model_card("amp", params))
+
+    res = subprocess.run(["openvaf", os.path.join(HERE, "blolad.va"), "-o",
+                          os.path.join(folder, "blolad.osdi")],
+                         cwd=folder, capture_output=True, text=True, check=False)
+    if res.returncode != 0 or not os.path.isfile(os.path.join(folder, "blolad.osdi")):
+        raise BenchError(f"openvaf failed: {(res.stdout + res.stderr).strip()}")
+
+    passives(netlist, os.path.join(folder, "passives.spice"))
+    top_model(os.path.join(folder, "top_model.sp"))
+    fill(os.path.join(HERE, "model.sp"), os.path.join(folder, "model.sp"), HEADER=header)
+    ngspice(folder, "model.sp", ("model_s21.txt",) + spectrum.TWOTONE_FILES)
+
+    s21_t = figure(os.path.join(folder, "amp_s21.txt"), "s21_transistor_db")
+    s21_m = figure(os.path.join(folder, "model_s21.txt"), "s21_model_db")
+    model = iip3(folder)
+    out = [("iip3_dbm", model["iip3_dbm"]), ("s21_err_db", abs(s21_m - s21_t)),
+           ("s21_model_db", s21_m), ("s21_transistor_db", s21_t),
+           ("iip3_im3_slope", model["im3_slope"])]
+    if transistor is not None:
+        sub, proc_log = transistor
+        finish_ngspice(sub, "twotone.sp", proc_log, spectrum.TWOTONE_FILES)
+        two = iip3(sub)
+        out += [("iip3_twotone_dbm", two["iip3_dbm"]),
+                ("iip3_model_minus_twotone_db", model["iip3_dbm"] - two["iip3_dbm"])]
+    out += list(params.items()) + list(residuals.items())
+    return out
+
+
+def main():
+    try:
+        out = run()
+        for name, value in out:
+            if not math.isfinite(value):
+                raise BenchError(f"{name} is not finite")
+    except (BenchError, fit.FitError, spectrum.MeasureError, OSError) as err:
+        sys.stderr.write(f"model bench: {err}\n")
+        return 1
+    for name, value in out:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

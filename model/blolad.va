@@ -1,0 +1,74 @@
+// blolad_amp: Blolad's two gain stages about their bias point, in place of the cells stage1,
+// stage2 and bias; for OpenVAF. Voltages and currents are increments about the whole
+// amplifier's operating point at one corner; model/fit.py gives every parameter from block
+// simulations there. The ladder, coils, coupling caps, gate feeds and the top's wires stay
+// netlist elements around it. Equations: "Design Trade-offs and Limitations of a LC-Ladder and
+// Capacitive Feedback LNA", eq. 9 (section 4), eq. 3 (section 3.2), eq. 11 (section 5.1).
+//
+// Drain current of each stage: its Taylor series about the bias in gate and drain voltage,
+//     i = sum a_jk vgs^j vds^k, 1 <= j + k <= 3,  a10 = gm, a01 = go;
+// a1..a3 of the gate are a10, a20, a30. The second-order products at f2 - f1 and 2f that stage 1
+// makes at d1 reach g2 through Cc2 and mix there (design review R6): the network carries them.
+// CF is inside cbc, fitted from the extracted stage1 cell: never added again.
+// Noise: M1's channel alone (eq. 11's gamma/gm1; Rg is the top's RgM1); the rest is noiseless.
+`include "disciplines.vams"
+`include "constants.vams"
+
+module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
+    inout g1, d1, s1, g2, d2, pk, s2;
+    electrical g1, d1, s1, g2, d2, pk, s2;
+
+    // stage 1: M1, RL1, CF, CL1 (RL1 is in go1: its current returns to the supply)
+    parameter real gm1 = 0.0;          // a10, S
+    parameter real go1 = 0.0;          // a01: 1/go1 = RL1 || ro1, eq. 3's RL1
+    parameter real a20_1 = 0.0, a11_1 = 0.0, a02_1 = 0.0;
+    parameter real a30_1 = 0.0, a21_1 = 0.0, a12_1 = 0.0, a03_1 = 0.0;
+    parameter real cgs1 = 0.0;         // Cpi1, F
+    parameter real cbc = 0.0;          // CBC = Cgd1 + CF + drawn g1-d1 coupling
+    parameter real cl1 = 0.0;          // CL1: everything at d1 to ground
+    parameter real gamma1 = 0.0;       // channel noise factor of M1
+    // stage 2: M2, RL2 to pk, Rd across Lpk (pk to the supply)
+    parameter real gm2 = 0.0;
+    parameter real go2 = 0.0;          // 1/ro2
+    parameter real a20_2 = 0.0, a11_2 = 0.0, a02_2 = 0.0;
+    parameter real a30_2 = 0.0, a21_2 = 0.0, a12_2 = 0.0, a03_2 = 0.0;
+    parameter real cgs2 = 0.0;         // Cpi2
+    parameter real cgd2 = 0.0;         // Cmu2
+    parameter real cd2 = 0.0;          // at d2 to ground
+    parameter real cpk = 0.0;          // at pk to ground
+    parameter real rl2 = 1.0 from (0:inf);
+    parameter real rd = 1.0 from (0:inf);
+
+    analog function real taylor3;      // sum a_jk x^j y^k, 1 <= j + k <= 3
+        input x, y, a10, a01, a20, a11, a02, a30, a21, a12, a03;
+        real x, y, a10, a01, a20, a11, a02, a30, a21, a12, a03;
+        taylor3 = a10*x + a01*y + a20*x*x + a11*x*y + a02*y*y
+                  + a30*x*x*x + a21*x*x*y + a12*x*y*y + a03*y*y*y;
+    endfunction
+
+    real vg1, vd1, vg2, vd2;
+
+    analog begin
+        vg1 = V(g1, s1);
+        vd1 = V(d1, s1);
+        vg2 = V(g2, s2);
+        vd2 = V(d2, s2);
+
+        // stage 1: gm1 into RL1 || ro1 with CL1, the pole of eq. 3 (1/(RL1 (CBC + CL1)))
+        I(d1, s1) <+ taylor3(vg1, vd1, gm1, go1, a20_1, a11_1, a02_1, a30_1, a21_1, a12_1, a03_1);
+        I(d1, s1) <+ cl1*ddt(vd1);
+        // eq. 9: the Miller branch CBC from g1 to d1, Cpi1 in parallel at the gate
+        I(g1, d1) <+ cbc*ddt(V(g1, d1));
+        I(g1, s1) <+ cgs1*ddt(vg1);
+        // eq. 11: input noise 4kT gamma/gm1, as drain current 4kT gamma gm1
+        I(d1, s1) <+ white_noise(4*`P_K*$temperature*gamma1*gm1, "channel");
+
+        // stage 2: gm2 into the shunt-peaked load, RL2 to pk, Lpk (netlist) || Rd to the supply
+        I(d2, s2) <+ taylor3(vg2, vd2, gm2, go2, a20_2, a11_2, a02_2, a30_2, a21_2, a12_2, a03_2);
+        I(d2, s2) <+ cd2*ddt(vd2);
+        I(g2, d2) <+ cgd2*ddt(V(g2, d2));
+        I(g2, s2) <+ cgs2*ddt(vg2);
+        I(d2, pk) <+ V(d2, pk)/rl2;
+        I(pk, s2) <+ V(pk, s2)/rd + cpk*ddt(V(pk, s2));
+    end
+endmodule

@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+"""Parameters of the Verilog-A model (model/blolad.va, module blolad_amp) from block simulations.
+
+Reads what model/stages.sp writes into a run folder, stage1 and stage2 each held at the whole
+amplifier's operating point (bias.inc, from model/amp.sp):
+
+  bias.inc              .param lines: vg1 vd1 vdd1 vg2 vd2 vpk vdd2 (V, each stage's own ground)
+  y_g.txt y_d.txt       AC currents of the sources i(Vg1) i(Vd1) i(Vg2) i(Vd2) i(Vpk), over the
+  y_p.txt               band, with g1 and g2 driven (y_g), d1 and d2 (y_d), pk (y_p; stage 2 only)
+  dc1.txt dc2.txt       DC grid of gate and drain voltage about the bias: v(g) v(d) and the drain
+                        sources' currents (stage 2 also i(Vpk), so that RL2's current cancels)
+  noise_on.txt          stage 1's drain noise current at 1.6 GHz with the gate held, M1 biased,
+  noise_off.txt         and with M1 off (RL1 alone)
+
+and gives, per stage:
+  - the drain current's Taylor coefficients a_jk (i = sum a_jk vgs^j vds^k, 1 <= j + k <= 3) from a
+    least-squares polynomial of degree DEGREE over the grid (taylor_fit); a10 = gm, a01 = go;
+  - capacitances from Im(Y)/w and the passive conductances from Re(Y), each fitted as a constant
+    over the band (band_fit): stage 1's Cpi1, CBC (Cgd1 + CF + drawn coupling, eq. 9 of "Design
+    Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback LNA", section 4) and CL1;
+    stage 2's Cpi2, Cmu2, d2's and pk's capacitance, RL2 and Rd. The channels' non-reciprocal
+    charge (Cdg - Cgd, about 90 fF in M1) is left out: it moved the model's S21 at 1.6 GHz by
+    0.004 dB at tt;
+  - gamma1 = (S_on - S_off)/(4 k T gm1), M1's channel noise over gm1 (eq. 11's MOSFET form).
+The DC gm and go must agree with Re(Y) over the band within AGREE (the AC and DC runs see the same
+bias point and device).
+
+A missing file, a garbled or non-finite line, a grid too small for the polynomial, a poor fit,
+DC and AC that disagree, or a non-physical value (a negative capacitance or resistance) is a
+FitError; the command line prints it on stderr and exits 1 with no parameter written.
+
+    python3 model/fit.py FOLDER TEMP_C      writes FOLDER/params.inc (the .model card) and prints
+                                            "name = value" lines
+"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+DEGREE = 6             # total degree of the DC polynomial; its terms to third order are kept
+MAX_FIT_RMS = 1e-5     # polynomial residual, rms, against the span of the current
+AGREE = 0.01           # DC gm, go against Re(Y) over the band, relative
+NOISE_HZ = 1.6e9
+K_B = 1.380649e-23
+MODULE = "blolad_amp"
+BIAS_KEYS = ("vg1", "vd1", "vdd1", "vg2", "vd2", "vpk", "vdd2")
+TERMS = ((1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (3, 0), (2, 1), (1, 2), (0, 3))
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+
+
+class FitError(Exception):
+    """The block simulations cannot give a trustworthy parameter."""
+
+
+# ---------------------------------------------------------------- input
+def read_columns(path):
+    """An ngspice wrdata file (wr_singlescale, wr_vecnames): {name: array}.
+
+    A complex vector is written as two columns under one name (real, imaginary): it is returned
+    as one complex array. Every row must hold one finite number per column.
+    """
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: no such file")
+    with open(path, encoding="ascii", errors="replace") as fh:
+        lines = [ln.split() for ln in fh.read().splitlines() if ln.strip()]
+    if len(lines) < 2:
+        raise FitError(f"{path}: no data")
+    names = lines[0]
+    if any(re.fullmatch(NUMBER, n) for n in names):
+        raise FitError(f"{path}: the first line is not a header of vector names")
+    rows = []
+    for num, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise FitError(f"{path}:{num}: {len(fields)} fields, header has {len(names)}")
+        try:
+            row = [float(x) for x in fields]
+        except ValueError:
+            raise FitError(f"{path}:{num}: not a number in {' '.join(fields)!r}") from None
+        if not all(math.isfinite(v) for v in row):
+            raise FitError(f"{path}:{num}: non-finite value")
+        rows.append(row)
+    data = np.array(rows, dtype=float)
+    out = {}
+    i = 0
+    while i < len(names):
+        name = names[i]
+        if name in out:
+            raise FitError(f"{path}: vector {name} given twice")
+        if i + 1 < len(names) and names[i + 1] == name:
+            out[name] = data[:, i] + 1j * data[:, i + 1]
+            i += 2
+        else:
+            out[name] = data[:, i]
+            i += 1
+    return out
+
+
+def column(data, name, path):
+    if name not in data:
+        raise FitError(f"{path}: no vector {name} (has {', '.join(data)})")
+    return data[name]
+
+
+def read_bias(path):
+    """{name: volts} from '.param name = value' lines, every key of BIAS_KEYS once."""
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: no such file")
+    bias = {}
+    with open(path, encoding="ascii", errors="replace") as fh:
+        for num, line in enumerate(fh, start=1):
+            if not line.strip():
+                continue
+            m = re.fullmatch(rf"\.param\s+(\w+)\s*=\s*({NUMBER})\s*", line.strip())
+            if not m:
+                raise FitError(f"{path}:{num}: not a '.param name = value' line: {line.strip()!r}")
+            if m.group(1) in bias:
+                raise FitError(f"{path}:{num}: {m.group(1)} given twice")
+            bias[m.group(1)] = float(m.group(2))
+    missing = [k for k in BIAS_KEYS if k not in bias]
+    if missing:
+        raise FitError(f"{path}: missing {', '.join(missing)}")
+    return bias
+
+
+# ---------------------------------------------------------------- fits
+def taylor_fit(x, y, i, degree=DEGREE):
+    """Taylor coefficients of i(x, y) at (0, 0) from a least-squares polynomial over a grid.
+
+    x, y: offsets from the bias (V); i: current (A). The polynomial holds every x^j y^k with
+    j + k <= degree (scaled to the grid's half-spans for conditioning); returns ({(j, k): a_jk}
+    for the TERMS to third order, rms residual / span of i). The grid must hold degree + 1
+    distinct values of each variable on both sides of the bias.
+    """
+    x, y, i = (np.asarray(v, dtype=float) for v in (x, y, i))
+    if not (x.shape == y.shape == i.shape) or x.ndim != 1:
+        raise FitError("the DC grid's columns differ in length")
+    for name, v in (("gate", x), ("drain", y)):
+        levels = np.unique(np.round(v, 9))
+        if levels.size < degree + 1:
+            raise FitError(f"the DC grid holds {levels.size} {name} values, the polynomial of "
+                           f"degree {degree} needs {degree + 1}")
+        if not (levels[0] < 0 < levels[-1]):
+            raise FitError(f"the DC grid's {name} values do not straddle the bias")
+    sx, sy = np.max(np.abs(x)), np.max(np.abs(y))
+    powers = [(j, k) for j in range(degree + 1) for k in range(degree + 1 - j)]
+    a = np.column_stack([(x / sx) ** j * (y / sy) ** k for j, k in powers])
+    coef, _, rank, _ = np.linalg.lstsq(a, i, rcond=None)
+    if rank < len(powers):
+        raise FitError(f"the DC grid cannot fix a polynomial of degree {degree} (rank {rank})")
+    span = np.ptp(i)
+    if not span > 0:
+        raise FitError("the DC current does not move over the grid")
+    rms = float(np.sqrt(np.mean((i - a @ coef) ** 2)) / span)
+    if rms > MAX_FIT_RMS:
+        raise FitError(f"the DC polynomial misses the data by {rms:.2e} of its span "
+                       f"(at most {MAX_FIT_RMS:g}): garbled or non-smooth data")
+    by_power = dict(zip(powers, coef))
+    return {t: by_power[t] / (sx ** t[0] * sy ** t[1]) for t in TERMS}, rms
+
+
+def band_fit(f, y):
+    """(G, C) of y = G + jwC fitted over the frequencies f by least squares: G is the mean of
+    Re(y), C = sum(w Im y)/sum(w^2)."""
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if f.size < 2 or np.any(f <= 0):
+        raise FitError("the band fit needs two or more positive frequencies")
+    w = 2 * np.pi * f
+    return float(np.mean(y.real)), float(np.sum(w * y.imag) / np.sum(w ** 2))
+
+
+def y_matrix(folder, drives, senses):
+    """Y[sense][drive] over the band from the AC files: Y = -i(V) (current into the cell) per
+    1 V of the driven source. drives: {drive: file}; returns (f, {(sense, drive): array})."""
+    f = None
+    y = {}
+    for drive, name in drives.items():
+        path = os.path.join(folder, name)
+        d = read_columns(path)
+        fd = column(d, "frequency", path)
+        if f is None:
+            f = fd
+        elif fd.shape != f.shape or np.any(np.abs(fd - f) > 1e-6 * f):
+            raise FitError(f"{path}: frequencies differ from the other AC runs")
+        for sense in senses:
+            y[(sense, drive)] = -np.asarray(column(d, f"i({sense})", path), dtype=complex)
+    return f, y
+
+
+def check_agree(name, dc, ac):
+    if not abs(dc - ac) <= AGREE * abs(ac):
+        raise FitError(f"{name}: DC {dc:.6g} and AC {ac:.6g} differ by more than {AGREE:.0%}")
+
+
+def positive(params, names):
+    for n in names:
+        if not params[n] > 0:
+            raise FitError(f"{n} = {params[n]:.4g} is not positive")
+
+
+def noise_density(path):
+    d = read_columns(path)
+    f = column(d, "frequency", path)
+    v = column(d, "onoise_spectrum", path)
+    if f.size != 1 or abs(f[0] - NOISE_HZ) > 1e-6 * NOISE_HZ:
+        raise FitError(f"{path}: expected one point at {NOISE_HZ:g} Hz")
+    return float(v[0]) ** 2
+
+
+def fit_stage1(folder, bias, temp_c):
+    """Stage 1's parameters: Taylor terms, Cpi1, CBC, CL1, gamma1."""
+    path = os.path.join(folder, "dc1.txt")
+    d = read_columns(path)
+    a, rms = taylor_fit(column(d, "v(g1)", path) - bias["vg1"],
+                        column(d, "v(d1)", path) - bias["vd1"],
+                        -column(d, "i(Vd1)", path))
+    f, y = y_matrix(folder, {"Vg1": "y_g.txt", "Vd1": "y_d.txt"}, ("Vg1", "Vd1"))
+    g11, c11 = band_fit(f, y[("Vg1", "Vg1")])
+    g12, c12 = band_fit(f, y[("Vg1", "Vd1")])
+    g21, _ = band_fit(f, y[("Vd1", "Vg1")])
+    g22, c22 = band_fit(f, y[("Vd1", "Vd1")])
+    check_agree("gm1", a[(1, 0)], g21)
+    check_agree("go1", a[(0, 1)], g22)
+    p = {"gm1": a[(1, 0)], "go1": a[(0, 1)]}
+    p.update({f"a{j}{k}_1": a[(j, k)] for j, k in TERMS[2:]})
+    p.update(cgs1=c11 + c12, cbc=-c12, cl1=c22 + c12)
+    s_on = noise_density(os.path.join(folder, "noise_on.txt"))
+    s_off = noise_density(os.path.join(folder, "noise_off.txt"))
+    p["gamma1"] = (s_on - s_off) / (4 * K_B * (temp_c + 273.15) * p["gm1"])
+    positive(p, ("gm1", "go1", "cgs1", "cbc", "cl1", "gamma1"))
+    return p, rms
+
+
+def fit_stage2(folder, bias):
+    """Stage 2's parameters: M2's Taylor terms, Cpi2, Cmu2, d2's and pk's
+    capacitance, RL2 (d2 to pk) and Rd (pk to the supply)."""
+    path = os.path.join(folder, "dc2.txt")
+    d = read_columns(path)
+    a, rms = taylor_fit(column(d, "v(g2)", path) - bias["vg2"],
+                        column(d, "v(d2)", path) - bias["vd2"],
+                        -(column(d, "i(Vd2)", path) + column(d, "i(Vpk)", path)))
+    f, y = y_matrix(folder, {"Vg2": "y_g.txt", "Vd2": "y_d.txt", "Vpk": "y_p.txt"},
+                    ("Vg2", "Vd2", "Vpk"))
+    fit = {k: band_fit(f, v) for k, v in y.items()}
+    g = {k: v[0] for k, v in fit.items()}
+    c = {k: v[1] for k, v in fit.items()}
+    gd, dg, gp = ("Vg2", "Vd2"), ("Vd2", "Vg2"), ("Vg2", "Vpk")
+    dd, dp, pp = ("Vd2", "Vd2"), ("Vd2", "Vpk"), ("Vpk", "Vpk")
+    g_rl2 = -g[dp]
+    check_agree("gm2", a[(1, 0)], g[dg])
+    check_agree("go2", a[(0, 1)], g[dd] - g_rl2)
+    p = {"gm2": a[(1, 0)], "go2": a[(0, 1)]}
+    p.update({f"a{j}{k}_2": a[(j, k)] for j, k in TERMS[2:]})
+    p.update(cgs2=c[("Vg2", "Vg2")] + c[gd] + c[gp], cgd2=-c[gd],
+             cd2=c[dd] + c[gd], cpk=c[pp] + c[gp], rl2=1.0 / g_rl2,
+             rd=1.0 / (g[pp] - g_rl2))
+    positive(p, ("gm2", "go2", "cgs2", "cgd2", "cd2", "rl2", "rd"))
+    return p, rms
+
+
+def fit(folder, temp_c):
+    """Every parameter of blolad_amp, in the module's order, and the two fits' residuals."""
+    bias = read_bias(os.path.join(folder, "bias.inc"))
+    p1, rms1 = fit_stage1(folder, bias, temp_c)
+    p2, rms2 = fit_stage2(folder, bias)
+    params = {**p1, **p2}
+    for k, v in params.items():
+        if not math.isfinite(v):
+            raise FitError(f"{k} is not finite")
+    return params, {"fit_rms_1": rms1, "fit_rms_2": rms2}
+
+
+def model_card(name, params):
+    """The .model card of blolad_amp with these parameters."""
+    lines = [f".model {name} {MODULE}"]
+    lines += [f"+ {k}={v:.12g}" for k, v in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.stderr.write("usage: fit.py FOLDER TEMP_C\n")
+        return 2
+    folder = argv[0]
+    try:
+        temp_c = float(argv[1])
+        params, extra = fit(folder, temp_c)
+    except ValueError:
+        sys.stderr.write(f"fit.py: TEMP_C {argv[1]!r} is not a number\n")
+        return 2
+    except FitError as err:
+        sys.stderr.write(f"fit.py: {err}\n")
+        return 1
+    with open(os.path.join(folder, "params.inc"), "w", encoding="ascii") as fh:
+        fh.write(model_card("amp", params))
+    for k, v in {**params, **extra}.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,63 @@
+* model stages: stage1 and stage2 alone, each cell held at the amplifier's bias (bias.inc, from
+* model/amp.sp) by sources on every terminal, its supply pin AC grounded; ground is its vss pin.
+*  - AC over the band, one run a driven terminal (1 V): the cells' Y-parameters, whose real
+*    and imaginary parts give the model's conductances and capacitances;
+*  - DC over a grid of gate and drain voltage about the bias: each stage's drain current for the
+*    Taylor fit (stage 2 with pk held, so M2's current is the sum at d2 and pk: RL2's cancels);
+*  - .noise of stage 1's drain current with the gate held (copied by Fn into a noiseless 1 ohm),
+*    at the bias and with M1 off (RL1 alone): the difference is M1's channel noise.
+* Offsets sweep in series with the bias sources (Vg1s ...), so each grid holds the bias point.
+.include @HEADER@
+.include @NETLIST@
+.include bias.inc
+* stage 1
+Xs1 g1 d1 vs1 0 stage1
+Vg1 g1 g1o dc {vg1} ac 0
+Vg1s g1o 0 dc 0
+Vd1 d1 d1o dc {vd1} ac 0
+Vd1s d1o 0 dc 0
+Vdd1 vs1 0 dc {vdd1}
+Fn 0 nout Vd1 1
+Rn nout 0 1 noisy=0
+* stage 2
+Xs2 g2 d2 pk vs2 0 stage2
+Vg2 g2 g2o dc {vg2} ac 0
+Vg2s g2o 0 dc 0
+Vd2 d2 d2o dc {vd2} ac 0
+Vd2s d2o 0 dc 0
+Vpk pk 0 dc {vpk} ac 0
+Vdd2 vs2 0 dc {vdd2}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+option sparse
+alter Vg1 ac=1
+alter Vg2 ac=1
+ac lin 18 0.8g 2.5g
+wrdata y_g.txt i(Vg1) i(Vd1) i(Vg2) i(Vd2) i(Vpk)
+alter Vg1 ac=0
+alter Vg2 ac=0
+alter Vd1 ac=1
+alter Vd2 ac=1
+ac lin 18 0.8g 2.5g
+wrdata y_d.txt i(Vg1) i(Vd1) i(Vg2) i(Vd2) i(Vpk)
+alter Vd1 ac=0
+alter Vd2 ac=0
+alter Vpk ac=1
+ac lin 18 0.8g 2.5g
+wrdata y_p.txt i(Vg2) i(Vd2) i(Vpk)
+alter Vpk ac=0
+dc Vg1s @DVG@ Vd1s @DVD@
+wrdata dc1.txt v(g1) v(d1) i(Vd1)
+dc Vg2s @DVG@ Vd2s @DVD@
+wrdata dc2.txt v(g2) v(d2) i(Vd2) i(Vpk)
+alter Vg1 ac=1
+noise v(nout) Vg1 lin 1 1.6g 1.6g
+wrdata noise_on.txt onoise_spectrum
+alter Vg1 dc=0
+noise v(nout) Vg1 lin 1 1.6g 1.6g
+wrdata noise_off.txt onoise_spectrum
+.endc
+.end

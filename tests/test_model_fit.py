@@ -1,0 +1,399 @@
+"""Tests of model/fit.py (the parameters of model/blolad.va from block simulations) and of the
+model itself: a known polynomial and known Y-parameters recovered from files written as ngspice
+writes them; garbled, short, non-finite and inconsistent inputs failing; the compiled model in
+ngspice giving back its Taylor current, its capacitances and its channel noise; and bench.py's
+checks of the model deck against benches/twotone.sp and of the top it rewrites."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+import bench  # noqa: E402
+import fit  # noqa: E402
+from fit import FitError  # noqa: E402
+
+NGSPICE = shutil.which("ngspice")
+OPENVAF = shutil.which("openvaf")
+K_B = 1.380649e-23
+TEMP_C = 27.0
+
+# A made-up stage pair: unequal, non-round values of the sizes that the fit meets.
+BIAS = dict(vg1=0.7876, vd1=0.8403, vdd1=1.7984, vg2=0.7880, vd2=1.4476, vpk=1.7586,
+            vdd2=1.7999)
+TAYLOR1 = {(1, 0): 0.0674, (0, 1): 0.00908, (2, 0): 0.287, (1, 1): 0.0332, (0, 2): -8.4e-5,
+           (3, 0): 0.137, (2, 1): 0.0595, (1, 2): -0.00153, (0, 3): 5.7e-5}
+TAYLOR2 = {(1, 0): 0.0714, (0, 1): 0.00278, (2, 0): 0.262, (1, 1): 0.0263, (0, 2): -3.1e-5,
+           (3, 0): -0.0443, (2, 1): 0.0445, (1, 2): -0.00039, (0, 3): 2.3e-5}
+# fourth- and fifth-order terms that the fit must see past
+HIGHER = {(4, 0): 0.31, (3, 1): -0.12, (2, 2): 0.05, (5, 0): -0.4, (0, 4): 1e-4}
+CAPS = dict(cgs1=468.5e-15, cbc=328.1e-15, cl1=890.6e-15, cgs2=383.0e-15, cgd2=107.3e-15,
+            cd2=207.5e-15, cpk=28.6e-15)
+RL2, RD, RL1 = 50.83, 508.9, 178.2
+GAMMA1 = 1.55
+CDG_EXTRA = 92e-15          # Cdg1 - Cgd1, which the model leaves out
+ECHO_REL = 2e-5             # ngspice echoes six digits
+
+
+def poly(coef, x, y):
+    return sum(a * x ** j * y ** k for (j, k), a in coef.items())
+
+
+def write_columns(path, columns):
+    """Write {name: array} as wrdata does with wr_singlescale and wr_vecnames (a complex vector
+    as two columns under its name)."""
+    names, cols = [], []
+    for name, v in columns.items():
+        v = np.asarray(v)
+        if np.iscomplexobj(v):
+            names += [name, name]
+            cols += [v.real, v.imag]
+        else:
+            names.append(name)
+            cols.append(v)
+    with open(path, "w") as fh:
+        fh.write(" " + "  ".join(f"{n:<22}" for n in names) + "\n")
+        np.savetxt(fh, np.column_stack(cols), fmt="% .15e", delimiter="  ")
+
+
+def grid(dvg=0.06, dvd=0.2, ng=13, nd=11):
+    x, y = np.meshgrid(np.linspace(-dvg, dvg, ng), np.linspace(-dvd, dvd, nd))
+    return x.ravel(), y.ravel()
+
+
+def write_case(folder, taylor1=TAYLOR1, taylor2=TAYLOR2, gm1_ac=None):
+    """Every file that model/stages.sp and model/amp.sp leave for the fit, from known values."""
+    folder = Path(folder)
+    (folder / "bias.inc").write_text("".join(f".param {k} = {v}\n" for k, v in BIAS.items()))
+    f = np.linspace(0.8e9, 2.5e9, 18)
+    jw = 2j * np.pi * f
+    c = CAPS
+    gm1 = taylor1[(1, 0)] if gm1_ac is None else gm1_ac
+    gm2, go1, go2 = taylor2[(1, 0)], taylor1[(0, 1)], taylor2[(0, 1)]
+    g2, gd = 1 / RL2, 1 / RD
+    y = {  # (sense, drive)
+        ("Vg1", "Vg1"): jw * (c["cgs1"] + c["cbc"]), ("Vg1", "Vd1"): -jw * c["cbc"],
+        ("Vd1", "Vg1"): gm1 - jw * (c["cbc"] + CDG_EXTRA),
+        ("Vd1", "Vd1"): go1 + jw * (c["cbc"] + c["cl1"]),
+        ("Vg2", "Vg2"): jw * (c["cgs2"] + c["cgd2"]), ("Vg2", "Vd2"): -jw * c["cgd2"],
+        ("Vg2", "Vpk"): 0 * jw, ("Vd2", "Vg2"): gm2 - jw * c["cgd2"],
+        ("Vd2", "Vd2"): go2 + g2 + jw * (c["cgd2"] + c["cd2"]), ("Vd2", "Vpk"): -g2 + 0 * jw,
+        ("Vpk", "Vg2"): 0 * jw, ("Vpk", "Vd2"): -g2 + 0 * jw, ("Vpk", "Vpk"): g2 + gd + jw * c["cpk"],
+    }
+    for name, drives in (("y_g.txt", ("Vg1", "Vg2")), ("y_d.txt", ("Vd1", "Vd2"))):
+        cols = {"frequency": f}
+        for sense in ("Vg1", "Vd1", "Vg2", "Vd2", "Vpk"):
+            stage = "2" if sense[-1] in "2k" else "1"
+            drive = next(d for d in drives if d.endswith(stage))
+            cols[f"i({sense})"] = -y.get((sense, drive), 0 * jw) + 0j
+        write_columns(folder / name, cols)
+    write_columns(folder / "y_p.txt", {"frequency": f, **{
+        f"i({s})": -y[(s, "Vpk")] + 0j for s in ("Vg2", "Vd2", "Vpk")}})
+    x, yy = grid()
+    sweep = np.arange(x.size) * 1e-3
+    i1 = 4.5e-3 + poly(taylor1, x, yy) + poly(HIGHER, x, yy) * 1e-2
+    write_columns(folder / "dc1.txt", {"v-sweep": sweep, "v(g1)": BIAS["vg1"] + x,
+                                       "v(d1)": BIAS["vd1"] + yy, "i(Vd1)": -i1})
+    i2 = 6.0e-3 + poly(taylor2, x, yy) + poly(HIGHER, x, yy) * 1e-2
+    irl2 = (BIAS["vd2"] + yy - BIAS["vpk"]) * g2            # cancels in the sum
+    write_columns(folder / "dc2.txt", {"v-sweep": sweep, "v(g2)": BIAS["vg2"] + x,
+                                       "v(d2)": BIAS["vd2"] + yy, "i(Vd2)": -(i2 + irl2),
+                                       "i(Vpk)": irl2 - 3e-4})
+    kt4 = 4 * K_B * (TEMP_C + 273.15)
+    s_off = kt4 / RL1
+    s_on = s_off + kt4 * GAMMA1 * taylor1[(1, 0)]
+    for name, s in (("noise_on.txt", s_on), ("noise_off.txt", s_off)):
+        write_columns(folder / name, {"frequency": np.array([1.6e9]),
+                                      "onoise_spectrum": np.array([math.sqrt(s)])})
+
+
+# ---- the Taylor fit ----
+
+def test_taylor_fit_recovers_a_known_polynomial():
+    x, y = grid()
+    i = 5e-3 + poly(TAYLOR1, x, y) + poly(HIGHER, x, y)
+    coef, rms = fit.taylor_fit(x, y, i)
+    assert rms < 1e-9
+    for term, a in TAYLOR1.items():
+        assert coef[term] == pytest.approx(a, rel=1e-6, abs=1e-9), term
+
+
+def test_taylor_fit_unequal_grid_and_pure_cubic():
+    x, y = grid(0.05, 0.15, 15, 9)
+    coef, _ = fit.taylor_fit(x, y, poly(TAYLOR2, x, y))
+    for term, a in TAYLOR2.items():
+        assert coef[term] == pytest.approx(a, rel=1e-8, abs=1e-12), term
+
+
+def test_taylor_fit_garbled_point_fails():
+    x, y = grid()
+    i = 5e-3 + poly(TAYLOR1, x, y)
+    i[40] += 1e-4                       # one current 2 % of the span off
+    with pytest.raises(FitError, match="misses the data"):
+        fit.taylor_fit(x, y, i)
+
+
+def test_taylor_fit_too_few_levels_fails():
+    x, y = grid(ng=5)
+    with pytest.raises(FitError, match="gate values"):
+        fit.taylor_fit(x, y, poly(TAYLOR1, x, y))
+
+
+def test_taylor_fit_grid_beside_the_bias_fails():
+    x, y = grid()
+    with pytest.raises(FitError, match="straddle"):
+        fit.taylor_fit(x + 0.07, y, poly(TAYLOR1, x, y))
+
+
+def test_taylor_fit_flat_current_fails():
+    x, y = grid()
+    with pytest.raises(FitError, match="does not move"):
+        fit.taylor_fit(x, y, np.full(x.size, 1e-3))
+
+
+def test_band_fit():
+    f = np.linspace(0.8e9, 2.5e9, 7)
+    g, c = fit.band_fit(f, 0.012 + 2j * np.pi * f * 0.37e-12)
+    assert g == pytest.approx(0.012, rel=1e-12)
+    assert c == pytest.approx(0.37e-12, rel=1e-12)
+
+
+# ---- reading ----
+
+def test_read_columns_complex_and_real(tmp_path):
+    write_columns(tmp_path / "a.txt", {"frequency": np.array([1.0, 2.0]),
+                                       "i(V1)": np.array([1 + 2j, 3 - 4j]),
+                                       "v(x)": np.array([5.0, 6.0])})
+    d = fit.read_columns(tmp_path / "a.txt")
+    assert np.allclose(d["i(V1)"], [1 + 2j, 3 - 4j])
+    assert np.allclose(d["v(x)"], [5, 6])
+
+
+@pytest.mark.parametrize("text,match", [
+    (" frequency  i(V1)\n 1.0 2.0\n 2.0 abc\n", "not a number"),
+    (" frequency  i(V1)\n 1.0 2.0\n 2.0\n", "fields"),
+    (" frequency  i(V1)\n 1.0 nan\n", "non-finite"),
+    (" 1.0 2.0\n 2.0 3.0\n", "header"),
+    (" frequency  i(V1)\n", "no data"),
+])
+def test_read_columns_garbled_fails(tmp_path, text, match):
+    (tmp_path / "a.txt").write_text(text)
+    with pytest.raises(FitError, match=match):
+        fit.read_columns(tmp_path / "a.txt")
+
+
+def test_read_columns_missing_file_fails(tmp_path):
+    with pytest.raises(FitError, match="no such file"):
+        fit.read_columns(tmp_path / "none.txt")
+
+
+def test_read_bias_garbled_and_missing(tmp_path):
+    p = tmp_path / "bias.inc"
+    p.write_text(".param vg1 = 0.78\n.param vd1 = oops\n")
+    with pytest.raises(FitError, match="not a '.param"):
+        fit.read_bias(p)
+    p.write_text(".param vg1 = 0.78\n")
+    with pytest.raises(FitError, match="missing"):
+        fit.read_bias(p)
+
+
+# ---- the whole fit ----
+
+def test_fit_recovers_every_parameter(tmp_path):
+    write_case(tmp_path)
+    p, rms = fit.fit(str(tmp_path), TEMP_C)
+    for stage, taylor in (("1", TAYLOR1), ("2", TAYLOR2)):
+        assert p["gm" + stage] == pytest.approx(taylor[(1, 0)], rel=1e-6)
+        assert p["go" + stage] == pytest.approx(taylor[(0, 1)], rel=1e-6)
+        for (j, k), a in taylor.items():
+            if j + k > 1:
+                assert p[f"a{j}{k}_{stage}"] == pytest.approx(a, rel=1e-4, abs=1e-7), (j, k)
+    for name, value in CAPS.items():
+        assert p[name] == pytest.approx(value, rel=1e-9), name
+    assert p["rl2"] == pytest.approx(RL2, rel=1e-9)
+    assert p["rd"] == pytest.approx(RD, rel=1e-9)
+    assert p["gamma1"] == pytest.approx(GAMMA1, rel=1e-9)
+    assert max(rms.values()) < 1e-8
+    # the .model card holds every parameter once, in the module's order
+    card = fit.model_card("amp", p).splitlines()
+    assert card[0] == ".model amp blolad_amp"
+    assert [ln.split("=")[0][2:] for ln in card[1:]] == list(p)
+
+
+def test_fit_dc_and_ac_that_disagree_fail(tmp_path):
+    write_case(tmp_path, gm1_ac=TAYLOR1[(1, 0)] * 1.05)
+    with pytest.raises(FitError, match="gm1: DC"):
+        fit.fit(str(tmp_path), TEMP_C)
+
+
+def test_fit_garbled_dc_file_fails(tmp_path):
+    write_case(tmp_path)
+    lines = (tmp_path / "dc2.txt").read_text().splitlines()
+    lines[30] = lines[30].replace("e-03", "e-02", 1)
+    (tmp_path / "dc2.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(FitError):
+        fit.fit(str(tmp_path), TEMP_C)
+
+
+def test_fit_missing_noise_file_fails(tmp_path):
+    write_case(tmp_path)
+    (tmp_path / "noise_off.txt").unlink()
+    with pytest.raises(FitError, match="noise_off.txt: no such file"):
+        fit.fit(str(tmp_path), TEMP_C)
+
+
+def test_fit_negative_capacitance_fails(tmp_path):
+    write_case(tmp_path)
+    d = fit.read_columns(tmp_path / "y_g.txt")
+    d["i(Vg1)"] = -d["i(Vg1)"]          # a sign slip: Cpi1 + CBC negative
+    write_columns(tmp_path / "y_g.txt", d)
+    with pytest.raises(FitError, match="cgs1 .* not positive"):
+        fit.fit(str(tmp_path), TEMP_C)
+
+
+def test_cli_writes_params_or_fails(tmp_path):
+    write_case(tmp_path)
+    res = subprocess.run([sys.executable, str(ROOT / "model" / "fit.py"), str(tmp_path), "27"],
+                         capture_output=True, text=True, check=False)
+    assert res.returncode == 0, res.stderr
+    assert "gm1 = 0.0674" in res.stdout
+    assert (tmp_path / "params.inc").read_text().startswith(".model amp blolad_amp")
+    (tmp_path / "params.inc").unlink()
+    (tmp_path / "y_p.txt").write_text("garbage\n")
+    res = subprocess.run([sys.executable, str(ROOT / "model" / "fit.py"), str(tmp_path), "27"],
+                         capture_output=True, text=True, check=False)
+    assert res.returncode == 1 and "fit.py:" in res.stderr
+    assert not (tmp_path / "params.inc").exists()
+
+
+# ---- the compiled model in ngspice ----
+
+def run_model(tmp_path, params, lines):
+    assert NGSPICE, "ngspice is not on PATH"
+    assert OPENVAF, "openvaf is not on PATH"
+    res = subprocess.run([OPENVAF, str(ROOT / "model" / "blolad.va"), "-o",
+                          str(tmp_path / "blolad.osdi")], capture_output=True, text=True,
+                         check=False)
+    assert res.returncode == 0, res.stdout + res.stderr
+    (tmp_path / "params.inc").write_text(fit.model_card("amp", params))
+    deck = ["* blolad_amp alone", ".include params.inc",
+            "Namp g1 d1 0 g2 d2 pk 0 amp", *lines[0], ".control", "pre_osdi blolad.osdi",
+            "set num_threads=1", "set numdgt=15", *lines[1], ".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    res = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120, check=False)
+    log = res.stdout + res.stderr
+    assert res.returncode == 0 and "error" not in log.lower(), log
+    return {ln.split("=")[0].strip(): float(ln.split("=")[1]) for ln in log.splitlines()
+            if ln.startswith("fig_")}
+
+
+def model_params():
+    p = {"gm1": TAYLOR1[(1, 0)], "go1": TAYLOR1[(0, 1)]}
+    p.update({f"a{j}{k}_1": a for (j, k), a in TAYLOR1.items() if j + k > 1})
+    p.update(cgs1=CAPS["cgs1"], cbc=CAPS["cbc"], cl1=CAPS["cl1"], gamma1=GAMMA1,
+             gm2=TAYLOR2[(1, 0)], go2=TAYLOR2[(0, 1)])
+    p.update({f"a{j}{k}_2": a for (j, k), a in TAYLOR2.items() if j + k > 1})
+    p.update({k: CAPS[k] for k in ("cgs2", "cgd2", "cd2", "cpk")}, rl2=RL2, rd=RD)
+    return p
+
+
+def test_model_dc_current_is_its_taylor_series(tmp_path):
+    x1, y1, x2, y2 = 0.031, -0.117, -0.044, 0.083
+    fig = run_model(tmp_path, model_params(), (
+        [f"Vg1 g1 0 {x1}", f"Vd1 d1 0 {y1}", f"Vg2 g2 0 {x2}", f"Vd2 d2 0 {y2}", "Vpk pk 0 0"],
+        ["op", "let a = -i(Vd1)", "let b = -i(Vd2) - i(Vpk)", 'echo "fig_i1 = $&a"',
+         'echo "fig_i2 = $&b"']))
+    assert fig["fig_i1"] == pytest.approx(poly(TAYLOR1, x1, y1), rel=ECHO_REL)
+    assert fig["fig_i2"] == pytest.approx(poly(TAYLOR2, x2, y2), rel=ECHO_REL)
+
+
+def test_model_y_parameters_and_load(tmp_path):
+    """Y21 of stage 1 (gm1 - jw CBC), Y11 (Cpi1 + CBC), Y22 (go1 + jw (CBC + CL1)), and stage 2's
+    d2 and pk with RL2 and Rd, at 1.6 GHz."""
+    f = 1.6e9
+    w = 2 * np.pi * f
+    fig = run_model(tmp_path, model_params(), (
+        ["Vg1 g1 0 dc 0 ac 1", "Vd1 d1 0 dc 0", "Vg2 g2 0 dc 0", "Vd2 d2 0 dc 0 ac 1",
+         "Vpk pk 0 dc 0"],
+        [f"ac lin 1 {f} {f}", "let y11 = -i(Vg1)", "let y21 = -i(Vd1)", "let ydd = -i(Vd2)",
+         "let ypd = -i(Vpk)",
+         *[f'let {n}r = real({n})' for n in ("y11", "y21", "ydd", "ypd")],
+         *[f'let {n}i = imag({n})' for n in ("y11", "y21", "ydd", "ypd")],
+         *[f'echo "fig_{n}{p} = ${"&"}{n}{p}"' for n in ("y11", "y21", "ydd", "ypd")
+           for p in "ri"]]))
+    c = CAPS
+    assert fig["fig_y11i"] == pytest.approx(w * (c["cgs1"] + c["cbc"]), rel=ECHO_REL)
+    assert fig["fig_y21r"] == pytest.approx(TAYLOR1[(1, 0)], rel=ECHO_REL)
+    assert fig["fig_y21i"] == pytest.approx(-w * c["cbc"], rel=ECHO_REL)
+    assert fig["fig_yddr"] == pytest.approx(TAYLOR2[(0, 1)] + 1 / RL2, rel=ECHO_REL)
+    assert fig["fig_yddi"] == pytest.approx(w * (c["cgd2"] + c["cd2"]), rel=ECHO_REL)
+    assert fig["fig_ypdr"] == pytest.approx(-1 / RL2, rel=ECHO_REL)
+
+
+def test_model_channel_noise(tmp_path):
+    """The drain noise current at d1 is 4kT gamma1 gm1 (input noise gamma1/gm1)."""
+    fig = run_model(tmp_path, model_params(), (
+        ["Vg1 g1 0 dc 0 ac 1", "Vd1 d1 0 dc 0", "Fn 0 nout Vd1 1", "Rn nout 0 1 noisy=0",
+         "Vg2 g2 0 dc 0", "Vd2 d2 0 dc 0", "Vpk pk 0 dc 0", ".temp 27"],
+        ["option sparse", "noise v(nout) Vg1 lin 1 1.6g 1.6g", "let s = onoise_spectrum^2",
+         'echo "fig_s = $&s"']))
+    expect = 4 * K_B * 300.15 * GAMMA1 * TAYLOR1[(1, 0)]
+    assert fig["fig_s"] == pytest.approx(expect, rel=1e-3)
+
+
+# ---- bench.py's own checks ----
+
+def test_model_deck_stimulus_is_the_twotone_bench():
+    bench.check_stimulus()
+
+
+def test_model_deck_stimulus_mismatch_fails(tmp_path, monkeypatch):
+    text = (ROOT / "model" / "model.sp").read_text().replace("sin(0 11.25m 1.8g)",
+                                                              "sin(0 11.25m 1.9g)")
+    (tmp_path / "model.sp").write_text(text)
+    monkeypatch.setattr(bench, "HERE", str(tmp_path))
+    with pytest.raises(bench.BenchError, match="differs from benches/twotone.sp"):
+        bench.check_stimulus()
+
+
+def test_top_model_replaces_the_three_blocks(tmp_path):
+    bench.top_model(str(tmp_path / "top.sp"))
+    text = (tmp_path / "top.sp").read_text()
+    assert "Namp g1m d1 gs1 g2 d2 pk gs2 amp" in text
+    assert "Vb1 vb1 gb 0" in text and "Vb2 vb2 gb 0" in text
+    for cell in ("stage1", "stage2", "bias"):
+        assert not any(ln.split() and ln.split()[-1] == cell for ln in text.splitlines())
+    assert "RgM1 g1 g1m" in text and "XLpk vdd pk coil" in text
+    assert text.rstrip().endswith(".ends blolad")
+
+
+def test_top_model_missing_block_fails(tmp_path, monkeypatch):
+    top = "\n".join(ln for ln in (ROOT / "blocks" / "blolad.sp").read_text().splitlines()
+                    if not ln.startswith("Xs2"))
+    (tmp_path / "blolad.sp").write_text(top + "\n")
+    monkeypatch.setattr(bench, "TOP", str(tmp_path / "blolad.sp"))
+    with pytest.raises(bench.BenchError, match="no instance of stage2"):
+        bench.top_model(str(tmp_path / "top.sp"))
+
+
+def test_passives_keeps_ladder_couple_coil(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text("* cells\n.subckt couple a b\nC1 a b 1p\n.ends couple\n"
+                   ".subckt stage1 g d v s\nR1 d v 1k\n.ends stage1\n"
+                   ".subckt coil p n l=1n\nLc p n {l}\n.ends coil\n"
+                   ".subckt ladder a b c\nXL1 a c coil l=2n\n.ends ladder\n")
+    bench.passives(str(net), str(tmp_path / "p.spice"))
+    text = (tmp_path / "p.spice").read_text()
+    assert ".subckt ladder" in text and ".subckt couple" in text and ".subckt coil" in text
+    assert "stage1" not in text
+    net.write_text("* cells\n.subckt couple a b\nC1 a b 1p\n.ends couple\n")
+    with pytest.raises(bench.BenchError, match="no subcircuit ladder, coil"):
+        bench.passives(str(net), str(tmp_path / "p.spice"))
