@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS   := couple stage1 stage2 bias
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparams noise twotone power function kick
+BENCHES := sparams noise twotone power function kick model
 
 .PHONY: all bench tests layout layout-plot check lock plots ground-sweep crossings results results-runs results-doc clean
 
