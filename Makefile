@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparams noise twotone power function kick model
 
-.PHONY: all bench tests layout layout-plot check lock plots ground-sweep crossings results results-runs results-doc clean
+.PHONY: all bench tests layout layout-plot check lock plots ground-sweep crossings iip3-corners results results-runs results-doc clean
 
 all: check
 
@@ -97,6 +97,22 @@ crossings:
 	  echo "Made by \`make crossings\` (tools/simtable.py), commit $$(git describe --always --dirty)."; \
 	  echo "The last line of signoff sim: \"$$(tail -n 1 build/crossings/tt_rlow.sparams.log | sed 's/; runs in.*//')\" (so every other block is its extracted layout)."; echo; \
 	  $(PYTHON) tools/simtable.py --corners signoff/extra/crossings.toml s21,s11,nf,mu,mu_ground,power,stability,stability_ground build/crossings/*.csv; } > doc/crossings.md
+
+# Transistor two-tones at the extremes beside the model's IIP3 (design review R6), outside CI:
+# bench twotone at ff_cold and ss_hot_rlow, bench model there and at tt (where it runs its own
+# two-tone), each once; doc/iip3_corners.md records them, failures too (signoff sim's exit status
+# and log are kept for each, and a missing figure is written as failed, not left out).
+IIP3_TWOTONE := ff_cold ss_hot_rlow
+IIP3_MODEL := tt ff_cold ss_hot_rlow
+iip3-corners: layout
+	rm -rf build/iip3 && mkdir -p build/iip3
+	@for c in $(IIP3_TWOTONE); do for b in twotone; do $(IIP3_SIM); done; done
+	@for c in $(IIP3_MODEL); do for b in model; do $(IIP3_SIM); done; done
+	$(PYTHON) model/iip3_corners.py build/iip3 $$(git describe --always --dirty) $(IIP3_MODEL) > build/iip3/iip3_corners.md
+	mv build/iip3/iip3_corners.md doc/iip3_corners.md
+IIP3_SIM = signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 > build/iip3/$$c.$$b.log 2>&1; \
+	  echo $$? > build/iip3/$$c.$$b.rc; \
+	  if [ -d build/signoff/blolad.sim.$$b/spec/$$b/$$c ]; then cp -r build/signoff/blolad.sim.$$b/spec/$$b/$$c build/iip3/$$c.$$b; fi
 
 # The results table (doc/results.md, spliced into README.md between its results marks): every
 # row's worst figure on the schematic (signoff sim --schematic, each bench at every corner) beside
