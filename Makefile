@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparams noise twotone power function kick model
 
-.PHONY: all bench tests layout layout-plot check lock plots ground-sweep crossings iip3-corners results results-runs results-doc clean
+.PHONY: all bench tests layout layout-plot check lock plots ground-sweep crossings iip3-corners iip3-doc results results-runs results-doc clean
 
 all: check
 
@@ -106,9 +106,14 @@ IIP3_TWOTONE := ff_cold ss_hot_rlow
 IIP3_MODEL := tt ff_cold ss_hot_rlow
 iip3-corners: layout
 	rm -rf build/iip3 && mkdir -p build/iip3
+	git describe --always --dirty > build/iip3/commit
 	@for c in $(IIP3_TWOTONE); do for b in twotone; do $(IIP3_SIM); done; done
 	@for c in $(IIP3_MODEL); do for b in model; do $(IIP3_SIM); done; done
-	$(PYTHON) model/iip3_corners.py build/iip3 $$(git describe --always --dirty) $(IIP3_MODEL) > build/iip3/iip3_corners.md
+	$(MAKE) iip3-doc
+
+# The document alone, from the records in build/iip3 (the commit is the one the runs were made at).
+iip3-doc:
+	$(PYTHON) model/iip3_corners.py build/iip3 $$(cat build/iip3/commit) $(IIP3_MODEL) > build/iip3/iip3_corners.md
 	mv build/iip3/iip3_corners.md doc/iip3_corners.md
 IIP3_SIM = signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 > build/iip3/$$c.$$b.log 2>&1; \
 	  echo $$? > build/iip3/$$c.$$b.rc; \

@@ -8,7 +8,7 @@ FOLDER holds, for each CORNER and bench B (twotone, model) that `make iip3-corne
                  names the netlists), CORNER.B.rc its exit status,
   CORNER.B/      the bench's run folder at that corner (twotone: post.log; model: command.log).
 A corner without a twotone run takes the transistors' figure from the model bench's own two-tone
-(iip3_twotone_dbm, printed at tt). A bench that failed, or whose figure is missing, is recorded
+(iip3_twotone_dbm, printed at tt), or has none. A bench that failed, or whose figure is missing, is recorded
 in the table as failed with the first error line of its log; nothing is left out. Prints the
 document on stdout; exits 1 only when FOLDER holds no record of a corner at all.
 """
@@ -47,12 +47,16 @@ def read(path):
         return fh.read()
 
 
-def reason(*texts):
-    """The first line that says what went wrong, from the logs given."""
-    for text in texts:
-        for line in text.splitlines():
-            if re.search(r"error|fail|bench:|missing|not finite|slope|no such", line, re.I):
-                return line.strip()[:160]
+def reason(own, log):
+    """What went wrong: the last line of the bench's own log that is not a figure (a failing
+    post or command writes its message there last), else the first line of signoff's log that
+    says it failed."""
+    lines = [ln.strip() for ln in own.splitlines() if ln.strip() and not NUMBER.match(ln)]
+    if lines:
+        return lines[-1][:200]
+    for line in log.splitlines():
+        if re.search(r"error|fail|exited", line, re.I):
+            return line.strip()[:200]
     return "no figure printed"
 
 
@@ -94,8 +98,8 @@ def document(folder, commit, corners):
             t_iip3, t_slope, t_from = two.value("iip3_dbm"), two.value("im3_slope"), "twotone"
             t_fail = two.why if t_iip3 is None else None
         else:
-            t_iip3, t_slope, t_from = model.value("iip3_twotone_dbm"), None, "model (its two-tone)"
-            t_fail = model.why if t_iip3 is None else None
+            t_iip3, t_slope, t_fail = model.value("iip3_twotone_dbm"), None, None
+            t_from = "model (its two-tone)" if t_iip3 is not None else "none run"
         m_fail = model.why if (model.ran and m_iip3 is None) else None
         diff = None if (t_iip3 is None or m_iip3 is None) else m_iip3 - t_iip3
         state = []
@@ -122,8 +126,9 @@ def document(folder, commit, corners):
         "Design review R6: the row iip3 is judged on the model (bench `model`, model/blolad.va "
         "fitted at each corner); here the transistors' two-tone transient (bench `twotone`, "
         "benches/twotone.sp: 1.6 and 1.8 GHz, IM3 over 10-30 ns, slope checked at a second level "
-        "6 dB lower) stands beside it at the corners of most and least gain, ff_cold and "
-        "ss_hot_rlow. Both measure IIP3 with tools/spectrum.py on the same stimulus.",
+        "6 dB lower) stands beside it at the corners of most and least gm1 RL1, ff_cold and "
+        "ss_hot_rlow, and at tt, where the model bench runs that deck itself. Both measure IIP3 "
+        "with tools/spectrum.py on the same stimulus.",
         "Runs: `signoff sim signoff/blolad.toml BENCH --corner CORNER --samples 0`; their last "
         "lines: " + "; ".join(f'"{t}"' for t in sorted(lasts)) + " (couple, stage1, stage2 and "
         "bias are their extracted layouts, only the ladder and coils schematic).",
