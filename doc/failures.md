@@ -138,3 +138,20 @@ the schematic (no block is drawn yet) and name the run that showed them.
   its old port list, and the sparams bench now includes `$ROOT/benches/bonds.sp`.
 - Fix: the test cases take the port vssin (their port-1 shunts return to it) and the test passes
   ROOT to ngspice.
+
+## 18. A model with the stages' third-order terms alone read IIP3 10 dB high
+- Seen: the model fitted at tt by `make iip3-corners` (commit 793cffb, extracted core), its
+  model.sp rerun in a scratch copy of that run folder with terms of params.inc set to zero:
+  IIP3 -11.22 dBm with every Taylor term, -1.53 dBm with the second-order terms (a20, a11, a02)
+  of both stages zero, -11.82 dBm with each stage's gate terms alone (a10, a20, a30; the drain
+  terms zero); the transistors' two-tone gave -11.08 dBm in the same run.
+- Cause: design review R6. Stage 1's second-order products at f2 - f1 and 2f reach g2 through
+  Cc2 and mix there with the fundamentals (the cascade's 2 c2 b1 b2): with a20/a10 of about
+  4 /V in both stages this term outweighs the stages' own a30. And d1 swings about -5 times g1,
+  so the drain terms a11 vgs vds and a21 vgs^2 vds are as large as a20 and a30 (stage 1 at tt:
+  a21 = 0.060 S/V^3 against a30 = 0.137).
+- Fix: each stage's drain current is its Taylor series to third order in gate and drain voltage
+  (nine terms from a DC grid about the bias), and the model runs as a device inside the
+  amplifier's own netlist, so the network carries the second-order products: model against
+  transistors within 0.17 dB at tt, ff_cold and ss_hot_rlow (doc/iip3_corners.md, commit
+  793cffb, extracted core).
