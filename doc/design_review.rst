@@ -38,7 +38,9 @@ First review of the plan
      - medium
      - Sizes and the model use eq. 9 with Cpi1 in parallel.
      - ``tests/test_miller.py`` (eq. 9 against ngspice AC of ``tests/cases/miller_stage1.sp``); row
-       ``model_s21`` waits on the model (``signoff/pending``).
+       ``model_s21`` at every corner (bench ``model``: at most 0.048 dB, ss_hot_rlow, ``signoff
+       sim`` at each corner on the extracted core); with CBC doubled the model reads 13.96 dB
+       against the transistors' 17.97 dB at tt.
    * - R4
      - Coil loss at 0.8 GHz was half counted and never cascaded: NF near 4.9 dB at 85 C.
      - high
@@ -53,9 +55,12 @@ First review of the plan
      - The model's IIP3 left out the cascade's second-order term and was never held against the
        transistors.
      - medium
-     - Two-tone on transistors at tt now; the model and its transistor check come with it.
-     - Row ``iip3_schematic`` (two-tone at tt). Extracted: -11.08 dBm at tt. The model, row ``iip3`` and the transistor
-       two-tones at ff_cold and ss_hot_rlow are open (``model``, ``iip3-transistor-corners``).
+     - The model carries each stage's Taylor terms to third order in gate and drain voltage inside
+       the amplifier's own network, so the second-order products of stage 1 mix in stage 2; with
+       the third-order terms alone it read IIP3 about 10 dB high (``doc/failures.md`` 20).
+     - Row ``iip3`` (model, every corner) and ``iip3_schematic`` (two-tone at tt; extracted
+       -11.08 dBm); ``make iip3-corners`` (``doc/iip3_corners.md``): the model within 0.17 dB of
+       the transistors' two-tone at tt, ff_cold and ss_hot_rlow; fault ``cf_plate``.
    * - R7
      - mu falls below 1 near stage 2's drain resonance.
      - high
@@ -85,8 +90,7 @@ Second review of the plan
      - Every drawn block's ``[[cell]]`` in ``signoff/blolad.toml`` has ``layout`` and
        ``parasitics = "c"``: every locked row runs on the extracted core, only the ladder and coils
        schematic.
-     - Every locked row in ``signoff run signoff/blolad.toml``. Extracted: SIGNOFF OPEN with every transistor row met at every corner; only iip3 and
-       model_s21 open, which wait on the model.
+     - Every locked row in ``signoff run signoff/blolad.toml``. Extracted: every transistor row met at every corner.
    * - C2
      - Slow, hot, res low and cap high, the least top-edge gain, was never simulated.
      - high
@@ -139,8 +143,9 @@ Errors in the plan found while building
      - The model's input noise 4kT(gamma/gm1 + Rg) has no flicker part, but the kit's drain noise
        still carries one at 0.8 GHz: the effective gamma is 1.72 there against 1.50 at 2.5 GHz (tt).
      - medium
-     - The model's drain noise is read from block simulations at each band point, not a constant
-       gamma.
+     - The NF-bound bench and its linear model take M1's drain noise from block simulations at each
+       band point, flicker included; the Verilog-A model's gamma1 is read at 1.6 GHz, and no
+       noise figure is taken from the model.
      - Bench ``nfbound`` prints ``gamma`` at both edges; row ``nf_linear``.
    * - P5
      - The bias settles through Cc1, Rf1 and Rb1 in 1.5 to 2.2 us, not through its RC filter.

@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""The `model` bench of signoff/blolad.toml: the Verilog-A model fitted at this corner, against
-the transistors.
-
-signoff runs it once a corner, from the project's root, with SIGNOFF_HEADER (the corner's models,
-temperature and vdd), SIGNOFF_NETLIST (the cells: couple, stage1, stage2 and bias as extracted
-from their layouts, the ladder and coils schematic) and SIGNOFF_DIR (the run folder) set. Each
-step works in SIGNOFF_DIR, nothing is kept from another corner or run:
-
-  1. model/amp.sp     the whole amplifier on transistors: its operating point (bias.inc) and S21
-                      at 1.6 GHz (amp_s21.txt);
-  2. model/stages.sp  stage1 and stage2 alone at that bias: Y-parameters over the band, DC grids
-                      of gate and drain voltage, stage 1's drain noise (see its header);
-  3. model/fit.py     the parameters (params.inc, the .model card of blolad_amp);
-  4. openvaf          model/blolad.va -> blolad.osdi;
-  5. model/model.sp   the model in the amplifier: S21 at 1.6 GHz and the two-tone transients of
-                      benches/twotone.sp, whose IIP3 tools/spectrum.py measures as the twotone
-                      bench's (same tones, windows and slope checks);
-  at tt also benches/twotone.sp itself on the transistors (in twotone/), beside the other steps.
-
-Prints iip3_dbm (the model's), s21_err_db = |S21 model - S21 transistors| at 1.6 GHz, both S21s,
-the model's IM3 slope and, at tt, iip3_twotone_dbm (the transistors'), then the parameters
-(informative). Any failed simulation (exit status, an error line, a missing or garbled output), a
-failed fit or measurement, or a mismatch between model/model.sp's stimulus and benches/twotone.sp's
-exits 1 with the reason on stderr.
-"""
+"""The bench `model`: the Verilog-A model fitted at this corner, beside the transistors."""
 
 import math
 import os

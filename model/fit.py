@@ -1,37 +1,5 @@
 #!/usr/bin/env python3
-"""Parameters of the Verilog-A model (model/blolad.va, module blolad_amp) from block simulations.
-
-Reads what model/stages.sp writes into a run folder, stage1 and stage2 each held at the whole
-amplifier's operating point (bias.inc, from model/amp.sp):
-
-  bias.inc              .param lines: vg1 vd1 vdd1 vg2 vd2 vpk vdd2 (V, each stage's own ground)
-  y_g.txt y_d.txt       AC currents of the sources i(Vg1) i(Vd1) i(Vg2) i(Vd2) i(Vpk), over the
-  y_p.txt               band, with g1 and g2 driven (y_g), d1 and d2 (y_d), pk (y_p; stage 2 only)
-  dc1.txt dc2.txt       DC grid of gate and drain voltage about the bias: v(g) v(d) and the drain
-                        sources' currents (stage 2 also i(Vpk), so that RL2's current cancels)
-  noise_on.txt          stage 1's drain noise current at 1.6 GHz with the gate held, M1 biased,
-  noise_off.txt         and with M1 off (RL1 alone)
-
-and gives, per stage:
-  - the drain current's Taylor coefficients a_jk (i = sum a_jk vgs^j vds^k, 1 <= j + k <= 3) from a
-    least-squares polynomial of degree DEGREE over the grid (taylor_fit); a10 = gm, a01 = go;
-  - capacitances from Im(Y)/w and the passive conductances from Re(Y), each fitted as a constant
-    over the band (band_fit): stage 1's Cpi1, CBC (Cgd1 + CF + drawn coupling, eq. 9 of "Design
-    Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback LNA", section 4) and CL1;
-    stage 2's Cpi2, Cmu2, d2's and pk's capacitance, RL2 and Rd. The channels' non-reciprocal
-    charge (Cdg - Cgd, about 90 fF in M1) is left out: it moved the model's S21 at 1.6 GHz by
-    0.004 dB at tt;
-  - gamma1 = (S_on - S_off)/(4 k T gm1), M1's channel noise over gm1 (eq. 11's MOSFET form).
-The DC gm and go must agree with Re(Y) over the band within AGREE (the AC and DC runs see the same
-bias point and device).
-
-A missing file, a garbled or non-finite line, a grid too small for the polynomial, a poor fit,
-DC and AC that disagree, or a non-physical value (a negative capacitance or resistance) is a
-FitError; the command line prints it on stderr and exits 1 with no parameter written.
-
-    python3 model/fit.py FOLDER TEMP_C      writes FOLDER/params.inc (the .model card) and prints
-                                            "name = value" lines
-"""
+"""Parameters of the model blolad_amp from the block simulations of model/stages.sp at one corner."""
 
 import math
 import os
@@ -226,6 +194,7 @@ def fit_stage1(folder, bias, temp_c):
     check_agree("go1", a[(0, 1)], g22)
     p = {"gm1": a[(1, 0)], "go1": a[(0, 1)]}
     p.update({f"a{j}{k}_1": a[(j, k)] for j, k in TERMS[2:]})
+    # Cdg - Cgd (about 90 fF in M1) left out: 0.004 dB of S21 at 1.6 GHz, tt
     p.update(cgs1=c11 + c12, cbc=-c12, cl1=c22 + c12)
     s_on = noise_density(os.path.join(folder, "noise_on.txt"))
     s_off = noise_density(os.path.join(folder, "noise_off.txt"))

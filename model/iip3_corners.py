@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""doc/iip3_corners.md: the transistors' two-tone IIP3 beside the model's at the extreme corners.
-
-    python3 model/iip3_corners.py FOLDER COMMIT CORNER...
-
-FOLDER holds, for each CORNER and bench B (twotone, model) that `make iip3-corners` ran:
-  CORNER.B.log   what `signoff sim signoff/blolad.toml B --corner CORNER` printed (its last line
-                 names the netlists), CORNER.B.rc its exit status,
-  CORNER.B/      the bench's run folder at that corner (twotone: post.log; model: command.log).
-A corner without a twotone run takes the transistors' figure from the model bench's own two-tone
-(iip3_twotone_dbm, printed at tt), or has none. A bench that failed, or whose figure is missing, is recorded
-in the table as failed with the first error line of its log; nothing is left out. Prints the
-document on stdout; exits 1 only when FOLDER holds no record of a corner at all.
-"""
+"""doc/iip3_corners.md: the transistors' two-tone IIP3 beside the model's at the extreme corners."""
 
 import math
 import os

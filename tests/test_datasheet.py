@@ -53,3 +53,9 @@ def test_splice_replaces_between_the_marks_only():
 def test_splice_without_one_pair_of_marks_fails(text):
     with pytest.raises(datasheet.SheetError):
         datasheet.splice(text, "bias", "x")
+
+
+def test_scaled_column(tmp_path):
+    write_run(tmp_path, "model", "tt", "command.log", "Doing analysis at TEMP = 27.0\ngm1 = 0.0672\ncbc = 3.26e-13\n")
+    columns = [("gm1 (mS)", "model", "gm1", 1e3), ("CBC (fF)", "model", "cbc", 1e15)]
+    assert datasheet.table(str(tmp_path), ["tt"], columns).splitlines()[2] == "| tt | 67.2 | 326 |"

@@ -44,6 +44,30 @@ TABLES = {
         ("shunt at lad (fF)", "nfbound", "shunt_lad_ff"),
         ("shunt at g1 (fF)", "nfbound", "shunt_g1_ff"),
     ],
+    "model": [
+        ("IIP3, model (dBm)", "model", "iip3_dbm"),
+        ("S21 1.6 GHz, model (dB)", "model", "s21_model_db"),
+        ("S21 1.6 GHz, transistors (dB)", "model", "s21_transistor_db"),
+        ("difference (dB)", "model", "s21_err_db"),
+    ],
+    "modelparams": [
+        ("gm1 (mS)", "model", "gm1", 1e3),
+        ("go1 (mS)", "model", "go1", 1e3),
+        ("a20_1 (mA/V²)", "model", "a20_1", 1e3),
+        ("a30_1 (mA/V³)", "model", "a30_1", 1e3),
+        ("Cpi1 (fF)", "model", "cgs1", 1e15),
+        ("CBC (fF)", "model", "cbc", 1e15),
+        ("CL1 (fF)", "model", "cl1", 1e15),
+        ("gamma1", "model", "gamma1"),
+        ("gm2 (mS)", "model", "gm2", 1e3),
+        ("go2 (mS)", "model", "go2", 1e3),
+        ("a20_2 (mA/V²)", "model", "a20_2", 1e3),
+        ("a30_2 (mA/V³)", "model", "a30_2", 1e3),
+        ("Cpi2 (fF)", "model", "cgs2", 1e15),
+        ("Cmu2 (fF)", "model", "cgd2", 1e15),
+        ("RL2 (ohm)", "model", "rl2"),
+        ("Rd (ohm)", "model", "rd"),
+    ],
     "bias": [
         ("power (mW)", "power", "p_mw"),
         ("I1 (mA)", "power", "i1_ma"),
@@ -75,12 +99,14 @@ def run_figures(folder):
 
 
 def table(spec_dir, corners, columns):
-    """Markdown: a line per corner, a column per (heading, bench, figure)."""
+    """Markdown: a line per corner, a column per (heading, bench, figure[, scale])."""
     lines = ["| corner | " + " | ".join(c[0] for c in columns) + " |", "|" + "---|" * (len(columns) + 1)]
     cache = {}
     for corner in corners:
         cells = []
-        for _, bench, name in columns:
+        for column in columns:
+            _, bench, name = column[:3]
+            scale = column[3] if len(column) > 3 else 1.0
             folder = os.path.join(spec_dir, bench, corner)
             if folder not in cache:
                 if not os.path.isdir(folder):
@@ -91,7 +117,7 @@ def table(spec_dir, corners, columns):
             value = cache[folder][name]
             if not math.isfinite(value):
                 raise SheetError(f"{folder}: {name} = {value}")
-            cells.append(f"{value:.4g}")
+            cells.append(f"{value * scale:.4g}")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

@@ -1,12 +1,4 @@
-"""Datasheet plots of Blolad from schematic runs made by `signoff sim` (make plots).
-
-Usage: python3 tools/plots.py OUTDIR RUNROOT
-RUNROOT holds one folder per corner, each with the run folders of the benches sparams and noise
-(RUNROOT/CORNER/sparams, RUNROOT/CORNER/noise), as `make plots` lays them out. Writes
-OUTDIR/sparams.png (S21 and S11 across 0.3 to 4 GHz, every corner) and OUTDIR/nf.png (noise
-figure across the band, every corner). Every figure comes from the schematic (no layout yet).
-A corner with a missing or garbled run folder stops the script (non-zero exit).
-"""
+"""Datasheet plots from the runs of `make plots`: S21 and S11, and NF, at every corner."""
 import os
 import sys
 
@@ -28,7 +20,7 @@ def corners(root):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__, file=sys.stderr)
+        print("usage: plots.py OUTDIR RUNROOT  (RUNROOT/CORNER/{sparams,noise} as make plots lays them out)", file=sys.stderr)
         return 2
     out, root = argv[1], argv[2]
     import matplotlib

@@ -114,7 +114,9 @@ the largest bond inductance that keeps mu above 1 is 0.125 nH at tt and at ff_co
 (`make ground-sweep`, `doc/ground_sweep.md`, extracted core). The crossings that the
 specification's ranges allow beyond the corners meet every row (`make crossings`,
 `doc/crossings.md`, extracted core). Curves at every corner: `doc/plots/sparams.png` and
-`doc/plots/nf.png` (`make plots`, tools/plots.py). Design review findings and what covers each:
+`doc/plots/nf.png` (`make plots`, tools/plots.py). The datasheet, `doc/datasheet.md`, gives the
+Miller form of the input impedance, the NF bound, tables at every corner, the model and its
+parameters, linearity, mismatch and the views. Design review findings and what covers each:
 `doc/design_review.rst`; design failures met while building: `doc/failures.md`.
 
 The row mu is "mu > 1" in the specification; signoff judges it against 1.001, so that a figure
@@ -122,14 +124,18 @@ that equals 1 within the simulation's accuracy does not pass. signoff labels a f
 schematic" whenever the ladder is a netlist; with `layout` and `parasitics = "c"` on the four
 drawn cells, every bench of `signoff run signoff/blolad.toml` runs their extractions.
 
-What is not met or not built yet stands in `signoff/pending` (the model and its rows iip3 and
-model_s21, the model fault, the transistor two-tones at the extreme corners, the NF bound against
-the whole circuit, the datasheet), which CI prints.
+IIP3 at every corner comes from the Verilog-A model (`model/blolad.va`), fitted at each corner
+from block simulations of the extracted cells by the bench `model`, which also holds the model's
+S21 at 1.6 GHz against the transistors' (row model_s21). The bench `nfbound` holds the NF bound of
+eq. 10 and a linear noise model of the same network against `.noise` (rows nf_bound and
+nf_linear). Touchstone views of the extracted amplifier are in `views/` (`make views`).
+
+What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The project needs ngspice 45, Magic with the sky130A kit under PDK_ROOT, Netgen, KLayout's python
-module (for the plot), python3 with numpy and pytest, and `signoff`, the project's sign-off tool
+The project needs ngspice 45, OpenVAF, Magic with the sky130A kit under PDK_ROOT, Netgen, KLayout's
+python module (for the layout plot), python3 with numpy and pytest (matplotlib for the plots), and `signoff`, the project's sign-off tool
 (on this kind of machine). **Only SIGNOFF PASS, the last line of `signoff run`, is signed off**;
 SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -140,17 +146,20 @@ SIGNOFF OPEN means that every failing item is on the pending list.
   `.ci/run` on a clean clone with an empty HOME took 687 s (11.5 minutes) at commit a5f5ad0, on
   8 cores that other simulations shared; `signoff run signoff/blolad.toml` was 571 s of it.
 - The drawn core: `make layout` (GDS, and the gate resistances it prints), `make layout-plot`.
-- Records outside CI: `make results`, `make ground-sweep`, `make crossings`, `make plots`.
+- Records outside CI: `make results` (README results, datasheet tables), `make ground-sweep`,
+  `make crossings`, `make plots`, `make nf-bound-plot`, `make iip3-corners`, `make compression`,
+  `make mismatch`, `make views`.
 
 The benches (`benches/`, plain ngspice decks) run through `signoff`, which supplies `{vdd}`,
 `$ROOT`, the kit's models at each corner and the cells, schematic or extracted. One bench at one
 corner while working: `signoff sim signoff/blolad.toml BENCH --corner tt` (benches: sparams, noise,
-twotone, power, function, kick).
+twotone, power, function, kick, nfbound, model).
 
 ## Layout of the repository
 
 `blocks/` one subcircuit a file · `benches/` plain ngspice decks · `layout/` the core's layout
-script · `tools/` measurement code (S-parameters and mu, noise figure, spectra and IIP3, tone gain,
-ringing, the Miller input and NF bound, tables, plots) · `tests/` (`cases/` inputs the project
+script · `model/` the Verilog-A model, its fit and its bench · `views/` Touchstone files ·
+`tools/` measurement code (S-parameters and mu, noise figure, spectra and IIP3, tone gain,
+ringing, compression, the Miller input and NF bound, Touchstone, tables, plots) · `tests/` (`cases/` inputs the project
 writes, `faults/` planted bugs) · `signoff/` configurations, the locked limits copy and the pending
 list · `doc/` review table, results, records, design-failure notes, plots · `Makefile` · `.ci/run`.
