@@ -73,8 +73,12 @@ TABLES = {
         ("I1 (mA)", "power", "i1_ma"),
         ("I2 (mA)", "power", "i2_ma"),
         ("vb1 (V)", "power", "vb_v"),
-        ("d1 (V)", "power", "vd1_v"),
-        ("d2 (V)", "power", "vd2_v"),
+        ("gm1 (mS)", "power", "gm1_ms"),
+        ("gm1/I1 (1/V)", "power", "gm_id1"),
+        ("VDS1 − VDsat1 (V)", "power", "headroom1_v"),
+        ("gm2 (mS)", "power", "gm2_ms"),
+        ("gm2/I2 (1/V)", "power", "gm_id2"),
+        ("VDS2 − VDsat2 (V)", "power", "headroom2_v"),
     ],
 }
 LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?|nan|inf|-inf)\b", re.M)
