@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import wrdata  # noqa: E402
+
 DEGREE = 6             # total degree of the DC polynomial; its terms to third order are kept
 MAX_FIT_RMS = 1e-5     # polynomial residual, rms, against the span of the current
 AGREE = 0.01           # DC gm, go against Re(Y) over the band, relative
@@ -25,32 +28,11 @@ class FitError(Exception):
 
 # ---------------------------------------------------------------- input
 def read_columns(path):
-    """An ngspice wrdata file (wr_singlescale, wr_vecnames): {name: array}.
-
-    A complex vector is written as two columns under one name (real, imaginary): it is returned
-    as one complex array. Every row must hold one finite number per column.
-    """
-    if not os.path.isfile(path):
-        raise FitError(f"{path}: no such file")
-    with open(path, encoding="ascii", errors="replace") as fh:
-        lines = [ln.split() for ln in fh.read().splitlines() if ln.strip()]
-    if len(lines) < 2:
-        raise FitError(f"{path}: no data")
-    names = lines[0]
-    if any(re.fullmatch(NUMBER, n) for n in names):
-        raise FitError(f"{path}: the first line is not a header of vector names")
-    rows = []
-    for num, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise FitError(f"{path}:{num}: {len(fields)} fields, header has {len(names)}")
-        try:
-            row = [float(x) for x in fields]
-        except ValueError:
-            raise FitError(f"{path}:{num}: not a number in {' '.join(fields)!r}") from None
-        if not all(math.isfinite(v) for v in row):
-            raise FitError(f"{path}:{num}: non-finite value")
-        rows.append(row)
-    data = np.array(rows, dtype=float)
+    """{name: array} of a wrdata file; a complex vector, two columns under one name, as one array."""
+    try:
+        names, data = wrdata.read_table(path, min_rows=1, rising=False)
+    except wrdata.MeasureError as err:
+        raise FitError(str(err)) from None
     out = {}
     i = 0
     while i < len(names):

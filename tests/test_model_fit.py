@@ -181,7 +181,7 @@ def test_read_columns_complex_and_real(tmp_path):
     (" frequency  i(V1)\n 1.0 2.0\n 2.0\n", "fields"),
     (" frequency  i(V1)\n 1.0 nan\n", "non-finite"),
     (" 1.0 2.0\n 2.0 3.0\n", "header"),
-    (" frequency  i(V1)\n", "no data"),
+    (" frequency  i(V1)\n", "rows of data"),
 ])
 def test_read_columns_garbled_fails(tmp_path, text, match):
     (tmp_path / "a.txt").write_text(text)

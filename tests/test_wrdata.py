@@ -147,3 +147,12 @@ def test_ngspice_files(tmp_path):
     t, vout = tran["time"], tran["v(out)"]
     late = t > 4e-9
     assert np.allclose(vout[late], 1 - np.exp(-(t[late] - 1e-9) / 1e-9), atol=2e-3)
+
+
+def test_a_repeating_scale_reads_only_when_allowed(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(" v-sweep v(g1)\n 0.0 1.0\n 0.1 1.1\n 0.0 1.2\n")
+    with pytest.raises(wrdata.MeasureError):
+        wrdata.read_table(str(path))
+    header, data = wrdata.read_table(str(path), rising=False)
+    assert header == ["v-sweep", "v(g1)"] and data.shape == (3, 2)

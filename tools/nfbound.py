@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import miller  # noqa: E402
 import noisefig  # noqa: E402
+import wrdata  # noqa: E402
 
 K = 1.380649e-23           # J/K
 T0 = 290.0                 # K, the noise figure's reference and the source's temperature
@@ -322,33 +323,12 @@ def simulate(directory, header_path, netlist_path, temp_c, root, top_path, noise
 def read_table(path, names, is_complex):
     """(freq, {name: values}) of a wrdata file (wr_singlescale, wr_vecnames); strict."""
     try:
-        with open(path, encoding="ascii") as fh:
-            text = fh.read()
-    except (OSError, UnicodeDecodeError) as err:
-        raise BenchError(f"cannot read {path}: {err}") from err
-    lines = text.splitlines()
-    per = 2 if is_complex else 1
-    expected = ["frequency"] + [n for n in names for _ in range(per)]
-    if not text.endswith("\n") or not lines or lines[0].split() != expected:
-        raise BenchError(f"{path}: header is not {expected} or the file is cut short")
-    rows = []
-    for n, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(x) for x in line.split()]
-        except ValueError as err:
-            raise BenchError(f"{path}:{n}: unparsed number") from err
-        if len(row) != len(expected) or not all(math.isfinite(x) for x in row):
-            raise BenchError(f"{path}:{n}: {len(row)} fields or a non-finite value")
-        rows.append(row)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    freq = data[:, 0]
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise BenchError(f"{path}: frequency does not rise strictly from above 0")
-    if is_complex:
-        return freq, {n: data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i, n in enumerate(names)}
-    return freq, {n: data[:, 1 + i] for i, n in enumerate(names)}
+        freq, values = wrdata.read_vectors(path, "frequency", names, is_complex, min_rows=2)
+    except wrdata.MeasureError as err:
+        raise BenchError(str(err)) from None
+    if freq[0] <= 0:
+        raise BenchError(f"{path}: frequency starts at {freq[0]:g} Hz")
+    return freq, values
 
 
 def read_keys(path, keys):

@@ -9,12 +9,12 @@ class MeasureError(Exception):
     """The input cannot give a trustworthy figure."""
 
 
-def read_table(path, min_rows=1):
+def read_table(path, min_rows=1, rising=True):
     """(header, rows): the vector names of the first line and a float array, one row a line.
 
     The file must end in a newline; every line must hold one finite number per header field; the
-    scale (first column) must rise strictly. A blank line, a numeric first line or fewer than
-    min_rows rows is an error.
+    scale (first column) must rise strictly unless rising is False (a nested DC sweep repeats it).
+    A blank line, a numeric first line or fewer than min_rows rows is an error.
     """
     try:
         with open(path, encoding="ascii") as handle:
@@ -48,7 +48,7 @@ def read_table(path, min_rows=1):
     if len(rows) < min_rows:
         raise MeasureError(f"{path}: {len(rows)} rows of data, fewer than {min_rows}")
     data = np.array(rows, dtype=float)
-    if np.any(np.diff(data[:, 0]) <= 0):
+    if rising and np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: the scale {header[0]} does not rise strictly")
     return header, data
 
