@@ -1,6 +1,6 @@
-# Blolad: build, benches and checks. Needs ngspice 45, python3 with numpy (pytest for the tests,
-# matplotlib for the plots),
-# and signoff, the project's sign-off tool (only SIGNOFF PASS, its last line, is signed off).
+# Blolad: build, benches and checks
+# Needs ngspice 45, OpenVAF, Magic, Netgen, KLayout, python3 with numpy and pytest (matplotlib for
+# the plots) and signoff, the project's sign-off tool: only SIGNOFF PASS, its last line, signs off.
 
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -15,7 +15,7 @@ BENCHES := sparams noise twotone power function kick nfbound model
 
 all: check
 
-# The main job: every bench once at the typical corner, printing its figures (schematic).
+# The main job: every bench once at the typical corner, printing its figures (extracted core).
 bench:
 	@for b in $(BENCHES); do \
 	  signoff sim signoff/blolad.toml $$b --corner tt --samples 0 || exit 1; \
@@ -155,7 +155,7 @@ results-doc:
 	  echo "Made by \`make results\` (tools/simtable.py), commit $$(cat build/results/commit)."; \
 	  echo "Schematic: \`signoff sim signoff/blolad.toml BENCH --schematic\`, each bench at every corner, every block its schematic."; \
 	  echo "Extracted: \`signoff run signoff/blolad.toml\` ($$(cat build/results/run.seconds) s), couple, stage1, stage2 and bias their extracted layouts (C), the ladder and coils schematic; its last line: \"$$(tail -n 1 build/results/run.log)\"."; \
-	  echo "The schematic has no layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge."; \
+	  echo "The schematic has no block-level layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge."; \
 	  echo "Worst figure of each row over the corners (and mismatch samples, where the row takes them), with where it fell."; echo; \
 	  $(PYTHON) tools/simtable.py --results signoff/blolad.toml build/signoff/blolad/report.json build/signoff/blolad/spec/values.csv build/results/*.schematic.csv && echo && \
 	  echo "S21 (dB) at 0.8, 1.6 and 2.5 GHz on the extracted core (same run, bench sparams) at tt, the least corner (ss_hot) and the greatest (ff_cold):"; echo; \

@@ -16,7 +16,7 @@ RgM1 g1 g1m 0.9                        ; as drawn, printed by layout/core.tcl; .
 
 * Ground star and supply straps
 * The vss pad lands on M2's source bus: 20 pH between M2's source and the rest of the ground
-* closes a loop through Cgs2 and CL1 that took mu to 0.91 near 15 GHz. The other blocks reach the
+* closes a loop through Cgs2 and CL1 that took mu to 0.94 near 16 GHz. The other blocks reach the
 * pad over met4/met5 straps (about 1 nH/mm, 30 mohm/sq); vdd straps likewise from the vdd pad.
 Lgs2 gs2 gs2r 10p                      ; M2 source bus to the pad, 10 um
 Rgs2 gs2r vss 0.02

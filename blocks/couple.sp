@@ -1,5 +1,4 @@
-* couple: AC coupling and gate feeds (architecture, section 1).
-* Ports: lad g1 vb1 d1 g2 vb2 d2 rfout vss.
+* couple: AC coupling and gate feeds
 .subckt couple lad g1 vb1 d1 g2 vb2 d2 rfout vss
 * Cc1: lad -> g1, ~ 30 pF (>= 10 x C2, so the ladder absorbs it); 16 MIM units of 30 x 30 um,
 * bottom plate (c1) toward L2 (lad), where its parasitic joins the ladder, not the gate.

@@ -4,9 +4,10 @@ Design review
 Each finding of the design reviews, with its failing case, its severity, the fix (or the reason
 for none) and the test or run that covers it today. Severity: *high* where a binding row would
 fail, *medium* where a row would pass for the wrong reason or without margin, *low* for an error in
-the plan that no row would show. Figures named "extracted" come from ``make results`` (``doc/results.md``: one ``signoff run
-signoff/blolad.toml`` with couple, stage1, stage2 and bias extracted, the ladder and coils
-schematic, at b5a693a with only documents and tests changed), worst over the six corners.
+the plan that no row would show. Figures named "extracted" are from the extracted core (couple, stage1,
+stage2 and bias from their layouts, the ladder and coils schematic). Worst figures over the six
+corners are those of ``make results`` (``doc/results.md``); per-corner figures of the benches
+``nfbound`` and ``model`` are in the datasheet's generated tables from the same run.
 
 First review of the plan
 ------------------------
@@ -26,8 +27,8 @@ First review of the plan
      - Return-loss point on the edges (Omega = 0.62), then L1 11.3 nH and C1 0.81 pF against the corners.
      - Row ``s11`` at every corner; ``sparams`` has both edges as points. Extracted: S11 at most -9.99 dB (ss_hot_rlow).
    * - R2
-     - Stage 1's pole is pinned inside the band by the match, so S21 tilts down by 6 dB and the
-       top edge sets the gain.
+     - Stage 1's pole is pinned inside the band by the match, so S21 tilts down across the band
+       (about 7 dB at tt, extracted) and the top edge sets the gain.
      - high
      - S21 budgeted from 2.5 GHz; gm1, gm2 raised, Lpk 6.8 nH; CF and CL1 re-centred on the layout
        loads.
@@ -39,8 +40,9 @@ First review of the plan
      - Sizes and the model use eq. 9 with Cpi1 in parallel.
      - ``tests/test_miller.py`` (eq. 9 against ngspice AC of ``tests/cases/miller_stage1.sp``); row
        ``model_s21`` at every corner (bench ``model``: at most 0.048 dB, ss_hot_rlow, ``signoff
-       sim`` at each corner on the extracted core); with CBC doubled the model reads 13.96 dB
-       against the transistors' 17.97 dB at tt.
+       sim`` at each corner on the extracted core). With CBC doubled by hand in the fitted
+       parameters the model read 13.96 dB against the transistors' 17.97 dB at tt (one run while
+       the bench was built, not recorded).
    * - R4
      - Coil loss at 0.8 GHz was half counted and never cascaded: NF near 4.9 dB at 85 C.
      - high
@@ -92,10 +94,12 @@ Second review of the plan
        schematic.
      - Every locked row in ``signoff run signoff/blolad.toml``. Extracted: every transistor row met at every corner.
    * - C2
-     - Slow, hot, res low and cap high, the least top-edge gain, was never simulated.
+     - Slow, hot, res low and cap high, suspected to be the least top-edge gain, was never
+       simulated.
      - high
      - A sixth corner ``ss_hot_rlow_chigh``.
-     - Every row at that corner. Extracted there: S21 12.01 dB, S11 -11.88 dB, NF 4.05 dB, mu 1.0097.
+     - Every row at that corner. Extracted there: S21 12.01 dB, S11 -11.88 dB, NF 4.05 dB, mu 1.0097
+       (``make results``); ss_hot, not this crossing, turned out the least S21 (11.60 dB).
 
 Errors in the plan found while building
 ---------------------------------------
@@ -125,12 +129,19 @@ Errors in the plan found while building
      - Budget corrected in the plan.
      - Row ``nf``; ``tests/test_miller.py`` (coil terms against .noise of a linear network).
    * - P4
-     - The NF bound cannot equal ``.noise`` per frequency: eq. 10 sits 0.3 to 1.6 dB above it.
+     - The NF bound cannot equal ``.noise`` per frequency: on the plan's linear network eq. 10 sat
+       0.3 to 1.6 dB above it.
      - medium
      - The bound is compared as a bound (within 2 dB at both edges), the linear-model NF point by
        point.
      - Rows ``nf_bound`` and ``nf_linear`` (bench ``nfbound``) at every corner;
        ``tests/test_nfbound.py``.
+   * - P5
+     - The bias settles through Cc1, Rf1 and Rb1 in 1.5 to 2.2 us, not through its RC filter.
+     - medium
+     - Benches read the bias 10 us after the supply ramp.
+     - Bench ``function`` (its two windows must agree within 0.005 dB); bench ``power`` averages
+       over 14 to 15 us.
    * - P6
      - P4 has the NF-bound check fail where ``.noise`` beats the bound. On the extracted amplifier
        eq. 10 lies below ``.noise`` at 2.5 GHz at ss_hot, ss_hot_rlow and ss_hot_rlow_chigh (by
@@ -147,11 +158,6 @@ Errors in the plan found while building
        band point, flicker included; the Verilog-A model's gamma1 is read at 1.6 GHz, and no
        noise figure is taken from the model.
      - Bench ``nfbound`` prints ``gamma`` at both edges; row ``nf_linear``.
-   * - P5
-     - The bias settles through Cc1, Rf1 and Rb1 in 1.5 to 2.2 us, not through its RC filter.
-     - medium
-     - Benches read the bias 10 us after the supply ramp.
-     - Benches ``power`` and ``function`` (their two-window settling check).
 
 Review of the layout, model and NF-bound plan
 ---------------------------------------------
@@ -170,7 +176,7 @@ Review of the layout, model and NF-bound plan
      - high
      - Loads put into the top first (9.82 dB seen), then CF 0.29 -> 0.23 pF and CL1 1.25 -> 0.74 pF;
        once drawn, the extraction carries the loads and CF 0.19 pF, CL1 0.59 pF are re-centred on
-       it (``doc/failures.md`` 13).
+       it (``doc/failures.md`` 13 and 21).
      - Row ``s21`` on the extracted core at every corner. Extracted: S21 at 2.5 GHz at ss_hot 11.60 dB.
    * - L2
      - The input shunt raises NF at 2.5 GHz: ss_hot 4.12 -> 4.8 dB there.

@@ -20,7 +20,7 @@ TOP = os.path.join(ROOT, "blocks", "blolad.sp")
 # DC grids about the bias (offset start, stop, step; V): gate and drain
 DVG = "-0.06 0.06 0.01"
 DVD = "-0.2 0.2 0.04"
-# The blocks that the model replaces, with their ports (architecture, section 1) and the model's
+# The blocks that the model replaces, with their ports and the model's
 # terminals g1 d1 s1 g2 d2 pk s2 taken from them.
 REPLACED = {"stage1": ("g1", "d1", "vdd", "vss"),
             "stage2": ("g2", "d2", "pk", "vdd", "vss"),

@@ -18,16 +18,16 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
     inout g1, d1, s1, g2, d2, pk, s2;
     electrical g1, d1, s1, g2, d2, pk, s2;
 
-    // stage 1: M1, RL1, CF, CL1 (RL1 is in go1: its current returns to the supply)
+    // stage 1: M1, RL1, CF, CL1 (RL1 is in go1, to s1: vdd is AC ground)
     parameter real gm1 = 0.0;          // a10, S
-    parameter real go1 = 0.0;          // a01: 1/go1 = RL1 || ro1, eq. 3's RL1
+    parameter real go1 = 0.0;          // a01: 1/go1 = RL1 || ro1, eq. 3's RL1 (vdd is AC ground, s1)
     parameter real a20_1 = 0.0, a11_1 = 0.0, a02_1 = 0.0;
     parameter real a30_1 = 0.0, a21_1 = 0.0, a12_1 = 0.0, a03_1 = 0.0;
     parameter real cgs1 = 0.0;         // Cpi1, F
     parameter real cbc = 0.0;          // CBC = Cgd1 + CF + drawn g1-d1 coupling
     parameter real cl1 = 0.0;          // CL1: everything at d1 to ground
     parameter real gamma1 = 0.0;       // channel noise factor of M1
-    // stage 2: M2, RL2 to pk, Rd across Lpk (pk to the supply)
+    // stage 2: M2, RL2 to pk, Rd across Lpk (pk to s2: vdd is AC ground)
     parameter real gm2 = 0.0;
     parameter real go2 = 0.0;          // 1/ro2
     parameter real a20_2 = 0.0, a11_2 = 0.0, a02_2 = 0.0;
@@ -60,10 +60,10 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
         // eq. 9: the Miller branch CBC from g1 to d1, Cpi1 in parallel at the gate
         I(g1, d1) <+ cbc*ddt(V(g1, d1));
         I(g1, s1) <+ cgs1*ddt(vg1);
-        // eq. 11: input noise 4kT gamma/gm1, as drain current 4kT gamma gm1
+        // eq. 11 in MOSFET form: input noise 4kT gamma/gm1, as drain current 4kT gamma gm1
         I(d1, s1) <+ white_noise(4*`P_K*$temperature*gamma1*gm1, "channel");
 
-        // stage 2: gm2 into the shunt-peaked load, RL2 to pk, Lpk (netlist) || Rd to the supply
+        // stage 2: gm2 into the shunt-peaked load, RL2 to pk, Lpk (netlist) || Rd to AC ground
         I(d2, s2) <+ taylor3(vg2, vd2, gm2, go2, a20_2, a11_2, a02_2, a30_2, a21_2, a12_2, a03_2);
         I(d2, s2) <+ cd2*ddt(vd2);
         I(g2, d2) <+ cgd2*ddt(V(g2, d2));

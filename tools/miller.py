@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 RS = 50.0                  # ohm, the port and source resistance
-COIL_Q = 10.0              # the coils' Q at COIL_Q_HZ: fixed series resistance (specification)
+COIL_Q = 10.0              # the coils' Q at COIL_Q_HZ: fixed series resistance
 COIL_Q_HZ = 1.6e9
 SPOT_HZ = {"0g8": 0.8e9, "1g6": 1.6e9, "2g5": 2.5e9}
 EDGE_HZ = {"0g8": 0.8e9, "2g5": 2.5e9}

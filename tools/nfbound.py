@@ -22,7 +22,7 @@ BAND_HZ = (0.8e9, 2.5e9)   # the noise bench's band, where the linear model is h
 EDGES = {"0g8": 0.8e9, "2g5": 2.5e9}   # where the bound is held to .noise
 CENTRE_HZ = 1.6e9          # where stage 1's lumped values are read
 FU_HZ = 2.5e9              # eq. (13)'s upper corner
-NF_MAX_DB = 5.0            # the specification's NF row, for eq. (13)
+NF_MAX_DB = 5.0            # the NF row, for eq. (13)
 FREQ_RTOL = 1e-6
 # the stage-2 runs: (R, L, C) of the noiseless test branch; C = 1 F and L = 1 fH stand for none
 ZT_RUNS = ((1e-3, 1e-15, 1.0), (100.0, 1e-15, 1.0), (1e-3, 1e-15, 1e-12),

@@ -11,7 +11,7 @@ from wrdata import MeasureError, read_vectors
 BAND_HZ = (0.8e9, 2.5e9)
 SPAN_HZ = (10e6, 20e9)
 SPOT_HZ = {"0g8": 0.8e9, "1g6": 1.6e9, "2g5": 2.5e9}
-# Above 100 MHz, where the architecture budgets mu (>= 1.05); informative, beside mu_min.
+# Above 100 MHz, where mu was budgeted at 1.05 or more; informative, beside mu_min.
 HIGH_HZ = (100e6, 20e9)
 FREQ_RTOL = 1e-6          # a grid point within this relative distance is the point asked for
 MAX_STEP_RATIO = 1.1      # largest ratio of neighbouring frequencies that still covers a range

@@ -5,9 +5,10 @@ from 0.8 to 2.5 GHz through a single input match, 50-ohm ports, about 21 mW from
 (1.62 to 1.98 V, -40 to 85 C), built for dynamic range. Its input match is an LC ladder whose last
 series R and C are the Miller impedance of the first stage through Cgd1 plus a MIM feedback
 capacitor CF (capacitive shunt-shunt feedback; "Design Trade-offs and Limitations of a LC-Ladder and
-Capacitive Feedback LNA", sections 3.1 and 4). Two common-source stages of nfet_01v8, kit poly
-resistors and MIM capacitors; the coils are lumped models with Q = 10 at 1.6 GHz, outside the core.
-Blolad has no logic: no digital block, no Liberty view.
+Capacitive Feedback LNA", sections 3.1 and 4). It is built from two common-source stages of
+nfet_01v8 with the kit's poly resistors and MIM capacitors. The coils are lumped models with Q = 10
+at 1.6 GHz and stay outside the core. Blolad has no logic, so it has no digital block and no
+Liberty view.
 
 ```
                             vdd                         vdd
@@ -40,7 +41,7 @@ Both grounds are pins so that stage 2's output current never returns through the
 
 | Block | File | Holds | Drawn |
 |---|---|---|---|
-| input ladder | `blocks/ladder.sp` | L1 11.3 nH ∥ C1 0.81 pF shunt at rfin, L2 4.2 nH series | no: coils off core |
+| input ladder | `blocks/ladder.sp` | L1 11.3 nH ∥ C1 0.81 pF shunt at rfin, L2 4.2 nH series | no: off core with its coils |
 | coupling and gate feed | `blocks/couple.sp` | Cc1 16 × 30×30 µm MIM ≈ 30 pF, Cc2 2 × 29×29 µm ≈ 3.4 pF, Cout 12 × 29×29 µm ≈ 20.4 pF; Rf1, Rf2 29 kΩ (res_high_po) | yes |
 | first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm), 5.4 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF; CL1 17×17 µm ≈ 0.59 pF | yes |
 | second stage | `blocks/stage2.sp` | M2 169 × (2 µm / 0.15 µm), 6.1 mA; RL2 6 legs ≈ 51 Ω; Rd ≈ 500 Ω across Lpk; local decoupling | yes |
@@ -53,7 +54,8 @@ schematic's (0.29 and 1.25 pF) by what the drawn blocks add at g1 and d1 (design
 top keeps, as estimates, what no block's extraction holds: the ground and supply straps from the
 floorplan (about 1 nH/mm), the wires between blocks and M1's gate resistance, which the layout
 script prints from the drawn finger and strap geometry (`make layout`: M1 Rg = 0.90 Ω, M2 1.06 Ω)
-and which a capacitance-only extraction never shows.
+and which a capacitance-only extraction never shows. Only M1's is in the netlist, since its noise
+adds to the input's.
 
 ## Layout
 
@@ -74,10 +76,10 @@ cell. Each drawn block has its own analog configuration, `signoff/{couple,stage1
 
 <!-- results: make results -->
 
-Made by `make results` (tools/simtable.py), commit b5a693a-dirty.
+Made by `make results` (tools/simtable.py), commit d0ec6dd.
 Schematic: `signoff sim signoff/blolad.toml BENCH --schematic`, each bench at every corner, every block its schematic.
-Extracted: `signoff run signoff/blolad.toml` (382 s), couple, stage1, stage2 and bias their extracted layouts (C), the ladder and coils schematic; its last line: "SIGNOFF OPEN blolad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals".
-The schematic has no layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge.
+Extracted: `signoff run signoff/blolad.toml` (527 s), couple, stage1, stage2 and bias their extracted layouts (C), the ladder and coils schematic; its last line: "SIGNOFF PASS blolad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals".
+The schematic has no block-level layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge.
 Worst figure of each row over the corners (and mismatch samples, where the row takes them), with where it fell.
 
 | Row | Limit | Schematic, worst | Extracted, worst | State |
@@ -85,11 +87,11 @@ Worst figure of each row over the corners (and mismatch samples, where the row t
 | s21 | >= 10 dB | 13.68 dB (ss_hot) | 11.6 dB (ss_hot) | met |
 | s11 | <= -6 dB | -7.843 dB (ss_hot_rlow) | -9.989 dB (ss_hot_rlow) | met |
 | nf | <= 5 dB | 4.368 dB (ss_hot) | 4.167 dB (ss_hot) | met |
-| iip3 | >= -15 dBm | not run | not run | open (pending) |
+| iip3 | >= -15 dBm | -13.36 dBm (ff_cold) | -12.37 dBm (ss_cold) | met |
 | iip3_schematic | >= -15 dBm | -11.93 dBm (tt) | -11.08 dBm (tt) | met |
 | mu | >= 1.001 | 1.006 (ss_hot_rlow) | 1.006 (ss_hot_rlow) | met |
 | power | <= 42 mW | 20.87 mW (tt) | 20.87 mW (tt) | met |
-| model_s21 | <= 1 dB | not run | not run | open (pending) |
+| model_s21 | <= 1 dB | 0.0781 dB (ss_hot_rlow) | 0.0483 dB (ss_hot_rlow) | met |
 | stability | <= -40 dB | -86.74 dB (ss_hot_rlow) | -85.43 dB (ss_hot) | met |
 | function_tt | >= 10 dB | 16.75 dB (tt) | 14.51 dB (tt) | met |
 | function | >= 10 dB | 13.68 dB (ss_hot) | 11.59 dB (ss_hot) | met |
@@ -98,6 +100,9 @@ Worst figure of each row over the corners (and mismatch samples, where the row t
 | iip3_stretch | >= -10 dBm | -11.93 dBm (tt) | -11.08 dBm (tt) | missed, stretch |
 | mu_ground | >= 1.001 | 1.006 (ss_hot_rlow lgnd=0.1n rgnd=0.05) | 1.006 (ss_hot_rlow lgnd=0.1n rgnd=0.05) | met |
 | stability_ground | <= -40 dB | -86.79 dB (ss_hot_rlow lgnd=0.1n rgnd=0.05) | -86.48 dB (ss_hot lgnd=0.1n rgnd=0.05) | met |
+| power_corners | <= 42 mW | 25.15 mW (ff_cold) | 25.15 mW (ff_cold) | met |
+| nf_linear | <= 0.3 dB | 0.01612 dB (ss_hot) | 0.03418 dB (ss_hot) | met |
+| nf_bound | <= 2 dB | 0.9611 dB (ss_hot_rlow) | 0.2873 dB (ss_hot) | met |
 
 S21 (dB) at 0.8, 1.6 and 2.5 GHz on the extracted core (same run, bench sparams) at tt, the least corner (ss_hot) and the greatest (ff_cold):
 
@@ -110,10 +115,12 @@ S21 (dB) at 0.8, 1.6 and 2.5 GHz on the extracted core (same run, bench sparams)
 
 Between the marks above, the table is generated by `make results` (also `doc/results.md`). On a
 real ground, with 0.1 nH and 50 mΩ in each ground bond, the row `mu_ground` holds at every corner;
-the largest bond inductance that keeps mu above 1 is 0.125 nH at tt and at ff_cold
-(`make ground-sweep`, `doc/ground_sweep.md`, extracted core). The crossings that the
-specification's ranges allow beyond the corners meet every row (`make crossings`,
-`doc/crossings.md`, extracted core). Curves at every corner: `doc/plots/sparams.png` and
+the largest bond inductance that keeps mu above 1 lies between 0.125 and 0.15 nH at tt and at
+ff_cold, the corners swept (`make ground-sweep`, `doc/ground_sweep.md`, extracted core). At the
+crossings that the specification's ranges allow beyond the corners, the benches sparams, noise,
+power and kick of the whole amplifier meet every row that they measure (`make crossings`,
+`doc/crossings.md`, extracted core). The blocks' own benches (couple_loss, stage1_zin,
+stage2_gain, bias_currents) were not run at the crossings. Curves at every corner: `doc/plots/sparams.png` and
 `doc/plots/nf.png` (`make plots`, tools/plots.py). The datasheet, `doc/datasheet.md`, gives the
 Miller form of the input impedance, the NF bound, tables at every corner, the model and its
 parameters, linearity, mismatch and the views. Design review findings and what covers each:

@@ -1,7 +1,7 @@
 # Design failures met, with cause and fix
 
-Each entry is a failure that a run showed, what caused it, and what mended it. Figures are from
-the schematic (no block is drawn yet) and name the run that showed them.
+Each entry is a failure that a run showed, what caused it, and what mended it. Each names the run
+and the view (schematic or extracted) that showed it.
 
 ## 1. First cut: NF 6.4 dB at 0.8 GHz and S21 9.7 dB at 2.5 GHz (tt)
 - Seen: `signoff sim signoff/blolad.toml noise --corner tt` and `... sparams ...` on the first-cut
@@ -140,7 +140,7 @@ the schematic (no block is drawn yet) and name the run that showed them.
   ROOT to ngspice.
 
 ## 18. Transient benches that read the wrong gain or IIP3
-Evidence moved here from the bench headers; schematic runs at tt unless named.
+Schematic runs at tt unless named.
 - function, tone level: at -40 dBm a tone, second-order products landed on the tones
   (1.6 = 2 x 0.8 GHz, 0.8 = 1.6 - 0.8 GHz) and their rectified part moved the bias: the gains
   read up to 0.05 dB off an AC run and moved 0.01 dB between the two windows. Fix: -60 dBm,
@@ -185,3 +185,11 @@ Evidence moved here from the bench headers; schematic runs at tt unless named.
   amplifier's own netlist, so the network carries the second-order products: model against
   transistors within 0.17 dB at tt, ff_cold and ss_hot_rlow (doc/iip3_corners.md, commit
   793cffb, extracted core).
+
+## 21. The first extraction of stage 1 held more at d1 and g1 than the allowance
+- Seen: `signoff extract` of the first stage1 draw gave about 180 fF at d1 (M1's drain, the bottom
+  plates of CF and Cc2) and 42 fF from g1 to d1, where the schematic's allowance had carried
+  160 fF and about 35 fF (commit 72d4e71, its blocks/stage1.sp comments).
+- Cause: the drawn drain straps and the MIM bottom plates facing d1.
+- Fix: CF 10.5 -> 9.5 um square (0.23 -> 0.19 pF) and CL1 19 -> 17 um square (0.74 -> 0.59 pF), so
+  that CBC and the load at d1 with the extraction stand where the allowance put them.
