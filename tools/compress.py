@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Input 1 dB compression point from the runs of benches/compress.sp."""
 
-import math
 import os
 import sys
 
 import spectrum
+import wrdata
 
 FREQ = 1.6e9
 WINDOW = (5e-9, 10e-9)          # 8 periods of 1.6 GHz
@@ -46,20 +46,10 @@ def p1db(points):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")
-    if len(argv) > 2 or not folder:
-        sys.stderr.write("usage: compress.py [FOLDER]  (FOLDER defaults to $SIGNOFF_DIR)\n")
-        return 2
-    try:
+    def measure(folder):
         small, point = p1db(gains(folder))
-        if not (math.isfinite(small) and math.isfinite(point)):
-            raise spectrum.MeasureError("a figure is not finite")
-    except spectrum.MeasureError as error:
-        sys.stderr.write(f"compress.py: {error}\n")
-        return 1
-    print(f"gain_small_db = {small:.4f}")
-    print(f"p1db_dbm = {point:.4f}")
-    return 0
+        return [("gain_small_db", small), ("p1db_dbm", point)]
+    return wrdata.run_post("compress", measure, argv, fmt=".4f")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from sparams import BAND_HZ, SPOT_HZ, check_covers, span_mask, value_at
-from wrdata import MeasureError, read_vectors
+from wrdata import MeasureError, read_vectors, run_post
 
 BOLTZMANN = 1.380649e-23  # J/K, exact in SI
 T0 = 290.0                # K, the noise figure's reference temperature
@@ -57,23 +57,7 @@ def figures(freq, inoise):
 
 
 def main(argv):
-    """Print the figures of the run in DIR (argv[1], default $SIGNOFF_DIR); a usage slip exits 2,
-    a failed measurement 1, with no figure."""
-    if len(argv) > 2 or (len(argv) == 2 and argv[1].startswith("-")):
-        print("usage: python3 tools/noisefig.py [DIR]", file=sys.stderr)
-        return 2
-    directory = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("noisefig: error: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        out = figures(*read_noise(directory))
-    except MeasureError as err:
-        print(f"noisefig: error: {err}", file=sys.stderr)
-        return 1
-    for name, value in out:
-        print(f"{name} = {value:.9g}")
-    return 0
+    return run_post("noisefig", lambda directory: figures(*read_noise(directory)), argv)
 
 
 if __name__ == "__main__":

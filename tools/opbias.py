@@ -5,6 +5,8 @@ import math
 import os
 import sys
 
+import wrdata
+
 # Device-name prefixes of each group; extracted fingers are summed, a schematic m= device is one.
 # The extraction renames the bias devices, so the replica is the bias block's conducting fingers
 # (its dummies carry no current).
@@ -13,7 +15,7 @@ IDLE_A = 1e-6
 FIELDS = ("gm", "id", "vds", "vdsat")
 
 
-class OpError(Exception):
+class OpError(wrdata.MeasureError):
     """The table is missing, garbled or lacks a stage."""
 
 
@@ -66,18 +68,8 @@ def stage_figures(devices):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")
-    if len(argv) > 2 or not folder:
-        sys.stderr.write("usage: opbias.py [FOLDER]  (FOLDER defaults to $SIGNOFF_DIR)\n")
-        return 2
-    try:
-        figures = stage_figures(read_show(os.path.join(folder, "opbias.txt")))
-    except OpError as error:
-        sys.stderr.write(f"opbias.py: {error}\n")
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.5g}")
-    return 0
+    return wrdata.run_post("opbias", lambda folder: stage_figures(read_show(os.path.join(folder, "opbias.txt"))),
+                           argv, fmt=".5g")
 
 
 if __name__ == "__main__":

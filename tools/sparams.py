@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from wrdata import MeasureError, read_vectors
+from wrdata import MeasureError, read_vectors, run_post
 
 BAND_HZ = (0.8e9, 2.5e9)
 SPAN_HZ = (10e6, 20e9)
@@ -172,23 +172,7 @@ def figures(freq, s11, s12, s21, s22):
 
 
 def main(argv):
-    """Print the figures of the run in DIR (argv[1], default $SIGNOFF_DIR); a usage slip exits 2,
-    a failed measurement 1, with no figure."""
-    if len(argv) > 2 or (len(argv) == 2 and argv[1].startswith("-")):
-        print("usage: python3 tools/sparams.py [DIR]", file=sys.stderr)
-        return 2
-    directory = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("sparams: error: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        out = figures(*s_parameters(directory))
-    except MeasurementError as err:
-        print(f"sparams: error: {err}", file=sys.stderr)
-        return 1
-    for name, value in out:
-        print(f"{name} = {value:.9g}")
-    return 0
+    return run_post("sparams", lambda directory: figures(*s_parameters(directory)), argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Reader of ngspice wrdata files written with wr_singlescale and wr_vecnames."""
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -86,3 +88,28 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def run_post(prog, measure, argv, fmt=".9g"):
+    """A post's command line: print 'name = value' for each figure that measure(DIR) returns.
+
+    DIR is argv[1], or $SIGNOFF_DIR; a usage slip exits 2, a failed or non-finite measurement 1,
+    with no figure printed."""
+    if len(argv) > 2 or (len(argv) == 2 and argv[1].startswith("-")):
+        print(f"usage: python3 tools/{prog}.py [DIR]", file=sys.stderr)
+        return 2
+    directory = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print(f"{prog}: error: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        out = list(measure(directory))
+        for name, value in out:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except MeasureError as err:
+        print(f"{prog}: error: {err}", file=sys.stderr)
+        return 1
+    for name, value in out:
+        print(f"{name} = {value:{fmt}}")
+    return 0
