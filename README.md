@@ -150,8 +150,8 @@ SIGNOFF OPEN means that every failing item is on the pending list.
 - Tests (the README's test command, which CI runs): `make check` — the measurement code's tests
   (`make tests`, pytest), the layout (`make layout`), then `signoff run` whole on each
   configuration in `signoff/`, then the pending list; it fails on SIGNOFF FAIL or ERROR.
-  `.ci/run` on a clean clone with an empty HOME took 687 s (11.5 minutes) at commit a5f5ad0, on
-  8 cores that other simulations shared; `signoff run signoff/blolad.toml` was 571 s of it.
+  `.ci/run` on a clean clone with an empty HOME took 599 s (10 minutes) at commit b96a11d on 8
+  cores; `signoff run signoff/blolad.toml` was 394 s of spec and 111 s of faults of it.
 - The drawn core: `make layout` (GDS, and the gate resistances it prints), `make layout-plot`.
 - Records outside CI: `make results` (README results, datasheet tables), `make ground-sweep`,
   `make crossings`, `make plots`, `make nf-bound-plot`, `make iip3-corners`, `make compression`,
