@@ -134,7 +134,6 @@ IIP3_SIM = signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 > build/
 # The results table (doc/results.md, spliced into README.md between its results marks): every
 # row's worst figure on the schematic (signoff sim --schematic, each bench at every corner) beside
 # the extracted core's (one signoff run), and S21 at the band points on the extracted core.
-S21_POINTS := s21_0g8_db,s21_1g6_db,s21_2g5_db
 results: results-runs results-doc datasheet-doc
 
 results-runs: layout
@@ -159,7 +158,7 @@ results-doc:
 	  echo "Worst figure of each row over the corners (and mismatch samples, where the row takes them), with where it fell."; echo; \
 	  $(PYTHON) tools/simtable.py --results signoff/blolad.toml build/signoff/blolad/report.json build/signoff/blolad/spec/values.csv build/results/*.schematic.csv && echo && \
 	  echo "S21 (dB) at 0.8, 1.6 and 2.5 GHz on the extracted core (same run, bench sparams) at tt, the least corner (ss_hot) and the greatest (ff_cold):"; echo; \
-	  $(PYTHON) tools/simtable.py --figures $(S21_POINTS) $(foreach c,tt ss_hot ff_cold,build/signoff/blolad/spec/sparams/$(c)/post.log); \
+	  $(PYTHON) tools/datasheet.py s21points build/signoff/blolad/spec tt,ss_hot,ff_cold; \
 	} > build/results/results.md
 	mv build/results/results.md doc/results.md
 	awk -v f=doc/results.md 'BEGIN { while ((getline l < f) > 0) if (l !~ /^# /) t = t l "\n" } \

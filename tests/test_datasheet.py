@@ -59,3 +59,15 @@ def test_scaled_column(tmp_path):
     write_run(tmp_path, "model", "tt", "command.log", "Doing analysis at TEMP = 27.0\ngm1 = 0.0672\ncbc = 3.26e-13\n")
     columns = [("gm1 (mS)", "model", "gm1", 1e3), ("CBC (fF)", "model", "cbc", 1e15)]
     assert datasheet.table(str(tmp_path), ["tt"], columns).splitlines()[2] == "| tt | 67.2 | 326 |"
+
+
+def test_band_points_known_and_missing(tmp_path):
+    for corner, text in (("tt", "s21_0g8_db = 21.54\n  s21_1g6_db = 17.97\n  s21_2g5_db = 14.51\n"),
+                         ("ss_hot", "s21_0g8_db = 19.8\n")):
+        write_run(tmp_path, "sparams", corner, "post.log", "Circuit: blolad\n" + text)
+    columns = datasheet.TABLES["s21points"]
+    lines = datasheet.table(str(tmp_path), ["tt"], columns).splitlines()
+    assert lines[2] == "| tt | 21.54 | 17.97 | 14.51 |"
+    with pytest.raises(datasheet.SheetError):
+        datasheet.table(str(tmp_path), ["tt", "ss_hot"], columns)
+    assert datasheet.main(["datasheet.py", "s21points", str(tmp_path / "none"), "tt"]) == 1

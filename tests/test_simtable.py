@@ -182,18 +182,6 @@ def test_results_table_row_without_extracted_record(tmp_path):
     assert lines[3] == "| nf | <= 5 dB | not run | not run | open (pending) |"
 
 
-def test_log_figures_known_and_missing(tmp_path):
-    for corner, text in (("tt", "s21_0g8_db = 21.54\n  s21_2g5_db = 14.51\n"), ("ss_hot", "s21_0g8_db = 19.8\n")):
-        (tmp_path / corner).mkdir()
-        (tmp_path / corner / "post.log").write_text("Circuit: blolad\n" + text)
-    tt, ss_hot = str(tmp_path / "tt" / "post.log"), str(tmp_path / "ss_hot" / "post.log")
-    lines = simtable.log_figures([tt], ["s21_0g8_db", "s21_2g5_db"]).splitlines()
-    assert lines[2] == "| tt | 21.54 | 14.51 |"
-    with pytest.raises(simtable.TableError):
-        simtable.log_figures([tt, ss_hot], ["s21_0g8_db", "s21_2g5_db"])
-    assert simtable.main(["simtable.py", "--figures", "s21_0g8_db", str(tmp_path / "none" / "post.log")]) == 1
-
-
 # ---- mismatch spread ----
 
 SPECS = {"s21": {"name": "s21", "figure": "sparams.s21_min_db", "min": 10, "unit": "dB"},

@@ -3,11 +3,17 @@
 
 import math
 import os
-import re
 import sys
+
+import wrdata
 
 # (heading, bench, figure): each figure a "name = number" line of the bench's post.log or run.log.
 TABLES = {
+    "s21points": [
+        ("S21 0.8 GHz (dB)", "sparams", "s21_0g8_db"),
+        ("S21 1.6 GHz (dB)", "sparams", "s21_1g6_db"),
+        ("S21 2.5 GHz (dB)", "sparams", "s21_2g5_db"),
+    ],
     "sparams": [
         ("S21 0.8 GHz (dB)", "sparams", "s21_0g8_db"),
         ("S21 1.6 GHz (dB)", "sparams", "s21_1g6_db"),
@@ -81,7 +87,6 @@ TABLES = {
         ("VDS2 − VDsat2 (V)", "power", "headroom2_v"),
     ],
 }
-LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?|nan|inf|-inf)\b", re.M)
 
 
 class SheetError(Exception):
@@ -94,9 +99,10 @@ def run_figures(folder):
     for name in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, name)
         if os.path.exists(path):
-            with open(path) as handle:
-                for key, text in LINE.findall(handle.read()):
-                    found[key] = float(text)
+            try:
+                found.update(wrdata.printed_figures(path))
+            except wrdata.MeasureError as error:
+                raise SheetError(str(error)) from None
     if not found:
         raise SheetError(f"{folder}: no figures (no run.log, post.log or command.log with 'name = number')")
     return found

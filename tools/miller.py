@@ -259,8 +259,17 @@ STAGE2 = ("cpi2", "cmu2", "gm2", "l3")
 MAY_BE_ZERO = ("cl1", "cpi1", "rg", "cpi2")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?$",
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?([a-z]*)$",
                     re.IGNORECASE)
+
+
+def spice_value(text, units=False):
+    """A number with an optional SPICE scale suffix, and with units after it when units is True
+    (ignored, as SPICE does); None when the text is not such a number."""
+    m = NUMBER.match(text.strip())
+    if not m or (m.group(3) and not units):
+        return None
+    return float(m.group(1)) * (SCALE[m.group(2).lower()] if m.group(2) else 1.0)
 
 
 def parse_value(key, text):
@@ -268,10 +277,9 @@ def parse_value(key, text):
     text = text.strip()
     if key == "rpi2" and text.lower() == "inf":
         return math.inf
-    m = NUMBER.match(text)
-    if not m:
+    value = spice_value(text)
+    if value is None:
         raise InputError(f"{key}: '{text}' is not a number")
-    value = float(m.group(1)) * (SCALE[m.group(2).lower()] if m.group(2) else 1.0)
     if not math.isfinite(value):
         raise InputError(f"{key}: '{text}' is not finite")
     return value

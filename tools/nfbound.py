@@ -47,18 +47,11 @@ class BenchError(Exception):
 
 # ---- netlists ----
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
-                    re.IGNORECASE)
-
-
 def spice_number(text):
     """A SPICE number with an optional scale suffix (units after it ignored, as SPICE does)."""
-    m = NUMBER.match(text.strip())
-    if not m:
+    value = miller.spice_value(text, units=True)
+    if value is None:
         raise BenchError(f"'{text}' is not a number")
-    value = float(m.group(1)) * (SCALE[m.group(2).lower()] if m.group(2) else 1.0)
     if not math.isfinite(value):
         raise BenchError(f"'{text}' is not finite")
     return value

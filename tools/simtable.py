@@ -170,31 +170,6 @@ def results_table(rows, extracted, schematic, states):
     return "\n".join(lines)
 
 
-def log_figures(paths, names):
-    """Markdown: one line per post.log (labelled by its folder, the corner), one column per figure.
-
-    Reads the bench's 'name = number' lines; a figure missing from a log is an error."""
-    lines = ["| corner | " + " | ".join(names) + " |", "|" + "---|" * (len(names) + 1)]
-    for path in paths:
-        try:
-            with open(path) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise TableError(str(error)) from error
-        found = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, flags=re.M))
-        cells = []
-        for name in names:
-            if name not in found:
-                raise TableError(f"{path}: no figure {name}")
-            value = float(found[name])
-            if not math.isfinite(value):
-                raise TableError(f"{path}: {name} = {found[name]}")
-            cells.append(f"{value:.4g}")
-        corner = path.replace("\\", "/").split("/")[-2]
-        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    return "\n".join(lines)
-
-
 def spread(records, row, samples):
     """A row's mismatch samples 1..samples: least and greatest (value, sample), mean, standard
     deviation (n - 1), the count of runs and the failed runs, a sample with no record being one.
@@ -263,12 +238,21 @@ def report_states(path):
         raise TableError(f"{path}: no spec items ({error})") from error
 
 
+def named_rows(config, names):
+    """(rows, {name: spec}) for the comma-separated row names, each a row of the configuration."""
+    specs = {spec["name"]: spec for spec in spec_rows(config)}
+    rows = names.split(",")
+    unknown = [r for r in rows if r not in specs]
+    if unknown:
+        raise TableError(f"{config} has no rows {unknown}")
+    return rows, specs
+
+
 def main(argv):
     """simtable.py ROW[,ROW...] FILE...
     simtable.py --largest ROW PARAM BOUND V1,V2,... FILE...
     simtable.py --results CONFIG REPORT.json EXTRACTED.csv SCHEMATIC.csv...
     simtable.py --corners CONFIG ROW[,ROW...] FILE...
-    simtable.py --figures NAME[,NAME...] POST.log...
     simtable.py --spread CONFIG SAMPLES ROW[,ROW...] FILE..."""
     try:
         if len(argv) >= 7 and argv[1] == "--largest":
@@ -282,21 +266,11 @@ def main(argv):
             rows = spec_rows(argv[2])
             print(results_table(rows, read_values([argv[4]]), read_values(argv[5:]), report_states(argv[3])))
         elif len(argv) >= 5 and argv[1] == "--corners":
-            specs = {spec["name"]: spec for spec in spec_rows(argv[2])}
-            rows = argv[3].split(",")
-            unknown = [r for r in rows if r not in specs]
-            if unknown:
-                raise TableError(f"{argv[2]} has no rows {unknown}")
+            rows, specs = named_rows(argv[2], argv[3])
             print(table(read_values(argv[4:]), rows, by_corner=True, specs=specs))
         elif len(argv) >= 6 and argv[1] == "--spread":
-            specs = {spec["name"]: spec for spec in spec_rows(argv[2])}
-            rows = argv[4].split(",")
-            unknown = [r for r in rows if r not in specs]
-            if unknown:
-                raise TableError(f"{argv[2]} has no rows {unknown}")
+            rows, specs = named_rows(argv[2], argv[4])
             print(spread_table(read_values(argv[5:]), rows, int(argv[3]), specs))
-        elif len(argv) >= 4 and argv[1] == "--figures":
-            print(log_figures(argv[3:], argv[2].split(",")))
         elif len(argv) >= 3 and not argv[1].startswith("-"):
             print(table(read_values(argv[2:]), argv[1].split(",")))
         else:

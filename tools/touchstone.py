@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from sparams import SPOT_HZ, db, s_parameters, value_at
-from wrdata import MeasureError
+from wrdata import MeasureError, number_row, printed_figures
 
 UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 CHECK_DB = 1e-3        # the file and the bench's printed S21 agree within this
@@ -74,13 +74,7 @@ def read_s2p(path):
         fields = body.split()
         if len(fields) != 9:
             raise MeasureError(f"{where}: {len(fields)} numbers, a two-port line has 9")
-        try:
-            row = [float(f) for f in fields]
-        except ValueError:
-            raise MeasureError(f"{where}: not a number in {body!r}") from None
-        if not all(math.isfinite(v) for v in row):
-            raise MeasureError(f"{where}: non-finite value in {body!r}")
-        rows.append(row)
+        rows.append(number_row(fields, where, body))
     if not rows:
         raise MeasureError(f"{path}: no data lines")
     unit, fmt, z0 = option
@@ -91,16 +85,6 @@ def read_s2p(path):
     s = [np.array([_pair(r[1 + 2 * k], r[2 + 2 * k], fmt) for r in rows]) for k in range(4)]
     s11, s21, s12, s22 = s
     return freq, s11, s12, s21, s22, z0
-
-
-def printed_figures(path):
-    """{name: value} of the 'name = number' lines of a bench's post.log."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as err:
-        raise MeasureError(f"cannot read {path}: {err}") from err
-    return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", text, flags=re.M)}
 
 
 def main(argv):

@@ -1,10 +1,14 @@
-"""Reader of ngspice wrdata files written with wr_singlescale and wr_vecnames."""
+"""Readers of what ngspice and the posts write: wrdata files and printed figures."""
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
+
+
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?|nan|inf|-inf)\b", re.M)
 
 
 class MeasureError(Exception):
@@ -40,19 +44,34 @@ def read_table(path, min_rows=1, rising=True):
         fields = line.split()
         if len(fields) != len(header):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            row = [float(f) for f in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(v) for v in row):
-            raise MeasureError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        rows.append(row)
+        rows.append(number_row(fields, f"{path}:{number}", line.strip()))
     if len(rows) < min_rows:
         raise MeasureError(f"{path}: {len(rows)} rows of data, fewer than {min_rows}")
     data = np.array(rows, dtype=float)
     if rising and np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: the scale {header[0]} does not rise strictly")
     return header, data
+
+
+def number_row(fields, where, text):
+    """The fields of one data line as finite floats; where and text name the line in an error."""
+    try:
+        row = [float(f) for f in fields]
+    except ValueError:
+        raise MeasureError(f"{where}: not a number in {text!r}") from None
+    if not all(math.isfinite(v) for v in row):
+        raise MeasureError(f"{where}: non-finite value in {text!r}")
+    return row
+
+
+def printed_figures(path):
+    """{name: value} of the 'name = number' lines of a log (a .meas line may run on after it)."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as err:
+        raise MeasureError(f"cannot read {path}: {err}") from err
+    return {name: float(value) for name, value in PRINTED.findall(text)}
 
 
 def read_columns(path, min_rows=2):

@@ -30,7 +30,7 @@ Worst figure of each row over the corners (and mismatch samples, where the row t
 
 S21 (dB) at 0.8, 1.6 and 2.5 GHz on the extracted core (same run, bench sparams) at tt, the least corner (ss_hot) and the greatest (ff_cold):
 
-| corner | s21_0g8_db | s21_1g6_db | s21_2g5_db |
+| corner | S21 0.8 GHz (dB) | S21 1.6 GHz (dB) | S21 2.5 GHz (dB) |
 |---|---|---|---|
 | tt | 21.54 | 17.97 | 14.51 |
 | ss_hot | 18.59 | 14.92 | 11.6 |
