@@ -11,8 +11,11 @@ XRL2c d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2d d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2e d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 XRL2f d2 pk vss sky130_fd_pr__res_high_po w=5.73 l=4.1
-* Rd: ~500 ohm across Lpk damps the d2 resonance, mu > 1 with a ground bond (review R7, L4)
-XRd pk vdd vss sky130_fd_pr__res_high_po w=5.73 l=7.7
+* Rd: two legs of ~510 ohm across Lpk: ~255 ohm damps the d2 resonance (6.6 GHz at ff_cold),
+* which the wires' inductance in the top deepens (review R7, L4, D1): one leg left mu 1.029 there
+* with the wires' estimated resistance and 0.96 without it; two cost 0.2 dB of S21 at 2.5 GHz.
+XRda pk vdd vss sky130_fd_pr__res_high_po w=5.73 l=7.7
+XRdb pk vdd vss sky130_fd_pr__res_high_po w=5.73 l=7.7
 * Cdec: decoupling where Lpk returns, ~1.3 pF
 XCdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends stage2

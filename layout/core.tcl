@@ -206,7 +206,7 @@ proc draw_stage2 {} {
     set m2_l 0.15
     set rl2_l 4.1        ;# RL2 leg length, 5.73 um wide; six legs, one line each below
     set cdec_w 25.0      ;# Cdec, square
-    set rd_legs 1        ;# Rd, damping pk to vdd: legs above RL2
+    set rd_legs 2        ;# Rd, damping pk to vdd: legs above RL2, ~255 ohm
     set rd_l 7.7         ;# Rd leg length, 5.73 um wide
 
     # M2: gate bus g2 (m4), drain bus d2 (m2), vss bus (m2)
