@@ -4,26 +4,60 @@
 
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# Magic's rc file finds the kit through the environment's PDK_ROOT, so it is exported.
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS    ?= 2
 CELLS   := couple stage1 stage2 bias
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparams noise twotone power function kick nfbound model
 
-.PHONY: all bench tests layout layout-plot check lock plots nf-bound-plot ground-sweep crossings iip3-corners iip3-doc results results-runs results-doc datasheet-doc compression views mismatch clean
+# One-line stops: a missing tool, or no kit under PDK_ROOT.
+need = @for t in $(1); do command -v $$t > /dev/null 2>&1 || { echo "make $@: $$t is not on PATH" >&2; exit 1; }; done
+kit = @[ -f "$(MAGICRC)" ] || { echo "make $@: no sky130A kit under PDK_ROOT=$(PDK_ROOT) (set PDK_ROOT)" >&2; exit 1; }
+
+.PHONY: all bench netlist netlist-check tests layout layout-plot check lock plots nf-bound-plot ground-sweep crossings iip3-corners iip3-doc results results-runs results-doc datasheet-doc compression views mismatch clean
 
 all: check
 
 # The main job: every bench once at the typical corner, printing its figures (extracted core).
-bench:
+bench: layout
+	$(call need,ngspice openvaf signoff $(PYTHON))
 	@for b in $(BENCHES); do \
-	  signoff sim signoff/blolad.toml $$b --corner tt --samples 0 || exit 1; \
+	  signoff sim signoff/blolad.toml $$b --corner tt --samples 0 -j $(JOBS) || exit 1; \
 	done
+
+# The extracted top as one self-contained file for a user's deck (tools/netlist.py): the drawn
+# cells' extractions, the ladder and coils, the top; the kit's .lib line is the user's.
+netlist: layout
+	$(call need,signoff $(PYTHON))
+	signoff extract signoff/blolad.toml $(CELLS)
+	$(PYTHON) tools/netlist.py build/blolad_extracted.spice $$(git describe --always --dirty 2> /dev/null || echo unknown)
+	@echo "netlist: build/blolad_extracted.spice"
+
+# That file at work, outside CI (about 30 s): tests/cases/netlist_s21.sp reads S21 at 1.6 GHz
+# with the kit's tt models, held to the sparams bench's at tt within 0.01 dB, and iref's voltage.
+netlist-check: netlist
+	$(call need,ngspice signoff)
+	@mkdir -p build/netlist
+	@ngspice -b tests/cases/netlist_s21.sp > build/netlist/deck.log 2>&1 && ! grep -qi "error\|warning: can't find" build/netlist/deck.log \
+	  || { echo "netlist-check: ngspice failed, see build/netlist/deck.log" >&2; exit 1; }
+	@signoff sim signoff/blolad.toml sparams --corner tt --samples 0 -j $(JOBS) > build/netlist/sparams.log \
+	  || { echo "netlist-check: bench sparams failed, see build/netlist/sparams.log" >&2; exit 1; }
+	@ours=$$(sed -n 's/^s21_1g6_db = //p' build/netlist/deck.log); \
+	bench=$$(sed -n 's/^sparams tt: .*s21_1g6_db=\([^,]*\),.*/\1/p' build/netlist/sparams.log); \
+	iref=$$(sed -n 's/^iref_v = //p' build/netlist/deck.log); \
+	echo "netlist-check: S21 at 1.6 GHz $$ours dB from the file, $$bench dB from bench sparams (tt); iref at $$iref V"; \
+	awk -v a="$$ours" -v b="$$bench" 'BEGIN { d = a - b; if (a == "" || b == "" || d > 0.01 || d < -0.01) exit 1 }' \
+	  || { echo "netlist-check: the two differ, or one is missing" >&2; exit 1; }
 
 # The drawn core: one Magic run a cell (layout/core.tcl), GDS into build/gds/. Magic exits 0 when
 # its script fails, so a run counts only if it wrote a new GDS and logged no Tcl error.
 layout:
+	$(kit)
+	$(call need,magic)
 	@mkdir -p build/gds
 	@for c in $(CELLS); do \
 	  rm -f build/gds/$$c.gds; \
@@ -35,15 +69,19 @@ layout:
 
 # The layout plot for the README and datasheet, from the built GDS.
 layout-plot: layout
+	$(call need,$(KLAYOUT_PYTHON))
 	LAYOUT_STAMP="make layout-plot (tools/layout_png.py), commit $$(git describe --always --dirty)" $(KLAYOUT_PYTHON) tools/layout_png.py doc/plots/layout.png $(foreach c,$(CELLS),build/gds/$(c).gds)
 
 # The measurement code's own tests.
 tests:
+	$(call need,ngspice patch $(PYTHON))
+	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || { echo "make tests: $(PYTHON) lacks numpy or pytest" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
 # The README's test command: the tests, then signoff run, whole, on each configuration; the open
 # list is printed; SIGNOFF FAIL or ERROR (or any other last line but PASS and OPEN) fails.
 check: tests layout
+	$(call need,ngspice openvaf netgen signoff)
 	@status=0; \
 	for c in $(CONFIGS); do \
 	  signoff run $$c > build.signoff.log 2>&1; rc=$$?; cat build.signoff.log; \
@@ -60,7 +98,7 @@ lock:
 # Datasheet plots (committed PNGs, generated here): sparams and noise at every corner of
 # signoff/blolad.toml, one bench at one corner a run, then tools/plots.py draws doc/plots/*.png.
 PLOT_CORNERS := tt ss_cold ss_hot ss_hot_rlow ff_cold ss_hot_rlow_chigh
-plots:
+plots: layout
 	rm -rf build/plots
 	@for c in $(PLOT_CORNERS); do for b in sparams noise; do \
 	  signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 > /dev/null || exit 1; \
@@ -82,7 +120,7 @@ nf-bound-plot: layout
 # doc/ground_sweep.md gives the largest inductance that keeps mu above 1. signoff sim exits 1 when a
 # row misses, as the larger inductances must; simtable.py fails unless every value was simulated.
 SWEEP_LGND := 0,0.025n,0.05n,0.075n,0.1n,0.125n,0.15n,0.175n,0.2n,0.25n,0.3n,0.35n,0.4n,0.5n,0.6n,0.7n,0.8n,0.9n,1n
-ground-sweep:
+ground-sweep: layout
 	rm -rf build/sweep && mkdir -p build/sweep
 	@for c in tt ff_cold; do \
 	  signoff sim signoff/blolad.toml sparams --corner $$c --samples 0 --at lgnd=$(SWEEP_LGND) --at rgnd=0.05 > build/sweep/$$c.log; \
@@ -98,7 +136,7 @@ ground-sweep:
 # Crossings beyond the corners (signoff/extra/crossings.toml), each short bench once, outside CI;
 # recorded in doc/crossings.md.
 CROSSINGS := ff_hot_lowv_rlow ff_hot_lowv_rhigh ss_cold_rlow ss_hot_highv tt_rlow tt_rhigh ff_cold_lowv_rlow
-crossings:
+crossings: layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	@for c in $(CROSSINGS); do for b in sparams noise power kick; do \
 	  signoff sim signoff/extra/crossings.toml $$b --corner $$c --samples 0 > build/crossings/$$c.$$b.log; \
