@@ -5,14 +5,14 @@
 * bond with stage 2's output current, and 20 pH there took mu below 1 at the d2 resonance.
 Xlad rfin lad vssin ladder
 Xcpl lad g1 vb1 d1 g2 vb2 d2 rfout gc couple
-Xs1 g1m d1 vd1 gs1 stage1
+Xs1 g1 g1m d1 vd1 gs1 stage1
 Xs2 g2 d2 pk vd2 gs2 stage2
 Xbias iref vb1 vb2 vdb gb bias
 * Lpk: peaking coil vdd -> pk, off core, 6.8 nH: lifts stage 2's load toward the top edge (review R2).
 XLpk vdd pk coil l=6.8n
 
 * M1 gate resistance, estimated
-RgM1 g1 g1m 0.9                        ; as drawn, printed by layout/core.tcl; .noise sees it here
+RgM1 g1 g1m 1.0                        ; as drawn, printed by layout/core.tcl; .noise sees it here
 
 * Ground star and supply straps
 * The vss pad lands on M2's source bus: 20 pH between M2's source and the rest of the ground

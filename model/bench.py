@@ -21,8 +21,11 @@ TOP = os.path.join(ROOT, "blocks", "blolad.sp")
 DVG = "-0.06 0.06 0.01"
 DVD = "-0.2 0.2 0.04"
 # The blocks that the model replaces, with their ports and the model's
-# terminals g1 d1 s1 g2 d2 pk s2 taken from them.
-REPLACED = {"stage1": ("g1", "d1", "vdd", "vss"),
+# terminals g1 d1 s1 g2 d2 pk s2 taken from them. stage1's g1 is the gate bus (CF's plate),
+# g1m M1's gates behind RgM1: the model's stage 1 has one gate node, at g1m, so CF moves behind
+# the top's RgM1 (1 ohm). Its S21 at 1.6 GHz, tt, schematic: 0.016 dB off the cells' there,
+# 0.11 dB with the model on the bus and RgM1 left out.
+REPLACED = {"stage1": ("g1", "g1m", "d1", "vdd", "vss"),
             "stage2": ("g2", "d2", "pk", "vdd", "vss"),
             "bias": ("iref", "vb1", "vb2", "vdd", "vss")}
 KEPT = ("ladder", "couple", "coil")
@@ -126,8 +129,9 @@ def passives(netlist, out):
 
 
 def top_model(out):
-    """blocks/blolad.sp with stage1, stage2 and bias replaced by one blolad_amp instance and the
-    gate bias lines held at 0 V (increments) to the bias block's ground."""
+    """blocks/blolad.sp with stage1, stage2 and bias replaced by one blolad_amp instance (its g1
+    on M1's gate net, behind RgM1) and the gate bias lines held at 0 V (increments) to the bias
+    block's ground; the stage1 instance's bus net must reach its gate net through RgM1 alone."""
     with open(TOP, encoding="ascii") as fh:
         lines = fh.read().splitlines()
     found, kept = {}, []
@@ -143,8 +147,15 @@ def top_model(out):
     if set(found) != set(REPLACED):
         raise BenchError(f"{TOP}: no instance of {', '.join(sorted(set(REPLACED) - set(found)))}")
     s1, s2, b = found["stage1"], found["stage2"], found["bias"]
+    elements = [ln for ln in kept if ln.split() and ln.split()[0][0] not in "*.+"]
+    on_gate = [ln for ln in elements if s1["g1m"] in ln.split(";")[0].split()[1:]]
+    rg = [ln for ln in on_gate
+          if ln.split()[0][0] in "rR" and set(ln.split()[1:3]) == {s1["g1"], s1["g1m"]}]
+    if len(rg) != 1 or on_gate != rg:
+        raise BenchError(f"{TOP}: expected one resistor, RgM1, alone on {s1['g1m']} "
+                         f"(found {len(on_gate)} lines)")
     model = [f"* blolad_amp in place of stage1, stage2 and bias (model/bench.py)",
-             f"Namp {s1['g1']} {s1['d1']} {s1['vss']} {s2['g2']} {s2['d2']} {s2['pk']} "
+             f"Namp {s1['g1m']} {s1['d1']} {s1['vss']} {s2['g2']} {s2['d2']} {s2['pk']} "
              f"{s2['vss']} amp",
              f"Vb1 {b['vb1']} {b['vss']} 0",
              f"Vb2 {b['vb2']} {b['vss']} 0"]

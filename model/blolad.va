@@ -11,6 +11,7 @@
 // makes at d1 reach g2 through Cc2 and mix there (design review R6): the network carries them.
 // CF is inside cbc, fitted from the extracted stage1 cell: never added again.
 // Noise: M1's channel alone (eq. 11's gamma/gm1; Rg is the top's RgM1); the rest is noiseless.
+// Stage 1 has one gate node, behind RgM1: the cell's bus (CF's plate) and M1's gates joined.
 `include "disciplines.vams"
 `include "constants.vams"
 

@@ -7,11 +7,12 @@
 *  - .noise of stage 1's drain current with the gate held (copied by Fn into a noiseless 1 ohm),
 *    at the bias and with M1 off (RL1 alone): the difference is M1's channel noise.
 * Offsets sweep in series with the bias sources (Vg1s ...), so each grid holds the bias point.
+* Stage 1's gate bus and M1's gates joined: the model's stage 1 has one gate node.
 .include @HEADER@
 .include @NETLIST@
 .include bias.inc
 * stage 1
-Xs1 g1 d1 vs1 0 stage1
+Xs1 g1 g1 d1 vs1 0 stage1
 Vg1 g1 g1o dc {vg1} ac 0
 Vg1s g1o 0 dc 0
 Vd1 d1 d1o dc {vd1} ac 0

@@ -384,6 +384,16 @@ def test_top_model_missing_block_fails(tmp_path, monkeypatch):
         bench.top_model(str(tmp_path / "top.sp"))
 
 
+def test_top_model_more_on_the_gate_fails(tmp_path, monkeypatch):
+    """The model sits on M1's gate net behind RgM1; the top must hold nothing else there."""
+    top = (ROOT / "blocks" / "blolad.sp").read_text().replace(
+        "\n.ends blolad", "\nCx g1m gs1 1f\n.ends blolad")
+    (tmp_path / "blolad.sp").write_text(top)
+    monkeypatch.setattr(bench, "TOP", str(tmp_path / "blolad.sp"))
+    with pytest.raises(bench.BenchError, match="RgM1, alone on g1m"):
+        bench.top_model(str(tmp_path / "top.sp"))
+
+
 def test_passives_keeps_ladder_couple_coil(tmp_path):
     net = tmp_path / "cells.spice"
     net.write_text("* cells\n.subckt couple a b\nC1 a b 1p\n.ends couple\n"

@@ -65,7 +65,8 @@ def known_run(tmp_path_factory):
 # ---- the known answer, worked by hand ----
 
 def input_network(f, n):
-    """Thevenin at M1's gate of the known input network: (Ts, Zth), step by step."""
+    """Thevenin at the gate bus (CF's plate, before RgM1) of the known input network: (Ts, Zth),
+    step by step."""
     w = 2 * np.pi * f
     zc = lambda c: 1 / (1j * w * c)                       # noqa: E731
     par = lambda a, b: a * b / (a + b)                    # noqa: E731
@@ -76,7 +77,7 @@ def input_network(f, n):
     z = z + zc(n["cc1"])                                  # series Cc1
     zg = par(n["rf1"], zc(n["c_g1"]))                     # Rf1 to AC ground || shunt at g1
     ts, z = ts * zg / (z + zg), par(z, zg)
-    return ts, z + n["rg"]                                # series RgM1
+    return ts, z
 
 
 def bound_by_hand(f, n, temp_c=TEMP_C, cap_factor=1.0):
@@ -88,7 +89,7 @@ def bound_by_hand(f, n, temp_c=TEMP_C, cap_factor=1.0):
     z2 = zth - zs
     c = n["cgs"] + n["cgd"] + n["cf"]                     # Cpi1 + CBC
     rn = n["rg"] * tr + n["gamma"] * tr / n["gm1"]        # Rg + gamma/gm1, channel at T
-    f_net = tr * ((zth.real - n["rg"]) / (RS * abs(ts) ** 2) - 1)
+    f_net = tr * (zth.real / (RS * abs(ts) ** 2) - 1)
     cap_term = cap_factor * abs(1 + z2 / zs) ** 2 * (w * c) ** 2
     return 10 * np.log10(1 + f_net + rn * RS * (1 / abs(zs) ** 2 + cap_term))
 
@@ -114,8 +115,8 @@ def test_the_known_network_is_sensitive():
 def test_bound_on_the_known_network(known_run):
     _, figs = known_run
     assert bound_misses(figs) == []
-    assert figs["nf_bound_0g8_db"] == pytest.approx(3.7930, abs=1e-3)   # the hand value
-    assert figs["nf_bound_2g5_db"] == pytest.approx(3.1319, abs=1e-3)
+    assert figs["nf_bound_0g8_db"] == pytest.approx(3.7895, abs=1e-3)   # the hand value
+    assert figs["nf_bound_2g5_db"] == pytest.approx(3.0997, abs=1e-3)
     for tag in nfbound.EDGES:
         assert figs[f"nf_bound_minus_noise_{tag}_db"] == pytest.approx(
             figs[f"nf_bound_{tag}_db"] - figs[f"nf_noise_{tag}_db"], abs=1e-6)
@@ -271,11 +272,13 @@ def spoiled(tmp_path, source, old, new):
 
 
 @pytest.mark.parametrize("what, old, new", [
-    ("top", "Xs1 g1m d1 vdd vss stage1", "Xs1 g1m d1 vdd vss stage1x"),     # no stage1
+    ("top", "Xs1 g1 g1m d1 vdd vss stage1", "Xs1 g1 g1m d1 vdd vss stage1x"),  # no stage1
+    ("top", "Xs1 g1 g1m d1 vdd vss stage1", "Xs1 g1m d1 vdd vss stage1"),     # the old ports
     ("top", "RgM1 g1 g1m 2", "RgM1 g1 g1x 2"),                             # no RgM1 at the gate
     ("top", "RgM1 g1 g1m 2", "RgM1 g1 g1m two"),                           # garbled value
-    ("cells", ".subckt stage1 g1 d1 vdd vss", ".subckt stage1 g1 d1 vdd"),  # wrong ports
-    ("cells", "XM1 d1 g1 vss vss lin_nfet", "XM1 d1 d1 vss vss lin_nfet"),  # no M1 on the gate
+    ("top", "Lpk vdd pk 3n", "Lpk vdd pk 3n\nCx g1m vss 1f"),              # more on the gate
+    ("cells", ".subckt stage1 g1 g1m d1 vdd vss", ".subckt stage1 g1 d1 vdd vss"),  # old ports
+    ("cells", "XM1 d1 g1m vss vss lin_nfet", "XM1 d1 d1 vss vss lin_nfet"),  # no M1 on g1m
     ("cells", "RL1 vdd d1 250", "RL1 vdd d1 {rl1x}"),                     # ngspice refuses it
     ("deck", "noise v(p2) Vs lin 171 800meg 2.5g", "noise v(p2) Vs dec 10 800meg 2.5g"),
     ("deck", ".include $ROOT/blocks/blolad.sp", "* no top"),

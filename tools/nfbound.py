@@ -104,57 +104,69 @@ def instance(line):
 
 
 def stage1_instance(top_body):
-    """(index, gate net, drain net) of the top's one stage1 instance."""
+    """(index, bus net, gate net, drain net) of the top's one stage1 instance: its ports g1
+    (the gate bus, CF's top plate), g1m (M1's gates, behind RgM1) and d1."""
     hits = [(i, line) for i, line in enumerate(top_body)
             if line[0] in "xX" and instance(line)[2].lower() == "stage1"]
     if len(hits) != 1:
         raise BenchError(f"the top holds {len(hits)} stage1 instances, expected 1")
     i, line = hits[0]
     nodes = instance(line)[1]
-    if len(nodes) != 4:
-        raise BenchError(f"stage1 instance '{line}' has {len(nodes)} nodes, expected 4")
-    return i, nodes[0], nodes[1]
+    if len(nodes) != 5:
+        raise BenchError(f"stage1 instance '{line}' has {len(nodes)} nodes, expected 5")
+    return i, nodes[0], nodes[1], nodes[2]
 
 
-def cut_top(ports, body):
-    """The top with stage 1's gate and drain on new ports g1s and d1s: (lines, gate, drain)."""
-    i, gate, drain = stage1_instance(body)
-    if {"g1s", "d1s"} & set(ports):
-        raise BenchError("the top already has a port g1s or d1s")
-    tok = body[i].split()
-    tok[1], tok[2] = "g1s", "d1s"
-    lines = [f".subckt nfb_cut {' '.join(ports)} {gate} {drain} g1s d1s"]
-    lines += body[:i] + [" ".join(tok)] + body[i + 1:] + [".ends nfb_cut"]
-    return lines, gate, drain
-
-
-def gate_resistance(body, gate):
-    """The value of the one resistor of the top that ends on stage 1's gate net (RgM1)."""
-    hits = []
-    for line in body:
+def gate_resistor(body, bus, gate):
+    """(index, value) of RgM1, the one resistor of the top from the bus to M1's gate net; the
+    gate net must hold nothing else but the stage1 instance."""
+    hits, others = [], []
+    for i, line in enumerate(body):
         tok = line.split()
-        if tok[0][0] in "rR" and len(tok) >= 4 and gate in tok[1:3]:
-            hits.append(spice_number(tok[3]))
+        nodes = instance(line)[1] if tok[0][0] in "xX" else tok[1:3]
+        if gate not in nodes:
+            continue
+        if tok[0][0] in "rR" and len(tok) >= 4 and set(tok[1:3]) == {bus, gate}:
+            hits.append((i, spice_number(tok[3])))
+        elif not (tok[0][0] in "xX" and instance(line)[2].lower() == "stage1"):
+            others.append(tok[0])
     if len(hits) != 1:
-        raise BenchError(f"{len(hits)} resistors end on the gate net {gate}, expected 1 (RgM1)")
+        raise BenchError(f"{len(hits)} resistors join {bus} and the gate net {gate}, "
+                         "expected 1 (RgM1)")
+    if others:
+        raise BenchError(f"the gate net {gate} holds {', '.join(others)} beside RgM1 and stage1")
     return hits[0]
 
 
+def cut_top(ports, body):
+    """The top with stage 1 on new ports g1s, g1ms, d1s and without RgM1 (which the parts deck
+    puts back, noiseless): (lines, bus, drain, RgM1's value)."""
+    i, bus, gate, drain = stage1_instance(body)
+    j, rg = gate_resistor(body, bus, gate)
+    if {"g1s", "g1ms", "d1s"} & set(ports):
+        raise BenchError("the top already has a port g1s, g1ms or d1s")
+    tok = body[i].split()
+    tok[1:4] = ["g1s", "g1ms", "d1s"]
+    kept = [" ".join(tok) if k == i else line for k, line in enumerate(body) if k != j]
+    lines = [f".subckt nfb_cut {' '.join(ports)} {bus} {drain} g1s g1ms d1s"]
+    return lines + kept + [".ends nfb_cut"], bus, drain, rg
+
+
 def stage1_passives(netlist):
-    """The stage1 cell without M1 (every 4-node instance whose gate is the cell's gate port)."""
+    """The stage1 cell without M1 (every 4-node instance whose gate is the cell's port g1m)."""
     ports, body = subckt(netlist, "stage1")
-    if len(ports) != 4:
-        raise BenchError(f"stage1 has ports {ports}, expected g1 d1 vdd vss")
+    if len(ports) != 5:
+        raise BenchError(f"stage1 has ports {ports}, expected g1 g1m d1 vdd vss")
     keep, fingers = [], 0
     for line in body:
         if line[0] in "xX":
             _, nodes, _ = instance(line)
-            if len(nodes) == 4 and nodes[1] == ports[0]:
+            if len(nodes) == 4 and nodes[1] == ports[1]:
                 fingers += 1
                 continue
         keep.append(line)
     if fingers == 0:
-        raise BenchError("stage1 holds no transistor on its gate port")
+        raise BenchError("stage1 holds no transistor on its gate port g1m")
     return [f".subckt nfb_s1p {' '.join(ports)}"] + keep + [".ends nfb_s1p"]
 
 
@@ -192,7 +204,7 @@ def noise_deck(text):
 
 # ---- decks ----
 
-def deck_whole(title, body, header, netlist_path, root, top_path, name, gate, drain):
+def deck_whole(title, body, header, netlist_path, root, top_path, name, bus, drain):
     """benches/noise.sp with the header and cells, its top from top_path, and the operating
     point written before its noise analysis."""
     out = [title, header.rstrip(), f".include {netlist_path}"]
@@ -204,30 +216,31 @@ def deck_whole(title, body, header, netlist_path, root, top_path, name, gate, dr
         if tok[:1] == [".include"] and len(tok) == 2 and tok[1].endswith(TOP_INCLUDE):
             line, tops = f".include {top_path}", tops + 1
         if tok[:1] == ["noise"]:
-            out += ["op", f"wrdata {OP_FILES[0]} v({dut}.{gate}) v({dut}.{drain})", "destroy all"]
+            out += ["op", f"wrdata {OP_FILES[0]} v({dut}.{bus}) v({dut}.{drain})", "destroy all"]
         out.append(line)
     if tops != 1:
         raise BenchError(f"the noise deck includes {TOP_INCLUDE} {tops} times, expected once")
     return out
 
 
-def deck_parts(header, netlist_path, top_path, cut, passives, sweep):
+def deck_parts(header, netlist_path, top_path, cut, passives, sweep, rg):
     """The parts of the linear model on the cut copy of the top (see the module's docstring)."""
     out = ["* nfbound: the parts of the linear model at the whole amplifier's bias",
            header.rstrip(), f".include {netlist_path}", f".include {top_path}", *cut, *passives]
-    out += """Vdd vdd 0 {vdd}
+    out += f"""Vdd vdd 0 {{vdd}}
 Iref vdd iref 100u
 Rref vdd iref 1meg
-Xc pc1 pc2 iref vdd 0 0 gmc d1c g1sc d1sc nfb_cut
+Xc pc1 pc2 iref vdd 0 0 gmc d1c g1sc g1msc d1sc nfb_cut
 Vsc esc 0 dc 0 ac 0
 Rsc esc pc1 50 noisy=0
 RLc pc2 0 50 noisy=0
-* input network: Ts (Vsc) and Zth (Iin) at M1's gate
+* input network: Ts (Vsc) and Zth (Iin) at the gate bus
 Iin 0 gmc dc 0 ac 0
-* stage 1 through bias tees: gate (Vga) and drain (Vda, sensed by Hd)
+* stage 1 with RgM1, noiseless, through bias tees: bus (Vga) and drain (Vda, sensed by Hd)
 Lgt gmc g1sc 1m
 Cgt g1sc gac 1u
 Vga gac 0 dc 0 ac 0
+Rg1c g1sc g1msc {rg:.12g} noisy=0
 Ldt d1c d1sc 1m
 Cdt d1sc dac 1u
 Vda dac 0 dc 0 ac 0
@@ -237,11 +250,11 @@ Rt d1c tt2 1m noisy=0
 Lt tt2 tt3 1f
 Ct tt3 tt4 1
 Vt tt4 0 dc 0 ac 0
-* stage 1's passives, gate driven (p) and drain driven (q)
-Xp gp dp 0 0 nfb_s1p
+* stage 1's passives, bus and M1's gate net joined: gate driven (p) and drain driven (q)
+Xp gp gp dp 0 0 nfb_s1p
 Vgp gp 0 dc 0 ac 1
 Vdp dp 0 dc 0 ac 0
-Xq gq dq 0 0 nfb_s1p
+Xq gq gq dq 0 0 nfb_s1p
 Vgq gq 0 dc 0 ac 0
 Vdq dq 0 dc 0 ac 1
 .control
@@ -297,15 +310,14 @@ def simulate(directory, header_path, netlist_path, temp_c, root, top_path, noise
     header, netlist = read(header_path), read(netlist_path)
     top, deck = read(top_path), read(noise_path)
     ports, body = subckt(top, "blolad")
-    cut, gate, drain = cut_top(ports, body)
-    rg = gate_resistance(body, gate)
+    cut, bus, drain, rg = cut_top(ports, body)
     passives = stage1_passives(netlist)
     lad, g1 = couple_shunts(netlist)
     title, lines, name, sweep = noise_deck(deck)
     run_ngspice(directory, "nfb_whole.sp",
-                deck_whole(title, lines, header, netlist_path, root, top_path, name, gate, drain))
+                deck_whole(title, lines, header, netlist_path, root, top_path, name, bus, drain))
     run_ngspice(directory, "nfb_parts.sp",
-                deck_parts(header, netlist_path, top_path, cut, passives, sweep))
+                deck_parts(header, netlist_path, top_path, cut, passives, sweep, rg))
     with open(os.path.join(directory, RUN_FILE), "w", encoding="ascii") as fh:
         for key, value in zip(RUN_KEYS, (temp_c, rg, lad, g1)):
             fh.write(f"{key} = {value:.12g}\n")
@@ -366,7 +378,7 @@ def read_run(directory):
     """Every file of a run, on one frequency grid: a dict of arrays and values."""
     try:
         freq, inoise = noisefig.read_noise(directory)
-    except noisefig.MeasurementError as err:
+    except wrdata.MeasureError as err:
         raise BenchError(str(err)) from err
     run = {"f": freq, "inoise": inoise}
     tables = {}
@@ -421,25 +433,48 @@ def s_of_z(sv, si, c, z):
     return sv + np.abs(z) ** 2 * si + 2 * np.real(z * c)
 
 
-def lumped_stage1(f, y11, y12, y21, y22, at):
-    """The paper's stage 1 read from its Y at index at: (gm1, Cpi1, CBC, Gd, Cd)."""
+def lumped_stage1(f, y11, y12, y21, y22, at, cf, rg):
+    """The paper's stage 1 read from its Y at the bus at index at: (gm1, Cpi1, CBC, Gd, Cd).
+    CF (bus to d1) and the series RgM1 are taken off first, so that Cpi1, Cgd1 and gm1 are
+    M1's own, behind its gate resistance; CBC = CF + Cgd1."""
     w = miller.omega(f[at])
-    cbc = -y12[at].imag / w
-    cpi1 = y11[at].imag / w - cbc
-    return y21[at].real, cpi1, cbc, y22[at].real, y22[at].imag / w - cbc
+    y = np.array([[y11[at], y12[at]], [y21[at], y22[at]]], dtype=complex)
+    y -= 1j * w * cf * np.array([[1, -1], [-1, 1]])
+    z = np.linalg.inv(y)
+    z[0, 0] -= rg
+    y = np.linalg.inv(z)
+    cgd = -y[0, 1].imag / w
+    return y[1, 0].real, y[0, 0].imag / w - cgd, cf + cgd, y[1, 1].real, y[1, 1].imag / w - cgd
 
 
-def y_lumped(f, gm1, cpi1, cbc, gd, cd):
-    """Y11, Y12, Y21, Y22 of the lumped stage 1."""
+def y_lumped(f, gm1, cpi1, cbc, gd, cd, cf=0.0, rg=0.0):
+    """Y11, Y12, Y21, Y22 of the lumped stage 1 at the bus: M1 (gm1, Cpi1, Cgd1 = CBC - CF,
+    Gd, Cd) behind the series rg, and CF from the bus to d1."""
     w = miller.omega(f)
-    return (1j * w * (cpi1 + cbc), -1j * w * cbc + 0 * w, gm1 - 1j * w * cbc,
-            gd + 1j * w * (cd + cbc))
+    cgd = cbc - cf
+    yi = (1j * w * (cpi1 + cgd), -1j * w * cgd, gm1 - 1j * w * cgd, gd + 1j * w * (cd + cgd))
+    d = 1 + rg * yi[0]
+    ycf = 1j * w * cf
+    return (yi[0] / d + ycf, yi[1] / d - ycf, yi[2] / d - ycf,
+            yi[3] - rg * yi[1] * yi[2] / d + ycf)
 
 
 def to_source(f, sn, zth, ts, y11, y21):
     """Noise-factor share of a noise current density sn at d1 (d1 shorted)."""
     return sn * np.abs(1 + zth * y11) ** 2 / (np.abs(y21) ** 2 * np.abs(ts) ** 2
                                               * 4 * K * T0 * RS)
+
+
+def rg_at_d1(f, rg, t, cm, cgd, gm1, zth, y11, y21):
+    """Noise current density at d1 (d1 shorted, the bus fed from Zth) of RgM1, in series
+    between the bus (CF's plate) and M1's gate:
+      vg = en / (1 + jw Cm Rg), <|en|^2> = 4kT Rg, Cm: the gate net's capacitance;
+      short-circuit currents In1 = jw Cm vg into the bus, In2 = (gm1 - jw Cgd) vg into d1;
+      at d1: In2 - Y21 Zth In1 / (1 + Zth Y11)."""
+    w = miller.omega(f)
+    vg = 1.0 / (1 + 1j * w * cm * rg)
+    i1, i2 = 1j * w * cm * vg, (gm1 - 1j * w * cgd) * vg
+    return 4 * K * t * rg * np.abs(i2 - y21 * zth * i1 / (1 + zth * y11)) ** 2
 
 
 def f_network(zth, ts, t_ratio, rg=0.0):
@@ -456,20 +491,26 @@ def eq10_network(zth, ts):
 def analyse(run):
     """Everything the bench prints and plots, from a run (read_run).
 
-    Each term is referred to the source EMF (source at T0, circuit at T):
+    Zth and Ts are the input network's at the gate bus (CF's plate); RgM1 lies behind it, in
+    stage 1. Each term is referred to the source EMF (source at T0, circuit at T):
       F_net - 1 = (T/T0) (Re Zth / (RS |Ts|^2) - 1)                       the passive input
-      Sn at d1:  Sn |1 + Zth Y11|^2 / (|Y21|^2 |Ts|^2 4k T0 RS)            drain, RL1, stage 2
-      F_bound = 1 + F_net' + Rn RS (1/|ZS|^2 + |1 + Z2/ZS|^2 |w C|^2),     eq. 10 with
+      Sn at d1:  Sn |1 + Zth Y11|^2 / (|Y21|^2 |Ts|^2 4k T0 RS)            drain, RL1, stage 2, Rg
+      F_bound = 1 + F_net + Rn RS (1/|ZS|^2 + |1 + Z2/ZS|^2 |w C|^2),      eq. 10 with
       ZS = RS Ts, Z2 = Zth - RS Ts, C = Cpi1 + CBC, Rn = Rg T/T0 + Sm/(4k T0 gm1^2)."""
     f = run["f"]
     t = run["temp_c"] + 273.15
     t_ratio = t / T0
     nf_noise = noisefig.noise_figure_db(run["inoise"])
     at = int(np.argmin(np.abs(f - CENTRE_HZ)))
-    gm1, cpi1, cbc, gd, cd = lumped_stage1(f, run["y11"], run["y12"], run["y21"], run["y22"], at)
-    if min(gm1, cpi1, cbc, gd, cd) <= 0:
+    w = miller.omega(f)
+    rg = run["rg_ohm"]
+    # CF and the drawn coupling at the bus, from the passives alone
+    cf = -run["y12p"][at].imag / w[at]
+    gm1, cpi1, cbc, gd, cd = lumped_stage1(f, run["y11"], run["y12"], run["y21"], run["y22"], at,
+                                           cf, rg)
+    if min(gm1, cpi1, cbc - cf, gd, cd, cf) <= 0:
         raise BenchError("stage 1's lumped values are not all positive")
-    y11, y12, y21, y22 = y_lumped(f, gm1, cpi1, cbc, gd, cd)
+    y11, y12, y21, y22 = y_lumped(f, gm1, cpi1, cbc, gd, cd, cf, rg)
     zth, ts = run["zth"], run["ts"]
     # stage 2 as the load sees it
     sv, si, c, misfit = two_port_noise(f, run["st"])
@@ -480,23 +521,22 @@ def analyse(run):
     f_net = f_network(zth, ts, t_ratio)
     f_s1 = to_source(f, run["sd"], zth, ts, y11, y21)
     f_s2 = to_source(f, sn2, zth, ts, y11, y21)
-    nf_lin = miller.db10(1 + f_net + f_s1 + f_s2)
+    sn_rg = rg_at_d1(f, rg, t, cpi1 + cbc - cf, cbc - cf, gm1, zth, y11, y21)
+    f_rg = to_source(f, sn_rg, zth, ts, y11, y21)
+    nf_lin = miller.db10(1 + f_net + f_s1 + f_s2 + f_rg)
     # the bound: eq. (10) with eq. (11) in its MOSFET form on the same network
-    w = miller.omega(f)
     g_pas = run["y22p"].real
     sm = run["sd"] - 4 * K * t * g_pas
-    rn = run["rg_ohm"] * t_ratio + sm / (4 * K * T0 * gm1 ** 2)
+    rn = rg * t_ratio + sm / (4 * K * T0 * gm1 ** 2)
     zs, z2 = eq10_network(zth, ts)
-    f_net_rg = f_network(zth, ts, t_ratio, run["rg_ohm"])
-    f_bound = 1 + f_net_rg + (miller.nf_eq10(f, zs, z2, cpi1 + cbc, rn, RS) - 1)
+    f_bound = 1 + f_net + (miller.nf_eq10(f, zs, z2, cpi1 + cbc, rn, RS) - 1)
     nf_bound = miller.db10(f_bound)
     band = (f >= BAND_HZ[0] * (1 - FREQ_RTOL)) & (f <= BAND_HZ[1] * (1 + FREQ_RTOL))
     edge = {tag: int(np.argmin(np.abs(f - f0))) for tag, f0 in EDGES.items()}
-    cf = -run["y12p"][at].imag / w[at]
     a = gm1 / gd
     c2 = cpi1 + cbc * (1 + a)
     iu = int(np.argmin(np.abs(f - FU_HZ)))
-    fl13 = float(miller.fl_min_eq13(f[iu], 10 ** (NF_MAX_DB / 10) - f_net_rg[iu], zs[iu], z2[iu],
+    fl13 = float(miller.fl_min_eq13(f[iu], 10 ** (NF_MAX_DB / 10) - f_net[iu], zs[iu], z2[iu],
                                     rn[iu], gm1, 1 / gd, RS, cpi1))
     out = {
         "nf_lin_err_db": np.max(np.abs(nf_lin - nf_noise)[band]),
@@ -511,6 +551,7 @@ def analyse(run):
         out[f"f_net_{tag}"] = f_net[i]
         out[f"f_stage1_{tag}"] = f_s1[i]
         out[f"f_stage2_{tag}"] = f_s2[i]
+        out[f"f_rg_{tag}"] = f_rg[i]
     out.update(gm1_ms=gm1 * 1e3, cpi1_ff=cpi1 * 1e15, cbc_ff=cbc * 1e15,
                cgd1_ff=(cbc - cf) * 1e15, cf_ff=cf * 1e15, gd_ms=gd * 1e3, cd_ff=cd * 1e15,
                rl1_ohm=1 / g_pas[at], rg_ohm=run["rg_ohm"])
@@ -522,7 +563,7 @@ def analyse(run):
         if not np.isfinite(value) and name != "fl_min_eq13_ghz":
             raise BenchError(f"{name} is not finite")
     curves = dict(f=f, nf_noise=nf_noise, nf_lin=nf_lin, nf_bound=nf_bound, zs=zs, z2=z2, rn=rn,
-                  f_net_rg=f_net_rg, gm1=gm1, gd=gd, cpi1=cpi1, cbc=cbc, iu=iu)
+                  f_net=f_net, gm1=gm1, gd=gd, cpi1=cpi1, cbc=cbc, iu=iu)
     return out, curves
 
 
@@ -540,7 +581,7 @@ def plot(directory, png, stamp):
     c2 = 1 / (2 * np.pi * fl * RS)                    # eq. (12), MOSFET form: C2 = 1/(wl RS)
     cbc = (c2 - cv["cpi1"]) / (1 + a)
     ok = cbc > 0
-    f_b = 1 + cv["f_net_rg"][iu] + (miller.nf_eq10(cv["f"][iu], cv["zs"][iu], cv["z2"][iu],
+    f_b = 1 + cv["f_net"][iu] + (miller.nf_eq10(cv["f"][iu], cv["zs"][iu], cv["z2"][iu],
                                                     cv["cpi1"] + cbc[ok], cv["rn"][iu], RS) - 1)
     fig, (top, ax) = plt.subplots(2, 1, figsize=(6.4, 6.4))
     band = (cv["f"] >= BAND_HZ[0] * (1 - FREQ_RTOL)) & (cv["f"] <= BAND_HZ[1] * (1 + FREQ_RTOL))

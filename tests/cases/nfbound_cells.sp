@@ -35,8 +35,8 @@ Rf2 vb2 g2 25k
 Cout rfout d2 20p
 .ends couple
 
-.subckt stage1 g1 d1 vdd vss
-XM1 d1 g1 vss vss lin_nfet gm=60m cgs=0.4p cgd=0.1p gamma=1.2
+.subckt stage1 g1 g1m d1 vdd vss
+XM1 d1 g1m vss vss lin_nfet gm=60m cgs=0.4p cgd=0.1p gamma=1.2
 RL1 vdd d1 250
 CF g1 d1 0.25p
 CL1 d1 vss 1p

@@ -1,76 +1,48 @@
 # Blolad — a wideband LNA IP on SKY130
 
 Blolad is a low-noise amplifier for the front end of a multi-band receiver: at least 10 dB of gain
-from 0.8 to 2.5 GHz through a single input match, 50-ohm ports, about 21 mW from 1.8 V
-(1.62 to 1.98 V, -40 to 85 C), built for dynamic range. Its input match is an LC ladder whose last
-series R and C are the Miller impedance of the first stage through Cgd1 plus a MIM feedback
-capacitor CF (capacitive shunt-shunt feedback; "Design Trade-offs and Limitations of a LC-Ladder and
-Capacitive Feedback LNA", sections 3.1 and 4). It is built from two common-source stages of
-nfet_01v8 with the kit's poly resistors and MIM capacitors. The coils are lumped models with Q = 10
-at 1.6 GHz and stay outside the core. Blolad has no logic, so it has no digital block and no
-Liberty view.
+from 0.8 to 2.5 GHz through one input match, 50-ohm ports, about 21 mW from 1.8 V (1.62 to
+1.98 V, -40 to 85 C). Two common-source stages of nfet_01v8 with the kit's poly resistors and MIM
+capacitors; the input match is an LC ladder whose last series R and C are stage 1's Miller
+impedance through Cgd1 and a MIM feedback capacitor CF (capacitive shunt-shunt feedback; "Design
+Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback LNA", sections 3.1 and 4). The
+coils (Q = 10 at 1.6 GHz) stay off the core. No logic: no digital block, no Liberty view.
 
 ```
                             vdd                         vdd
                              │                           │
                             RL1 4 x res_high_po         Lpk ∥ Rd  6.8 nH coil off core, Rd ~500 Ω
                              │                           │ pk
-                     ┌─ CF ──┤ d1 ── CL1 ── vss         RL2 6 x res_high_po, 51 Ω
-                     │       │                           │
- rfin ─L2─Cc1─┬─RgM1─┴─ g1 ─┤M1   d1 ─Cc2─┬─ g2 ─┤M2 ────┴ d2 ─Cout─ rfout
-   │          │              │             │        │
+                 ┌──── CF ───┤ d1 ── CL1 ── vss         RL2 6 x res_high_po, 51 Ω
+                 │           │                           │
+ rfin ─L2─Cc1─┬──┴─ g1 ─RgM1─┤M1   d1 ─Cc2─┬─ g2 ─┤M2 ────┴ d2 ─Cout─ rfout
+   │          │         g1m  │             │        │
  L1 ∥ C1     Rf1            vss           Rf2      vss  (pad on M2's source: the star)
    │          │                            │
  vssin       vb1 ◄──────── bias ─────────► vb2      bias ◄── iref (100 µA)
 ```
 
-## Ports
+```
+make bench   # the main job: the layout, then every bench once at tt on the extracted core
+make check   # the tests: pytest, the layout, signoff run on each configuration, the pending list
+```
 
-| Port | What |
+`make bench` took 497 s on a fresh clone with an empty HOME (commit 8022a06, two simulations at a
+time, `JOBS=2`, on 8 shared cores). It needs ngspice 45, OpenVAF, Magic, `signoff` and the
+sky130A kit under PDK_ROOT (default `/opt/pdk`); a missing one stops it with one line. signoff
+labels a row "on the schematic" whenever any cell is a netlist: here the ladder, never drawn; the
+four drawn blocks are their extractions, as its last line, "Schematic of ladder", says.
+
+Typical figures, tt (1.8 V, 27 C), extracted core, from that `make bench` run:
+
+| Figure | tt |
 |---|---|
-| rfin | RF input, 50 Ω, DC-blocked by Cc1 |
-| rfout | RF output, 50 Ω, DC-blocked by Cout |
-| iref | bias reference, 100 µA sunk into the replica |
-| vdd | 1.8 V supply (1.62 to 1.98 V) |
-| vss | core ground; its pad lands on M2's source bus, the ground star |
-| vssin | the input ladder's shunt return (L1 ∥ C1), its own pin beside rfin (design review L4) |
-
-Both grounds are pins so that stage 2's output current never returns through the input's ground.
-
-## Blocks
-
-| Block | File | Holds | Drawn |
-|---|---|---|---|
-| input ladder | `blocks/ladder.sp` | L1 11.3 nH ∥ C1 0.81 pF shunt at rfin, L2 4.2 nH series | no: off core with its coils |
-| coupling and gate feed | `blocks/couple.sp` | Cc1 16 × 30×30 µm MIM ≈ 30 pF, Cc2 2 × 29×29 µm ≈ 3.4 pF, Cout 12 × 29×29 µm ≈ 20.4 pF; Rf1, Rf2 29 kΩ (res_high_po) | yes |
-| first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm), 5.4 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF; CL1 17×17 µm ≈ 0.59 pF | yes |
-| second stage | `blocks/stage2.sp` | M2 169 × (2 µm / 0.15 µm), 6.1 mA; RL2 6 legs ≈ 51 Ω; Rd ≈ 500 Ω across Lpk; local decoupling | yes |
-| bias | `blocks/bias.sp` | 4-finger diode replica of the M1/M2 unit with dummies, two RC gate filters | yes |
-| coil model | `blocks/coil.sp` | L with series R = 2π·1.6 GHz·L/10 | no |
-| top | `blocks/blolad.sp` | the five blocks and Lpk; the ground star and supply straps as series L and R; inter-block wires; M1's drawn gate resistance RgM1 0.9 Ω | — |
-
-Each device carries the reason for its size beside it. CF and CL1 are smaller than the first
-schematic's (0.29 and 1.25 pF) by what the drawn blocks add at g1 and d1 (design review L1). The
-top keeps, as estimates, what no block's extraction holds: the ground and supply straps from the
-floorplan (about 1 nH/mm), the wires between blocks and M1's gate resistance, which the layout
-script prints from the drawn finger and strap geometry (`make layout`: M1 Rg = 0.90 Ω, M2 1.06 Ω)
-and which a capacitance-only extraction never shows. Only M1's is in the netlist, since its noise
-adds to the input's.
-
-## Layout
-
-`layout/core.tcl` draws couple, stage1, stage2 and bias as separate cells with the kit's
-generators through Magic (`make layout`, GDS into `build/gds/`, never committed): M1 and M2 with
-shared drains, gates contacted at both ends, guard rings and substrate ties; the bias replica in
-the same orientation as the stages' unit, with dummies; MIM bottom plates toward the node that
-tolerates them; resistor legs sized for their current; every port labelled on metal in the top
-cell. Each drawn block has its own analog configuration, `signoff/{couple,stage1,stage2,bias}.toml`
-(DRC, LVS, extraction and one row with a bench that loads the block with its neighbours), and
-`signoff/blolad.toml` simulates their extracted netlists (C) in every bench.
-
-![The four drawn blocks](doc/plots/layout.png)
-
-(`make layout-plot`, tools/layout_png.py, from the built GDS.)
+| S21 at 0.8 / 1.6 / 2.5 GHz | 21.5 / 18.0 / 14.5 dB |
+| S11, worst from 0.8 to 2.5 GHz | -11.7 dB |
+| NF at 0.8 / 1.6 / 2.5 GHz | 3.27 / 2.16 / 2.67 dB |
+| IIP3, tones at 1.6 and 1.8 GHz | -11.1 dBm |
+| mu, least from 10 MHz to 20 GHz | 1.008 at 10 MHz; 1.065 above 100 MHz |
+| Supply power, reference included | 20.9 mW |
 
 ## Results
 
@@ -127,9 +99,11 @@ parameters, linearity, mismatch and the views. Design review findings and what c
 `doc/design_review.rst`; design failures met while building: `doc/failures.md`.
 
 The row mu is "mu > 1" in the specification; signoff judges it against 1.001, so that a figure
-that equals 1 within the simulation's accuracy does not pass. signoff labels a figure "on the
-schematic" whenever the ladder is a netlist; with `layout` and `parasitics = "c"` on the four
-drawn cells, every bench of `signoff run signoff/blolad.toml` runs their extractions.
+that equals 1 within the simulation's accuracy does not pass. Its least falls at 10 MHz, the
+sweep's lowest point, where both ports are nearly lossless (Cout's size is set there:
+`blocks/couple.sp`); above 100 MHz it is 1.065 at tt (`make bench` above). With `layout` and
+`parasitics = "c"` on the four drawn cells, every bench of `signoff run signoff/blolad.toml` runs
+their extractions.
 
 IIP3 at every corner comes from the Verilog-A model (`model/blolad.va`), fitted at each corner
 from block simulations of the extracted cells by the bench `model`, which also holds the model's
@@ -139,14 +113,91 @@ nf_linear). Touchstone views of the extracted amplifier are in `views/` (`make v
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
+## Using Blolad in a deck
+
+`make netlist` writes `build/blolad_extracted.spice`: the four drawn blocks as Magic extracted
+them (capacitance), the ladder and coil models and the top, in one file with no include; its
+header names the commit. The kit's models are yours to load, first:
+
+```
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/blolad_extracted.spice
+Vdd vdd 0 1.8
+Iref vdd iref 100u
+Xlna rfin rfout iref vdd 0 0 blolad
+```
+
+Pins in order: `rfin rfout iref vdd vss vssin`. iref takes 100 µA from the supply and sits at
+0.788 V at tt (`.op` of that file, `tests/cases/netlist_s21.sp`; the bench power's gate bias
+vb_v reads 0.788 V too, `make bench` above). `make netlist-check` runs that deck and holds its S21
+at 1.6 GHz to the bench sparams' at tt: 17.9706 dB against 17.971 dB (commit 8022a06).
+
+Simulate this file, not `blocks/*.sp`. The committed schematic blocks carry no layout loads and
+read high: at 1.6 GHz and tt, S21 19.76 dB and S11 -19.86 dB on the schematics against 17.97 dB
+and -14.89 dB on the extracted core, about 1.8 dB more gain and 5 dB better match (`signoff sim
+signoff/blolad.toml sparams --corner tt --samples 0`, with `--schematic` and without, commit
+8022a06; S11 read from each run's `port1_band.txt` as tools/sparams.py does, S11 = 2 V1/E1 - 1).
+
+## Ports
+
+| Port | What |
+|---|---|
+| rfin | RF input, 50 Ω, DC-blocked by Cc1 |
+| rfout | RF output, 50 Ω, DC-blocked by Cout |
+| iref | bias reference, 100 µA sunk into the replica |
+| vdd | 1.8 V supply (1.62 to 1.98 V) |
+| vss | core ground; its pad lands on M2's source bus, the ground star |
+| vssin | the input ladder's shunt return (L1 ∥ C1), its own pin beside rfin (design review L4) |
+
+Both grounds are pins so that stage 2's output current never returns through the input's ground.
+
+## Blocks
+
+| Block | File | Holds | Drawn |
+|---|---|---|---|
+| input ladder | `blocks/ladder.sp` | L1 11.3 nH ∥ C1 0.81 pF shunt at rfin, L2 4.2 nH series | no: off core with its coils |
+| coupling and gate feed | `blocks/couple.sp` | Cc1 16 × 30×30 µm MIM ≈ 30 pF, Cc2 2 × 29×29 µm ≈ 3.4 pF, Cout 12 × 29×29 µm ≈ 20.4 pF; Rf1, Rf2 29 kΩ (res_high_po) | yes |
+| first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm), 5.4 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF; CL1 17×17 µm ≈ 0.59 pF | yes |
+| second stage | `blocks/stage2.sp` | M2 169 × (2 µm / 0.15 µm), 6.1 mA; RL2 6 legs ≈ 51 Ω; Rd ≈ 500 Ω across Lpk; local decoupling | yes |
+| bias | `blocks/bias.sp` | 4-finger diode replica of the M1/M2 unit with dummies, two RC gate filters | yes |
+| coil model | `blocks/coil.sp` | L with series R = 2π·1.6 GHz·L/10 | no |
+| top | `blocks/blolad.sp` | the five blocks and Lpk; the ground star and supply straps as series L and R; inter-block wires; M1's drawn gate resistance RgM1 1.0 Ω, from the gate bus g1 (CF's plate) to M1's gates g1m | — |
+
+Each device carries the reason for its size beside it. CF and CL1 are smaller than the first
+schematic's (0.29 and 1.25 pF) by what the drawn blocks add at g1 and d1 (design review L1). The
+top keeps, as estimates, what no block's extraction holds: the ground and supply straps from the
+floorplan (about 1 nH/mm), the wires between blocks and M1's gate resistance, which the layout
+script prints from the drawn finger and strap geometry (`make layout`: M1 Rg = 0.90 Ω, M2 1.06 Ω)
+and which a capacitance-only extraction never shows. Only M1's is in the netlist, since its noise
+adds to the input's.
+
+## Layout
+
+`layout/core.tcl` draws couple, stage1, stage2 and bias as separate cells with the kit's
+generators through Magic (`make layout`, GDS into `build/gds/`, never committed): M1 and M2 with
+shared drains, gates contacted at both ends, guard rings and substrate ties; the bias replica in
+the same orientation as the stages' unit, with dummies; MIM bottom plates toward the node that
+tolerates them; resistor legs sized for their current; every port labelled on metal in the top
+cell. Each drawn block has its own analog configuration, `signoff/{couple,stage1,stage2,bias}.toml`
+(DRC, LVS, extraction and one row with a bench that loads the block with its neighbours), and
+`signoff/blolad.toml` simulates their extracted netlists (C) in every bench.
+
+![The four drawn blocks](doc/plots/layout.png)
+
+(`make layout-plot`, tools/layout_png.py, from the built GDS.)
+
 ## Commands
 
-The project needs ngspice 45, OpenVAF, Magic with the sky130A kit under PDK_ROOT, Netgen, KLayout's
-python module (for the layout plot), python3 with numpy and pytest (matplotlib for the plots), and `signoff`, the project's sign-off tool
-(on this kind of machine). **Only SIGNOFF PASS, the last line of `signoff run`, is signed off**;
+The project needs ngspice 45, OpenVAF, Magic with the sky130A kit under PDK_ROOT (the Makefile
+exports it, default `/opt/pdk`), Netgen, KLayout's python module (for the layout plot), python3
+with numpy and pytest (matplotlib for the plots), and `signoff`, the project's sign-off tool (on
+this kind of machine). **Only SIGNOFF PASS, the last line of `signoff run`, is signed off**;
 SIGNOFF OPEN means that every failing item is on the pending list.
 
-- Main job, every bench once at the typical corner, printing its figures: `make bench`
+- Main job, every bench once at the typical corner, printing its figures: `make bench` (it builds
+  the layout first; `JOBS` sets signoff's cores, 2 by default)
+- The extracted top as one file for your decks: `make netlist`; `make netlist-check` runs it
+  against the sparams bench (about 30 s).
 - Tests (the README's test command, which CI runs): `make check` — the measurement code's tests
   (`make tests`, pytest), the layout (`make layout`), then `signoff run` whole on each
   configuration in `signoff/`, then the pending list; it fails on SIGNOFF FAIL or ERROR.
