@@ -101,7 +101,8 @@ parameters, linearity, mismatch and the views. Design review findings and what c
 The row mu is "mu > 1" in the specification; signoff judges it against 1.001, so that a figure
 that equals 1 within the simulation's accuracy does not pass. Its least falls at 10 MHz, the
 sweep's lowest point, where both ports are nearly lossless (Cout's size is set there:
-`blocks/couple.sp`); above 100 MHz it is 1.065 at tt (`make bench` above). With `layout` and
+`blocks/couple.sp`): so at tt, ss_cold, ss_hot, ss_hot_rlow and ff_cold, whose least above
+100 MHz is 1.054 (ss_hot; bench sparams on the extracted core, commit 8022a06). With `layout` and
 `parasitics = "c"` on the four drawn cells, every bench of `signoff run signoff/blolad.toml` runs
 their extractions.
 
