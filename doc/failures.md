@@ -193,3 +193,36 @@ Schematic runs at tt unless named.
 - Cause: the drawn drain straps and the MIM bottom plates facing d1.
 - Fix: CF 10.5 -> 9.5 um square (0.23 -> 0.19 pF) and CL1 19 -> 17 um square (0.74 -> 0.59 pF), so
   that CBC and the load at d1 with the extraction stand where the allowance put them.
+
+## 22. Wire inductance between the blocks took mu below 1 at two frequencies
+- Seen: `signoff sim signoff/blolad.toml sparams --corner ff_cold --samples 0 --at lgnd=0.1n --at
+  rgnd=0.05` with the top's inter-block wires as series L and R (commit 0268438, extracted core,
+  wires at the design review's estimate of 1 nH/mm on met4 2 um): mu above 100 MHz 1.029; with the
+  wires' resistance set to zero, 0.960 at 6.62 GHz and 0.822 at 15.5 GHz.
+- Cause: at 6.62 GHz the d2 resonance (Lpk with the capacitance at d2), deepened by the d1 wire's
+  inductance (design review D1); at 15.5 GHz the d1 and g2 wires' inductance, about 180 pH, in
+  series with M2's input.
+- Fix: Rd across Lpk from one leg (about 510 ohm) to two (about 255 ohm): mu above 100 MHz 1.128
+  at ff_cold, at 0.2 dB of S21 at 2.5 GHz. The 15.5 GHz dip is held by the series resistance of
+  the drawn d1 and g2 wires and M2's drawn gate resistance, which the top now carries.
+
+## 23. A gate stopper inside stage2 broke the model's fit
+- Seen: a trial with about 10 ohm of res_high_po legs in series at M2's gate inside stage2
+  (`signoff sim signoff/blolad.toml model --corner ff_cold --samples 0`, trial copy, not
+  committed): "go2: DC 3.597 mS and AC 3.706 mS differ by more than 1%".
+- Cause: model/fit.py reads stage 2's conductances at the cell's gate port, which the stopper put
+  behind a resistor.
+- Fix: not taken; M2's gate resistance stays in the top, where the model's own top keeps it.
+
+## 24. The linear NF model with RgM1 behind CF
+- Seen: `make tests` on the known network (tests/test_nfbound.py) after stage 1's gate was split
+  into g1 (CF) and g1m (M1): nf_lin_err 0.020 dB where the test allows 0.005.
+- Cause: stage 1's lumped Y was read with RgM1 inside it, which missed Rg's phase on Y21.
+- Fix: CF and Rg are taken off before the lumped values are read and Y is rebuilt with them; Rg's
+  noise enters as a current pair: 5e-5 dB.
+
+## 25. The model placed on the gate bus ahead of RgM1
+- Seen: `signoff sim signoff/blolad.toml model --corner tt --samples 0 --schematic` with the split
+  gate: model_s21 0.106 dB against 0.016 dB once mended.
+- Cause: the model's device sat on g1, so RgM1 was left out of the model's input.
+- Fix: model/bench.py puts the model on g1m, behind the top's RgM1.
