@@ -6,13 +6,14 @@
 Xlad rfin lad vssin ladder
 Xcpl ladc g1c vb1 d1c g2c vb2 d2c rfoutc gc couple
 Xs1 g1 g1m d1 vd1 gs1 stage1
-Xs2 g2 d2 pk vd2 gs2 stage2
+Xs2 g2m d2 pk vd2 gs2 stage2
 Xbias iref vb1 vb2 vdb gb bias
 * Lpk: peaking coil vdd -> pk, off core, 6.8 nH: lifts stage 2's load toward the top edge (review R2).
 XLpk vdd pk coil l=6.8n
 
-* M1 gate resistance, estimated
-RgM1 g1 g1m 1.0                        ; as drawn, printed by layout/core.tcl; .noise sees it here
+* Drawn gate resistances, between each gate bus and its fingers (printed by make layout)
+RgM1 g1 g1m 1.0                        ; CF lands on the bus, ahead of it
+RgM2 g2 g2m 1.06
 
 * Ground star and supply straps
 * The vss pad lands on M2's source bus: 20 pH between M2's source and the rest of the ground
