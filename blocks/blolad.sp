@@ -12,8 +12,8 @@ Xbias iref vb1 vb2 vdb gb bias
 XLpk vdd pk coil l=6.8n
 
 * Drawn gate resistances, between each gate bus and its fingers (printed by make layout)
-RgM1 g1 g1m 1.0                        ; CF lands on the bus, ahead of it
-RgM2 g2 g2m 1.06
+RgM1 g1 g1m 1.03                       ; CF lands on the bus, ahead of it
+RgM2 g2 g2m 1.15
 
 * Ground star and supply straps
 * The vss pad lands on M2's source bus: 20 pH between M2's source and the rest of the ground

@@ -4,9 +4,12 @@
 * M1: 207 fingers of 2 x 0.15 um, the bias replica's unit; ~5.4 mA, gm/Id ~13 (power bench)
 * One kit device of one finger repeated by m: ngspice bins by the instance's total W, so only a
 * one-finger unit matches its replica. mult = m scales the mismatch sigma to the whole device.
-* ad/as/pd/ps per finger as drawn; the gate resistance (0.9 ohm drawn) sits in the top.
+* ad/as/pd/ps per finger as drawn; the gate resistance (1.03 ohm drawn) sits in the top.
 XM1 d1 g1m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=207 mult=207
 + ad=0.39 as=0.39 pd=2.39 ps=2.39
+* Row-end dummies, gates to vss: 9 rows of 23 fingers end on a drain at the right (the left
+* dummies are shorted, source each side).
+XMD1 d1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=9 ad=0.39 as=0.39 pd=2.39 ps=2.39
 * RL1: four legs of ~720 ohm, 5.73 um wide for 1.35 mA each: ~180 ohm, d1 at ~0.84 V (tt)
 XRL1a vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
 XRL1b vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3

@@ -44,11 +44,14 @@ proc gds_dates {path} {
 
 # ---- gain stages
 
-# nfet_01v8 fingers (w x l) in rows of abutted guard rings, lower left at (x, y); returns the
-# rows' {width height}. Even S/D strips are drains (m2 strap, upper half), odd ones sources
-# (lower half). Gate pads at both ends join m1 bands between the rows; each band ends in a via
-# stack to an m4 gate bus, so the drain straps, on their way to the m2 drain bus beyond it, cross
-# no gate metal below m4. Source straps and the rings' left sides join an m2 vss bus.
+# nfet_01v8 fingers (w x l) in rows of abutted guard rings, lower left at (x, y), units / rows
+# fingers a row between two dummy fingers; returns the rows' {width height}. Strips 0 and nf (the
+# dummies' outer sides) and odd strips are sources (m2 strap, lower half), even ones drains (upper
+# half). Gate pads at both ends join m1 bands between the rows; each band hops to m2 over the
+# right dummy's pad and ends in a via stack to an m4 gate bus, so the drain straps, on their way to
+# the m2 drain bus beyond it, cross no gate metal below m4. The dummies' gate pads go to vss: the
+# left ones through the ring's m1, the right ones to their outer strip. Source straps and the
+# rings' left sides join an m2 vss bus.
 proc fet {name units rows w l x y} {
     set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
     dict set p w $w
@@ -59,48 +62,56 @@ proc fet {name units rows w l x y} {
     dict set p min_effl 0.245
     set pitch 0.54
     set rowh [expr {$w + 1.57}]
-    set nfmax [expr {($units + $rows - 1) / $rows}]
-    set wmax [expr {$pitch * $nfmax + 1.14}]
+    set nf [expr {$units / $rows + 2}]
+    set wmax [expr {$pitch * $nf + 1.14}]
     set xg0 [expr {$x + $wmax + 0.4}]
     set xg1 [expr {$xg0 + 2.0}]
     set xd0 [expr {$xg1 + 0.4}]
-    set xd1 [expr {$xd0 + 2.0}]
+    set xd1 [expr {$xd0 + 4.0}]
     set dy [expr {$w / 2.0 + 0.1}]
+    set xpad [expr {$x + 0.675 + $pitch * ($nf - 1)}]   ;# right dummy's gate pad
+    set xso [expr {$x + 0.57 + $pitch * $nf}]           ;# its outer strip
+    dict set p nf $nf
     for {set r 0} {$r < $rows} {incr r} {
-        set nf [expr {$units / $rows + ($r < $units % $rows ? 1 : 0)}]
-        dict set p nf $nf
-        # a wider row leaves the shared ring side's contacts to the row above (licon.2)
-        dict set p gtc [expr {$r + 1 == $units % $rows ? 0 : 1}]
         set yr [expr {$y + $r * $rowh}]
         at $x $yr
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_r$r {*}$p
         set yd [expr {$yr + 0.785}]
         for {set j 0} {$j <= $nf} {incr j} {
             set cx [expr {$x + 0.57 + $pitch * $j}]
-            if {$j % 2 == 0} {
+            if {$j % 2 == 0 && $j > 0 && $j < $nf} {
                 via via1 [expr {$cx - 0.13}] [expr {$yd + $dy + 0.1}] [expr {$cx + 0.13}] [expr {$yd + $w - 0.1}]
             } else {
                 via via1 [expr {$cx - 0.13}] [expr {$yd + 0.1}] [expr {$cx + 0.13}] [expr {$yd + $w - $dy - 0.1}]
-                set xs1 [expr {$cx + 0.2}]
             }
         }
         rect m2 [expr {$x + 0.37}] [expr {$yd + $dy}] $xd1 [expr {$yd + $w}]
-        rect m2 [expr {$x - 2.2}] $yd $xs1 [expr {$yd + $w - $dy}]
+        rect m2 [expr {$x - 2.7}] $yd [expr {$xso + 0.2}] [expr {$yd + $w - $dy}]
         # ring to vss
         via mcon [expr {$x - 0.085}] [expr {$yd + 0.115}] [expr {$x + 0.085}] [expr {$yd + $w - 0.115}]
-        rect m1 [expr {$x - 0.25}] [expr {$yd + 0.055}] [expr {$x + 0.25}] [expr {$yd + $w - 0.055}]
         via via1 [expr {$x - 0.13}] [expr {$yd + 0.165}] [expr {$x + 0.13}] [expr {$yd + $w - 0.165}]
+        # right dummy's pads to its outer strip
+        foreach {ya yb} [list [expr {$yr + 0.39}] [expr {$yr + 0.625}] [expr {$yr + 2.945}] [expr {$yr + 3.18}]] {
+            rect m1 $xpad $ya [expr {$xso + 0.18}] $yb
+        }
+        rect m1 [expr {$xso - 0.18}] [expr {$yr + 0.39}] [expr {$xso + 0.18}] [expr {$yr + 3.18}]
     }
+    set h [expr {$rows * $rowh}]
+    # ring m1, left dummies' pads with it
+    rect m1 [expr {$x - 0.25}] [expr {$y - 0.625}] [expr {$x + 0.25}] [expr {$y + $h + 0.625}]
+    set xb0 [expr {$x + 1.21}]
+    set xb1 [expr {$xpad - 0.15}]
     for {set b 0} {$b <= $rows} {incr b} {
         set yb [expr {$y + $b * $rowh}]
-        rect m1 [expr {$x + 0.5}] [expr {$yb - 0.625}] $xg1 [expr {$yb + 0.625}]
-        via via1 [expr {$xg0 + 0.2}] [expr {$yb - 0.5}] [expr {$xg1 - 0.2}] [expr {$yb + 0.5}]
+        rect m1 [expr {$x - 0.25}] [expr {$yb - 0.625}] [expr {$x + 1.06}] [expr {$yb + 0.625}]
+        rect m1 $xb0 [expr {$yb - 0.625}] $xb1 [expr {$yb + 0.625}]
+        via via1 [expr {$xb1 - 2.5}] [expr {$yb - 0.4}] [expr {$xb1 - 0.4}] [expr {$yb + 0.4}]
+        rect m2 [expr {$xb1 - 2.6}] [expr {$yb - 0.5}] $xg1 [expr {$yb + 0.5}]
         via via2 [expr {$xg0 + 0.25}] [expr {$yb - 0.5}] [expr {$xg1 - 0.25}] [expr {$yb + 0.5}]
         via via3 [expr {$xg0 + 0.3}] [expr {$yb - 0.5}] [expr {$xg1 - 0.3}] [expr {$yb + 0.5}]
     }
-    set h [expr {$rows * $rowh}]
     rect m4 $xg0 [expr {$y - 0.625}] $xg1 [expr {$y + $h + 0.625}]
-    rect m2 [expr {$x - 2.2}] [expr {$y - 3.2}] [expr {$x + 0.2}] [expr {$y + $h}]
+    rect m2 [expr {$x - 2.7}] [expr {$y - 3.2}] [expr {$x + 0.2}] [expr {$y + $h}]
     return [list $wmax $h]
 }
 
@@ -126,17 +137,19 @@ proc mim {name w l x y} {
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
 }
 
-# Gate resistance of a fet (units fingers in rows, wm x hm) from the drawn geometry (the model has none), with the kit's extraction
-# values: poly 48.2 ohm/sq, licon on poly 152 ohm, mcon 9.3, via1 4.5, via2 and via3 3.41 a cut,
-# m1 0.125 and m4 0.047 ohm/sq. A finger fed at both ends gives Rsh*w/(12 l) of poly and half
-# of one end's contact; the fingers are in parallel. Each m1 band (1.25 um wide, fed from its
-# stack at the end) gives Rsh*L/(3 w) over the row it serves, the rows in parallel; each stack
-# (15 via1, 8 via2, 6 via3 cuts) 1.3 ohm, the stacks in parallel; the m4 bus, fed at the g1
-# label in its middle, two halves of Rsh*(h/2)/(3 w) in parallel.
+# Gate resistance of a fet (units fingers in rows, wm x hm) from the drawn geometry (the model
+# has none), with the kit's extraction values: poly 48.2 ohm/sq, licon on poly 152 ohm, mcon 9.3,
+# via1 4.5, via2 and via3 3.41 a cut, m1 and m2 0.125, m4 0.047 ohm/sq. A finger fed at both ends
+# gives Rsh*w/(12 l) of poly and half of one end's contact and neck (0.33 um of poly from the
+# licon's centre to the diffusion, 0.275 um); the fingers are in parallel. Each m1 band (1.25 um
+# wide, fed from its end) gives Rsh*L/(3 w) over the row it serves, the rows in parallel; each hop
+# (21 via1 cuts, 3.5 um of m2 1 um wide) and stack (8 via2, 6 via3 cuts), the bands in parallel;
+# the m4 bus, fed in its middle, two halves of Rsh*(h/2)/(3 w) in parallel.
 proc gate_r {units rows w l wm hm} {
-    set rfinger [expr {48.2 * $w / (12.0 * $l) + (152.0 + 9.3) / 2.0}]
-    set rstack [expr {4.5 / 15 + 3.41 / 8 + 3.41 / 6}]
-    expr {$rfinger / $units + 0.125 * ($wm + 2.0) / (3.0 * 1.25) / $rows \
+    set neck [expr {48.2 * 0.275 / 0.33}]
+    set rfinger [expr {48.2 * $w / (12.0 * $l) + (152.0 + 9.3 + $neck) / 2.0}]
+    set rstack [expr {4.5 / 21 + 0.125 * 3.5 + 3.41 / 8 + 3.41 / 6}]
+    expr {$rfinger / $units + 0.125 * $wm / (3.0 * 1.25) / $rows \
         + $rstack / ($rows + 1) + 0.047 * ($hm / 2.0) / (3.0 * 2.0) / 2.0}
 }
 
@@ -155,17 +168,17 @@ proc draw_stage1 {} {
     set xg0 [expr {$wm + 0.4}]
     set xg1 [expr {$wm + 2.4}]
     set xd0 [expr {$wm + 2.8}]
-    set xd1 [expr {$wm + 4.8}]
+    set xd1 [expr {$wm + 6.8}]
 
     # CL1 (top plate d1, bottom plate vss) right of M1; CF (top g1, bottom d1) above it
-    set xc [expr {$wm + 6.3}]       ;# d1 stack m3 1.34 um from capm (capm.11)
+    set xc [expr {$wm + 8.3}]       ;# d1 stack m3 1.34 um from capm (capm.11)
     set ycl -1.4
     mim CL1 $cl1_w $cl1_w $xc $ycl
     set ycf [expr {$ycl + $cl1_w + 0.4 + 1.2}]
     mim CF $cf_w $cf_w $xc $ycf
     set ycft [expr {$ycf + $cf_w + 0.4}]
     # vss bar under M1 and CL1, up to CL1's bottom plate outside its capm (capm.8)
-    rect m2 -2.2 -3.2 [expr {$xc + 10.0}] -1.6
+    rect m2 -2.7 -3.2 [expr {$xc + 10.0}] -1.6
     rect m3 [expr {$xc + 1.0}] -3.2 [expr {$xc + 9.0}] [expr {$ycl + 0.1}]
     via via2 [expr {$xc + 1.1}] -3.0 [expr {$xc + 8.9}] -1.8
     # d1 to CL1's top plate: via2, via3, m4
@@ -176,9 +189,10 @@ proc draw_stage1 {} {
     # d1 to CF's bottom plate: via2, m3
     via via2 [expr {$xd0 + 0.15}] [expr {$ycf + 1.0}] [expr {$xd1 - 0.15}] [expr {$ycft - 1.0}]
     rect m3 [expr {$xd0 + 0.1}] $ycf [expr {$xc + 0.1}] $ycft
-    # g1 bus to CF's top plate: m4 over the d1 bus
+    # CF's top plate out over the d1 bus, short of the gate bus: the core joins the two, so that
+    # the top can put M1's gate resistance between the bus and the fingers, behind CF.
     set ygf [expr {$ycf + 2.0}]
-    rect m4 $xg0 $ygf [expr {$xc + 2.0}] [expr {$ygf + 2.0}]
+    rect m4 [expr {$xg1 + 0.3}] $ygf [expr {$xc + 2.0}] [expr {$ygf + 2.0}]
 
     # RL1: legs from vdd (top heads) to d1 (bottom heads), above M1 and CF
     set yr [expr {max($hm + 0.625, $ycft) + 1.5}]
@@ -191,17 +205,18 @@ proc draw_stage1 {} {
 
     # ports, in the order of the .subckt line
     set ym [expr {$hm / 2.0}]
-    pin g1 1 m4 $xg0 [expr {$ym - 1.0}] $xg1 [expr {$ym + 1.0}]
-    pin d1 2 m2 $xd0 [expr {$ym - 1.0}] $xd1 [expr {$ym + 1.0}]
-    pin vdd 3 m1 [expr {$xr + 1.0}] [expr {$yr + $hl - 2.5}] [expr {$xr + 5.0}] [expr {$yr + $hl - 0.8}]
-    pin vss 4 m2 -2.0 [expr {$ym - 1.0}] 0.0 [expr {$ym + 1.0}]
+    pin g1 1 m4 [expr {$xg1 + 0.3}] $ygf [expr {$xg1 + 2.3}] [expr {$ygf + 2.0}]
+    pin g1m 2 m4 $xg0 [expr {$ym - 1.0}] $xg1 [expr {$ym + 1.0}]
+    pin d1 3 m2 $xd0 [expr {$ym - 1.0}] $xd1 [expr {$ym + 1.0}]
+    pin vdd 4 m1 [expr {$xr + 1.0}] [expr {$yr + $hl - 2.5}] [expr {$xr + 5.0}] [expr {$yr + $hl - 0.8}]
+    pin vss 5 m2 -2.0 [expr {$ym - 1.0}] 0.0 [expr {$ym + 1.0}]
 
     puts [format "stage1: M1 Rg = %.2f ohm" [gate_r $m1_units $m1_rows $m1_w $m1_l $wm $hm]]
 }
 
 proc draw_stage2 {} {
     set m2_units 169     ;# M2 fingers, 2 x 0.15 um, the unit and orientation of M1
-    set m2_rows 8        ;# 21 or 22 fingers a row
+    set m2_rows 13       ;# 13 fingers a row, equal rows for the dummies
     set m2_w 2.0
     set m2_l 0.15
     set rl2_l 4.1        ;# RL2 leg length, 5.73 um wide; six legs, one line each below
@@ -214,15 +229,15 @@ proc draw_stage2 {} {
     set xg0 [expr {$wm + 0.4}]
     set xg1 [expr {$wm + 2.4}]
     set xd0 [expr {$wm + 2.8}]
-    set xd1 [expr {$wm + 4.8}]
+    set xd1 [expr {$wm + 6.8}]
 
     # Cdec (top plate vdd, bottom plate vss) right of M2
-    set xc [expr {$wm + 6.3}]
+    set xc [expr {$wm + 8.3}]
     set ycd -1.4
     mim Cdec $cdec_w $cdec_w $xc $ycd
     set ycdt [expr {$ycd + $cdec_w + 0.4}]
     # vss bar under M2 and Cdec, up to Cdec's bottom plate outside its capm (capm.8)
-    rect m2 -2.2 -3.2 [expr {$xc + 10.0}] -1.6
+    rect m2 -2.7 -3.2 [expr {$xc + 10.0}] -1.6
     rect m3 [expr {$xc + 1.0}] -3.2 [expr {$xc + 9.0}] [expr {$ycd + 0.1}]
     via via2 [expr {$xc + 1.1}] -3.0 [expr {$xc + 8.9}] -1.8
 
