@@ -6,7 +6,8 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS   := couple stage1 stage2 bias
+LEAVES  := couple stage1 stage2 bias
+CELLS   := $(LEAVES) core
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparams noise twotone power function kick nfbound model
@@ -21,21 +22,26 @@ bench:
 	  signoff sim signoff/blolad.toml $$b --corner tt --samples 0 || exit 1; \
 	done
 
-# The drawn core: one Magic run a cell (layout/core.tcl), GDS into build/gds/. Magic exits 0 when
-# its script fails, so a run counts only if it wrote a new GDS and logged no Tcl error.
+# The drawn core: one Magic run a cell (layout/core.tcl), GDS into build/gds/: the four leaves, then
+# core, which draws them again in one cell with the wires between them. Magic exits 0 when its
+# script fails, so a run counts only if it wrote a new GDS and logged no Tcl error or refused via.
+# Printed: each stage's gate resistance, and from core the wire table (R, L, C of each drawn wire
+# and strap), each bus's and via array's current density at ff_cold against the kit's limit, and
+# the core's area.
 layout:
 	@mkdir -p build/gds
 	@for c in $(CELLS); do \
 	  rm -f build/gds/$$c.gds; \
 	  CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/gds/$$c.log 2>&1; \
-	  if [ ! -s build/gds/$$c.gds ] || grep -q "^Error\|while executing" build/gds/$$c.log; then \
+	  if [ ! -s build/gds/$$c.gds ] || grep -q "^Error\|while executing\|must be at least" build/gds/$$c.log; then \
 	    echo "layout: $$c failed, see build/gds/$$c.log" >&2; exit 1; fi; \
-	  grep -h "Rg =\|um$$" build/gds/$$c.log || true; \
+	  if [ $$c = core ]; then grep "^wire \|^bus \|^via \|^core: " build/gds/core.log; \
+	  else grep -h "Rg =\|um$$" build/gds/$$c.log || true; fi; \
 	done
 
-# The layout plot for the README and datasheet, from the built GDS.
+# The layout plot for the README and datasheet, from the built GDS: the assembled core.
 layout-plot: layout
-	LAYOUT_STAMP="make layout-plot (tools/layout_png.py), commit $$(git describe --always --dirty)" $(KLAYOUT_PYTHON) tools/layout_png.py doc/plots/layout.png $(foreach c,$(CELLS),build/gds/$(c).gds)
+	LAYOUT_STAMP="make layout-plot (tools/layout_png.py), commit $$(git describe --always --dirty)" $(KLAYOUT_PYTHON) tools/layout_png.py doc/plots/layout.png build/gds/core.gds
 
 # The measurement code's own tests.
 tests:

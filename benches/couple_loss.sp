@@ -20,7 +20,9 @@ Xlad rfin lad 0 ladder
 * block under test
 Xcpl lad g1 vb1 d1 g2 vb2 d2 rfout 0 couple
 * loads
-Xs1 g1 d1 vdd 0 stage1
+Xs1 g1 g1m d1 vdd 0 stage1
+* g1 to M1's gate bus through its drawn gate resistance, as printed by make layout
+RgM1 g1 g1m 1.02
 Xs2 g2 d2 pk vdd 0 stage2
 XLpk vdd pk coil l=6.8n
 Rout rfout 0 50

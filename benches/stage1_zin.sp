@@ -11,7 +11,9 @@ Rref vdd iref 1meg
 Xbias iref vb1 vb2 vdd 0 bias
 * neighbours: Cc2, stage 2, Lpk, port
 Xcpl g1 g1 vb1 d1 g2 vb2 d2 rfout 0 couple
-Xdut g1 d1 vdd 0 stage1
+Xdut g1 g1m d1 vdd 0 stage1
+* g1 to M1's gate bus through its drawn gate resistance, as printed by make layout
+RgM1 g1 g1m 1.02
 Xs2 g2 d2 pk vdd 0 stage2
 XLpk vdd pk coil l=6.8n
 Rport rfout 0 50

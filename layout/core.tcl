@@ -1,7 +1,8 @@
 # Blolad core: couple, stage1, stage2 and bias, one cell and one GDS each, from the kit's Magic
-# generators and straight straps. make layout runs it once a cell:
+# generators and straight straps, and the cell core that places the four and draws the wires
+# between them. make layout runs it once a cell:
 #   CELL=stage1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Lengths in um.
+# Lengths in um, currents in mA.
 
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
@@ -9,13 +10,33 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc at {x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
 }
 
-# Kit contact procs: mcon, via1, via2, via3 (each adds its metals' enclosures).
+# Kit contact procs: mcon, via1 to via4 (each adds its metals' enclosures).
 proc via {kind x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     if {$kind eq "mcon"} {sky130::mcon_draw vert} else {sky130::${kind}_draw}
+}
+
+# Vias from metal lo up to metal hi over one box, each metal drawn across it.
+proc stack {x1 y1 x2 y2 lo hi} {
+    for {set m $lo} {$m <= $hi} {incr m} {rect m$m $x1 $y1 $x2 $y2}
+    for {set m $lo} {$m < $hi} {incr m} {via via$m $x1 $y1 $x2 $y2}
+}
+
+# Cuts that Magic writes in a via box (squares-grid border, size, gap of the kit's cifoutput),
+# centred in the box.
+proc cuts {kind x1 y1 x2 y2} {
+    lassign [dict get {mcon {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2}
+        via3 {0.06 0.2 0.2} via4 {0.19 0.8 0.8}} $kind] b s g
+    set p [expr {$s + $g}]
+    set n 1
+    foreach {a c} [list $x1 $x2 $y1 $y2] {
+        set k [expr {int(floor(($c - $a - 2 * $b - $s) / $p + 1e-6)) + 1}]
+        set n [expr {$n * max($k, 0)}]
+    }
+    return $n
 }
 
 # Port label on metal, in the order of the .subckt line.
@@ -44,12 +65,14 @@ proc gds_dates {path} {
 
 # ---- gain stages
 
-# nfet_01v8 fingers (w x l) in rows of abutted guard rings, lower left at (x, y); returns the
-# rows' {width height}. Even S/D strips are drains (m2 strap, upper half), odd ones sources
-# (lower half). Gate pads at both ends join m1 bands between the rows; each band ends in a via
-# stack to an m4 gate bus, so the drain straps, on their way to the m2 drain bus beyond it, cross
-# no gate metal below m4. Source straps and the rings' left sides join an m2 vss bus.
-proc fet {name units rows w l x y} {
+# nfet_01v8 fingers (w x l) in rows of abutted guard rings, lower left at (x, y), a dummy finger
+# at each row end (gate and outer strip on vss); returns the rows' {width height}. Even S/D
+# strips of the real fingers are drains (m2 strap, upper half), odd ones sources (lower half).
+# Gate pads at both ends join m1 bands between the rows; each band hops to m2 before the end
+# dummies and ends in a via stack to an m4 gate bus, so the drain straps, on their way to the m2
+# drain bus (wd wide) beyond it, cross no gate metal below m4. Source straps and the rings' left
+# sides join an m2 vss bus, 3.4 um wide.
+proc fet {name units rows w l x y wd} {
     set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
     dict set p w $w
     dict set p l $l
@@ -59,33 +82,43 @@ proc fet {name units rows w l x y} {
     dict set p min_effl 0.245
     set pitch 0.54
     set rowh [expr {$w + 1.57}]
-    set nfmax [expr {($units + $rows - 1) / $rows}]
+    set nfmax [expr {($units + $rows - 1) / $rows + 2}]
     set wmax [expr {$pitch * $nfmax + 1.14}]
     set xg0 [expr {$x + $wmax + 0.4}]
     set xg1 [expr {$xg0 + 2.0}]
     set xd0 [expr {$xg1 + 0.4}]
-    set xd1 [expr {$xd0 + 2.0}]
+    set xd1 [expr {$xd0 + $wd}]
     set dy [expr {$w / 2.0 + 0.1}]
     for {set r 0} {$r < $rows} {incr r} {
         set nf [expr {$units / $rows + ($r < $units % $rows ? 1 : 0)}]
-        dict set p nf $nf
+        lappend nfs $nf
+        dict set p nf [expr {$nf + 2}]
         # a wider row leaves the shared ring side's contacts to the row above (licon.2)
         dict set p gtc [expr {$r + 1 == $units % $rows ? 0 : 1}]
         set yr [expr {$y + $r * $rowh}]
         at $x $yr
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 ${name}_r$r {*}$p
         set yd [expr {$yr + 0.785}]
-        for {set j 0} {$j <= $nf} {incr j} {
+        for {set j 0} {$j <= $nf + 2} {incr j} {
             set cx [expr {$x + 0.57 + $pitch * $j}]
-            if {$j % 2 == 0} {
+            if {$j > 0 && $j <= $nf + 1 && ($j - 1) % 2 == 0} {
                 via via1 [expr {$cx - 0.13}] [expr {$yd + $dy + 0.1}] [expr {$cx + 0.13}] [expr {$yd + $w - 0.1}]
             } else {
                 via via1 [expr {$cx - 0.13}] [expr {$yd + 0.1}] [expr {$cx + 0.13}] [expr {$yd + $w - $dy - 0.1}]
-                set xs1 [expr {$cx + 0.2}]
             }
         }
-        rect m2 [expr {$x + 0.37}] [expr {$yd + $dy}] $xd1 [expr {$yd + $w}]
-        rect m2 [expr {$x - 2.2}] $yd $xs1 [expr {$yd + $w - $dy}]
+        # dummies: both gate pads to their outer strip
+        foreach j [list 0 [expr {$nf + 2}]] f [list 0.5 [expr {$nf + 1.5}]] {
+            set sx [expr {$x + 0.57 + $pitch * $j}]
+            set fx [expr {$x + 0.57 + $pitch * $f}]
+            foreach yp [list [expr {$yd - 0.275}] [expr {$yd + $w + 0.275}]] {
+                rect m1 [expr {min($sx, $fx) - 0.145}] [expr {$yp - 0.115}] [expr {max($sx, $fx) + 0.145}] [expr {$yp + 0.115}]
+                rect m1 [expr {$sx - 0.145}] $yp [expr {$sx + 0.145}] [expr {$yd + $w / 2.0}]
+            }
+        }
+        set xs1 [expr {$x + 0.57 + $pitch * ($nf + 2) + 0.2}]
+        rect m2 [expr {$x + 0.91}] [expr {$yd + $dy}] $xd1 [expr {$yd + $w}]
+        rect m2 [expr {$x - 3.2}] $yd $xs1 [expr {$yd + $w - $dy}]
         # ring to vss
         via mcon [expr {$x - 0.085}] [expr {$yd + 0.115}] [expr {$x + 0.085}] [expr {$yd + $w - 0.115}]
         rect m1 [expr {$x - 0.25}] [expr {$yd + 0.055}] [expr {$x + 0.25}] [expr {$yd + $w - 0.055}]
@@ -93,14 +126,29 @@ proc fet {name units rows w l x y} {
     }
     for {set b 0} {$b <= $rows} {incr b} {
         set yb [expr {$y + $b * $rowh}]
-        rect m1 [expr {$x + 0.5}] [expr {$yb - 0.625}] $xg1 [expr {$yb + 0.625}]
-        via via1 [expr {$xg0 + 0.2}] [expr {$yb - 0.5}] [expr {$xg1 - 0.2}] [expr {$yb + 0.5}]
+        set nc [tcl::mathfunc::min {*}[lrange $nfs [expr {max($b - 1, 0)}] [expr {min($b, $rows - 1)}]]]
+        set xe [expr {$x + 0.57 + $pitch * ($nc + 0.5) + 0.145}]
+        rect m1 [expr {$x + 0.57 + 1.5 * $pitch - 0.145}] [expr {$yb - 0.625}] $xe [expr {$yb + 0.625}]
+        # a longer row's last pads, beside the shorter row's end dummy
+        foreach r [list [expr {$b - 1}] $b] s {-1 1} {
+            if {$r < 0 || $r >= $rows || [lindex $nfs $r] == $nc} continue
+            rect m1 [expr {$xe - 0.2}] [expr {$yb + $s * 0.395}] \
+                [expr {$x + 0.57 + $pitch * ([lindex $nfs $r] + 0.5) + 0.145}] [expr {$yb + $s * 0.625}]
+        }
+        via via1 [expr {$xe - 2.145}] [expr {$yb - 0.58}] $xe [expr {$yb + 0.58}]
+        rect m2 [expr {$xe - 2.145}] [expr {$yb - 0.58}] $xg1 [expr {$yb + 0.58}]
         via via2 [expr {$xg0 + 0.25}] [expr {$yb - 0.5}] [expr {$xg1 - 0.25}] [expr {$yb + 0.5}]
         via via3 [expr {$xg0 + 0.3}] [expr {$yb - 0.5}] [expr {$xg1 - 0.3}] [expr {$yb + 0.5}]
     }
     set h [expr {$rows * $rowh}]
     rect m4 $xg0 [expr {$y - 0.625}] $xg1 [expr {$y + $h + 0.625}]
-    rect m2 [expr {$x - 2.2}] [expr {$y - 3.2}] [expr {$x + 0.2}] [expr {$y + $h}]
+    rect m2 [expr {$x - 3.2}] [expr {$y - 3.2}] [expr {$x + 0.2}] [expr {$y + $h}]
+    # for gate_r: last band's reach and its cuts
+    set ::rg(band) [expr {$pitch * [tcl::mathfunc::min {*}$nfs]}]
+    set ::rg(hop) [expr {$xg0 + 1.0 - $xe}]
+    set ::rg(n1) [cuts via1 [expr {$xe - 2.145}] [expr {$yb - 0.58}] $xe [expr {$yb + 0.58}]]
+    set ::rg(n2) [cuts via2 [expr {$xg0 + 0.25}] [expr {$yb - 0.5}] [expr {$xg1 - 0.25}] [expr {$yb + 0.5}]]
+    set ::rg(n3) [cuts via3 [expr {$xg0 + 0.3}] [expr {$yb - 0.5}] [expr {$xg1 - 0.3}] [expr {$yb + 0.5}]]
     return [list $wmax $h]
 }
 
@@ -126,46 +174,51 @@ proc mim {name w l x y} {
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
 }
 
-# Gate resistance of a fet (units fingers in rows, wm x hm) from the drawn geometry (the model has none), with the kit's extraction
-# values: poly 48.2 ohm/sq, licon on poly 152 ohm, mcon 9.3, via1 4.5, via2 and via3 3.41 a cut,
-# m1 0.125 and m4 0.047 ohm/sq. A finger fed at both ends gives Rsh*w/(12 l) of poly and half
-# of one end's contact; the fingers are in parallel. Each m1 band (1.25 um wide, fed from its
-# stack at the end) gives Rsh*L/(3 w) over the row it serves, the rows in parallel; each stack
-# (15 via1, 8 via2, 6 via3 cuts) 1.3 ohm, the stacks in parallel; the m4 bus, fed at the g1
-# label in its middle, two halves of Rsh*(h/2)/(3 w) in parallel.
-proc gate_r {units rows w l wm hm} {
-    set rfinger [expr {48.2 * $w / (12.0 * $l) + (152.0 + 9.3) / 2.0}]
-    set rstack [expr {4.5 / 15 + 3.41 / 8 + 3.41 / 6}]
-    expr {$rfinger / $units + 0.125 * ($wm + 2.0) / (3.0 * 1.25) / $rows \
-        + $rstack / ($rows + 1) + 0.047 * ($hm / 2.0) / (3.0 * 2.0) / 2.0}
+# Gate resistance of a fet (units fingers in rows, gate bus of height hb fed at yf above its
+# bottom) from the drawn geometry (the model has none), with the kit's extraction values: poly
+# 48.2 ohm/sq, licon on poly 152 ohm, mcon 9.3, via1 4.5, via2 and via3 3.41 a cut, m1 and m2
+# 0.125, m4 0.047 ohm/sq. A finger fed at both ends gives Rsh*w/(12 l) of poly and half of one
+# end's feed: contact and the poly neck between diffusion and contact (0.11 um at width l, then
+# the pad's 0.08 um at 0.33 um: 47 ohm at l = 0.15). Each m1 band (1.25 um) gives Rsh*L/(3 w)
+# over the fingers it feeds, then its m2 hop (1.16 um) and via cuts; the rows' bands in parallel.
+# The m4 bus (2 um): Rsh*a/(3 w) each side of the feed, in parallel.
+proc gate_r {units rows w l hb yf} {
+    set neck [expr {48.2 * (0.11 / $l + 0.08 / 0.33)}]
+    set rfinger [expr {48.2 * $w / (12.0 * $l) + (152.0 + 9.3 + $neck) / 2.0}]
+    set rband [expr {0.125 * $::rg(band) / (3.0 * 1.25) + 0.125 * $::rg(hop) / 1.16 \
+        + 4.5 / $::rg(n1) + 3.41 / $::rg(n2) + 3.41 / $::rg(n3)}]
+    set ra [expr {0.047 * $yf / 6.0}]
+    set rb [expr {0.047 * ($hb - $yf) / 6.0}]
+    expr {$rfinger / $units + $rband / ($rows + 1) + $ra * $rb / ($ra + $rb)}
 }
 
 proc draw_stage1 {} {
     set m1_units 207     ;# M1 fingers, 2 x 0.15 um
-    set m1_rows 9        ;# 23 fingers a row
+    set m1_rows 9        ;# 23 fingers a row, a dummy at each end
     set m1_w 2.0
     set m1_l 0.15
+    set wd 3.0           ;# d1 bus, 5.6 mA at ff_cold
     set rl1_legs 4       ;# RL1 legs, 1.35 mA each
     set rl1_l 11.3       ;# RL1 leg length, 5.73 um wide
     set cf_w 9.5         ;# CF, square
     set cl1_w 17.0       ;# CL1, square
 
-    # M1: gate bus g1 (m4), drain bus d1 (m2), vss bus (m2)
-    lassign [fet M1 $m1_units $m1_rows $m1_w $m1_l 0 0] wm hm
+    # M1: gate bus g1m (m4), drain bus d1 (m2), vss bus (m2)
+    lassign [fet M1 $m1_units $m1_rows $m1_w $m1_l 0 0 $wd] wm hm
     set xg0 [expr {$wm + 0.4}]
     set xg1 [expr {$wm + 2.4}]
     set xd0 [expr {$wm + 2.8}]
-    set xd1 [expr {$wm + 4.8}]
+    set xd1 [expr {$xd0 + $wd}]
 
     # CL1 (top plate d1, bottom plate vss) right of M1; CF (top g1, bottom d1) above it
-    set xc [expr {$wm + 6.3}]       ;# d1 stack m3 1.34 um from capm (capm.11)
+    set xc [expr {$xd1 + 1.5}]       ;# d1 stack m3 1.34 um from capm (capm.11)
     set ycl -1.4
     mim CL1 $cl1_w $cl1_w $xc $ycl
     set ycf [expr {$ycl + $cl1_w + 0.4 + 1.2}]
     mim CF $cf_w $cf_w $xc $ycf
     set ycft [expr {$ycf + $cf_w + 0.4}]
     # vss bar under M1 and CL1, up to CL1's bottom plate outside its capm (capm.8)
-    rect m2 -2.2 -3.2 [expr {$xc + 10.0}] -1.6
+    rect m2 -3.2 -3.2 [expr {$xc + 10.0}] -1.6
     rect m3 [expr {$xc + 1.0}] -3.2 [expr {$xc + 9.0}] [expr {$ycl + 0.1}]
     via via2 [expr {$xc + 1.1}] -3.0 [expr {$xc + 8.9}] -1.8
     # d1 to CL1's top plate: via2, via3, m4
@@ -176,9 +229,11 @@ proc draw_stage1 {} {
     # d1 to CF's bottom plate: via2, m3
     via via2 [expr {$xd0 + 0.15}] [expr {$ycf + 1.0}] [expr {$xd1 - 0.15}] [expr {$ycft - 1.0}]
     rect m3 [expr {$xd0 + 0.1}] $ycf [expr {$xc + 0.1}] $ycft
-    # g1 bus to CF's top plate: m4 over the d1 bus
+    # CF's top plate: m4 landing over the d1 bus, short of the gate bus, up to an m5 pad (g1)
     set ygf [expr {$ycf + 2.0}]
-    rect m4 $xg0 $ygf [expr {$xc + 2.0}] [expr {$ygf + 2.0}]
+    rect m4 [expr {$xd0 + 0.1}] $ygf [expr {$xc + 2.0}] [expr {$ygf + 2.0}]
+    rect m5 [expr {$xd0 + 0.28}] [expr {$ygf - 0.12}] [expr {$xd0 + 4.12}] [expr {$ygf + 2.12}]
+    via via4 [expr {$xd0 + 0.4}] $ygf [expr {$xd0 + 4.0}] [expr {$ygf + 2.0}]
 
     # RL1: legs from vdd (top heads) to d1 (bottom heads), above M1 and CF
     set yr [expr {max($hm + 0.625, $ycft) + 1.5}]
@@ -191,38 +246,47 @@ proc draw_stage1 {} {
 
     # ports, in the order of the .subckt line
     set ym [expr {$hm / 2.0}]
-    pin g1 1 m4 $xg0 [expr {$ym - 1.0}] $xg1 [expr {$ym + 1.0}]
-    pin d1 2 m2 $xd0 [expr {$ym - 1.0}] $xd1 [expr {$ym + 1.0}]
-    pin vdd 3 m1 [expr {$xr + 1.0}] [expr {$yr + $hl - 2.5}] [expr {$xr + 5.0}] [expr {$yr + $hl - 0.8}]
-    pin vss 4 m2 -2.0 [expr {$ym - 1.0}] 0.0 [expr {$ym + 1.0}]
+    pin g1 1 m5 [expr {$xd0 + 0.4}] $ygf [expr {$xd0 + 4.0}] [expr {$ygf + 2.0}]
+    pin g1m 2 m4 $xg0 [expr {$ym - 1.0}] $xg1 [expr {$ym + 1.0}]
+    pin d1 3 m2 $xd0 [expr {$ym - 1.0}] $xd1 [expr {$ym + 1.0}]
+    pin vdd 4 m1 [expr {$xr + 1.0}] [expr {$yr + $hl - 2.5}] [expr {$xr + 5.0}] [expr {$yr + $hl - 0.8}]
+    pin vss 5 m2 -3.0 [expr {$ym - 1.0}] 0.0 [expr {$ym + 1.0}]
 
-    puts [format "stage1: M1 Rg = %.2f ohm" [gate_r $m1_units $m1_rows $m1_w $m1_l $wm $hm]]
+    # the gate bus is fed where the core joins g1 to it
+    set yf [expr {$ygf + 1.0 + 0.625}]
+    puts [format "stage1: M1 Rg = %.2f ohm (fingers, neck, bands, bus fed at the g1 landing)" \
+        [gate_r $m1_units $m1_rows $m1_w $m1_l [expr {$hm + 1.25}] $yf]]
+    foreach k {xg0 xg1 xd0 xd1 hm ygf yr hl xr} {set ::s1($k) [set $k]}
+    set ::s1(legs) $rl1_legs
+    set ::s1(xc) $xc
+    set ::s1(via_d1) [cuts via1 [expr {$xd0 + 0.1}] [expr {$yr + 0.8}] [expr {$xd1 - 0.1}] [expr {$yr + 2.45}]]
 }
 
 proc draw_stage2 {} {
     set m2_units 169     ;# M2 fingers, 2 x 0.15 um, the unit and orientation of M1
-    set m2_rows 8        ;# 21 or 22 fingers a row
+    set m2_rows 8        ;# 21 or 22 fingers a row, a dummy at each end
     set m2_w 2.0
     set m2_l 0.15
+    set wd 4.0           ;# d2 bus, 7.0 mA at ff_cold
     set rl2_l 4.1        ;# RL2 leg length, 5.73 um wide; six legs, one line each below
     set cdec_w 25.0      ;# Cdec, square
     set rd_legs 1        ;# Rd, damping pk to vdd: legs above RL2
     set rd_l 7.7         ;# Rd leg length, 5.73 um wide
 
     # M2: gate bus g2 (m4), drain bus d2 (m2), vss bus (m2)
-    lassign [fet M2 $m2_units $m2_rows $m2_w $m2_l 0 0] wm hm
+    lassign [fet M2 $m2_units $m2_rows $m2_w $m2_l 0 0 $wd] wm hm
     set xg0 [expr {$wm + 0.4}]
     set xg1 [expr {$wm + 2.4}]
     set xd0 [expr {$wm + 2.8}]
-    set xd1 [expr {$wm + 4.8}]
+    set xd1 [expr {$xd0 + $wd}]
 
     # Cdec (top plate vdd, bottom plate vss) right of M2
-    set xc [expr {$wm + 6.3}]
+    set xc [expr {$xd1 + 1.5}]
     set ycd -1.4
     mim Cdec $cdec_w $cdec_w $xc $ycd
     set ycdt [expr {$ycd + $cdec_w + 0.4}]
     # vss bar under M2 and Cdec, up to Cdec's bottom plate outside its capm (capm.8)
-    rect m2 -2.2 -3.2 [expr {$xc + 10.0}] -1.6
+    rect m2 -3.2 -3.2 [expr {$xc + 10.0}] -1.6
     rect m3 [expr {$xc + 1.0}] -3.2 [expr {$xc + 9.0}] [expr {$ycd + 0.1}]
     via via2 [expr {$xc + 1.1}] -3.0 [expr {$xc + 8.9}] -1.8
 
@@ -239,8 +303,8 @@ proc draw_stage2 {} {
     rect m2 $xd0 1.0 $xd1 [expr {$yr + 2.6}]
     via via1 [expr {$xd0 + 0.1}] [expr {$yr + 0.8}] [expr {$xd1 - 0.1}] [expr {$yr + 2.45}]
     # Rd: damping legs from pk (bottom heads, joined to RL2's top bar) to vdd (top heads), above
-    # RL2's fourth leg and on, over Cdec, whose top plate an m4 strap brings up to them.
-    set xrd [expr {$xr + 3 * 6.86}]
+    # RL2's fifth leg and on, over Cdec, whose top plate an m4 strap brings up to them.
+    set xrd [expr {$xr + 4 * 6.86}]
     set yd [expr {$yr + $hl}]
     for {set i 0} {$i < $rd_legs} {incr i} {
         lassign [leg Rd_$i $rd_l [expr {$xrd + $i * 6.86}] $yd] wl hd
@@ -261,11 +325,15 @@ proc draw_stage2 {} {
     pin d2 2 m2 $xd0 [expr {$ym - 1.0}] $xd1 [expr {$ym + 1.0}]
     pin pk 3 m1 [expr {$xr + 1.0}] [expr {$yr + $hl - 2.5}] [expr {$xr + 5.0}] [expr {$yr + $hl - 0.8}]
     pin vdd 4 m4 [expr {$xc + 5.0}] [expr {$ycd + 5.0}] [expr {$xc + 7.0}] [expr {$ycd + 7.0}]
-    pin vss 5 m2 -2.0 [expr {$ym - 1.0}] 0.0 [expr {$ym + 1.0}]
+    pin vss 5 m2 -3.0 [expr {$ym - 1.0}] 0.0 [expr {$ym + 1.0}]
 
-    puts [format "stage2: M2 Rg = %.2f ohm" [gate_r $m2_units $m2_rows $m2_w $m2_l $wm $hm]]
+    # the core's g2 strap lands along the gate bus up to its middle
+    puts [format "stage2: M2 Rg = %.2f ohm (fingers, neck, bands, bus fed at its middle)" \
+        [gate_r $m2_units $m2_rows $m2_w $m2_l [expr {$hm + 1.25}] [expr {$hm / 2.0 + 0.625}]]]
+    foreach k {xg0 xg1 xd0 xd1 hm yr hl xr xv xc} {set ::s2($k) [set $k]}
+    set ::s2(vtop) [expr {$yv + 1.85}]
+    set ::s2(via_d2) [cuts via1 [expr {$xd0 + 0.1}] [expr {$yr + 0.8}] [expr {$xd1 - 0.1}] [expr {$yr + 2.45}]]
 }
-
 # ---- couple
 
 # A kit device placed with its bounding box's lower-left corner at x y.
@@ -394,6 +462,11 @@ proc draw_couple {} {
     pin rfout 8 m5 $os1 [expr {$yo - 2}] [expr {$os1 + 8}] [expr {$yo + 2}]
     pin vss   9 m1 0 [expr {$H/2 - 1}] 2 [expr {$H/2 + 1}]
     puts "couple: [format %.2f $W] x [format %.2f $H] um"
+    foreach k {ax1 ay1 as1 yg1 bx1 by2 bx2 bs1 yg2 oy2 os1 W H} {set ::cp($k) [set $k]}
+    set ::cp(g2r) [expr {$bx2 - $w_cc2 - 1.86 + 0.2 + $w_cc2/2 + 4}]
+    set ::cp(ob) [expr {$oy1 + $w_co + 0.4 + 0.6 - 2}]
+    set ::cp(pad1) $pad(1)
+    set ::cp(pad2) $pad(2)
 }
 
 # ---- bias
@@ -584,14 +657,265 @@ proc draw_bias {} {
     foreach x [list [expr {$x1 + 0.5}] [expr {($x1 + $x2) / 2}] [expr {$x2 - 0.5}]] {
         bias_stack $x 0.4 1 3
     }
+    foreach k {xs1 xs2 yv xi ym xm0 ydec xmax} {set ::bs($k) [set $k]}
     select top cell
 }
 
 
+# ---- core: the four blocks as placed, and the wires between them
+
+# DC currents at ff_cold (mA), from signoff sim signoff/blolad.toml power --corner ff_cold
+# --samples 0 at commit f61cf15, the four blocks their extracted layouts: i1_ma, i2_ma (i2pk
+# through Lpk, i2rd through Rd), idr_ma, and the supply's iavg.
+set I1 5.60      ;# stage 1: RL1, M1
+set I2 7.00      ;# stage 2: RL2, M2
+set IPK 6.92     ;# Lpk into pk
+set IRD 0.08     ;# Rd, vdd to pk
+set IB 0.10      ;# reference through the replica
+set IVSS 12.70   ;# all of it, out of vss
+
+# Kit values: sheet resistance (ohm/sq) and capacitance to substrate (aF/um2, aF/um of edge) of
+# Magic's sky130A extraction (sky130A.tech, style ngspice), thickness (um) and DC current limit
+# (mA/um, Tj = 90 C) of the technology LEF (sky130_fd_sc_hd__nom.tlef); per cut for vias.
+array set metal {
+    m1 {met1 0.125 25.78 40.57 0.35 2.8}
+    m2 {met2 0.125 17.50 37.76 0.35 2.8}
+    m3 {met3 0.047 12.37 40.99 0.80 6.8}
+    m4 {met4 0.047  8.42 36.68 0.80 6.8}
+    m5 {met5 0.029  6.32 38.85 1.20 10.17}
+}
+array set cutmax {mcon 0.36 via1 0.29 via2 0.48 via3 0.48 via4 2.49}
+
+# A drawn wire of straight segments {layer x1 y1 x2 y2}, printed with its R, partial
+# self-inductance (straight strip, 0.2 l (ln(2l/(w+t)) + 0.5) nH, l in mm; segments at right
+# angles add) and C to substrate; fill blocked over it.
+proc wire {name ends segs {block 1}} {
+    set r 0.0; set ind 0.0; set c 0.0; set desc {}
+    foreach s $segs {
+        lassign $s layer x1 y1 x2 y2
+        rect $layer $x1 $y1 $x2 $y2
+        if {$block} {rect fillblock [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]}
+        set a [expr {abs($x2 - $x1)}]
+        set b [expr {abs($y2 - $y1)}]
+        set l [expr {max($a, $b)}]
+        set w [expr {min($a, $b)}]
+        lassign $::metal($layer) mname rs ca cp t
+        set r [expr {$r + $rs * $l / $w}]
+        set ind [expr {$ind + 0.2 * $l / 1000.0 * (log(2.0 * $l / ($w + $t)) + 0.5)}]
+        set c [expr {$c + ($l * $w * $ca + 2.0 * ($l + $w) * $cp) / 1000.0}]
+        lappend desc [format "%.1f um x %.1f um %s" $l $w $mname]
+    }
+    puts [format "wire %s: %s, %s, R = %.1f mohm, L = %.3f nH, C = %.1f fF" $name $ends \
+        [join $desc " + "] [expr {$r * 1000}] $ind $c]
+}
+
+# Current density of a bus or strap (w um of metal) and of a via array (n cuts).
+proc bus {name i w layer} {
+    lassign $::metal($layer) mname rs ca cp t lim
+    puts [format "bus %s: %.2f mA (ff_cold) on %.2f um %s: %.2f mA/um, limit %s (%.0f %%)" \
+        $name $i $w $mname [expr {$i / $w}] $lim [expr {100.0 * $i / $w / $lim}]]
+}
+proc vias {name i kind n} {
+    set lim $::cutmax($kind)
+    puts [format "via %s: %.2f mA (ff_cold) on %d %s cuts: %.3f mA a cut, limit %s (%.0f %%)" \
+        $name $i $n $kind [expr {$i / $n}] $lim [expr {100.0 * $i / $n / $lim}]]
+}
+proc stackvias {name i x1 y1 x2 y2 lo hi} {
+    for {set m $lo} {$m < $hi} {incr m} {vias "$name via$m" $i via$m [cuts via$m $x1 $y1 $x2 $y2]}
+}
+
+# Place a block with its own origin at x y; returns its bounding box.
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    select cell ${cell}_0
+    set bb [lmap v [box values] {magic::i2u $v}]
+    select clear
+    return $bb
+}
+
+proc draw_core {} {
+    global I1 I2 IPK IRD IB IVSS
+    foreach c {couple stage1 stage2 bias} {
+        load $c
+        units default
+        draw_$c
+    }
+    load core
+    units default
+    array set cp [array get ::cp]
+    array set s1 [array get ::s1]
+    array set s2 [array get ::s2]
+    array set bs [array get ::bs]
+
+    # Floorplan: couple below; above it, left to right, bias, stage1 and stage2 in one row, all
+    # in the same orientation. Stage1's g1 landing sits over Cc1's spine, stage2's drain bus
+    # clear of Cc2 over Cout; a channel between couple and row carries d1 and the bias lines.
+    set H $cp(H)
+    set gx [expr {$cp(as1) + 4.0}]
+    set X1 [expr {$gx - $s1(xd0) - 2.2}]
+    set Y1 [expr {$H + 5.7}]
+    set X2 [expr {$cp(bx2) + 3.0 - $s2(xd0)}]
+    set Y2 $Y1
+    set Xb [expr {$X1 - 3.2 - 3.0 - $bs(xmax)}]
+    set Yb [expr {$H + 3.7}]
+    set bbc [place couple 0 0]
+    set bb1 [place stage1 $X1 $Y1]
+    set bb2 [place stage2 $X2 $Y2]
+    set bbb [place bias $Xb $Yb]
+    set xl [lindex $bbc 0]
+    set yl [lindex $bbc 1]
+    set xh [lindex $bbc 2]
+    set yt [expr {$Y2 + $s2(vtop) + 3.5}]
+
+    # RF wires
+    wire lad "pin lad - couple.lad" [list [list m3 $xl [expr {$cp(ay1) + 2}] [expr {$cp(ax1) + 0.5}] [expr {$cp(ay1) + 6}]]]
+    set ygf [expr {$Y1 + $s1(ygf)}]
+    wire g1 "couple.g1 - stage1.g1" [list [list m5 [expr {$gx - 2}] [expr {$cp(yg1) + 2}] [expr {$gx + 2}] [expr {$ygf - 0.12}]]]
+    # g1 joined to M1's gate bus (g1m) at the landing: the top puts RgM1 here
+    wire g1m "stage1.g1 - stage1.g1m" [list [list m4 [expr {$X1 + $s1(xg1) - 0.5}] $ygf [expr {$X1 + $s1(xd0) + 0.6}] [expr {$ygf + 2}]]]
+    set xd [expr {$X1 + $s1(xd0)}]
+    via via2 [expr {$xd + 0.15}] [expr {$Y1 + 1.1}] [expr {$xd + 1.85}] [expr {$Y1 + 2.9}]
+    wire d1 "stage1.d1 - couple.d1" [list \
+        [list m3 $xd [expr {$H + 1.8}] [expr {$xd + 2}] [expr {$Y1 + 3.0}]] \
+        [list m3 $xd [expr {$H - 0.2}] [expr {$cp(bx1) + 2}] [expr {$H + 1.8}]] \
+        [list m3 $cp(bx1) $cp(by2) [expr {$cp(bx1) + 2}] [expr {$H - 0.2}]]]
+    set xg0 [expr {$X2 + $s2(xg0)}]
+    set xg1 [expr {$X2 + $s2(xg1)}]
+    set ygm [expr {$Y2 + $s2(hm) / 2.0 + 0.625}]
+    wire g2 "couple.g2 - stage2.g2" [list \
+        [list m5 $cp(g2r) [expr {$cp(yg2) - 2}] $xg1 [expr {$cp(yg2) + 2}]] \
+        [list m5 $xg0 [expr {$cp(yg2) + 2}] $xg1 $ygm]]
+    via via4 $xg0 [expr {$Y2 - 0.625}] $xg1 $ygm
+    set xd [expr {$X2 + $s2(xd0)}]
+    set xd1 [expr {$X2 + $s2(xd1)}]
+    via via2 [expr {$xd + 0.15}] [expr {$Y2 + 1.1}] [expr {$xd1 - 0.15}] [expr {$Y2 + 2.9}]
+    wire d2 "stage2.d2 - couple.d2" [list [list m3 $xd $cp(oy2) $xd1 [expr {$Y2 + 3.0}]]]
+    wire rfout "couple.rfout - pin rfout" [list [list m5 [expr {$cp(os1) + 1}] $yl [expr {$cp(os1) + 7}] $cp(ob)]]
+
+    # bias lines, from the filter caps' stacks down through the bias into the channel, to the
+    # gate feeds' pads between Cc1 and Cout
+    lassign [lsort -real [list [lindex $cp(pad1) 1] [lindex $cp(pad1) 3]]] p1y0 p1y1
+    lassign [lsort -real [list [lindex $cp(pad2) 1] [lindex $cp(pad2) 3]]] p2y0 p2y1
+    set vx1 [expr {[lindex $cp(pad1) 2] + 0.86}]
+    set vx2 [expr {[lindex $cp(pad2) 0] - 1.44}]
+    set bx1 [expr {$Xb + $bs(xs1)}]
+    set bx2 [expr {$Xb + $bs(xs2)}]
+    set yv [expr {$Yb + $bs(yv)}]
+    wire vb1 "bias.vb1 - couple.vb1" [list \
+        [list m2 [expr {$bx1 - 0.25}] [expr {$H + 0.9}] [expr {$bx1 + 0.25}] $yv] \
+        [list m2 [expr {$bx1 - 0.25}] [expr {$H + 0.4}] [expr {$vx1 + 0.5}] [expr {$H + 0.9}]] \
+        [list m2 $vx1 [expr {$p1y0 + 1.2}] [expr {$vx1 + 0.5}] [expr {$H + 0.4}]] \
+        [list m2 [expr {[lindex $cp(pad1) 2] - 0.1}] $p1y0 [expr {$vx1 + 0.5}] [expr {$p1y0 + 1.2}]]] 0
+    wire vb2 "bias.vb2 - couple.vb2" [list \
+        [list m2 [expr {$bx2 - 0.25}] [expr {$H + 1.9}] [expr {$bx2 + 0.25}] $yv] \
+        [list m2 [expr {$bx2 - 0.25}] [expr {$H + 1.4}] [expr {$vx2 + 0.5}] [expr {$H + 1.9}]] \
+        [list m2 $vx2 [expr {$p2y0 + 1.2}] [expr {$vx2 + 0.5}] [expr {$H + 1.4}]] \
+        [list m2 $vx2 $p2y0 [expr {[lindex $cp(pad2) 0] + 0.1}] [expr {$p2y0 + 1.2}]]] 0
+    set xi [expr {$Xb + $bs(xi)}]
+    set yi [expr {$Yb + $bs(ym) + 2.05}]
+    stack [expr {$xi - 0.8}] $yi [expr {$xi + 0.8}] [expr {$yi + 1.6}] 1 5
+    wire iref "pin iref - bias.iref" [list [list m5 $xl [expr {$yi - 0.15}] [expr {$xi - 0.8}] [expr {$yi + 1.75}]]] 0
+
+    # vss: the pin strap lands on M2's source bus (the star); stage1, bias and couple each
+    # reach it on their own strap
+    set xs [expr {$X2 - 3.2}]
+    set ys [expr {$Y2 + $s2(hm) - 6.0}]
+    stack [expr {$xs + 0.1}] $ys [expr {$X2 + 0.1}] [expr {$ys + 6.0}] 2 4
+    stack [expr {$xs - 3.0}] $ys [expr {$X2 + 0.1}] [expr {$ys + 6.0}] 4 5
+    wire vss "M2 source bus (star) - pin vss" [list [list m5 $xs $ys [expr {$X2 + 0.2}] $yt]] 0
+    set ys1 [expr {$Y1 + $s1(hm) - 3.6}]
+    stack [expr {$X1 - 3.1}] [expr {$ys1 - 2.4}] [expr {$X1 + 0.1}] [expr {$ys1 + 3.6}] 2 5
+    wire vss1 "stage1.vss - star" [list [list m5 [expr {$X1 - 3.2}] $ys1 $xs [expr {$ys1 + 3.6}]]] 0
+    set xb [expr {$Xb + $bs(xmax)}]
+    rect m3 [expr {$xb - 3.5}] [expr {$H + 2.6}] $xb [expr {$Yb + 0.8}]
+    stack [expr {$xb - 3.5}] [expr {$H + 2.7}] $xb [expr {$Yb + 0.4}] 3 5
+    set ysb [expr {$ys1 + 5.5}]
+    wire vssb "bias.vss - star" [list \
+        [list m5 [expr {$xb - 3.5}] [expr {$H + 2.6}] $xb $ysb] \
+        [list m5 [expr {$xb - 3.5}] $ysb $xs [expr {$ysb + 2.0}]]] 0
+    via via1 [expr {$xs + 0.2}] [expr {$H - 1.8}] [expr {$X2}] [expr {$H - 0.2}]
+    wire vssc "couple ring - stage2 vss bar" [list [list m2 $xs [expr {$H - 2.0}] [expr {$X2 + 0.2}] [expr {$Y2 - 3.2}]]] 0
+
+    # vdd: the pin strap along the top, stacks down onto RL1's top heads, the bias's Cdec and
+    # stage2's Rd strap
+    set xv4 [expr {$X2 - 9.0}]
+    wire vdd "pin vdd - stage1, bias" [list [list m5 $xl [expr {$yt - 3}] [expr {$xv4 + 3}] $yt]] 0
+    via via4 $xv4 [expr {$yt - 2.9}] [expr {$xv4 + 3}] [expr {$yt - 0.1}]
+    set xv [expr {$X2 + $s2(xv)}]
+    rect m4 [expr {$xv - 1}] [expr {$Y2 + $s2(vtop) - 0.1}] [expr {$xv + 1}] $yt
+    wire vdd2 "vdd - stage2.vdd" [list [list m4 $xv4 [expr {$yt - 3}] [expr {$xv + 1}] $yt]] 0
+    set yh [expr {$Y1 + $s1(yr) + $s1(hl) - 2.47}]
+    for {set i 0} {$i < $s1(legs)} {incr i} {
+        set cx [expr {$X1 + $s1(xr) + 3.43 + 6.86 * $i}]
+        stack [expr {$cx - 1.5}] $yh [expr {$cx + 1.5}] [expr {$yh + 1.645}] 1 4
+        rect m4 [expr {$cx - 1.5}] $yh [expr {$cx + 1.5}] $yt
+        via via4 [expr {$cx - 1.5}] [expr {$yt - 2.9}] [expr {$cx + 1.5}] [expr {$yt - 0.1}]
+    }
+    set xbv [expr {$Xb + $bs(xm0) + 11}]
+    rect m4 $xbv [expr {$Yb + $bs(ydec) - 1}] [expr {$xbv + 2}] $yt
+    via via4 $xbv [expr {$yt - 2.9}] [expr {$xbv + 2}] [expr {$yt - 0.1}]
+
+    # pk: stacks on RL2's top heads (not under Rd's strap) to a strap out to the right edge
+    set yk [expr {$Y2 + $s2(yr) + $s2(hl) - 2.47}]
+    foreach i {1 2 3 5} {
+        set cx [expr {$X2 + $s2(xr) + 3.43 + 6.86 * $i}]
+        stack [expr {$cx - 1.5}] $yk [expr {$cx + 1.5}] [expr {$yk + 1.645}] 1 4
+        stack [expr {$cx - 2.2}] $yk [expr {$cx + 2.2}] [expr {$yk + 4.4}] 4 5
+    }
+    set xk [expr {$X2 + $s2(xr) + 3.43 + 6.86 - 2.2}]
+    wire pk "stage2.pk - pin pk" [list [list m5 $xk $yk $xh [expr {$yk + 4.4}]]] 0
+
+    # fill blockage over the RF blocks (the wires have theirs)
+    foreach bb [list $bbc $bb1 $bb2] {rect fillblock {*}$bb}
+
+    # pins at the cell's edge, in the order of the .subckt line
+    pin lad 1 m3 $xl [expr {$cp(ay1) + 2}] [expr {$xl + 1}] [expr {$cp(ay1) + 6}]
+    pin rfout 2 m5 [expr {$cp(os1) + 1}] $yl [expr {$cp(os1) + 7}] [expr {$yl + 1}]
+    pin pk 3 m5 [expr {$xh - 1}] $yk $xh [expr {$yk + 4.4}]
+    pin iref 4 m5 $xl [expr {$yi - 0.15}] [expr {$xl + 1}] [expr {$yi + 1.75}]
+    pin vdd 5 m5 $xl [expr {$yt - 3}] [expr {$xl + 1}] $yt
+    pin vss 6 m5 $xs [expr {$yt - 1}] [expr {$X2 + 0.2}] $yt
+
+    # current densities at ff_cold
+    bus "d1 (M1 drain bus)" $I1 [expr {$s1(xd1) - $s1(xd0)}] m2
+    vias "d1 onto RL1's heads" $I1 via1 $s1(via_d1)
+    bus "d2 (M2 drain bus)" $I2 [expr {$s2(xd1) - $s2(xd0)}] m2
+    vias "d2 onto RL2's heads" $I2 via1 $s2(via_d2)
+    bus "M1 row drain and source straps" [expr {$I1 / 9}] 0.9 m2
+    bus "M2 row drain and source straps (22 fingers)" [expr {$I2 * 22 / 169}] 0.9 m2
+    bus "stage1 vss bus" $I1 3.4 m2
+    stackvias "stage1 vss bus to its strap" $I1 [expr {$X1 - 3.1}] [expr {$ys1 - 2.4}] [expr {$X1 + 0.1}] [expr {$ys1 + 3.6}] 2 5
+    bus "stage1 vss strap" $I1 3.6 m5
+    bus "stage2 vss bus (star)" $I2 3.4 m2
+    stackvias "star, M2 source bus up" $I2 [expr {$xs + 0.1}] $ys [expr {$X2 + 0.1}] [expr {$ys + 6.0}] 2 4
+    stackvias "star, M2 source bus up" $I2 [expr {$xs - 3.0}] $ys [expr {$X2 + 0.1}] [expr {$ys + 6.0}] 4 5
+    bus "vss pin strap" $IVSS 3.4 m5
+    bus "bias vss strap" $IB 2.0 m5
+    bus "vdd pin strap" [expr {$I1 + $IRD}] 3.0 m5
+    set cx [expr {$X1 + $s1(xr) + 3.43}]
+    stackvias "vdd onto each RL1 head (leg 0)" [expr {$I1 / 4}] [expr {$cx - 1.5}] $yh [expr {$cx + 1.5}] [expr {$yh + 1.645}] 1 5
+    bus "RL2's top bar, leg 0 to its stack" [expr {$IPK / 6}] 2.045 m1
+    set cx [expr {$X2 + $s2(xr) + 3.43 + 6.86}]
+    stackvias "pk, worst stack (legs 0, 1)" [expr {$IPK / 3}] [expr {$cx - 1.5}] $yk [expr {$cx + 1.5}] [expr {$yk + 1.645}] 1 4
+    stackvias "pk, worst stack (legs 0, 1)" [expr {$IPK / 3}] [expr {$cx - 2.2}] $yk [expr {$cx + 2.2}] [expr {$yk + 4.4}] 4 5
+    bus "pk strap" $IPK 4.4 m5
+    bus "iref strap" $IB 1.9 m5
+
+    set w [expr {$xh - $xl}]
+    set h [expr {$yt - $yl}]
+    puts [format "core: %.1f x %.1f um, %.4f mm2" $w $h [expr {$w * $h / 1e6}]]
+}
+
+
 set cell $env(CELL)
-cellname rename (UNNAMED) $cell
-load $cell
-draw_$cell
+if {$cell eq "core"} {
+    draw_core
+} else {
+    cellname rename (UNNAMED) $cell
+    load $cell
+    draw_$cell
+}
 select top cell
 file mkdir build/gds
 gds write build/gds/$cell.gds

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""A PNG of the drawn core blocks, side by side, from the GDS that layout/core.tcl builds."""
+"""A PNG of drawn cells side by side (the assembled core, or its blocks), with a scale bar, from the
+GDS that layout/core.tcl builds."""
 
 import os
 import sys
@@ -10,8 +11,10 @@ import klayout.lay as lay
 
 GAP_UM = 20.0
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-# Layers shown: well, diffusion, poly, metals 1 to 4, MIM top plate (GDS layer/datatype).
-SHOWN = {(64, 20), (65, 20), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (66, 13)}
+# Layers shown: well, diffusion, poly, metals 1 to 5, MIM top plate (GDS layer/datatype).
+SHOWN = {(64, 20), (65, 20), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44), (66, 13)}
+BAR_LAYER = (68, 20)        # the scale bar, drawn on metal 1
+BAR_UM = 50.0
 LABEL_LAYER = (83, 44)
 
 
@@ -32,12 +35,17 @@ def joined(paths, stamp=""):
         cell.copy_tree(tops[0])
         box = cell.dbbox()
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        text = db.DText(tops[0].name, db.DTrans(x + box.width() / 2, -8.0))
+        text = db.DText(tops[0].name, db.DTrans(x + box.width() / 2, -6.0))
         text.size = 6.0
         top.shapes(label).insert(text)
         x += box.width() + GAP_UM
+    bar = out.layer(*BAR_LAYER)
+    top.shapes(bar).insert(db.DBox(0.0, -16.0, BAR_UM, -14.0))
+    text = db.DText(f"{BAR_UM:.0f} um", db.DTrans(BAR_UM + 4.0, -17.0))
+    text.size = 5.0
+    top.shapes(label).insert(text)
     if stamp:
-        text = db.DText(stamp, db.DTrans(0.0, -20.0))
+        text = db.DText(stamp, db.DTrans(0.0, -26.0))
         text.size = 5.0
         top.shapes(label).insert(text)
     return out
@@ -64,7 +72,8 @@ def main(argv):
         view.set_config("default-text-size", "6")
         view.max_hier()
         view.zoom_fit()
-        view.save_image(argv[1], 1200, 420)
+        box = layout.top_cell().dbbox()
+        view.save_image(argv[1], 1000, int(1000 * box.height() / box.width()) + 40)
     return 0
 
 
