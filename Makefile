@@ -9,7 +9,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS    ?= 2
-CELLS   := couple stage1 stage2 bias
+LEAVES  := couple stage1 stage2 bias
+CELLS   := $(LEAVES) core
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparams noise twotone power function kick nfbound model
@@ -33,7 +34,7 @@ bench: layout
 # cells' extractions, the ladder and coils, the top; the kit's .lib line is the user's.
 netlist: layout
 	$(call need,signoff $(PYTHON))
-	signoff extract signoff/blolad.toml $(CELLS)
+	signoff extract signoff/blolad.toml $(LEAVES)
 	$(PYTHON) tools/netlist.py build/blolad_extracted.spice $$(git describe --always --dirty 2> /dev/null || echo unknown)
 	@echo "netlist: build/blolad_extracted.spice"
 
@@ -53,8 +54,12 @@ netlist-check: netlist
 	awk -v a="$$ours" -v b="$$bench" 'BEGIN { d = a - b; if (a == "" || b == "" || d > 0.01 || d < -0.01) exit 1 }' \
 	  || { echo "netlist-check: the two differ, or one is missing" >&2; exit 1; }
 
-# The drawn core: one Magic run a cell (layout/core.tcl), GDS into build/gds/. Magic exits 0 when
-# its script fails, so a run counts only if it wrote a new GDS and logged no Tcl error.
+# The drawn core: one Magic run a cell (layout/core.tcl), GDS into build/gds/: the four leaves, then
+# core, which draws them again in one cell with the wires between them. Magic exits 0 when its
+# script fails, so a run counts only if it wrote a new GDS and logged no Tcl error or refused via.
+# Printed: each stage's gate resistance, and from core the wire table (R, L, C of each drawn wire
+# and strap), each bus's and via array's current density at ff_cold against the kit's limit, and
+# the core's area.
 layout:
 	$(kit)
 	$(call need,magic)
@@ -62,15 +67,16 @@ layout:
 	@for c in $(CELLS); do \
 	  rm -f build/gds/$$c.gds; \
 	  CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/gds/$$c.log 2>&1; \
-	  if [ ! -s build/gds/$$c.gds ] || grep -q "^Error\|while executing" build/gds/$$c.log; then \
+	  if [ ! -s build/gds/$$c.gds ] || grep -q "^Error\|while executing\|must be at least" build/gds/$$c.log; then \
 	    echo "layout: $$c failed, see build/gds/$$c.log" >&2; exit 1; fi; \
-	  grep -h "Rg =\|um$$" build/gds/$$c.log || true; \
+	  if [ $$c = core ]; then grep "^wire \|^bus \|^via \|^core: " build/gds/core.log; \
+	  else grep -h "Rg =\|um$$" build/gds/$$c.log || true; fi; \
 	done
 
-# The layout plot for the README and datasheet, from the built GDS.
+# The layout plot for the README and datasheet, from the built GDS: the assembled core.
 layout-plot: layout
 	$(call need,$(KLAYOUT_PYTHON))
-	LAYOUT_STAMP="make layout-plot (tools/layout_png.py), commit $$(git describe --always --dirty)" $(KLAYOUT_PYTHON) tools/layout_png.py doc/plots/layout.png $(foreach c,$(CELLS),build/gds/$(c).gds)
+	LAYOUT_STAMP="make layout-plot (tools/layout_png.py), commit $$(git describe --always --dirty)" $(KLAYOUT_PYTHON) tools/layout_png.py doc/plots/layout.png build/gds/core.gds
 
 # The measurement code's own tests.
 tests:
