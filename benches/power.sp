@@ -15,14 +15,15 @@ set num_threads=1
 tran 1n 15u 0 10n
 meas tran iavg avg i(Vdd) from=14u to=15u
 meas tran vsup avg v(vdd) from=14u to=15u
-meas tran i1 avg i(l.xd.lvd1) from=14u to=15u
+meas tran ivdd avg i(l.xd.lvdd) from=14u to=15u
 meas tran i2rd avg i(l.xd.lvd2) from=14u to=15u
 meas tran i2pk avg i(l.xd.xlpk.lc) from=14u to=15u
 meas tran vb_v avg v(xd.vb1) from=14u to=15u
 meas tran vd1_v avg v(xd.d1) from=14u to=15u
 meas tran vd2_v avg v(xd.d2) from=14u to=15u
 let p_mw = -iavg*vsup*1000
-let i1_ma = i1*1000
+* stage 1: the vdd strap less stage 2's drop (the bias block draws no supply current)
+let i1_ma = (ivdd-i2rd)*1000
 let i2_ma = (i2rd+i2pk)*1000
 print p_mw i1_ma i2_ma vb_v vd1_v vd2_v
 * every MOSFET at the end of the run, for tools/opbias.py
