@@ -206,3 +206,98 @@ Review of the layout, model and NF-bound plan
      - Rows ``nf_linear`` (at most 0.034 dB off, ss_hot) and ``nf_bound`` (at most 0.29 dB off,
        ss_hot) at every corner, bench ``nfbound`` (``signoff sim`` at each corner, extracted core);
        ``tests/test_nfbound.py`` with the planted bugs ``nfbound_cap2`` and ``nfbound_edges``.
+
+Review of the drawn core
+------------------------
+
+Findings on the signed-off design, read with its layout. D6 to D9 (the model's noise and
+compression, the NF bound, the Miller numbers) are not mended yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The wires between blocks carried capacitance only, with no drawn assembly to fix their
+       lengths; with 1 nH/mm on the top's own lengths, mu_ground at ff_cold fell to 0.991.
+     - high
+     - The cell ``core`` draws the four blocks and their wires; the top takes each wire's and
+       strap's R, L and C as ``make layout`` prints them; Rd across Lpk halved to about 255 ohm
+       for the d2 resonance, and M2's drawn gate resistance in the top (``doc/failures.md`` 22).
+     - Rows ``mu_ground``, ``stability_ground`` and ``mu_margin`` (mu at least 1.02 from
+       100 MHz to 20 GHz with the bonds, every corner) in ``signoff/blolad.toml``; row
+       ``s21_2g5`` on the whole extracted core in ``signoff/core.toml``; ``make ground-sweep``.
+   * - D2
+     - The drain buses exceeded the kit's current density: d2 3.5 mA/um of met2 at ff_cold
+       against 2.8; the d1 bus and the via1 array onto the load heads near 97 %.
+     - high
+     - Drain buses 3 um (d1) and 4 um (d2) of met2, vss buses 3.4 um, via arrays sized for the
+       current at ff_cold; ``make layout`` prints each bus and array against its limit.
+     - ``make layout``'s printed check: the most loaded is stage 2's vss bus at 74 %.
+   * - D3
+     - The core had no boundary: pk a small label mid-bar, vdd and vss labels with no strap, no
+       area, no fill blockage over the RF nodes.
+     - medium
+     - Pins at the core's edge on straps sized for their current (pk 4.4 um of met5 for 7 mA),
+       fill blockage over lad, g1, d1, g2, d2 and rfout, the area in the README
+       (273.7 x 197.2 um).
+     - DRC and LVS of the whole core (``signoff/core.toml``).
+   * - D4
+     - 18 of M1's 207 and 16 of M2's 169 fingers sat at a diffusion edge; the replica sat about
+       150 um from the stages.
+     - medium
+     - A dummy finger at each row end of M1 and M2, gate and outer strip on vss; the bias
+       block beside the stages, in their orientation (about 45 um from M1).
+     - LVS of stage1, stage2 and core; bench ``bias_currents`` on the extracted bias block.
+   * - D5
+     - The drawn gate resistance left out the poly neck (1.0 ohm, not 0.90), and RgM1 sat in
+       series with CF's landing.
+     - low
+     - The printed Rg counts the neck (M1 1.02, M2 1.21 ohm); stage1 has CF's landing as its own
+       port, so RgM1 sits between the bus and the fingers with CF ahead of it
+       (``doc/failures.md`` 24, 25).
+     - Row ``nf``; benches ``nfbound`` and ``model`` read RgM1 behind CF.
+
+A new user's first run
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``make bench`` on a fresh clone failed: it never built the layout.
+     - high
+     - Every make target builds what it needs.
+     - ``.ci/run`` on a clean clone; ``make bench`` run on a fresh clone with an empty HOME.
+   * - U2
+     - With PDK_ROOT unset or wrong, Magic looked under HOME and the user saw only
+       "layout: couple failed".
+     - medium
+     - The Makefile exports PDK_ROOT (default ``/opt/pdk``) and stops with one line when the kit
+       or a tool is missing.
+     - ``make bench`` with ``PDK_ROOT=/nokit`` and with ngspice off PATH, on a fresh clone.
+   * - U3
+     - No file held the product as simulated; a user's deck could take only the schematic
+       blocks, which read about 1.8 dB high in S21 and 5 dB better in S11 at 1.6 GHz.
+     - medium
+     - ``make netlist`` writes the extracted top as one file; the README says how to use it.
+     - ``make netlist-check`` (S21 at 1.6 GHz from that file against the bench sparams);
+       ``tests/test_netlist.py``.
+   * - U4
+     - The README's first screen did not say how to run the IP, how long the main job takes,
+       what it gives at tt, where mu's worst falls, or what signoff's "on the schematic" means.
+     - low
+     - A first screen with the block diagram, the two commands, the main job's time and a table of
+       typical figures; mu's least at 10 MHz beside its least above 100 MHz.
+     - Read on a fresh clone.

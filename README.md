@@ -11,7 +11,7 @@ coils (Q = 10 at 1.6 GHz) stay off the core. No logic: no digital block, no Libe
 ```
                             vdd                         vdd
                              │                           │
-                            RL1 4 x res_high_po         Lpk ∥ Rd  6.8 nH coil off core, Rd ~500 Ω
+                            RL1 4 x res_high_po         Lpk ∥ Rd  6.8 nH coil off core, Rd ~255 Ω
                              │                           │ pk
                  ┌──── CF ───┤ d1 ── CL1 ── vss         RL2 6 x res_high_po, 51 Ω
                  │           │                           │
@@ -158,32 +158,45 @@ Both grounds are pins so that stage 2's output current never returns through the
 |---|---|---|---|
 | input ladder | `blocks/ladder.sp` | L1 11.3 nH ∥ C1 0.81 pF shunt at rfin, L2 4.2 nH series | no: off core with its coils |
 | coupling and gate feed | `blocks/couple.sp` | Cc1 16 × 30×30 µm MIM ≈ 30 pF, Cc2 2 × 29×29 µm ≈ 3.4 pF, Cout 12 × 29×29 µm ≈ 20.4 pF; Rf1, Rf2 29 kΩ (res_high_po) | yes |
-| first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm), 5.4 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF; CL1 17×17 µm ≈ 0.59 pF | yes |
-| second stage | `blocks/stage2.sp` | M2 169 × (2 µm / 0.15 µm), 6.1 mA; RL2 6 legs ≈ 51 Ω; Rd ≈ 500 Ω across Lpk; local decoupling | yes |
+| first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm) and a dummy finger at each row end, 5.2 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF on its own port g1; CL1 17×17 µm ≈ 0.59 pF | yes |
+| second stage | `blocks/stage2.sp` | M2 169 × (2 µm / 0.15 µm) and a dummy finger at each row end, 6.1 mA; RL2 6 legs ≈ 51 Ω; Rd 2 legs ≈ 255 Ω across Lpk; local decoupling | yes |
 | bias | `blocks/bias.sp` | 4-finger diode replica of the M1/M2 unit with dummies, two RC gate filters | yes |
 | coil model | `blocks/coil.sp` | L with series R = 2π·1.6 GHz·L/10 | no |
-| top | `blocks/blolad.sp` | the five blocks and Lpk; the ground star and supply straps as series L and R; inter-block wires; M1's drawn gate resistance RgM1 1.0 Ω, from the gate bus g1 (CF's plate) to M1's gates g1m | — |
+| top | `blocks/blolad.sp` | the five blocks and Lpk; every drawn wire and strap between them as series L and R with its C; the drawn gate resistances RgM1 1.02 Ω (from CF's landing g1 to M1's gates g1m) and RgM2 1.21 Ω | — |
+| core | `blocks/core.sp` | the four drawn blocks joined, the LVS schematic of the drawn cell `core` | yes |
 
 Each device carries the reason for its size beside it. CF and CL1 are smaller than the first
 schematic's (0.29 and 1.25 pF) by what the drawn blocks add at g1 and d1 (design review L1). The
-top keeps, as estimates, what no block's extraction holds: the ground and supply straps from the
-floorplan (about 1 nH/mm), the wires between blocks and M1's gate resistance, which the layout
-script prints from the drawn finger and strap geometry (`make layout`: M1 Rg = 0.90 Ω, M2 1.06 Ω)
-and which a capacitance-only extraction never shows. Only M1's is in the netlist, since its noise
-adds to the input's.
+top takes from the drawn core what no block's extraction holds: each wire's and strap's
+resistance, partial self-inductance and capacitance, and each gate's resistance (fingers, poly
+necks, bands, vias and bus), all as `make layout` prints them. CF lands on M1's gate bus ahead of
+RgM1, so the top keeps CF's port g1 apart from M1's gates g1m; the drawn core joins them at the bus.
 
 ## Layout
 
-`layout/core.tcl` draws couple, stage1, stage2 and bias as separate cells with the kit's
-generators through Magic (`make layout`, GDS into `build/gds/`, never committed): M1 and M2 with
-shared drains, gates contacted at both ends, guard rings and substrate ties; the bias replica in
-the same orientation as the stages' unit, with dummies; MIM bottom plates toward the node that
-tolerates them; resistor legs sized for their current; every port labelled on metal in the top
-cell. Each drawn block has its own analog configuration, `signoff/{couple,stage1,stage2,bias}.toml`
-(DRC, LVS, extraction and one row with a bench that loads the block with its neighbours), and
-`signoff/blolad.toml` simulates their extracted netlists (C) in every bench.
+`layout/core.tcl` draws couple, stage1, stage2 and bias as cells of their own, and the cell `core`
+that places the four and draws the straight straps between them, with the kit's generators
+through Magic (`make layout`, GDS into `build/gds/`, never committed). M1 and M2 have shared
+drains, gates contacted at both ends, a dummy finger at each row end, guard rings and substrate
+ties; the bias replica sits beside the stages in the same orientation as their unit, with
+dummies; MIM bottom plates face the node that tolerates them; resistor legs, buses and via arrays
+are sized for their current at ff_cold. The RF nodes (lad, g1, d1, g2, d2, rfout) carry fill
+blockage. Every pin sits at the core's edge on a strap that carries its current: lad, iref and vdd
+on the left, rfout at the bottom, pk (to the off-core Lpk) on the right, and vss at the top,
+straight down onto M2's source bus, the ground star, which stage1, bias and couple each reach on a
+strap of their own. The core is 273.7 × 197.2 µm, 0.054 mm².
 
-![The four drawn blocks](doc/plots/layout.png)
+`make layout` prints each wire's length, width, layer, resistance, inductance (a straight strip,
+L ≈ 0.2·l·(ln(2l/(w + t)) + 0.5) nH with l in mm) and capacitance, and each bus's and via array's
+current density at ff_cold against the kit's limit; the most loaded is stage 2's vss bus at 74 %
+(2.06 mA/µm of met2 against 2.8). Each drawn block has its own analog configuration,
+`signoff/{couple,stage1,stage2,bias}.toml` (DRC, LVS, extraction and one row with a bench that
+loads the block with its neighbours), and `signoff/core.toml` holds DRC and LVS of the whole core
+and S21 at 2.5 GHz on its whole extraction with the ladder, coils and Lpk around it. Magic
+extracts no inductance, and a listed parent would hide its children's layouts, so
+`signoff/blolad.toml` simulates the four leaves' extractions (C) joined by the top.
+
+![The assembled core](doc/plots/layout.png)
 
 (`make layout-plot`, tools/layout_png.py, from the built GDS.)
 

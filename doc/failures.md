@@ -226,3 +226,22 @@ Schematic runs at tt unless named.
   gate: model_s21 0.106 dB against 0.016 dB once mended.
 - Cause: the model's device sat on g1, so RgM1 was left out of the model's input.
 - Fix: model/bench.py puts the model on g1m, behind the top's RgM1.
+
+## 26. Every via refused in the first core run
+- Seen: `make layout` for the cell core (first draw): the log held the kit's "must be at least"
+  for each via after the couple block, and the vias were missing from the GDS.
+- Cause: draw_couple leaves Magic in `units microns`, so the kit's via procedures read the box
+  of the next block in the wrong unit.
+- Fix: `units default` before each block and `box values` in the script's own procedures; make
+  layout now fails on a refused via.
+
+## 27. The wider buses broke the wide-metal spacing rules
+- Seen: `signoff run signoff/stage1.toml` after the vss bus was widened: met2.3a and met2.3b
+  (metal2 over 3 um wide needs 0.28 um to its neighbours), the drain straps 0.17 um away.
+- Cause: a bus over 3 um wide counts as wide metal.
+- Fix: the drain straps start at the first drain strip, 0.71 um from the bus.
+
+## 28. The star carried 7 mA on one via4 cut
+- Seen: `make layout`'s printed check on the first core: the via4 from M2's source bus to the
+  vss pin strap at 281 % of its limit.
+- Fix: a via4 array of 16 cuts (18 %).
