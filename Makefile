@@ -128,12 +128,13 @@ nf-bound-plot: layout
 SWEEP_LGND := 0,0.025n,0.05n,0.075n,0.1n,0.125n,0.15n,0.175n,0.2n,0.25n,0.3n,0.35n,0.4n,0.5n,0.6n,0.7n,0.8n,0.9n,1n
 ground-sweep: layout
 	rm -rf build/sweep && mkdir -p build/sweep
+	git describe --always --dirty > build/sweep/commit
 	@for c in tt ff_cold; do \
 	  signoff sim signoff/blolad.toml sparams --corner $$c --samples 0 --at lgnd=$(SWEEP_LGND) --at rgnd=0.05 > build/sweep/$$c.log; \
 	  cp build/signoff/blolad.sim.sparams/spec/values.csv build/sweep/$$c.csv; \
 	done
 	{ echo "# Ground bond sweep"; echo; \
-	  echo "Made by \`make ground-sweep\` (tools/simtable.py), commit $$(git describe --always --dirty)."; \
+	  echo "Made by \`make ground-sweep\` (tools/simtable.py), commit $$(cat build/sweep/commit)."; \
 	  echo "The last line of signoff sim: \"$$(tail -n 1 build/sweep/tt.log | sed 's/; runs in.*//')\" (so every other block is its extracted layout)."; \
 	  echo "Each ground pin (vss, vssin) reaches the ports' ground through lgnd and 50 mohm; bench sparams."; echo; \
 	  $(PYTHON) tools/simtable.py --largest mu lgnd 1 $(SWEEP_LGND) build/sweep/tt.csv build/sweep/ff_cold.csv && echo && \
@@ -144,12 +145,13 @@ ground-sweep: layout
 CROSSINGS := ff_hot_lowv_rlow ff_hot_lowv_rhigh ss_cold_rlow ss_hot_highv tt_rlow tt_rhigh ff_cold_lowv_rlow
 crossings: layout
 	rm -rf build/crossings && mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
 	@for c in $(CROSSINGS); do for b in sparams noise power kick; do \
 	  signoff sim signoff/extra/crossings.toml $$b --corner $$c --samples 0 > build/crossings/$$c.$$b.log; \
 	  cp build/signoff/crossings.sim.$$b/spec/values.csv build/crossings/$$c.$$b.csv; \
 	done; done
 	{ echo "# Crossings"; echo; \
-	  echo "Made by \`make crossings\` (tools/simtable.py), commit $$(git describe --always --dirty)."; \
+	  echo "Made by \`make crossings\` (tools/simtable.py), commit $$(cat build/crossings/commit)."; \
 	  echo "The last line of signoff sim: \"$$(tail -n 1 build/crossings/tt_rlow.sparams.log | sed 's/; runs in.*//')\" (so every other block is its extracted layout)."; \
 	  echo "Benches sparams, noise, power and kick, one run each; settings in signoff/extra/crossings.toml; a figure outside its row's limit is marked (misses)."; echo; \
 	  $(PYTHON) tools/simtable.py --corners signoff/extra/crossings.toml s21,s11,nf,mu,mu_ground,power,stability,stability_ground build/crossings/*.csv; } > doc/crossings.md
