@@ -33,7 +33,8 @@ Lvssc gc gcw 1p                        ; couple ring to stage2's vss bar, 4.5 x 
 Rvssc gcw gs2 0.165
 Cvssc gc gs2 0.9f
 
-* Supply: one strap from the vdd pin past bias and stage1 (taken at its far end), a drop to stage2
+* Supply: one strap from the vdd pin past bias and stage1 (taken at its far end), then a drop to
+* stage 2
 Lvdd vdd vddw 187p                     ; 187.5 x 3 um met5
 Rvdd vddw vd1 1.81
 Cvdda vdd vss 9.2f

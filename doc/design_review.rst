@@ -25,14 +25,14 @@ First review of the plan
      - A ladder with its -3 dB points on the band edges gives S11 = -3 dB at 0.8 and 2.5 GHz.
      - high
      - Return-loss point on the edges (Omega = 0.62), then L1 11.3 nH and C1 0.81 pF against the corners.
-     - Row ``s11`` at every corner; ``sparams`` has both edges as points. Extracted: S11 at most -9.99 dB (ss_hot_rlow).
+     - Row ``s11`` at every corner; ``sparams`` has both edges as points. Extracted: S11 at most -10.50 dB (ss_hot_rlow).
    * - R2
      - Stage 1's pole is pinned inside the band by the match, so S21 tilts down across the band
        (about 7 dB at tt, extracted) and the top edge sets the gain.
      - high
      - S21 budgeted from 2.5 GHz; gm1, gm2 raised, Lpk 6.8 nH; CF and CL1 re-centred on the layout
        loads.
-     - Row ``s21`` at every corner, ss_hot_rlow_chigh included; README shows 0.8, 1.6 and 2.5 GHz. Extracted: S21 at least 11.60 dB (ss_hot, at 2.5 GHz); at tt 21.54, 17.97 and 14.51 dB at
+     - Row ``s21`` at every corner, ss_hot_rlow_chigh included; README shows 0.8, 1.6 and 2.5 GHz. Extracted: S21 at least 11.05 dB (ss_hot, at 2.5 GHz); at tt 21.27, 17.45 and 13.83 dB at
        0.8, 1.6 and 2.5 GHz.
    * - R3
      - Eq. 1 used outside its range misses the Miller resistance and C2.
@@ -47,7 +47,7 @@ First review of the plan
      - Coil loss at 0.8 GHz was half counted and never cascaded: NF near 4.9 dB at 85 C.
      - high
      - L1 11.3 nH, Rf 29 kohm, M1 at gm/Id 13; the source resistor held at 290 K.
-     - Row ``nf`` at every corner. Extracted: NF at most 4.17 dB (ss_hot).
+     - Row ``nf`` at every corner. Extracted: NF at most 4.31 dB (ss_hot).
    * - R5
      - The corners did not bound gain, match or noise.
      - high
@@ -72,7 +72,7 @@ First review of the plan
      - mu > 1 does not prove that the terminated amplifier has no unstable pole.
      - high
      - Bench ``kick``: real-edge kicks at port 1, g1 and g2.
-     - Rows ``stability`` and ``stability_ground`` at every corner. Extracted: ringing at most -85.4 dB (ss_hot), -86.5 dB with the ground bonds.
+     - Rows ``stability`` and ``stability_ground`` at every corner. Extracted: ringing at most -85.3 dB (ss_hot), -85.6 dB with the ground bonds.
 
 Second review of the plan
 -------------------------
@@ -98,8 +98,8 @@ Second review of the plan
        simulated.
      - high
      - A sixth corner ``ss_hot_rlow_chigh``.
-     - Every row at that corner. Extracted there: S21 12.01 dB, S11 -11.88 dB, NF 4.05 dB, mu 1.0097
-       (``make results``); ss_hot, not this crossing, turned out the least S21 (11.60 dB).
+     - Every row at that corner. Extracted there: S21 11.29 dB, S11 -12.44 dB, NF 4.20 dB, mu 1.0098
+       (``make results``); ss_hot, not this crossing, turned out the least S21 (11.05 dB).
 
 Errors in the plan found while building
 ---------------------------------------
@@ -177,33 +177,33 @@ Review of the layout, model and NF-bound plan
      - Loads put into the top first (9.82 dB seen), then CF 0.29 -> 0.23 pF and CL1 1.25 -> 0.74 pF;
        once drawn, the extraction carries the loads and CF 0.19 pF, CL1 0.59 pF are re-centred on
        it (``doc/failures.md`` 13 and 21).
-     - Row ``s21`` on the extracted core at every corner. Extracted: S21 at 2.5 GHz at ss_hot 11.60 dB.
+     - Row ``s21`` on the extracted core at every corner. Extracted: S21 at 2.5 GHz at ss_hot 11.05 dB.
    * - L2
      - The input shunt raises NF at 2.5 GHz: ss_hot 4.12 -> 4.8 dB there.
      - high
      - The same re-centring; NF checked at every band point.
-     - Row ``nf`` on the extracted core at every corner. Extracted: NF at most 4.17 dB (ss_hot).
+     - Row ``nf`` on the extracted core at every corner. Extracted: NF at most 4.31 dB (ss_hot).
    * - L3
      - M1's gate resistance (2.3-3.9 ohm) is invisible to a capacitance-only extraction and to
        .noise.
      - medium
      - The top carries M1's drawn gate resistance as a series resistor at g1, from the figure that
        the layout script prints.
-     - Row ``nf`` with ``RgM1`` in ``blocks/blolad.sp``. Drawn with gates contacted at both ends: 0.90 ohm (``make layout`` prints it).
+     - Row ``nf`` with ``RgM1`` in ``blocks/blolad.sp``. Drawn with gates contacted at both ends: 1.02 ohm with the poly necks (``make layout`` prints it; row D5).
    * - L4
      - 20 pH between the IP's vss and the ports' ground gives mu 0.91; 1 nH oscillates.
      - high
      - The ladder's shunt returns to its own pin ``vssin``; the vss pad lands on M2's source and the
        other blocks reach it in a star; Rd across Lpk.
      - Rows ``mu_ground`` and ``stability_ground`` at every corner (0.1 nH and 50 mohm in each
-       bond); ``make ground-sweep`` (``doc/ground_sweep.md``). Extracted: mu_ground at least 1.006, ringing -86.5 dB; the largest bond inductance that keeps
-       mu above 1 is 0.125 nH at tt and ff_cold.
+       bond); ``make ground-sweep`` (``doc/ground_sweep.md``). Extracted: mu_ground at least 1.006, ringing -85.6 dB; the largest bond inductance that keeps
+       mu above 1 is 0.4 nH at tt and 0.25 nH at ff_cold (the next steps, 0.5 and 0.3 nH, miss).
    * - L5
      - The NF-bound check as first written could not pass or fail for the right reasons.
      - medium
      - Like with like: the bound on the extracted input network, the linear model within 0.3 dB,
        the bound within 2 dB at both edges.
-     - Rows ``nf_linear`` (at most 0.034 dB off, ss_hot) and ``nf_bound`` (at most 0.29 dB off,
+     - Rows ``nf_linear`` (at most 0.012 dB off, ss_hot) and ``nf_bound`` (at most 0.26 dB off,
        ss_hot) at every corner, bench ``nfbound`` (``signoff sim`` at each corner, extracted core);
        ``tests/test_nfbound.py`` with the planted bugs ``nfbound_cap2`` and ``nfbound_edges``.
 

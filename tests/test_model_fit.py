@@ -367,8 +367,8 @@ def test_model_deck_stimulus_mismatch_fails(tmp_path, monkeypatch):
 def test_top_model_replaces_the_three_blocks(tmp_path):
     bench.top_model(str(tmp_path / "top.sp"))
     text = (tmp_path / "top.sp").read_text()
-    assert "Namp g1m d1 gs1 g2 d2 pk gs2 amp" in text
-    assert "Vb1 vb1 gb 0" in text and "Vb2 vb2 gb 0" in text
+    assert "Namp g1m d1 gs1 g2m d2 pks gs2 amp" in text
+    assert "Vb1 vb1b gb 0" in text and "Vb2 vb2b gb 0" in text
     for cell in ("stage1", "stage2", "bias"):
         assert not any(ln.split() and ln.split()[-1] == cell for ln in text.splitlines())
     assert "RgM1 g1 g1m" in text and "XLpk vdd pk coil" in text

@@ -27,84 +27,89 @@ make bench   # the main job: the layout, then every bench once at tt on the extr
 make check   # the tests: pytest, the layout, signoff run on each configuration, the pending list
 ```
 
-`make bench` took 497 s on a fresh clone with an empty HOME (commit 8022a06, two simulations at a
-time, `JOBS=2`, on 8 shared cores). It needs ngspice 45, OpenVAF, Magic, `signoff` and the
-sky130A kit under PDK_ROOT (default `/opt/pdk`); a missing one stops it with one line. signoff
-labels a row "on the schematic" whenever any cell is a netlist: here the ladder, never drawn; the
-four drawn blocks are their extractions, as its last line, "Schematic of ladder", says.
+`make bench` took 459 s on a fresh clone with an empty HOME and PDK_ROOT unset (commit 51297ba,
+two simulations at a time, `JOBS=2`, on 8 cores, nothing else running), the layout included. It
+needs ngspice 45, OpenVAF, Magic, `signoff` and the sky130A kit under PDK_ROOT (default
+`/opt/pdk`); a missing one stops it with one line. signoff labels a row "on the schematic"
+whenever any cell is a netlist: here the ladder, never drawn; the four drawn blocks are their
+extractions, as its last line, "Schematic of ladder", says.
 
 Typical figures, tt (1.8 V, 27 C), extracted core, from that `make bench` run:
 
 | Figure | tt |
 |---|---|
-| S21 at 0.8 / 1.6 / 2.5 GHz | 21.5 / 18.0 / 14.5 dB |
-| S11, worst from 0.8 to 2.5 GHz | -11.7 dB |
-| NF at 0.8 / 1.6 / 2.5 GHz | 3.27 / 2.16 / 2.67 dB |
-| IIP3, tones at 1.6 and 1.8 GHz | -11.1 dBm |
-| mu, least from 10 MHz to 20 GHz | 1.008 at 10 MHz; 1.065 above 100 MHz |
-| Supply power, reference included | 20.9 mW |
+| S21 at 0.8 / 1.6 / 2.5 GHz | 21.3 / 17.5 / 13.8 dB |
+| S11, worst from 0.8 to 2.5 GHz | -12.4 dB |
+| NF at 0.8 / 1.6 / 2.5 GHz | 3.41 / 2.29 / 2.85 dB |
+| IIP3, tones at 1.6 and 1.8 GHz (two-tone on the transistors) | -10.8 dBm |
+| mu, least from 10 MHz to 20 GHz | 1.008 at 10 MHz; 1.080 above 100 MHz |
+| Supply power, reference included | 20.6 mW |
 
 ## Results
 
 <!-- results: make results -->
 
-Made by `make results` (tools/simtable.py), commit d0ec6dd.
+Made by `make results` (tools/simtable.py), commit 51297ba.
 Schematic: `signoff sim signoff/blolad.toml BENCH --schematic`, each bench at every corner, every block its schematic.
-Extracted: `signoff run signoff/blolad.toml` (527 s), couple, stage1, stage2 and bias their extracted layouts (C), the ladder and coils schematic; its last line: "SIGNOFF PASS blolad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals".
+Extracted: `signoff run signoff/blolad.toml` (516 s), couple, stage1, stage2 and bias their extracted layouts (C), the ladder and coils schematic; its last line: "SIGNOFF PASS blolad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals".
 The schematic has no block-level layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge.
 Worst figure of each row over the corners (and mismatch samples, where the row takes them), with where it fell.
 
 | Row | Limit | Schematic, worst | Extracted, worst | State |
 |---|---|---|---|---|
-| s21 | >= 10 dB | 13.68 dB (ss_hot) | 11.6 dB (ss_hot) | met |
-| s11 | <= -6 dB | -7.843 dB (ss_hot_rlow) | -9.989 dB (ss_hot_rlow) | met |
-| nf | <= 5 dB | 4.368 dB (ss_hot) | 4.167 dB (ss_hot) | met |
-| iip3 | >= -15 dBm | -13.36 dBm (ff_cold) | -12.37 dBm (ss_cold) | met |
-| iip3_schematic | >= -15 dBm | -11.93 dBm (tt) | -11.08 dBm (tt) | met |
+| s21 | >= 10 dB | 13.25 dB (ss_hot) | 11.05 dB (ss_hot) | met |
+| s11 | <= -6 dB | -8.185 dB (ss_hot_rlow) | -10.5 dB (ss_hot_rlow) | met |
+| nf | <= 5 dB | 4.512 dB (ss_hot) | 4.309 dB (ss_hot) | met |
+| iip3 | >= -15 dBm | -13.15 dBm (ff_cold) | -12.22 dBm (ss_cold) | met |
+| iip3_schematic | >= -15 dBm | -11.76 dBm (tt) | -10.83 dBm (tt) | met |
 | mu | >= 1.001 | 1.006 (ss_hot_rlow) | 1.006 (ss_hot_rlow) | met |
-| power | <= 42 mW | 20.87 mW (tt) | 20.87 mW (tt) | met |
-| model_s21 | <= 1 dB | 0.0781 dB (ss_hot_rlow) | 0.0483 dB (ss_hot_rlow) | met |
-| stability | <= -40 dB | -86.74 dB (ss_hot_rlow) | -85.43 dB (ss_hot) | met |
-| function_tt | >= 10 dB | 16.75 dB (tt) | 14.51 dB (tt) | met |
-| function | >= 10 dB | 13.68 dB (ss_hot) | 11.59 dB (ss_hot) | met |
-| s21_mismatch | >= 10 dB | 16.11 dB (tt sample 9) | 14.13 dB (tt sample 2) | met |
-| nf_stretch | <= 3.5 dB | 3.449 dB (tt) | 3.271 dB (tt) | met, stretch |
-| iip3_stretch | >= -10 dBm | -11.93 dBm (tt) | -11.08 dBm (tt) | missed, stretch |
+| power | <= 42 mW | 20.56 mW (tt) | 20.56 mW (tt) | met |
+| model_s21 | <= 1 dB | 0.0798 dB (ss_hot_rlow) | 0.0407 dB (ss_hot_rlow) | met |
+| stability | <= -40 dB | -85.78 dB (ss_hot_rlow) | -85.34 dB (ss_hot) | met |
+| function_tt | >= 10 dB | 16.2 dB (tt) | 13.83 dB (tt) | met |
+| function | >= 10 dB | 13.25 dB (ss_hot) | 11.05 dB (ss_hot) | met |
+| s21_mismatch | >= 10 dB | 15.77 dB (tt sample 2) | 13.61 dB (tt sample 1) | met |
+| nf_stretch | <= 3.5 dB | 3.593 dB (tt) | 3.41 dB (tt) | met, stretch |
+| iip3_stretch | >= -10 dBm | -11.76 dBm (tt) | -10.83 dBm (tt) | missed, stretch |
 | mu_ground | >= 1.001 | 1.006 (ss_hot_rlow lgnd=0.1n rgnd=0.05) | 1.006 (ss_hot_rlow lgnd=0.1n rgnd=0.05) | met |
-| stability_ground | <= -40 dB | -86.79 dB (ss_hot_rlow lgnd=0.1n rgnd=0.05) | -86.48 dB (ss_hot lgnd=0.1n rgnd=0.05) | met |
-| power_corners | <= 42 mW | 25.15 mW (ff_cold) | 25.15 mW (ff_cold) | met |
-| nf_linear | <= 0.3 dB | 0.01612 dB (ss_hot) | 0.03418 dB (ss_hot) | met |
-| nf_bound | <= 2 dB | 0.9611 dB (ss_hot_rlow) | 0.2873 dB (ss_hot) | met |
+| stability_ground | <= -40 dB | -85.89 dB (ss_hot_rlow lgnd=0.1n rgnd=0.05) | -85.63 dB (ss_hot_rlow lgnd=0.1n rgnd=0.05) | met |
+| power_corners | <= 42 mW | 24.77 mW (ff_cold) | 24.77 mW (ff_cold) | met |
+| nf_linear | <= 0.3 dB | 0.01584 dB (ss_hot_rlow) | 0.012 dB (ss_hot) | met |
+| nf_bound | <= 2 dB | 0.8961 dB (ss_hot_rlow) | 0.2577 dB (ss_hot) | met |
+| mu_margin | >= 1.02 | 1.166 (ss_cold lgnd=0.1n rgnd=0.05) | 1.12 (ss_hot lgnd=0.1n rgnd=0.05) | met |
 
 S21 (dB) at 0.8, 1.6 and 2.5 GHz on the extracted core (same run, bench sparams) at tt, the least corner (ss_hot) and the greatest (ff_cold):
 
 | corner | S21 0.8 GHz (dB) | S21 1.6 GHz (dB) | S21 2.5 GHz (dB) |
 |---|---|---|---|
-| tt | 21.54 | 17.97 | 14.51 |
-| ss_hot | 18.59 | 14.92 | 11.6 |
-| ff_cold | 24.55 | 20.38 | 16.89 |
+| tt | 21.27 | 17.45 | 13.83 |
+| ss_hot | 18.32 | 14.51 | 11.05 |
+| ff_cold | 24.27 | 19.87 | 16.23 |
 <!-- end of results -->
 
 Between the marks above, the table is generated by `make results` (also `doc/results.md`). On a
-real ground, with 0.1 nH and 50 mΩ in each ground bond, the row `mu_ground` holds at every corner;
-the largest bond inductance that keeps mu above 1 lies between 0.125 and 0.15 nH at tt and at
-ff_cold, the corners swept (`make ground-sweep`, `doc/ground_sweep.md`, extracted core). At the
-crossings that the specification's ranges allow beyond the corners, the benches sparams, noise,
-power and kick of the whole amplifier meet every row that they measure (`make crossings`,
-`doc/crossings.md`, extracted core). The blocks' own benches (couple_loss, stage1_zin,
-stage2_gain, bias_currents) were not run at the crossings. Curves at every corner: `doc/plots/sparams.png` and
-`doc/plots/nf.png` (`make plots`, tools/plots.py). The datasheet, `doc/datasheet.md`, gives the
+real ground, with 0.1 nH and 50 mΩ in each ground bond, the rows `mu_ground` and `mu_margin` hold
+at every corner; the largest bond inductance that keeps mu above 1 lies between 0.4 and 0.5 nH at
+tt and between 0.25 and 0.3 nH at ff_cold, the corners swept (`make ground-sweep`,
+`doc/ground_sweep.md`, commit 51297ba, extracted core with the drawn wires in the top).
+
+The other records predate the drawn wires in the top, the halved Rd and the gate split, and were
+not rerun on them: the crossings (`doc/crossings.md`, where the benches sparams, noise, power and
+kick met every row that they measure), compression, mismatch of 100 samples, the IIP3 corners,
+the Touchstone views and the plots (`doc/plots/sparams.png`, `nf.png`, `nf_bound.png`); each
+names its own commit, and their regeneration at one commit stands in `signoff/pending`. The
+datasheet, `doc/datasheet.md`, gives the
 Miller form of the input impedance, the NF bound, tables at every corner, the model and its
 parameters, linearity, mismatch and the views. Design review findings and what covers each:
 `doc/design_review.rst`; design failures met while building: `doc/failures.md`.
 
 The row mu is "mu > 1" in the specification; signoff judges it against 1.001, so that a figure
 that equals 1 within the simulation's accuracy does not pass. Its least falls at 10 MHz, the
-sweep's lowest point, where both ports are nearly lossless (Cout's size is set there:
-`blocks/couple.sp`): so at tt, ss_cold, ss_hot, ss_hot_rlow and ff_cold, whose least above
-100 MHz is 1.054 (ss_hot; bench sparams on the extracted core, commit 8022a06). With `layout` and
-`parasitics = "c"` on the four drawn cells, every bench of `signoff run signoff/blolad.toml` runs
-their extractions.
+sweep's lowest point, at every corner, where both ports are nearly lossless (Cout's size is set
+there: `blocks/couple.sp`). Above 100 MHz the least is 1.072 (ss_hot) with ideal grounds and 1.120
+(ss_hot) with 0.1 nH and 50 mohm in each ground bond, the row mu_margin (same run as the table).
+With `layout` and `parasitics = "c"` on the four drawn cells, every bench of `signoff run
+signoff/blolad.toml` runs their extractions.
 
 IIP3 at every corner comes from the Verilog-A model (`model/blolad.va`), fitted at each corner
 from block simulations of the extracted cells by the bench `model`, which also holds the model's
@@ -129,15 +134,15 @@ Xlna rfin rfout iref vdd 0 0 blolad
 ```
 
 Pins in order: `rfin rfout iref vdd vss vssin`. iref takes 100 µA from the supply and sits at
-0.788 V at tt (`.op` of that file, `tests/cases/netlist_s21.sp`; the bench power's gate bias
-vb_v reads 0.788 V too, `make bench` above). `make netlist-check` runs that deck and holds its S21
-at 1.6 GHz to the bench sparams' at tt: 17.9706 dB against 17.971 dB (commit 8022a06).
+0.791 V at tt (`.op` of that file, `tests/cases/netlist_s21.sp`, run by `make netlist-check`).
+`make netlist-check` runs that deck and holds its S21 at 1.6 GHz to the bench sparams' at tt:
+17.4497 dB against 17.45 dB (commit 51297ba).
 
 Simulate this file, not `blocks/*.sp`. The committed schematic blocks carry no layout loads and
-read high: at 1.6 GHz and tt, S21 19.76 dB and S11 -19.86 dB on the schematics against 17.97 dB
-and -14.89 dB on the extracted core, about 1.8 dB more gain and 5 dB better match (`signoff sim
-signoff/blolad.toml sparams --corner tt --samples 0`, with `--schematic` and without, commit
-8022a06; S11 read from each run's `port1_band.txt` as tools/sparams.py does, S11 = 2 V1/E1 - 1).
+read high: at 1.6 GHz and tt, S21 19.39 dB and S11 -23.65 dB on the schematics against 17.45 dB
+and -16.63 dB on the extracted core, about 1.9 dB more gain and 7 dB better match (`signoff sim
+signoff/blolad.toml sparams --corner tt --samples 0 --schematic` and the results run's sparams at
+tt, commit 51297ba; S11 read from each run's files with tools/sparams.py's `s_parameters`).
 
 ## Ports
 
