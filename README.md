@@ -220,8 +220,8 @@ SIGNOFF OPEN means that every failing item is on the pending list.
 - Tests (the README's test command, which CI runs): `make check` — the measurement code's tests
   (`make tests`, pytest), the layout (`make layout`), then `signoff run` whole on each
   configuration in `signoff/`, then the pending list; it fails on SIGNOFF FAIL or ERROR.
-  `.ci/run` on a clean clone with an empty HOME took 599 s (10 minutes) at commit b96a11d on 8
-  cores; `signoff run signoff/blolad.toml` was 394 s of spec and 111 s of faults of it.
+  `.ci/run` on a clean clone with an empty HOME took 692 s (12 minutes) at commit 85a2183 on 8
+  cores, every configuration ending SIGNOFF PASS.
 - The drawn core: `make layout` (GDS, and the gate resistances it prints), `make layout-plot`.
 - Records outside CI: `make results` (README results, datasheet tables), `make ground-sweep`,
   `make crossings`, `make plots`, `make nf-bound-plot`, `make iip3-corners`, `make compression`,
