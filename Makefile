@@ -15,11 +15,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparams noise twotone power function kick nfbound model
 
+# The commit that a record names. make records pins it for every run it makes (RECORD_COMMIT),
+# after checking that the tree is clean, so one record's file does not make the next read dirty.
+COMMIT = $${RECORD_COMMIT:-$$(git describe --always --dirty 2> /dev/null || echo unknown)}
+
 # One-line stops: a missing tool, or no kit under PDK_ROOT.
 need = @for t in $(1); do command -v $$t > /dev/null 2>&1 || { echo "make $@: $$t is not on PATH" >&2; exit 1; }; done
 kit = @[ -f "$(MAGICRC)" ] || { echo "make $@: no sky130A kit under PDK_ROOT=$(PDK_ROOT) (set PDK_ROOT)" >&2; exit 1; }
 
-.PHONY: all bench netlist netlist-check tests layout layout-plot check lock plots nf-bound-plot ground-sweep crossings iip3-corners iip3-doc results results-runs results-doc datasheet-doc compression views mismatch clean
+.PHONY: records all bench netlist netlist-check tests layout layout-plot check lock plots nf-bound-plot ground-sweep crossings iip3-corners iip3-doc results results-runs results-doc datasheet-doc compression views mismatch clean
 
 all: check
 
@@ -35,7 +39,7 @@ bench: layout
 netlist: layout
 	$(call need,signoff $(PYTHON))
 	signoff extract signoff/blolad.toml $(LEAVES)
-	$(PYTHON) tools/netlist.py build/blolad_extracted.spice $$(git describe --always --dirty 2> /dev/null || echo unknown)
+	$(PYTHON) tools/netlist.py build/blolad_extracted.spice $(COMMIT)
 	@echo "netlist: build/blolad_extracted.spice"
 
 # That file at work, outside CI (about 30 s): tests/cases/netlist_s21.sp reads S21 at 1.6 GHz
@@ -76,7 +80,7 @@ layout:
 # The layout plot for the README and datasheet, from the built GDS: the assembled core.
 layout-plot: layout
 	$(call need,$(KLAYOUT_PYTHON))
-	LAYOUT_STAMP="make layout-plot (tools/layout_png.py), commit $$(git describe --always --dirty)" $(KLAYOUT_PYTHON) tools/layout_png.py doc/plots/layout.png build/gds/core.gds
+	LAYOUT_STAMP="make layout-plot (tools/layout_png.py), commit $(COMMIT)" $(KLAYOUT_PYTHON) tools/layout_png.py doc/plots/layout.png build/gds/core.gds
 
 # The measurement code's own tests.
 tests:
@@ -110,7 +114,7 @@ plots: layout
 	  signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 > /dev/null || exit 1; \
 	  mkdir -p build/plots/$$c && cp -r build/signoff/blolad.sim.$$b/spec/$$b/$$c build/plots/$$c/$$b; \
 	done; done
-	PLOT_RUN="make plots, commit $$(git describe --always --dirty), extracted core" $(PYTHON) tools/plots.py doc/plots build/plots
+	PLOT_RUN="make plots, commit $(COMMIT), extracted core" $(PYTHON) tools/plots.py doc/plots build/plots
 
 # The NF bound at 2.5 GHz against the lower band corner (eqs. 10, 12, 13; tools/nfbound.py) at tt:
 # one recorded run of the bench nfbound (build/nfbound/tt), then the plot from that record alone.
@@ -128,7 +132,7 @@ nf-bound-plot: layout
 SWEEP_LGND := 0,0.025n,0.05n,0.075n,0.1n,0.125n,0.15n,0.175n,0.2n,0.25n,0.3n,0.35n,0.4n,0.5n,0.6n,0.7n,0.8n,0.9n,1n
 ground-sweep: layout
 	rm -rf build/sweep && mkdir -p build/sweep
-	git describe --always --dirty > build/sweep/commit
+	echo $(COMMIT) > build/sweep/commit
 	@for c in tt ff_cold; do \
 	  signoff sim signoff/blolad.toml sparams --corner $$c --samples 0 --at lgnd=$(SWEEP_LGND) --at rgnd=0.05 > build/sweep/$$c.log; \
 	  cp build/signoff/blolad.sim.sparams/spec/values.csv build/sweep/$$c.csv; \
@@ -145,7 +149,7 @@ ground-sweep: layout
 CROSSINGS := ff_hot_lowv_rlow ff_hot_lowv_rhigh ss_cold_rlow ss_hot_highv tt_rlow tt_rhigh ff_cold_lowv_rlow
 crossings: layout
 	rm -rf build/crossings && mkdir -p build/crossings
-	git describe --always --dirty > build/crossings/commit
+	echo $(COMMIT) > build/crossings/commit
 	@for c in $(CROSSINGS); do for b in sparams noise power kick; do \
 	  signoff sim signoff/extra/crossings.toml $$b --corner $$c --samples 0 > build/crossings/$$c.$$b.log; \
 	  cp build/signoff/crossings.sim.$$b/spec/values.csv build/crossings/$$c.$$b.csv; \
@@ -164,7 +168,7 @@ IIP3_TWOTONE := ff_cold ss_hot_rlow
 IIP3_MODEL := tt ff_cold ss_hot_rlow
 iip3-corners: layout
 	rm -rf build/iip3 && mkdir -p build/iip3
-	git describe --always --dirty > build/iip3/commit
+	echo $(COMMIT) > build/iip3/commit
 	@for c in $(IIP3_TWOTONE); do for b in twotone; do $(IIP3_SIM); done; done
 	@for c in $(IIP3_MODEL); do for b in model; do $(IIP3_SIM); done; done
 	$(MAKE) iip3-doc
@@ -184,7 +188,7 @@ results: results-runs results-doc datasheet-doc
 
 results-runs: layout
 	rm -rf build/results && mkdir -p build/results
-	git describe --always --dirty > build/results/commit
+	echo $(COMMIT) > build/results/commit
 	@for b in $(BENCHES); do \
 	  signoff sim signoff/blolad.toml $$b --schematic > build/results/$$b.log; \
 	  tail -n 1 build/results/$$b.log | grep -q "^Not a sign-off" || { echo "results: $$b did not run" >&2; exit 1; }; \
@@ -216,7 +220,7 @@ results-doc:
 # a row misses; the table fails unless every corner gave its figures.
 compression: layout
 	rm -rf build/compression && mkdir -p build/compression
-	git describe --always --dirty > build/compression/commit
+	echo $(COMMIT) > build/compression/commit
 	signoff sim signoff/extra/records.toml compress --samples 0 > build/compression/run.log || true
 	tail -n 1 build/compression/run.log | grep -q "^Not a sign-off" || { echo "compression: signoff sim did not finish" >&2; exit 1; }
 	{ echo "Generated by \`make compression\` (tools/datasheet.py) from \`signoff sim signoff/extra/records.toml compress\`, commit $$(cat build/compression/commit), extracted core; a burst from the operating point, with no time for the gate feeds to settle."; echo; \
@@ -243,7 +247,7 @@ datasheet-doc:
 VIEW_CORNERS := tt ss_hot ff_cold
 views: layout
 	rm -rf build/views && mkdir -p build/views
-	@commit=$$(git describe --always --dirty); \
+	@commit=$(COMMIT); \
 	for c in $(VIEW_CORNERS); do \
 	  signoff sim signoff/blolad.toml sparams --corner $$c --samples 0 -j 2 > build/views/$$c.log; \
 	  last=$$(tail -n 1 build/views/$$c.log | sed 's/; runs in.*//'); \
@@ -267,7 +271,7 @@ views: layout
 MISMATCH_SAMPLES := 100
 mismatch: layout
 	rm -rf build/mismatch && mkdir -p build/mismatch
-	git describe --always --dirty > build/mismatch/commit
+	echo $(COMMIT) > build/mismatch/commit
 	@for b in sparams noise; do \
 	  start=$$(date +%s); \
 	  signoff sim signoff/extra/mismatch.toml $$b --corner tt --samples $(MISMATCH_SAMPLES) -j 2 > build/mismatch/$$b.log; \
@@ -282,6 +286,21 @@ mismatch: layout
 	  $(PYTHON) tools/simtable.py --spread signoff/extra/mismatch.toml $(MISMATCH_SAMPLES) s21_mismatch,s11_mismatch,mu_mismatch,nf_mismatch build/mismatch/sparams.csv build/mismatch/noise.csv; \
 	} > build/mismatch/mismatch.md
 	mv build/mismatch/mismatch.md doc/mismatch.md
+
+# Every record that the documents quote, from one commit of a clean tree, in this order (the
+# results last: they splice compression, mismatch and IIP3 corners into the datasheet). Fails if
+# the tree is dirty before, or if a file other than a record changed after.
+RECORDS := compression mismatch iip3-corners crossings ground-sweep views plots nf-bound-plot layout-plot results
+RECORD_FILES := README.md doc/datasheet.md doc/results.md doc/compression.md doc/mismatch.md \
+  doc/iip3_corners.md doc/crossings.md doc/ground_sweep.md doc/plots/sparams.png doc/plots/nf.png \
+  doc/plots/nf_bound.png doc/plots/layout.png $(addprefix views/blolad_,$(addsuffix .s2p,$(VIEW_CORNERS)))
+records:
+	@[ -z "$$(git status --porcelain)" ] || { echo "make records: the tree is not clean (commit first)" >&2; exit 1; }
+	@commit=$$(git describe --always); echo "records: commit $$commit: $(RECORDS)"; \
+	for t in $(RECORDS); do RECORD_COMMIT=$$commit $(MAKE) --no-print-directory $$t || { echo "make records: $$t failed" >&2; exit 1; }; done; \
+	other=$$(git status --porcelain --untracked-files=all | cut -c4- | grep -vxF $(addprefix -e ,$(RECORD_FILES))); \
+	[ -z "$$other" ] || { echo "make records: files other than records changed: $$other" >&2; exit 1; }; \
+	echo "records: done at $$commit; commit the records"
 
 clean:
 	rm -rf build

@@ -273,12 +273,11 @@ to 1 within the accuracy of the simulation does not pass.
 
 ## Mismatch
 
-Device mismatch at tt, from the kit's statistical models, one fixed seed a sample. The spread of
-S21 comes almost all from the bias replica. By the kit's mismatch coefficient its four fingers
-carry about 5.6 mV of Vth spread, against about 0.8 mV for M1 and M2. One run of the extracted tt
-deck by hand, not recorded, with the reference at 95 and 105 µA gave 0.055 dB of S21 per mV of
-gate bias, which predicts 0.31 dB against the 0.309 dB of the record. In the record the least S21
-and the greatest NF fall on the same sample (40), as a draw of the replica sets both.
+Device mismatch at tt, from the kit's statistical models, one fixed seed a sample, 100 samples
+(`make mismatch`; the README's row s21_mismatch is `signoff run`'s 10 samples). By the kit's
+mismatch coefficient the replica's four fingers carry about 5.6 mV of Vth spread, against about
+0.8 mV for M1 and M2, so a draw of the replica moves both stages' bias at once (an estimate from
+the areas, not a run).
 
 <!-- generated: mismatch -->
 Made by `make mismatch` (tools/simtable.py), commit bb7baf7: extracted core (couple, stage1, stage2 and bias from Magic, capacitance; ladder and coils schematic).
@@ -304,7 +303,8 @@ feeds and top-level wires stay netlist elements around it. It reads like the equ
 - stage 2 is gm2 into RL2, which runs to pk, where the netlist coil Lpk and Rd meet;
 - each stage's drain current is its Taylor series to third order in gate and drain voltage,
   i = Σ ajk·vgs^j·vds^k, so the second-order products of stage 1 reach stage 2 through Cc2 and mix
-  there (design review R6); with the third-order terms alone the model read IIP3 about 10 dB high;
+  there (design review R6); with the second-order terms set to zero the model read IIP3 9.7 dB
+  high at tt (`doc/failures.md` 20, a rerun of the model deck of `make iip3-corners` at 793cffb);
 - M1's channel noise is 4kT·γ·gm1 at the drain, and the top's RgM1 adds the gate resistance.
 
 CF sits inside CBC, fitted from the extracted stage 1, and is never added again. The bench `model`
