@@ -8,14 +8,19 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import fit  # noqa: E402
+import noisefig  # noqa: E402
 import spectrum  # noqa: E402
+from sparams import SPOT_HZ  # noqa: E402
 
 HERE = os.path.join(ROOT, "model")
 TWOTONE_DECK = os.path.join(ROOT, "benches", "twotone.sp")
+NOISE_DECK = os.path.join(ROOT, "benches", "noise.sp")
 TOP = os.path.join(ROOT, "blocks", "blolad.sp")
 # DC grids about the bias (offset start, stop, step; V): gate and drain
 DVG = "-0.06 0.06 0.01"
@@ -31,6 +36,9 @@ REPLACED = {"stage1": ("g1", "g1m", "d1", "vdd", "vss"),
 KEPT = ("ladder", "couple", "coil")
 # The stimulus lines of benches/twotone.sp that model/model.sp must repeat word for word.
 STIMULUS = re.compile(r"^(Vt1|Vt2|Rs|R2|tran|alter|linearize|wrdata|save)\b", re.IGNORECASE)
+# The lines of benches/noise.sp that model/noise.sp must repeat word for word.
+NOISE_STIMULUS = re.compile(r"^(Vs|Rs|\.model|RL|Xd|noise|setplot|wrdata|option)\b",
+                            re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -164,9 +172,9 @@ def top_model(out):
         fh.write("\n".join(kept[:at] + model + kept[at:]) + "\n")
 
 
-def stimulus(path):
+def stimulus(path, pattern=STIMULUS):
     with open(path, encoding="ascii") as fh:
-        return [" ".join(ln.split()) for ln in fh if STIMULUS.match(ln.strip())]
+        return [" ".join(ln.split()) for ln in fh if pattern.match(ln.strip())]
 
 
 def check_stimulus():
@@ -178,6 +186,57 @@ def check_stimulus():
         diff = next((a, b) for a, b in zip(ours + [""] * 99, theirs + [""] * 99) if a != b)
         raise BenchError(f"model/model.sp's stimulus differs from benches/twotone.sp's: "
                          f"{diff[0]!r} against {diff[1]!r}")
+
+
+def check_noise_stimulus():
+    """model/noise.sp's source, load, grid and output are benches/noise.sp's."""
+    ours, theirs = (stimulus(path, NOISE_STIMULUS)
+                    for path in (os.path.join(HERE, "noise.sp"), NOISE_DECK))
+    if ours != theirs:
+        diff = next((a, b) for a, b in zip(ours + [""] * 99, theirs + [""] * 99) if a != b)
+        raise BenchError(f"model/noise.sp's stimulus differs from benches/noise.sp's: "
+                         f"{diff[0]!r} against {diff[1]!r}")
+
+
+def noise_deck(folder, header, netlist):
+    """benches/noise.sp on the transistors, in FOLDER/noise, with the corner's header."""
+    sub = os.path.join(folder, "noise")
+    os.makedirs(sub, exist_ok=True)
+    with open(NOISE_DECK, encoding="ascii") as fh:
+        lines = fh.read().replace("$ROOT", ROOT).splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
+    with open(os.path.join(sub, "noise.sp"), "w", encoding="ascii") as fh:
+        fh.write("\n".join(deck) + "\n")
+    return sub
+
+
+def noise_figures(folder, header, netlist):
+    """The model's NF (model/noise.sp in FOLDER) against the transistors' (benches/noise.sp in
+    FOLDER/noise) at every grid point, both through tools/noisefig.py. The two decks run side by
+    side: steps() calls this after the two-tone has finished."""
+    check_noise_stimulus()
+    fill(os.path.join(HERE, "noise.sp"), os.path.join(folder, "noise.sp"), HEADER=header)
+    sub = noise_deck(folder, header, netlist)
+    started = [(f, start_ngspice(f, "noise.sp")) for f in (folder, sub)]
+    try:
+        for f, proc_log in started:
+            finish_ngspice(f, "noise.sp", proc_log, (noisefig.NOISE_FILE,))
+    finally:
+        for _, (proc, _) in started:
+            if proc.poll() is None:
+                proc.kill()
+                proc.wait()
+    f_m, in_m = noisefig.read_noise(folder)
+    f_t, in_t = noisefig.read_noise(sub)
+    if f_m.shape != f_t.shape or np.any(np.abs(f_m - f_t) > 1e-6 * f_t):
+        raise BenchError("model/noise.sp's grid is not benches/noise.sp's")
+    model, transistor = dict(noisefig.figures(f_m, in_m)), dict(noisefig.figures(f_t, in_t))
+    err = np.abs(noisefig.noise_figure_db(in_m) - noisefig.noise_figure_db(in_t))
+    out = [("nf_err_db", float(np.max(err))), ("nf_err_ghz", float(f_t[np.argmax(err)] / 1e9))]
+    for tag in SPOT_HZ:
+        out += [(f"nf_model_{tag}_db", model[f"nf_{tag}_db"]),
+                (f"nf_noise_{tag}_db", transistor[f"nf_{tag}_db"])]
+    return out
 
 
 def twotone_deck(folder, header, netlist):
@@ -238,7 +297,8 @@ def steps(folder, header, netlist, temp_c, transistor):
     fill(os.path.join(HERE, "stages.sp"), os.path.join(folder, "stages.sp"),
          HEADER=header, NETLIST=netlist, DVG=DVG, DVD=DVD)
     ngspice(folder, "stages.sp", ("y_g.txt", "y_d.txt", "y_p.txt", "dc1.txt", "dc2.txt",
-                                  "noise_on.txt", "noise_off.txt"))
+                                  "noise_on.txt", "noise_off.txt", "noise2_on.txt",
+                                  "noise2_off.txt", "noise_pk.txt"))
     params, residuals = fit.fit(folder, temp_c)
     with open(os.path.join(folder, "params.inc"), "w", encoding="ascii") as fh:
         fh.write(fit.model_card("amp", params))
@@ -266,6 +326,7 @@ def steps(folder, header, netlist, temp_c, transistor):
         two = iip3(sub)
         out += [("iip3_twotone_dbm", two["iip3_dbm"]),
                 ("iip3_model_minus_twotone_db", model["iip3_dbm"] - two["iip3_dbm"])]
+    out += noise_figures(folder, header, netlist)
     out += list(params.items()) + list(residuals.items())
     return out
 

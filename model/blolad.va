@@ -10,7 +10,10 @@
 // a1..a3 of the gate are a10, a20, a30. The second-order products at f2 - f1 and 2f that stage 1
 // makes at d1 reach g2 through Cc2 and mix there (design review R6): the network carries them.
 // CF is inside cbc, fitted from the extracted stage1 cell: never added again.
-// Noise: M1's channel alone (eq. 11's gamma/gm1; Rg is the top's RgM1); the rest is noiseless.
+// Noise: every source of the two stages, as drain currents with the gate held (eq. 11 in MOSFET
+// form): each channel white, 4kT gamma gm, plus the kit's flicker term kf/f^ef, which still
+// holds a tenth of the channel noise at 1.6 GHz; RL1, RL2 and Rd thermal. The gate feeds, RgM1,
+// RgM2, the coils and the wires make their own noise as netlist elements.
 // Stage 1 has one gate node, behind RgM1: the cell's bus (CF's plate) and M1's gates joined.
 `include "disciplines.vams"
 `include "constants.vams"
@@ -27,7 +30,10 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
     parameter real cgs1 = 0.0;         // Cpi1, F
     parameter real cbc = 0.0;          // CBC = Cgd1 + CF + drawn g1-d1 coupling
     parameter real cl1 = 0.0;          // CL1: everything at d1 to ground
-    parameter real gamma1 = 0.0;       // channel noise factor of M1
+    parameter real gamma1 = 0.0;       // M1's white channel noise factor
+    parameter real kf1 = 0.0;          // M1's flicker noise at 1 Hz, A^2/Hz
+    parameter real ef1 = 1.0;          // its frequency exponent
+    parameter real rl1 = 1.0 from (0:inf);  // RL1 alone, for its noise (go1 holds it with ro1)
     // stage 2: M2, RL2 to pk, Rd across Lpk (pk to s2: vdd is AC ground)
     parameter real gm2 = 0.0;
     parameter real go2 = 0.0;          // 1/ro2
@@ -39,6 +45,9 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
     parameter real cpk = 0.0;          // at pk to ground
     parameter real rl2 = 1.0 from (0:inf);
     parameter real rd = 1.0 from (0:inf);
+    parameter real gamma2 = 0.0;       // M2's white channel noise factor
+    parameter real kf2 = 0.0;          // M2's flicker noise at 1 Hz, A^2/Hz
+    parameter real ef2 = 1.0;
 
     analog function real taylor3;      // sum a_jk x^j y^k, 1 <= j + k <= 3
         input x, y, a10, a01, a20, a11, a02, a30, a21, a12, a03;
@@ -61,8 +70,10 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
         // eq. 9: the Miller branch CBC from g1 to d1, Cpi1 in parallel at the gate
         I(g1, d1) <+ cbc*ddt(V(g1, d1));
         I(g1, s1) <+ cgs1*ddt(vg1);
-        // eq. 11 in MOSFET form: input noise 4kT gamma/gm1, as drain current 4kT gamma gm1
-        I(d1, s1) <+ white_noise(4*`P_K*$temperature*gamma1*gm1, "channel");
+        // noise at d1: M1's channel (eq. 11: input noise 4kT gamma/gm1), RL1
+        I(d1, s1) <+ white_noise(4*`P_K*$temperature*gamma1*gm1, "m1");
+        I(d1, s1) <+ flicker_noise(kf1, ef1, "m1_flicker");
+        I(d1, s1) <+ white_noise(4*`P_K*$temperature/rl1, "rl1");
 
         // stage 2: gm2 into the shunt-peaked load, RL2 to pk, Lpk (netlist) || Rd to AC ground
         I(d2, s2) <+ taylor3(vg2, vd2, gm2, go2, a20_2, a11_2, a02_2, a30_2, a21_2, a12_2, a03_2);
@@ -71,5 +82,10 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
         I(g2, s2) <+ cgs2*ddt(vg2);
         I(d2, pk) <+ V(d2, pk)/rl2;
         I(pk, s2) <+ V(pk, s2)/rd + cpk*ddt(V(pk, s2));
+        // noise at d2 and pk: M2's channel, RL2, Rd
+        I(d2, s2) <+ white_noise(4*`P_K*$temperature*gamma2*gm2, "m2");
+        I(d2, s2) <+ flicker_noise(kf2, ef2, "m2_flicker");
+        I(d2, pk) <+ white_noise(4*`P_K*$temperature/rl2, "rl2");
+        I(pk, s2) <+ white_noise(4*`P_K*$temperature/rd, "rd");
     end
 endmodule

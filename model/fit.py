@@ -14,7 +14,9 @@ import wrdata  # noqa: E402
 DEGREE = 6             # total degree of the DC polynomial; its terms to third order are kept
 MAX_FIT_RMS = 1e-5     # polynomial residual, rms, against the span of the current
 AGREE = 0.01           # DC gm, go against Re(Y) over the band, relative
-NOISE_HZ = 1.6e9
+NOISE_BAND_HZ = (0.8e9, 2.5e9)  # the drain-noise runs' span
+MAX_NOISE_MISFIT = 0.01        # white plus flicker against the channel noise, relative, worst point
+EF_GRID = np.arange(0.3, 2.5005, 0.001)  # flicker exponents tried
 K_B = 1.380649e-23
 MODULE = "blolad_amp"
 BIAS_KEYS = ("vg1", "vd1", "vdd1", "vg2", "vd2", "vpk", "vdd2")
@@ -151,17 +153,69 @@ def positive(params, names):
             raise FitError(f"{n} = {params[n]:.4g} is not positive")
 
 
-def noise_density(path):
+def noise_spectrum(path):
+    """(f, S) of a drain-noise run over the band: S in A^2/Hz (the current copied into 1 ohm)."""
     d = read_columns(path)
-    f = column(d, "frequency", path)
-    v = column(d, "onoise_spectrum", path)
-    if f.size != 1 or abs(f[0] - NOISE_HZ) > 1e-6 * NOISE_HZ:
-        raise FitError(f"{path}: expected one point at {NOISE_HZ:g} Hz")
-    return float(v[0]) ** 2
+    f = np.asarray(column(d, "frequency", path), dtype=float)
+    v = np.asarray(column(d, "onoise_spectrum", path), dtype=float)
+    lo, hi = NOISE_BAND_HZ
+    if f.size < 4 or abs(f[0] - lo) > 1e-6 * lo or abs(f[-1] - hi) > 1e-6 * hi:
+        raise FitError(f"{path}: expected four or more points from {lo:g} to {hi:g} Hz")
+    if np.any(v <= 0):
+        raise FitError(f"{path}: a noise density is not positive")
+    return f, v ** 2
 
 
-def fit_stage1(folder, bias, temp_c):
-    """Stage 1's parameters: Taylor terms, Cpi1, CBC, CL1, gamma1."""
+def noise_pair(folder, on, off):
+    """(f, S_on, S_off) of two drain-noise runs on the same frequencies."""
+    f, s_on = noise_spectrum(os.path.join(folder, on))
+    f_off, s_off = noise_spectrum(os.path.join(folder, off))
+    if f_off.shape != f.shape or np.any(np.abs(f_off - f) > 1e-6 * f):
+        raise FitError(f"{off}: frequencies differ from {on}'s")
+    return f, s_on, s_off
+
+
+def white_flicker_fit(f, s):
+    """(white, kf, ef, misfit) of s = white + kf/f^ef over f by least squares, ef from a grid
+    (EF_GRID); misfit is the worst |fit/s - 1|. No flicker (kf <= 0 at every ef): white alone."""
+    f, s = np.asarray(f, dtype=float), np.asarray(s, dtype=float)
+    best = None
+    for ef in EF_GRID:
+        a = np.column_stack([np.ones_like(f), f ** -ef]) / s[:, None]
+        coef = np.linalg.lstsq(a, np.ones_like(s), rcond=None)[0]
+        if coef[1] <= 0:
+            continue
+        misfit = float(np.max(np.abs(a @ coef - 1)))
+        if best is None or misfit < best[3]:
+            best = (float(coef[0]), float(coef[1]), float(ef), misfit)
+    white = float(np.mean(s))
+    flat = (white, 0.0, 1.0, float(np.max(np.abs(white / s - 1))))
+    out = flat if best is None or flat[3] <= best[3] else best
+    if out[3] > MAX_NOISE_MISFIT:
+        raise FitError(f"the channel noise is not white plus flicker: misses by {out[3]:.2%} "
+                       f"(at most {MAX_NOISE_MISFIT:.0%})")
+    return out
+
+
+def thermal_r(name, s, temp_c):
+    """The resistance whose 4kT/R is the mean of s, which must be flat over the band."""
+    mean = float(np.mean(s))
+    if not (mean > 0 and np.max(np.abs(s / mean - 1)) <= AGREE):
+        raise FitError(f"{name}'s noise is not flat over the band (within {AGREE:.0%})")
+    return 4 * K_B * (temp_c + 273.15) / mean
+
+
+def channel_noise(folder, on, off, gm, temp_c, n):
+    """M<n>'s channel noise from the drain-noise runs at the bias (on) and off: gamma<n> of its
+    white part, kf<n> and ef<n> of its flicker part; and (f, S_off) for the loads."""
+    f, s_on, s_off = noise_pair(folder, on, off)
+    white, kf, ef, misfit = white_flicker_fit(f, s_on - s_off)
+    p = {f"gamma{n}": white / (4 * K_B * (temp_c + 273.15) * gm), f"kf{n}": kf, f"ef{n}": ef}
+    return p, s_off, misfit
+
+
+def fit_stage1(folder, bias):
+    """Stage 1's parameters: Taylor terms, Cpi1, CBC, CL1."""
     path = os.path.join(folder, "dc1.txt")
     d = read_columns(path)
     a, rms = taylor_fit(column(d, "v(g1)", path) - bias["vg1"],
@@ -178,10 +232,7 @@ def fit_stage1(folder, bias, temp_c):
     p.update({f"a{j}{k}_1": a[(j, k)] for j, k in TERMS[2:]})
     # Cdg - Cgd (about 90 fF in M1) left out: 0.004 dB of S21 at 1.6 GHz, tt
     p.update(cgs1=c11 + c12, cbc=-c12, cl1=c22 + c12)
-    s_on = noise_density(os.path.join(folder, "noise_on.txt"))
-    s_off = noise_density(os.path.join(folder, "noise_off.txt"))
-    p["gamma1"] = (s_on - s_off) / (4 * K_B * (temp_c + 273.15) * p["gm1"])
-    positive(p, ("gm1", "go1", "cgs1", "cbc", "cl1", "gamma1"))
+    positive(p, ("gm1", "go1", "cgs1", "cbc", "cl1"))
     return p, rms
 
 
@@ -212,16 +263,40 @@ def fit_stage2(folder, bias):
     return p, rms
 
 
+def fit_noise(folder, p1, p2, temp_c):
+    """The noise parameters: M1's and M2's channel noise (gamma, kf, ef), RL1 from d1's noise
+    with M1 off; RL2's and Rd's noise, which the model makes from the fitted rl2 and rd, checked
+    against d2's noise with M2 off and pk's. Returns (parameters, worst misfits)."""
+    p, misfit = {}, {}
+    for n, gm in ((1, p1["gm1"]), (2, p2["gm2"])):
+        tag = "" if n == 1 else "2"
+        noise, s_off, misfit[f"noise_misfit_{n}"] = channel_noise(
+            folder, f"noise{tag}_on.txt", f"noise{tag}_off.txt", gm, temp_c, n)
+        p.update(noise)
+        if n == 1:
+            p["rl1"] = thermal_r("RL1", s_off, temp_c)
+        else:
+            check_agree("RL2's noise", thermal_r("RL2", s_off, temp_c), p2["rl2"])
+    _, s_pk = noise_spectrum(os.path.join(folder, "noise_pk.txt"))
+    check_agree("RL2 || Rd's noise", thermal_r("pk", s_pk, temp_c),
+                p2["rl2"] * p2["rd"] / (p2["rl2"] + p2["rd"]))
+    positive(p, ("gamma1", "gamma2", "rl1"))
+    if not 1 / p["rl1"] < p1["go1"]:
+        raise FitError(f"RL1's noise gives {p['rl1']:.4g} ohm, below 1/go1 = {1 / p1['go1']:.4g}")
+    return p, misfit
+
+
 def fit(folder, temp_c):
     """Every parameter of blolad_amp, in the module's order, and the two fits' residuals."""
     bias = read_bias(os.path.join(folder, "bias.inc"))
-    p1, rms1 = fit_stage1(folder, bias, temp_c)
+    p1, rms1 = fit_stage1(folder, bias)
     p2, rms2 = fit_stage2(folder, bias)
-    params = {**p1, **p2}
+    pn, misfit = fit_noise(folder, p1, p2, temp_c)
+    params = {**p1, **p2, **pn}
     for k, v in params.items():
         if not math.isfinite(v):
             raise FitError(f"{k} is not finite")
-    return params, {"fit_rms_1": rms1, "fit_rms_2": rms2}
+    return params, {"fit_rms_1": rms1, "fit_rms_2": rms2, **misfit}
 
 
 def model_card(name, params):

@@ -4,8 +4,9 @@
 *    and imaginary parts give the model's conductances and capacitances;
 *  - DC over a grid of gate and drain voltage about the bias: each stage's drain current for the
 *    Taylor fit (stage 2 with pk held, so M2's current is the sum at d2 and pk: RL2's cancels);
-*  - .noise of stage 1's drain current with the gate held (copied by Fn into a noiseless 1 ohm),
-*    at the bias and with M1 off (RL1 alone): the difference is M1's channel noise.
+*  - .noise over the band of each drain current with the gate held (copied by Fn, Fn2 into
+*    noiseless 1 ohm), at the bias and with M1, M2 off: the difference is each channel's noise,
+*    the rest RL1's at d1 and RL2's at d2; pk's current (Fp) holds RL2's and Rd's.
 * Offsets sweep in series with the bias sources (Vg1s ...), so each grid holds the bias point.
 * Stage 1's gate bus and M1's gates joined: the model's stage 1 has one gate node.
 .include @HEADER@
@@ -28,6 +29,10 @@ Vd2 d2 d2o dc {vd2} ac 0
 Vd2s d2o 0 dc 0
 Vpk pk 0 dc {vpk} ac 0
 Vdd2 vs2 0 dc {vdd2}
+Fn2 0 nout2 Vd2 1
+Rn2 nout2 0 1 noisy=0
+Fp 0 npk Vpk 1
+Rp npk 0 1 noisy=0
 .control
 set num_threads=1
 set wr_singlescale
@@ -54,11 +59,25 @@ dc Vg1s @DVG@ Vd1s @DVD@
 wrdata dc1.txt v(g1) v(d1) i(Vd1)
 dc Vg2s @DVG@ Vd2s @DVD@
 wrdata dc2.txt v(g2) v(d2) i(Vd2) i(Vpk)
+* noise: each run leaves its integral as the current plot, the spectrum is the one before
 alter Vg1 ac=1
-noise v(nout) Vg1 lin 1 1.6g 1.6g
+alter Vg2 ac=1
+noise v(nout) Vg1 lin 18 0.8g 2.5g
+setplot previous
 wrdata noise_on.txt onoise_spectrum
+noise v(nout2) Vg2 lin 18 0.8g 2.5g
+setplot previous
+wrdata noise2_on.txt onoise_spectrum
 alter Vg1 dc=0
-noise v(nout) Vg1 lin 1 1.6g 1.6g
+alter Vg2 dc=0
+noise v(nout) Vg1 lin 18 0.8g 2.5g
+setplot previous
 wrdata noise_off.txt onoise_spectrum
+noise v(nout2) Vg2 lin 18 0.8g 2.5g
+setplot previous
+wrdata noise2_off.txt onoise_spectrum
+noise v(npk) Vg2 lin 18 0.8g 2.5g
+setplot previous
+wrdata noise_pk.txt onoise_spectrum
 .endc
 .end

@@ -1,8 +1,9 @@
 """Tests of model/fit.py (the parameters of model/blolad.va from block simulations) and of the
-model itself: a known polynomial and known Y-parameters recovered from files written as ngspice
-writes them; garbled, short, non-finite and inconsistent inputs failing; the compiled model in
-ngspice giving back its Taylor current, its capacitances and its channel noise; and bench.py's
-checks of the model deck against benches/twotone.sp and of the top it rewrites."""
+model itself: a known polynomial, known Y-parameters and known drain noise (white plus flicker)
+recovered from files written as ngspice writes them; garbled, short, non-finite and inconsistent
+inputs failing; the compiled model in ngspice giving back its Taylor current, its capacitances and
+each noise source; and bench.py's checks of the model decks against benches/twotone.sp and
+benches/noise.sp and of the top it rewrites."""
 
 import math
 import shutil
@@ -37,7 +38,8 @@ HIGHER = {(4, 0): 0.31, (3, 1): -0.12, (2, 2): 0.05, (5, 0): -0.4, (0, 4): 1e-4}
 CAPS = dict(cgs1=468.5e-15, cbc=328.1e-15, cl1=890.6e-15, cgs2=383.0e-15, cgd2=107.3e-15,
             cd2=207.5e-15, cpk=28.6e-15)
 RL2, RD, RL1 = 50.83, 508.9, 178.2
-GAMMA1 = 1.55
+GAMMA1, GAMMA2 = 1.31, 1.19   # white channel noise
+KF1, KF2, EF1, EF2 = 1.33e-14, 2.26e-14, 0.84, 0.91   # flicker kf/f^ef, A^2/Hz
 CDG_EXTRA = 92e-15          # Cdg1 - Cgd1, which the model leaves out
 ECHO_REL = 2e-5             # ngspice echoes six digits
 
@@ -106,12 +108,25 @@ def write_case(folder, taylor1=TAYLOR1, taylor2=TAYLOR2, gm1_ac=None):
     write_columns(folder / "dc2.txt", {"v-sweep": sweep, "v(g2)": BIAS["vg2"] + x,
                                        "v(d2)": BIAS["vd2"] + yy, "i(Vd2)": -(i2 + irl2),
                                        "i(Vpk)": irl2 - 3e-4})
+    write_noise(folder, taylor1[(1, 0)], taylor2[(1, 0)])
+
+
+def flicker(f, kf, ef):
+    return kf / f ** ef
+
+
+def write_noise(folder, gm1, gm2, rl2_noise=RL2):
+    """The drain-noise runs of model/stages.sp over the band: on (channel + load) and off."""
+    folder = Path(folder)
+    f = np.linspace(0.8e9, 2.5e9, 18)
     kt4 = 4 * K_B * (TEMP_C + 273.15)
-    s_off = kt4 / RL1
-    s_on = s_off + kt4 * GAMMA1 * taylor1[(1, 0)]
-    for name, s in (("noise_on.txt", s_on), ("noise_off.txt", s_off)):
-        write_columns(folder / name, {"frequency": np.array([1.6e9]),
-                                      "onoise_spectrum": np.array([math.sqrt(s)])})
+    ch1 = kt4 * GAMMA1 * gm1 + flicker(f, KF1, EF1)
+    ch2 = kt4 * GAMMA2 * gm2 + flicker(f, KF2, EF2)
+    for name, s in (("noise_on.txt", kt4 / RL1 + ch1), ("noise_off.txt", kt4 / RL1 + 0 * f),
+                    ("noise2_on.txt", kt4 / rl2_noise + ch2),
+                    ("noise2_off.txt", kt4 / rl2_noise + 0 * f),
+                    ("noise_pk.txt", kt4 * (1 / RL2 + 1 / RD) + 0 * f)):
+        write_columns(folder / name, {"frequency": f, "onoise_spectrum": np.sqrt(s)})
 
 
 # ---- the Taylor fit ----
@@ -219,8 +234,10 @@ def test_fit_recovers_every_parameter(tmp_path):
         assert p[name] == pytest.approx(value, rel=1e-9), name
     assert p["rl2"] == pytest.approx(RL2, rel=1e-9)
     assert p["rd"] == pytest.approx(RD, rel=1e-9)
-    assert p["gamma1"] == pytest.approx(GAMMA1, rel=1e-9)
-    assert max(rms.values()) < 1e-8
+    for name, value in (("gamma1", GAMMA1), ("gamma2", GAMMA2), ("kf1", KF1), ("kf2", KF2),
+                        ("ef1", EF1), ("ef2", EF2), ("rl1", RL1)):
+        assert p[name] == pytest.approx(value, rel=2e-3), name
+    assert max(rms.values()) < 1e-4
     # the .model card holds every parameter once, in the module's order
     card = fit.model_card("amp", p).splitlines()
     assert card[0] == ".model amp blolad_amp"
@@ -246,6 +263,39 @@ def test_fit_missing_noise_file_fails(tmp_path):
     write_case(tmp_path)
     (tmp_path / "noise_off.txt").unlink()
     with pytest.raises(FitError, match="noise_off.txt: no such file"):
+        fit.fit(str(tmp_path), TEMP_C)
+
+
+def test_white_flicker_fit_known_and_white_alone():
+    f = np.linspace(0.8e9, 2.5e9, 18)
+    white, kf, ef, misfit = fit.white_flicker_fit(f, 3e-21 + flicker(f, 2e-14, 0.84))
+    assert (white, kf, ef) == (pytest.approx(3e-21, rel=1e-3), pytest.approx(2e-14, rel=1e-2),
+                               pytest.approx(0.84, abs=1e-3))
+    assert misfit < 1e-4
+    white, kf, _, _ = fit.white_flicker_fit(f, np.full(f.size, 3e-21))
+    assert white == pytest.approx(3e-21, rel=1e-12) and kf == 0
+
+
+def test_white_flicker_fit_other_shape_fails():
+    """A channel noise that rises with f (not white plus flicker) is not forced into the form."""
+    f = np.linspace(0.8e9, 2.5e9, 18)
+    with pytest.raises(FitError, match="not white plus flicker"):
+        fit.white_flicker_fit(f, 3e-21 * (1 + (f / 2e9) ** 2))
+
+
+def test_fit_rl2_noise_unlike_its_conductance_fails(tmp_path):
+    """d2's noise with M2 off is RL2's: the cell's and the fitted rl2's must agree."""
+    write_case(tmp_path)
+    write_noise(tmp_path, TAYLOR1[(1, 0)], TAYLOR2[(1, 0)], rl2_noise=RL2 * 1.05)
+    with pytest.raises(FitError, match="RL2's noise"):
+        fit.fit(str(tmp_path), TEMP_C)
+
+
+def test_fit_noise_off_the_band_fails(tmp_path):
+    write_case(tmp_path)
+    write_columns(tmp_path / "noise_pk.txt", {"frequency": np.array([1.6e9]),
+                                              "onoise_spectrum": np.array([1e-11])})
+    with pytest.raises(FitError, match="four or more points"):
         fit.fit(str(tmp_path), TEMP_C)
 
 
@@ -298,10 +348,11 @@ def run_model(tmp_path, params, lines):
 def model_params():
     p = {"gm1": TAYLOR1[(1, 0)], "go1": TAYLOR1[(0, 1)]}
     p.update({f"a{j}{k}_1": a for (j, k), a in TAYLOR1.items() if j + k > 1})
-    p.update(cgs1=CAPS["cgs1"], cbc=CAPS["cbc"], cl1=CAPS["cl1"], gamma1=GAMMA1,
+    p.update(cgs1=CAPS["cgs1"], cbc=CAPS["cbc"], cl1=CAPS["cl1"],
              gm2=TAYLOR2[(1, 0)], go2=TAYLOR2[(0, 1)])
     p.update({f"a{j}{k}_2": a for (j, k), a in TAYLOR2.items() if j + k > 1})
     p.update({k: CAPS[k] for k in ("cgs2", "cgd2", "cd2", "cpk")}, rl2=RL2, rd=RD)
+    p.update(gamma1=GAMMA1, kf1=KF1, ef1=EF1, rl1=RL1, gamma2=GAMMA2, kf2=KF2, ef2=EF2)
     return p
 
 
@@ -338,15 +389,24 @@ def test_model_y_parameters_and_load(tmp_path):
     assert fig["fig_ypdr"] == pytest.approx(-1 / RL2, rel=ECHO_REL)
 
 
-def test_model_channel_noise(tmp_path):
-    """The drain noise current at d1 is 4kT gamma1 gm1 (input noise gamma1/gm1)."""
+@pytest.mark.parametrize("f", [0.8e9, 2.5e9])
+def test_model_noise_sources(tmp_path, f):
+    """The short-circuit noise currents at d1 (M1 white and flicker, RL1), d2 (M2, RL2) and pk
+    (RL2, Rd), each copied into a noiseless 1 ohm, at both band edges."""
     fig = run_model(tmp_path, model_params(), (
-        ["Vg1 g1 0 dc 0 ac 1", "Vd1 d1 0 dc 0", "Fn 0 nout Vd1 1", "Rn nout 0 1 noisy=0",
-         "Vg2 g2 0 dc 0", "Vd2 d2 0 dc 0", "Vpk pk 0 dc 0", ".temp 27"],
-        ["option sparse", "noise v(nout) Vg1 lin 1 1.6g 1.6g", "let s = onoise_spectrum^2",
-         'echo "fig_s = $&s"']))
-    expect = 4 * K_B * 300.15 * GAMMA1 * TAYLOR1[(1, 0)]
-    assert fig["fig_s"] == pytest.approx(expect, rel=1e-3)
+        ["Vg1 g1 0 dc 0 ac 1", "Vd1 d1 0 dc 0", "Vg2 g2 0 dc 0", "Vd2 d2 0 dc 0", "Vpk pk 0 dc 0",
+         "F1 0 n1 Vd1 1", "R1 n1 0 1 noisy=0", "F2 0 n2 Vd2 1", "R2 n2 0 1 noisy=0",
+         "F3 0 n3 Vpk 1", "R3 n3 0 1 noisy=0", ".temp 27"],
+        ["option sparse",
+         *[ln for n in (1, 2, 3) for ln in (
+             f"noise v(n{n}) Vg1 lin 1 {f} {f}",
+             f"let s{n} = onoise_spectrum^2", f'echo "fig_s{n} = $&s{n}"')]]))
+    kt4 = 4 * K_B * 300.15
+    assert fig["fig_s1"] == pytest.approx(
+        kt4 * (GAMMA1 * TAYLOR1[(1, 0)] + 1 / RL1) + flicker(f, KF1, EF1), rel=1e-3)
+    assert fig["fig_s2"] == pytest.approx(
+        kt4 * (GAMMA2 * TAYLOR2[(1, 0)] + 1 / RL2) + flicker(f, KF2, EF2), rel=1e-3)
+    assert fig["fig_s3"] == pytest.approx(kt4 * (1 / RL2 + 1 / RD), rel=1e-3)
 
 
 # ---- bench.py's own checks ----
@@ -362,6 +422,26 @@ def test_model_deck_stimulus_mismatch_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "HERE", str(tmp_path))
     with pytest.raises(bench.BenchError, match="differs from benches/twotone.sp"):
         bench.check_stimulus()
+
+
+def test_model_noise_deck_is_the_noise_bench():
+    bench.check_noise_stimulus()
+
+
+def test_model_noise_deck_mismatch_fails(tmp_path, monkeypatch):
+    text = (ROOT / "model" / "noise.sp").read_text().replace("lin 171 800meg", "lin 86 800meg")
+    (tmp_path / "noise.sp").write_text(text)
+    monkeypatch.setattr(bench, "HERE", str(tmp_path))
+    with pytest.raises(bench.BenchError, match="differs from benches/noise.sp"):
+        bench.check_noise_stimulus()
+
+
+def test_model_noise_failed_run_fails(tmp_path):
+    """A noise deck that cannot run (here no header) fails the bench, with no figure."""
+    assert NGSPICE, "ngspice is not on PATH"
+    missing = str(tmp_path / "none.spice")
+    with pytest.raises(bench.BenchError, match="ngspice noise.sp failed"):
+        bench.noise_figures(str(tmp_path), missing, missing)
 
 
 def test_top_model_replaces_the_three_blocks(tmp_path):
