@@ -11,8 +11,8 @@
 // makes at d1 reach g2 through Cc2 and mix there (design review R6): the network carries them.
 // CF is inside cbc, fitted from the extracted stage1 cell: never added again.
 // Noise: every source of the two stages, as drain currents with the gate held (eq. 11 in MOSFET
-// form): each channel white, 4kT gamma gm, plus the kit's flicker term kf/f^ef, which still
-// holds a tenth of the channel noise at 1.6 GHz; RL1, RL2 and Rd thermal. The gate feeds, RgM1,
+// form): each channel white, 4kT gamma gm, plus the kit's flicker term kf/f^ef, still 15 %
+// of M1's channel noise at 1.6 GHz (tt); RL1, RL2 and Rd thermal. The gate feeds, RgM1,
 // RgM2, the coils and the wires make their own noise as netlist elements.
 // Stage 1 has one gate node, behind RgM1: the cell's bus (CF's plate) and M1's gates joined.
 `include "disciplines.vams"
