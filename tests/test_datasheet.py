@@ -71,3 +71,16 @@ def test_band_points_known_and_missing(tmp_path):
     with pytest.raises(datasheet.SheetError):
         datasheet.table(str(tmp_path), ["tt", "ss_hot"], columns)
     assert datasheet.main(["datasheet.py", "s21points", str(tmp_path / "none"), "tt"]) == 1
+
+
+def test_stage1_and_nfbound_tables_hold_the_miller_and_bound_figures():
+    """The stage-1 table carries gd, RL1 || ro1, 1 + A, eq. 1's error and eq. 9 in place; the NF
+    table the lower bound beside the eq. 10 estimate; all from the bench nfbound."""
+    stage1 = {c[2] for c in datasheet.TABLES["stage1"]}
+    assert {"gd_ms", "rd1_ohm", "one_plus_a", "eq1_err_0g1_pct", "fl_eq12_ghz"} <= stage1
+    assert {f"{q}_{tag}" for q in ("r_eq9", "c2_eq9") for tag in ("0g8", "1g6", "2g5")} <= {
+        name.rsplit("_", 1)[0] for name in stage1}
+    nf = {c[2] for c in datasheet.TABLES["nfbound"]}
+    assert {"nf_lower_0g8_db", "nf_lower_1g6_db", "nf_lower_2g5_db", "nf_lower_minus_noise_db",
+            "nf_bound_0g8_db", "nf_bound_2g5_db"} <= nf
+    assert {c[1] for c in datasheet.TABLES["stage1"] + datasheet.TABLES["nfbound"]} == {"nfbound"}

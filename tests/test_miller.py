@@ -19,7 +19,8 @@ eq. (1)  ZM = RL1/(1 + gm1 RL1) (1 + CL1/CBC) + 1/(jw (Cpi1 + CBC (1 + gm1 RL1))
 eq. (2)  ZM = RL1/(1 + jw RL1 CL1 + gm1 RL1)
               + 1/(jw (Cpi1 + CBC (1 + gm1 RL1/(1 + jw RL1 CL1))))
 eq. (8)  YIN,2 = 1/Rpi2 + jw (Cpi2 + Cmu2) - w^2 gm2 L3 Cmu2
-         ZL1 = RL1 || 1/(jw CL1) || ZIN,2
+         ZL1 = RL1 || ro1 || 1/(jw CL1) || ZIN,2   (ro1: M1's output resistance; the gain is
+         A = gm1 (RL1 || ro1), and eqs. 1, 2, 12-14 take RL1 || ro1 for RL1)
 eq. (9)  ZT,IN = (ZL1 + 1/(jw CBC)) / (1 + gm1 ZL1)
 
 Derived here (nodal analysis of gm1, CBC gate-drain, ZL1 at the drain): eq. (9) is exactly the
@@ -71,7 +72,9 @@ Rp = (R_L1^2 + w^2 L1^2)/R_L1 (nf_linear). Eq. (10) is this with three terms lef
   - the cross term 2 Re{conj(1/ZS) jw C (1 + Z2/ZS)} = -2 w C Im(Zth)/|ZS|^2 (f_cross_eq10);
   - Cpi1 from the capacitance (eq. (10) has CBC alone);
   - the factor |gm1/(gm1 - jw CBC)|^2;
-and with RL1's noise left out and Rg, lumped into Rn, given the channel's capacitive term.
+and with RL1's noise left out. Eq. (11) lumps Rg into Rn and so gives it the channel's
+capacitive term; nf_bound instead takes Rn = gamma/gm1 and Rg as a series source term
+r RS/|ZS|^2 (Rg stays in Z2).
 So eq. (10) holds where the gate sees a nearly real Zth, Cpi1 << CBC and w CBC << gm1. With
 L2 in the series branch Zth is inductive and the cross term is negative: eq. (10) then lies above
 the true figure, an upper bound. For a MOSFET the channel noise's input current flows through the
@@ -90,12 +93,12 @@ scale suffix (f p n u m k meg g t). Keys (SI units):
     required  gm1 rl1 cl1 cpi1 cbc
     optional  gamma (1.0)  rg (2 ohm)  l1 (7.8n)  c1 (1.6p)  l2 (4.1n)  cc1 (30p)  rs (50)
               nf_max_db (5, the specification's row, for eq. (13))  fu (2.5g)
-              cmu1 (Cgd1 alone, for eq. (14))
+              cmu1 (Cgd1 alone, for eq. (14))  ro1 (inf: M1's output resistance, in ZL1)
               rpi2 (inf) with cpi2 cmu2 gm2 l3 (all four or none: stage 2's eq.-(8) admittance
               in ZL1; without them Zin2 is open and CL1 must hold stage 2's input capacitance)
 Prints "name = number" lines: R (ohm) and C2 (pF) of eq. (1) and eq. (9) (with Cpi1 in parallel)
 and S11 (dB) through the ladder at 0.8, 1.6 and 2.5 GHz; at each band edge the noise-factor terms
-of the L1 and L2 losses and of eq. (10), the bound nf_bound (dB) and nf_linear (dB, the exact
+of the L1 and L2 losses, of Rg and of eq. (10), the estimate nf_bound (dB) and nf_linear (dB, the exact
 linear model: channel, RL1, Rg and coil noise, stage 2 and the gate feed left out); then CBC from
 eq. (12) in its MOSFET form at 0.8 GHz, the least lower corner of eq. (13) with the coil losses
 at fu taken off nf_max_db (inf when no CBC meets it) and, given cmu1, eq. (14). A missing,
@@ -255,6 +258,34 @@ def test_eq1_misses_r_at_the_top_edge(tmp_path):
     assert np.max(np.abs(c_eq9 / c_spice - 1)) < 1e-3
     # C2 falls with frequency too (eq. 2's remark); eq. 1 holds it fixed
     assert c_spice[4] < 0.6 * c_eq1[4]
+
+
+RO1 = dict(gm1=62e-3, rl1=178.0, ro1=270.0, cl1=0.81e-12, cpi1=0.44e-12, cbc=0.33e-12)
+
+
+def test_eq9_with_ro1_against_ngspice(tmp_path):
+    """ZL1 = RL1 || ro1 || 1/(jw CL1): eq. 9 with ro1 meets the network; without it, it misses.
+    With ro1 the gain A = gm1 (RL1 || ro1) is 6.6 against 11 for RL1 alone, and eq. 1 reads R
+    more than 50 % high at 0.1 GHz (the design's figure at tt is 52 %)."""
+    p = RO1
+    f, z_spice = ngspice_zin(tmp_path, "miller_ro1.sp", "miller_stage1_ro", p)
+    zl = miller.zl1(f, p["rl1"], p["cl1"], ro1=p["ro1"])
+    z9 = miller.zin_stage1(f, p["gm1"], zl, p["cbc"], p["cpi1"])
+    assert rel_err(z9, z_spice) < 1e-3
+    no_ro = miller.zin_stage1(f, p["gm1"], miller.zl1(f, p["rl1"], p["cl1"]), p["cbc"], p["cpi1"])
+    assert rel_err(no_ro, z_spice) > 0.1
+    rd = miller.r_drain(p["rl1"], p["ro1"])
+    assert rd == pytest.approx(178 * 270 / 448, rel=1e-12)
+    assert 1 + p["gm1"] * rd == pytest.approx(7.65, abs=0.01)
+    # eq. 1 and eq. 2 take RL1 || ro1 for RL1
+    z1 = miller.zin_eq1(f, p["gm1"], p["rl1"], p["cl1"], p["cpi1"], p["cbc"], p["ro1"])
+    assert z1 == pytest.approx(miller.zin_eq1(f, p["gm1"], rd, p["cl1"], p["cpi1"], p["cbc"]))
+    err = miller.eq1_error(0.1e9, p["gm1"], p["rl1"], p["cl1"], p["cpi1"], p["cbc"], p["ro1"])
+    assert err == pytest.approx(0.5205, abs=1e-3)
+    assert miller.eq1_error(0.1e9, p["gm1"], p["rl1"], p["cl1"], p["cpi1"], p["cbc"]) < 0.35
+    # eq. 12's corner with the same A
+    assert miller.fl_eq12(p["gm1"], rd, p["cpi1"], p["cbc"]) == pytest.approx(
+        1 / (TWO_PI * 50 * (p["cpi1"] + p["cbc"] * (1 + p["gm1"] * rd))), rel=1e-12)
 
 
 def test_ladder_input_against_ngspice(tmp_path):
@@ -468,7 +499,7 @@ NAMES = ([f"{q}_{tag}_{u}" for tag in ("0g8", "1g6", "2g5")
           for q, u in (("r_eq1", "ohm"), ("c2_eq1", "pf"), ("r_eq9", "ohm"), ("c2_eq9", "pf"),
                        ("s11_eq9", "db"))]
          + [f"{q}_{tag}{u}" for tag in ("0g8", "2g5")
-            for q, u in (("f_l1", ""), ("f_l2", ""), ("f_eq10", ""), ("nf_bound", "_db"),
+            for q, u in (("f_l1", ""), ("f_l2", ""), ("f_rg", ""), ("f_eq10", ""), ("nf_bound", "_db"),
                          ("nf_linear", "_db"))]
          + ["cbc_eq12_0g8_pf", "fl_min_eq13_ghz"])
 
@@ -516,6 +547,17 @@ def test_cli_file_and_options(tmp_path, capsys):
     assert list(more) == NAMES + ["fl_max_eq14_ghz"]
     assert more["fl_max_eq14_ghz"] == pytest.approx(
         miller.fl_max_eq14(0.45e-12, 0.1e-12, 60e-3, 250.0) / 1e9, rel=1e-8)
+    # ro1 takes RL1's place in the Miller figures and eqs. 12 to 14, never in RL1's noise
+    with_ro = figures_of(EXAMPLE + ["--ro1", "300"], capsys)
+    as_rl = figures_of(["--gm1", "60m", "--rl1", str(250 * 300 / 550), "--cl1", "1.3p",
+                        "--cpi1", "0.45p", "--cbc", "0.35p"], capsys)
+    for name in with_ro:
+        if name.startswith(("r_eq", "c2_eq", "s11_eq", "cbc_eq12", "fl_")):
+            assert with_ro[name] == pytest.approx(as_rl[name], rel=1e-9), name
+    base = figures_of(EXAMPLE, capsys)
+    assert with_ro["nf_linear_2g5_db"] == pytest.approx(base["nf_linear_2g5_db"], rel=1e-12)
+    assert with_ro["nf_linear_2g5_db"] != pytest.approx(as_rl["nf_linear_2g5_db"], rel=1e-6)
+    assert figures_of(EXAMPLE + ["--ro1", "inf"], capsys) == base
     base = figures_of(EXAMPLE, capsys)
     assert abs(more["r_eq9_1g6_ohm"] - base["r_eq9_1g6_ohm"]) > 1.0
     # SPICE scale suffixes: m is milli, meg is mega

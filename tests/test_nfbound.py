@@ -1,8 +1,10 @@
-"""Tests of tools/nfbound.py, the command bench `nfbound`: the eq. 10 bound and the linear-model NF
-of "Design Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback LNA", section 5.1,
-against .noise of the whole amplifier. The bench runs on a known linear network
-(tests/cases/nfbound_*.sp) whose bound is worked by hand here; planted bugs (tests/faults/
-nfbound_*.patch, applied to a copy of tools/) must fail that check; garbled input must fail."""
+"""Tests of tools/nfbound.py, the command bench `nfbound`: the exact NF lower bound, the eq. 10
+estimate and the linear-model NF of "Design Trade-offs and Limitations of a LC-Ladder and
+Capacitive Feedback LNA", section 5.1, against .noise of the whole amplifier, and stage 1's Miller
+figures with ro1. The bench runs on a known linear network (tests/cases/nfbound_*.sp) whose
+estimate and lower bound are worked by hand here; planted bugs (tests/faults/nfbound_*.patch,
+applied to a copy of tools/) must fail that check, and a referral without its cross term must put
+the lower bound above .noise; garbled input must fail."""
 
 import os
 import shutil
@@ -81,17 +83,41 @@ def input_network(f, n):
 
 
 def bound_by_hand(f, n, temp_c=TEMP_C, cap_factor=1.0):
-    """Eq. 10 with eq. 11 in MOSFET form on the known network (cap_factor scales its C term)."""
+    """Eq. 10 with eq. 11 in MOSFET form on the known network (cap_factor scales its C term):
+    Rg in Z2 and, at T, a series source term; Rn = gamma/gm1 alone takes the capacitive term."""
     w = 2 * np.pi * f
     tr = (temp_c + 273.15) / T0
     ts, zth = input_network(f, n)
     zs = RS * ts                                          # eq. 10's ZS and Z2 of this network
-    z2 = zth - zs
+    z2 = zth + n["rg"] - zs                               # up to M1's gate
     c = n["cgs"] + n["cgd"] + n["cf"]                     # Cpi1 + CBC
-    rn = n["rg"] * tr + n["gamma"] * tr / n["gm1"]        # Rg + gamma/gm1, channel at T
+    rn = n["gamma"] * tr / n["gm1"]                       # gamma/gm1, channel at T
     f_net = tr * (zth.real / (RS * abs(ts) ** 2) - 1)
+    f_rg = tr * n["rg"] * RS / abs(zs) ** 2               # series source term
     cap_term = cap_factor * abs(1 + z2 / zs) ** 2 * (w * c) ** 2
-    return 10 * np.log10(1 + f_net + rn * RS * (1 / abs(zs) ** 2 + cap_term))
+    return 10 * np.log10(1 + f_net + f_rg + rn * RS * (1 / abs(zs) ** 2 + cap_term))
+
+
+def stage1_y_by_hand(f, n):
+    """Y11 and Y21 at the bus of the known stage 1 (d1 shorted): M1 (gm, Cgs, Cgd) behind Rg,
+    CF from the bus to d1."""
+    w = 2 * np.pi * f
+    yg, yf = 1j * w * (n["cgs"] + n["cgd"]), n["gm1"] - 1j * w * n["cgd"]
+    d = 1 + n["rg"] * yg
+    return yg / d + 1j * w * n["cf"], yf / d - 1j * w * n["cf"]
+
+
+def lower_by_hand(f, n, temp_c=TEMP_C, cross=True):
+    """The lower bound on the known network: the passive input network and M1's drain noise
+    4kT gamma gm1, referred exactly (d1 shorted, i_sc = vs Ts Y21/(1 + Zth Y11)); Rg, RL1 and
+    stage 2 noiseless. cross=False drops the cross term 2 Re(Zth Y11) of |1 + Zth Y11|^2."""
+    t = temp_c + 273.15
+    ts, zth = input_network(f, n)
+    y11, y21 = stage1_y_by_hand(f, n)
+    f_net = t / T0 * (zth.real / (RS * abs(ts) ** 2) - 1)
+    shape = abs(1 + zth * y11) ** 2 if cross else 1 + abs(zth * y11) ** 2
+    f_m1 = 4 * K * t * n["gamma"] * n["gm1"] * shape / (abs(y21 * ts) ** 2 * 4 * K * T0 * RS)
+    return 10 * np.log10(1 + f_net + f_m1)
 
 
 def bound_misses(figs):
@@ -115,13 +141,66 @@ def test_the_known_network_is_sensitive():
 def test_bound_on_the_known_network(known_run):
     _, figs = known_run
     assert bound_misses(figs) == []
-    assert figs["nf_bound_0g8_db"] == pytest.approx(3.7895, abs=1e-3)   # the hand value
-    assert figs["nf_bound_2g5_db"] == pytest.approx(3.0997, abs=1e-3)
+    assert figs["nf_bound_0g8_db"] == pytest.approx(3.7876, abs=1e-3)   # the hand value
+    assert figs["nf_bound_2g5_db"] == pytest.approx(3.0725, abs=1e-3)
     for tag in nfbound.EDGES:
         assert figs[f"nf_bound_minus_noise_{tag}_db"] == pytest.approx(
             figs[f"nf_bound_{tag}_db"] - figs[f"nf_noise_{tag}_db"], abs=1e-6)
     assert figs["nf_bound_err_db"] == pytest.approx(
         max(abs(figs[f"nf_bound_minus_noise_{tag}_db"]) for tag in nfbound.EDGES), abs=1e-9)
+
+
+def test_lower_bound_on_the_known_network(known_run):
+    """The bench's lower bound is the hand-worked one at 0.8, 1.6 and 2.5 GHz, and lies below
+    .noise over the band (RL1, Rg and stage 2 add their noise there)."""
+    _, figs = known_run
+    for tag, f0 in nfbound.SPOTS.items():
+        assert figs[f"nf_lower_{tag}_db"] == pytest.approx(lower_by_hand(f0, NET), abs=TOL_DB)
+    assert figs["nf_lower_0g8_db"] == pytest.approx(3.2254, abs=1e-3)
+    assert figs["nf_lower_2g5_db"] == pytest.approx(3.2254 - 1.4678, abs=1e-3)
+    assert figs["nf_lower_minus_noise_db"] == pytest.approx(-0.3742, abs=1e-3)
+    for tag in nfbound.EDGES:
+        assert figs[f"nf_lower_{tag}_db"] < figs[f"nf_noise_{tag}_db"]
+    # the estimate and the lower bound are not the same figure
+    assert figs["nf_bound_0g8_db"] - figs["nf_lower_0g8_db"] > 0.5
+
+
+def test_lower_bound_without_its_cross_term_rises_above_noise(known_run, monkeypatch):
+    """With L2 the bus sees an inductive Zth, and the cross term of |1 + Zth Y11|^2 is negative:
+    a referral that drops it lifts the lower bound above .noise (by 0.047 dB on this network),
+    so the row nf_lower_bound (at most 0 dB) fails on such a slip."""
+    directory, _ = known_run
+    for f0 in (1.6e9, 2.5e9):
+        assert lower_by_hand(f0, NET, cross=False) - lower_by_hand(f0, NET) > 0.3
+
+    def no_cross(f, sn, zth, ts, y11, y21):
+        return sn * (1 + np.abs(zth * y11) ** 2) / (np.abs(y21 * ts) ** 2 * 4 * K * T0 * RS)
+    monkeypatch.setattr(nfbound, "to_source", no_cross)
+    out, _ = nfbound.analyse(nfbound.read_run(str(directory)))
+    assert out["nf_lower_minus_noise_db"] > 0.03
+    monkeypatch.undo()
+    out, _ = nfbound.analyse(nfbound.read_run(str(directory)))
+    assert out["nf_lower_minus_noise_db"] < 0
+
+
+def test_miller_figures_on_the_known_network(known_run):
+    """gd, RL1 || ro1, 1 + A, eq. 1's error at 0.1 GHz and eq. 9's R and C2 in place: the
+    stand-in's M1 has no output conductance, so ro1 is open and RL1 || ro1 = RL1."""
+    _, figs = known_run
+    n = NET
+    assert figs["gds1_ms"] == pytest.approx(0.0, abs=1e-4)
+    assert figs["rd1_ohm"] == pytest.approx(n["rl1"], rel=1e-4)
+    assert figs["one_plus_a"] == pytest.approx(1 + n["gm1"] * n["rl1"], rel=1e-4)
+    cbc = n["cgd"] + n["cf"]
+    err = miller.eq1_error(0.1e9, n["gm1"], n["rl1"], n["cl1"], n["cgs"], cbc)
+    assert figs["eq1_err_0g1_pct"] == pytest.approx(err * 100, rel=1e-3)
+    assert figs["eq1_err_0g1_pct"] == pytest.approx(20.43, abs=0.01)
+    # in place: ZL1 = RL1 || CL1 || (Cc2 into stage 2's gate, with its Miller Cgd)
+    for tag in nfbound.SPOTS:
+        assert figs[f"r_eq9_{tag}_ohm"] == pytest.approx(figs[f"r_in_{tag}_ohm"], rel=0.03)
+        assert figs[f"c2_eq9_{tag}_pf"] == pytest.approx(figs[f"c2_in_{tag}_pf"], rel=0.01)
+    assert figs["gm1_lag_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert figs["c2_eq12_pf"] == pytest.approx(6.0, rel=1e-4)
 
 
 def test_linear_model_on_the_known_network(known_run):

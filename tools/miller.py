@@ -37,17 +37,25 @@ def series_rc(f, z):
 
 # ---- eqs. (1), (2), (8), (9): the Miller input of stage 1 ----
 
-def zin_eq1(f, gm1, rl1, cl1, cpi1, cbc):
-    """Eq. (1): RL1/(1 + gm1 RL1) (1 + CL1/CBC) + 1/(jw (Cpi1 + CBC (1 + gm1 RL1)))."""
+def r_drain(rl1, ro1=np.inf):
+    """RL1 || ro1: the resistance at d1 that sets stage 1's gain A = gm1 (RL1 || ro1)."""
+    return 1.0 / (1.0 / rl1 + 1.0 / ro1)
+
+
+def zin_eq1(f, gm1, rl1, cl1, cpi1, cbc, ro1=np.inf):
+    """Eq. (1): RL1/(1 + gm1 RL1) (1 + CL1/CBC) + 1/(jw (Cpi1 + CBC (1 + gm1 RL1))),
+    RL1 taken as RL1 || ro1."""
+    rl1 = r_drain(rl1, ro1)
     a = gm1 * rl1
     r = rl1 / (1.0 + a) * (1.0 + cl1 / cbc)
     return r + z_cap(f, cpi1 + cbc * (1.0 + a)) + 0j * omega(f)
 
 
-def zin_eq2(f, gm1, rl1, cl1, cpi1, cbc):
+def zin_eq2(f, gm1, rl1, cl1, cpi1, cbc, ro1=np.inf):
     """Eq. (2): RL1/(1 + jw RL1 CL1 + gm1 RL1)
-    + 1/(jw (Cpi1 + CBC (1 + gm1 RL1/(1 + jw RL1 CL1))))."""
+    + 1/(jw (Cpi1 + CBC (1 + gm1 RL1/(1 + jw RL1 CL1)))), RL1 taken as RL1 || ro1."""
     w = omega(f)
+    rl1 = r_drain(rl1, ro1)
     a = gm1 * rl1
     jwt = 1j * w * rl1 * cl1
     return rl1 / (1.0 + jwt + a) + 1.0 / (1j * w * (cpi1 + cbc * (1.0 + a / (1.0 + jwt))))
@@ -59,9 +67,11 @@ def yin2(f, rpi2, cpi2, cmu2, gm2, l3):
     return 1.0 / rpi2 + 1j * w * (cpi2 + cmu2) - w ** 2 * gm2 * l3 * cmu2
 
 
-def zl1(f, rl1, cl1, zin2=np.inf):
-    """ZL1 = RL1 || 1/(jw CL1) || ZIN,2 (section 4); zin2 = inf leaves stage 2 out."""
-    return 1.0 / (1.0 / rl1 + 1j * omega(f) * cl1 + 1.0 / np.asarray(zin2, dtype=complex))
+def zl1(f, rl1, cl1, zin2=np.inf, ro1=np.inf):
+    """ZL1 = RL1 || ro1 || 1/(jw CL1) || ZIN,2 (section 4 with M1's output resistance);
+    zin2 = inf leaves stage 2 out, ro1 = inf the channel-length modulation."""
+    return 1.0 / (1.0 / r_drain(rl1, ro1) + 1j * omega(f) * cl1
+                  + 1.0 / np.asarray(zin2, dtype=complex))
 
 
 def zin_eq9(f, gm1, zl1, cbc):
@@ -72,6 +82,14 @@ def zin_eq9(f, gm1, zl1, cbc):
 def zin_stage1(f, gm1, zl1, cbc, cpi1):
     """Stage 1's whole input: eq. (9) in parallel with the gate's own Cpi1."""
     return 1.0 / (1.0 / zin_eq9(f, gm1, zl1, cbc) + 1j * omega(f) * cpi1)
+
+
+def eq1_error(f, gm1, rl1, cl1, cpi1, cbc, ro1=np.inf):
+    """R of eq. (1) over R of eq. (9) with Cpi1 in parallel, less 1, on the same
+    ZL1 = RL1 || ro1 || 1/(jw CL1) (stage 2 left out, as eq. (1) leaves it)."""
+    r1, _ = series_rc(f, zin_eq1(f, gm1, rl1, cl1, cpi1, cbc, ro1))
+    r9, _ = series_rc(f, zin_stage1(f, gm1, zl1(f, rl1, cl1, ro1=ro1), cbc, cpi1))
+    return r1 / r9 - 1.0
 
 
 # ---- the ladder ----
@@ -176,11 +194,16 @@ def coil_loss_terms(f, l1, c1, l2, rs=RS):
 
 
 def cbc_eq12(fl, gm1, rl1, rs=RS, cpi1=0.0):
-    """Eq. (12): CBC = 1/(wl RS (1 + gm1 RL1)).
+    """Eq. (12): CBC = 1/(wl RS (1 + gm1 RL1)); pass RL1 || ro1 as rl1.
 
     With cpi1 (MOSFET form): CBC = (1/(wl RS) - Cpi1)/(1 + gm1 RL1).
     """
     return (1.0 / (omega(fl) * rs) - cpi1) / (1.0 + gm1 * rl1)
+
+
+def fl_eq12(gm1, rl1, cpi1, cbc, rs=RS):
+    """Eq. (12) solved for the corner: 1/(2 pi RS C2), C2 = Cpi1 + CBC (1 + gm1 RL1) (Hz)."""
+    return 1.0 / (2.0 * np.pi * rs * (cpi1 + cbc * (1.0 + gm1 * rl1)))
 
 
 def c_max_eq10(fu, f_max, zs, z2, rn, rs=RS):
@@ -212,16 +235,18 @@ def fl_max_eq14(cpi1, cmu1, gm1, rl1, rs=RS):
 
 
 def nf_bound(f, gm1, cpi1, cbc, gamma, rg, l1, c1, l2, cc1, rs=RS):
-    """The bound at f: the coil losses plus eq. (10) in its MOSFET form (C = Cpi1 + CBC).
+    """The paper's estimate at f: the coil losses, Rg as a series source term, and eq. (10) in
+    its MOSFET form (C = Cpi1 + CBC, Rn = gamma/gm1, Rg inside Z2 only).
 
     Returns (F, {term: F - 1 share}).
     """
     zs = z_source(f, l1, c1, rs)
     z2 = z_series(f, l2, cc1, rg)
     t_l1, t_l2 = coil_loss_terms(f, l1, c1, l2, rs)
-    t_amp = nf_eq10(f, zs, z2, cpi1 + cbc, rn_eq11(gm1, gamma, rg), rs) - 1.0
-    terms = {"l1": t_l1, "l2": t_l2, "eq10": t_amp}
-    return 1.0 + t_l1 + t_l2 + t_amp, terms
+    t_rg = f_series_noise(rg, zs, rs)
+    t_amp = nf_eq10(f, zs, z2, cpi1 + cbc, rn_eq11(gm1, gamma), rs) - 1.0
+    terms = {"l1": t_l1, "l2": t_l2, "rg": t_rg, "eq10": t_amp}
+    return 1.0 + t_l1 + t_l2 + t_rg + t_amp, terms
 
 
 def nf_linear(f, gm1, rl1, cpi1, cbc, gamma, rg, l1, c1, l2, cc1, rs=RS):
@@ -251,11 +276,11 @@ class InputError(Exception):
 REQUIRED = ("gm1", "rl1", "cl1", "cpi1", "cbc")
 DEFAULTS = {
     "gamma": 1.0, "rg": 2.0, "l1": 7.8e-9, "c1": 1.6e-12, "l2": 4.1e-9, "cc1": 30e-12,
-    "rs": RS, "nf_max_db": 5.0, "fu": 2.5e9, "rpi2": math.inf,
+    "rs": RS, "nf_max_db": 5.0, "fu": 2.5e9, "rpi2": math.inf, "ro1": math.inf,
 }
 OPTIONAL = ("cmu1", "cpi2", "cmu2", "gm2", "l3")
 STAGE2 = ("cpi2", "cmu2", "gm2", "l3")
-# keys that may be zero; every other key must be > 0 (rpi2 may be inf)
+# keys that may be zero; every other key must be > 0 (rpi2 and ro1 may be inf)
 MAY_BE_ZERO = ("cl1", "cpi1", "rg", "cpi2")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
@@ -273,9 +298,9 @@ def spice_value(text, units=False):
 
 
 def parse_value(key, text):
-    """A number with an optional SPICE scale suffix; 'inf' only for rpi2."""
+    """A number with an optional SPICE scale suffix; 'inf' only for rpi2 and ro1."""
     text = text.strip()
-    if key == "rpi2" and text.lower() == "inf":
+    if key in ("rpi2", "ro1") and text.lower() == "inf":
         return math.inf
     value = spice_value(text)
     if value is None:
@@ -357,8 +382,9 @@ def figures(p):
     for tag, f in SPOT_HZ.items():
         if "gm2" in p:
             zin2 = 1.0 / yin2(f, p["rpi2"], p["cpi2"], p["cmu2"], p["gm2"], p["l3"])
-        z1 = zin_eq1(f, p["gm1"], p["rl1"], p["cl1"], p["cpi1"], p["cbc"])
-        z9 = zin_stage1(f, p["gm1"], zl1(f, p["rl1"], p["cl1"], zin2), p["cbc"], p["cpi1"])
+        z1 = zin_eq1(f, p["gm1"], p["rl1"], p["cl1"], p["cpi1"], p["cbc"], p["ro1"])
+        z9 = zin_stage1(f, p["gm1"], zl1(f, p["rl1"], p["cl1"], zin2, p["ro1"]), p["cbc"],
+                        p["cpi1"])
         r1, c1 = series_rc(f, z1)
         r9, c9 = series_rc(f, z9)
         zp = ladder_zin(f, z9, p["l1"], p["c1"], p["l2"], p["cc1"], p["rg"])
@@ -371,20 +397,22 @@ def figures(p):
         fb, terms = nf_bound(f, **common)
         fl, _ = nf_linear(f, rl1=p["rl1"], **common)
         out += [(f"f_l1_{tag}", terms["l1"]), (f"f_l2_{tag}", terms["l2"]),
-                (f"f_eq10_{tag}", terms["eq10"]), (f"nf_bound_{tag}_db", db10(fb)),
+                (f"f_rg_{tag}", terms["rg"]), (f"f_eq10_{tag}", terms["eq10"]), (f"nf_bound_{tag}_db", db10(fb)),
                 (f"nf_linear_{tag}_db", db10(fl))]
-    out.append(("cbc_eq12_0g8_pf", cbc_eq12(0.8e9, p["gm1"], p["rl1"], p["rs"], p["cpi1"]) * 1e12))
-    # eq. (13): the budget left to the transistor at fu once the coil losses are taken off Fmax
+    rd = r_drain(p["rl1"], p["ro1"])
+    out.append(("cbc_eq12_0g8_pf", cbc_eq12(0.8e9, p["gm1"], rd, p["rs"], p["cpi1"]) * 1e12))
+    # eq. (13): the budget left to the channel at fu once the coil losses and Rg are taken off
     fu = p["fu"]
     zs = z_source(fu, p["l1"], p["c1"], p["rs"])
     z2 = z_series(fu, p["l2"], p["cc1"], p["rg"])
     f_left = 10 ** (p["nf_max_db"] / 10) - sum(coil_loss_terms(fu, p["l1"], p["c1"], p["l2"],
                                                                p["rs"]))
-    rn = rn_eq11(p["gm1"], p["gamma"], p["rg"])
+    f_left -= f_series_noise(p["rg"], zs, p["rs"])
+    rn = rn_eq11(p["gm1"], p["gamma"])
     out.append(("fl_min_eq13_ghz",
-                fl_min_eq13(fu, f_left, zs, z2, rn, p["gm1"], p["rl1"], p["rs"], p["cpi1"]) / 1e9))
+                fl_min_eq13(fu, f_left, zs, z2, rn, p["gm1"], rd, p["rs"], p["cpi1"]) / 1e9))
     if "cmu1" in p:
-        out.append(("fl_max_eq14_ghz", fl_max_eq14(p["cpi1"], p["cmu1"], p["gm1"], p["rl1"],
+        out.append(("fl_max_eq14_ghz", fl_max_eq14(p["cpi1"], p["cmu1"], p["gm1"], rd,
                                                    p["rs"]) / 1e9))
     for name, value in out:
         value = float(value)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""NF bound (eq. 10) and linear-model NF of the input network against .noise: bench nfbound."""
+"""NF lower bound, eq. 10's estimate and the linear-model NF of the input network against .noise,
+and stage 1's Miller input with ro1: bench nfbound."""
 
 import math
 import os
@@ -23,6 +24,8 @@ EDGES = {"0g8": 0.8e9, "2g5": 2.5e9}   # where the bound is held to .noise
 CENTRE_HZ = 1.6e9          # where stage 1's lumped values are read
 FU_HZ = 2.5e9              # eq. (13)'s upper corner
 NF_MAX_DB = 5.0            # the NF row, for eq. (13)
+SPOTS = {"0g8": 0.8e9, "1g6": 1.6e9, "2g5": 2.5e9}   # where the lower bound and eq. 9 are printed
+LOW_HZ = 0.1e9             # where eq. (1) is read against eq. (9)
 FREQ_RTOL = 1e-6
 # the stage-2 runs: (R, L, C) of the noiseless test branch; C = 1 F and L = 1 fH stand for none
 ZT_RUNS = ((1e-3, 1e-15, 1.0), (100.0, 1e-15, 1.0), (1e-3, 1e-15, 1e-12),
@@ -34,7 +37,8 @@ TOP_INCLUDE = "/blocks/blolad.sp"   # the noise deck's include of the top, repla
 LOG_FAULTS = ("error", "singular", "no convergence", "too small", "failed", "aborted")
 
 AC_FILES = {"nfb_ac1.txt": ("v(gmc)", "i(vga)", "i(vda)", "i(vgp)", "i(vdp)", "i(vgq)", "i(vdq)"),
-            "nfb_ac2.txt": ("v(gmc)", "i(vga)", "i(vda)")}
+            "nfb_ac2.txt": ("v(gmc)", "i(vga)", "i(vda)"),
+            "nfb_ac3.txt": ("i(vt)",)}
 NOISE_COLUMNS = ("inoise_spectrum", "onoise_spectrum")
 RUN_FILE = "nfb_run.txt"
 RUN_KEYS = ("temp_c", "rg_ohm", "shunt_lad_ff", "shunt_g1_ff")
@@ -245,7 +249,7 @@ Ldt d1c d1sc 1m
 Cdt d1sc dac 1u
 Vda dac 0 dc 0 ac 0
 Hd hd 0 Vda 1
-* stage 2 from d1 through a noiseless test branch
+* stage 2 from d1 through a noiseless test branch; Zin2 (Vt driven, branch a short)
 Rt d1c tt2 1m noisy=0
 Lt tt2 tt3 1f
 Ct tt3 tt4 1
@@ -271,6 +275,9 @@ op""".splitlines()
             f"alter @iin[acmag] = {I_TEST:g}", "alter @vda[acmag] = 1", f"ac {sweep}",
             "wrdata nfb_ac2.txt " + " ".join(AC_FILES["nfb_ac2.txt"]), "destroy all",
             "alter @iin[acmag] = 0", "alter @vda[acmag] = 0",
+            "alter @vt[acmag] = 1", f"ac {sweep}",
+            "wrdata nfb_ac3.txt " + " ".join(AC_FILES["nfb_ac3.txt"]), "destroy all",
+            "alter @vt[acmag] = 0",
             f"noise v(hd) Vga {sweep}", "setplot noise1",
             "wrdata nfb_s1.txt " + " ".join(NOISE_COLUMNS), "destroy all"]
     for n, (r, ind, cap) in enumerate(ZT_RUNS):
@@ -394,7 +401,9 @@ def read_run(directory):
         if not np.any(np.abs(freq / f0 - 1) <= FREQ_RTOL):
             raise BenchError(f"the noise bench has no point at {f0 / 1e9:g} GHz")
     a1, a2 = tables["nfb_ac1.txt"][1], tables["nfb_ac2.txt"][1]
+    i_t = -tables["nfb_ac3.txt"][1]["i(vt)"]
     run.update(ts=a1["v(gmc)"], zth=a2["v(gmc)"] / I_TEST,
+               yin2=i_t / (1 - i_t * z_test(freq, *ZT_RUNS[0])),
                y11=-a1["i(vga)"], y21=-a1["i(vda)"], y12=-a2["i(vga)"], y22=-a2["i(vda)"],
                y12p=-a1["i(vgq)"], y22p=-a1["i(vdq)"], y11p=-a1["i(vgp)"])
     run["sd"] = tables["nfb_s1.txt"][1]["onoise_spectrum"] ** 2
@@ -488,6 +497,26 @@ def eq10_network(zth, ts):
     return zs, zth - zs
 
 
+def eq10_estimate(f, zth, ts, t_ratio, sm, gm1, cpi1, cbc):
+    """Eq. (10), the paper's estimate, on the network up to M1's gate, zth = Zth + RgM1: RgM1
+    sits in Z2 and, through Nyquist on Re zth, in F_net as a series source term; Rn = gamma/gm1
+    (Sm/(4k T0 gm1^2)) alone takes the w^2 C^2 term. (F_net, Rn, ZS, Z2, NF in dB)."""
+    f_net = f_network(zth, ts, t_ratio)
+    rn = sm / (4 * K * T0 * gm1 ** 2)
+    zs, z2 = eq10_network(zth, ts)
+    f_bound = 1 + f_net + (miller.nf_eq10(f, zs, z2, cpi1 + cbc, rn, RS) - 1)
+    nf_bound = miller.db10(f_bound)
+    return f_net, rn, zs, z2, nf_bound
+
+
+def lower_bound(f, zth, ts, t_ratio, sm, y11, y21):
+    """The exact NF lower bound: the passive input network (Nyquist on Zth) and M1's drain noise
+    Sm at d1 (d1 shorted) referred through stage 1's measured Y11, Y21 at the bus; RgM1, RL1 and
+    stage 2 noiseless. Every source left out is independent of these and shares their transfer
+    to the output, so the figure cannot lie above .noise of the same circuit."""
+    return miller.db10(1 + f_network(zth, ts, t_ratio) + to_source(f, sm, zth, ts, y11, y21))
+
+
 def analyse(run):
     """Everything the bench prints and plots, from a run (read_run).
 
@@ -495,8 +524,11 @@ def analyse(run):
     stage 1. Each term is referred to the source EMF (source at T0, circuit at T):
       F_net - 1 = (T/T0) (Re Zth / (RS |Ts|^2) - 1)                       the passive input
       Sn at d1:  Sn |1 + Zth Y11|^2 / (|Y21|^2 |Ts|^2 4k T0 RS)            drain, RL1, stage 2, Rg
-      F_bound = 1 + F_net + Rn RS (1/|ZS|^2 + |1 + Z2/ZS|^2 |w C|^2),      eq. 10 with
-      ZS = RS Ts, Z2 = Zth - RS Ts, C = Cpi1 + CBC, Rn = Rg T/T0 + Sm/(4k T0 gm1^2)."""
+      F_lower = 1 + F_net + Sm at d1, through the measured Y                the lower bound
+      F_eq10 = 1 + F_net' + Rn RS (1/|ZS|^2 + |1 + Z2/ZS|^2 |w C|^2),      the estimate, with
+      Zth' = Zth + Rg, ZS = RS Ts, Z2 = Zth' - RS Ts, C = Cpi1 + CBC, Rn = Sm/(4k T0 gm1^2).
+    Stage 1's Miller input (eq. 9) takes ZL1 = 1/(gd + jw Cd + Yin2): gd = 1/RL1 + 1/ro1 and Cd
+    from the lumped stage 1, Yin2 stage 2's side of d1 as measured."""
     f = run["f"]
     t = run["temp_c"] + 273.15
     t_ratio = t / T0
@@ -524,26 +556,36 @@ def analyse(run):
     sn_rg = rg_at_d1(f, rg, t, cpi1 + cbc - cf, cbc - cf, gm1, zth, y11, y21)
     f_rg = to_source(f, sn_rg, zth, ts, y11, y21)
     nf_lin = miller.db10(1 + f_net + f_s1 + f_s2 + f_rg)
-    # the bound: eq. (10) with eq. (11) in its MOSFET form on the same network
+    # M1's own drain noise: stage 1's less its passives' (Nyquist on their drain admittance)
     g_pas = run["y22p"].real
     sm = run["sd"] - 4 * K * t * g_pas
-    rn = rg * t_ratio + sm / (4 * K * T0 * gm1 ** 2)
-    zs, z2 = eq10_network(zth, ts)
-    f_bound = 1 + f_net + (miller.nf_eq10(f, zs, z2, cpi1 + cbc, rn, RS) - 1)
-    nf_bound = miller.db10(f_bound)
+    nf_lower = lower_bound(f, zth, ts, t_ratio, sm, run["y11"], run["y21"])
+    f_net_g, rn, zs, z2, nf_bound = eq10_estimate(f, zth + rg, ts, t_ratio, sm, gm1, cpi1, cbc)
     band = (f >= BAND_HZ[0] * (1 - FREQ_RTOL)) & (f <= BAND_HZ[1] * (1 + FREQ_RTOL))
     edge = {tag: int(np.argmin(np.abs(f - f0))) for tag, f0 in EDGES.items()}
-    a = gm1 / gd
+    spot = {tag: int(np.argmin(np.abs(f - f0))) for tag, f0 in SPOTS.items()}
+    # stage 1's Miller input with ro1 and stage 2 in place (eq. 9)
+    rd = 1 / gd                                   # RL1 || ro1
+    a = gm1 * rd
+    zl1 = 1.0 / (gd + 1j * w * cd + run["yin2"])
+    r9, c9 = miller.series_rc(f, miller.zin_stage1(f, gm1, zl1, cbc, cpi1))
+    # the same in place from the measured Y (CF, RgM1 and gm1's phase lag in)
+    y11m, y12m, y21m, y22m = (run[k] for k in ("y11", "y12", "y21", "y22"))
+    r_in, c_in = miller.series_rc(f, 1 / (y11m - y12m * y21m / (y22m + run["yin2"])))
+    eq1_err = miller.eq1_error(LOW_HZ, gm1, rd, cd, cpi1, cbc)
     c2 = cpi1 + cbc * (1 + a)
     iu = int(np.argmin(np.abs(f - FU_HZ)))
-    fl13 = float(miller.fl_min_eq13(f[iu], 10 ** (NF_MAX_DB / 10) - f_net[iu], zs[iu], z2[iu],
-                                    rn[iu], gm1, 1 / gd, RS, cpi1))
+    fl13 = float(miller.fl_min_eq13(f[iu], 10 ** (NF_MAX_DB / 10) - f_net_g[iu], zs[iu], z2[iu],
+                                    rn[iu], gm1, rd, RS, cpi1))
     out = {
         "nf_lin_err_db": np.max(np.abs(nf_lin - nf_noise)[band]),
         "nf_bound_err_db": max(abs(nf_bound[i] - nf_noise[i]) for i in edge.values()),
+        "nf_lower_minus_noise_db": np.max((nf_lower - nf_noise)[band]),
     }
     for tag, i in edge.items():
         out[f"nf_bound_minus_noise_{tag}_db"] = nf_bound[i] - nf_noise[i]
+    for tag, i in spot.items():
+        out[f"nf_lower_{tag}_db"] = nf_lower[i]
     for tag, i in edge.items():
         out[f"nf_noise_{tag}_db"] = nf_noise[i]
         out[f"nf_linear_{tag}_db"] = nf_lin[i]
@@ -552,25 +594,37 @@ def analyse(run):
         out[f"f_stage1_{tag}"] = f_s1[i]
         out[f"f_stage2_{tag}"] = f_s2[i]
         out[f"f_rg_{tag}"] = f_rg[i]
+    out["nf_noise_1g6_db"] = nf_noise[spot["1g6"]]
     out.update(gm1_ms=gm1 * 1e3, cpi1_ff=cpi1 * 1e15, cbc_ff=cbc * 1e15,
                cgd1_ff=(cbc - cf) * 1e15, cf_ff=cf * 1e15, gd_ms=gd * 1e3, cd_ff=cd * 1e15,
-               rl1_ohm=1 / g_pas[at], rg_ohm=run["rg_ohm"])
+               rl1_ohm=1 / g_pas[at], rg_ohm=run["rg_ohm"],
+               gds1_ms=(gd - g_pas[at]) * 1e3, rd1_ohm=rd,
+               one_plus_a=1 + a, eq1_err_0g1_pct=eq1_err * 100)
+    for tag, i in spot.items():
+        out[f"r_eq9_{tag}_ohm"] = r9[i]
+        out[f"c2_eq9_{tag}_pf"] = c9[i] * 1e12
+    for tag, i in spot.items():
+        out[f"r_in_{tag}_ohm"] = r_in[i]
+        out[f"c2_in_{tag}_pf"] = c_in[i] * 1e12
+    out["gm1_lag_ps"] = (-(y21m[at] - y21[at]).imag / w[at]) / gm1 * 1e12
     for tag, i in edge.items():
         out[f"gamma_{tag}"] = sm[i] / (4 * K * t * gm1)
     out.update(shunt_lad_ff=run["shunt_lad_ff"], shunt_g1_ff=run["shunt_g1_ff"],
-               fl_eq12_ghz=1 / (2 * np.pi * RS * c2) / 1e9, fl_min_eq13_ghz=fl13 / 1e9)
+               c2_eq12_pf=c2 * 1e12, fl_eq12_ghz=1 / (2 * np.pi * RS * c2) / 1e9,
+               fl_min_eq13_ghz=fl13 / 1e9)
     for name, value in out.items():
         if not np.isfinite(value) and name != "fl_min_eq13_ghz":
             raise BenchError(f"{name} is not finite")
-    curves = dict(f=f, nf_noise=nf_noise, nf_lin=nf_lin, nf_bound=nf_bound, zs=zs, z2=z2, rn=rn,
-                  f_net=f_net, gm1=gm1, gd=gd, cpi1=cpi1, cbc=cbc, iu=iu)
+    curves = dict(f=f, nf_noise=nf_noise, nf_lin=nf_lin, nf_bound=nf_bound, nf_lower=nf_lower,
+                  zs=zs, z2=z2, rn=rn, f_net=f_net_g, gm1=gm1, gd=gd, cpi1=cpi1, cbc=cbc, iu=iu)
     return out, curves
 
 
 # ---- the plot ----
 
 def plot(directory, png, stamp):
-    """NF bound at fu against the lower band corner (eqs. 10, 12, 13), from a recorded run."""
+    """NF across the band (.noise, linear model, eq. 10's estimate, the lower bound) and eq. 10's
+    estimate at fu against the lower band corner (eqs. 10, 12, 13), from a recorded run."""
     out, cv = analyse(read_run(directory))
     import matplotlib
     matplotlib.use("Agg")
@@ -588,12 +642,14 @@ def plot(directory, png, stamp):
     fg = cv["f"][band] / 1e9
     top.plot(fg, cv["nf_noise"][band], label=".noise, whole amplifier")
     top.plot(fg, cv["nf_lin"][band], "--", label=f"linear model, {out['nf_lin_err_db']:.3f} dB off")
-    top.plot(fg, cv["nf_bound"][band], ":", label="eq. 10 bound, same input network")
+    top.plot(fg, cv["nf_bound"][band], ":", label="eq. 10 estimate, same input network")
+    top.plot(fg, cv["nf_lower"][band], "-.", label="lower bound, input network and M1 exact: "
+             f"at least {-out['nf_lower_minus_noise_db']:.2f} dB below .noise")
     top.set_xlabel("frequency (GHz)")
     top.set_ylabel("NF (dB)")
     top.grid(True, lw=0.3)
     top.legend(fontsize=7)
-    ax.plot(fl[ok] / 1e9, miller.db10(f_b), label=f"eq. 10 bound at {FU_HZ / 1e9:g} GHz, "
+    ax.plot(fl[ok] / 1e9, miller.db10(f_b), label=f"eq. 10 estimate at {FU_HZ / 1e9:g} GHz, "
             "CBC from eq. 12")
     ax.axhline(NF_MAX_DB, color="k", lw=0.8, ls="--", label=f"NF row, {NF_MAX_DB:g} dB")
     ax.plot([out["fl_eq12_ghz"]], [out["nf_bound_2g5_db"]], "o", label="this design (its CBC)")
@@ -621,7 +677,7 @@ def figures_text(out):
 def main(argv):
     """nfbound.py [--top FILE] [--deck FILE]   run at this corner ($SIGNOFF_DIR, _HEADER, _NETLIST, _TEMP)
     nfbound.py --from DIR                     the figures of a recorded run
-    nfbound.py --plot DIR PNG STAMP           the eq. 13 plot from a recorded run"""
+    nfbound.py --plot DIR PNG STAMP           the NF and eq. 13 plot from a recorded run"""
     prog = "nfbound"
     args = argv[1:]
     try:
