@@ -19,7 +19,7 @@ BENCHES := sparams noise twotone power function kick nfbound model
 need = @for t in $(1); do command -v $$t > /dev/null 2>&1 || { echo "make $@: $$t is not on PATH" >&2; exit 1; }; done
 kit = @[ -f "$(MAGICRC)" ] || { echo "make $@: no sky130A kit under PDK_ROOT=$(PDK_ROOT) (set PDK_ROOT)" >&2; exit 1; }
 
-.PHONY: all bench netlist netlist-check tests layout layout-plot check lock plots nf-bound-plot ground-sweep crossings iip3-corners iip3-doc results results-runs results-doc datasheet-doc compression views mismatch clean
+.PHONY: all bench netlist netlist-check tests layout layout-plot check lock plots nf-bound-plot ground-sweep crossings iip3-corners iip3-doc results results-runs results-doc datasheet-doc compression views model-view mismatch clean
 
 all: check
 
@@ -260,6 +260,25 @@ views: layout
 	  echo "views: $$c: $$(tr '\n' ' ' < build/views/$$c.check)"; \
 	done
 	mkdir -p views && cp build/views/*.s2p views/
+
+# The model as a view (model/view.py): for each corner of signoff/blolad.toml, the bench model
+# (signoff sim, extracted core) fits the model, then build/model/blolad_model_CORNER.sp is written
+# from its run folder: one subcircuit (rfin rfout vdd vss vssin) with the fitted card, the top's
+# wires, the ladder, couple and coils; beside it build/model/blolad.osdi, which the deck loads.
+# A corner whose bench gave no figures stops the target (a missed row still writes its deck).
+model-view: layout
+	$(call need,ngspice openvaf signoff $(PYTHON))
+	rm -rf build/model && mkdir -p build/model
+	openvaf model/blolad.va -o build/model/blolad.osdi > build/model/openvaf.log 2>&1 \
+	  || { echo "model-view: openvaf failed, see build/model/openvaf.log" >&2; exit 1; }
+	@commit=$$(git describe --always --dirty); \
+	corners=$$($(PYTHON) model/view.py corners signoff/blolad.toml) || exit 1; \
+	for c in $$corners; do \
+	  signoff sim signoff/blolad.toml model --corner $$c --samples 0 > build/model/$$c.log 2>&1; \
+	  grep -q "^model $$c: " build/model/$$c.log \
+	    || { echo "model-view: bench model gave no figures at $$c, see build/model/$$c.log" >&2; exit 1; }; \
+	  $(PYTHON) model/view.py deck build/signoff/blolad.sim.model/spec/model/$$c $$c $$commit build/model || exit 1; \
+	done
 
 # Mismatch at tt on the extracted core (signoff/extra/mismatch.toml): MISMATCH_SAMPLES samples of
 # sparams and of noise, two ngspice at a time, into doc/mismatch.md. signoff sim exits 1 when a

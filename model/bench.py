@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""The bench `model`: the Verilog-A model fitted at this corner, beside the transistors."""
+"""The bench `model`: the Verilog-A model fitted at this corner, beside the transistors: S21 at
+1.6 GHz, the compression sweep of benches/compress.sp (P1dB, and the model's gain falling with
+drive), and at tt the two-tone."""
 
 import math
 import os
@@ -7,16 +9,19 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+import compress  # noqa: E402
 import fit  # noqa: E402
 import spectrum  # noqa: E402
 
 HERE = os.path.join(ROOT, "model")
 TWOTONE_DECK = os.path.join(ROOT, "benches", "twotone.sp")
 TOP = os.path.join(ROOT, "blocks", "blolad.sp")
+COMPRESS_DECK = os.path.join(ROOT, "benches", "compress.sp")
 # DC grids about the bias (offset start, stop, step; V): gate and drain
 DVG = "-0.06 0.06 0.01"
 DVD = "-0.2 0.2 0.04"
@@ -31,6 +36,10 @@ REPLACED = {"stage1": ("g1", "g1m", "d1", "vdd", "vss"),
 KEPT = ("ladder", "couple", "coil")
 # The stimulus lines of benches/twotone.sp that model/model.sp must repeat word for word.
 STIMULUS = re.compile(r"^(Vt1|Vt2|Rs|R2|tran|alter|linearize|wrdata|save)\b", re.IGNORECASE)
+# Those of benches/compress.sp that model/compress.sp must repeat word for word.
+COMPRESS_STIMULUS = re.compile(r"^(Vt|Rs|Xd|R2|save|let|foreach|alter|tran|linearize|wrdata|end)\b",
+                               re.IGNORECASE)
+ABOVE_P1DB = 5.0        # the model's gain must not rise with drive up to its P1dB + this, dB
 
 
 class BenchError(Exception):
@@ -180,16 +189,77 @@ def check_stimulus():
                          f"{diff[0]!r} against {diff[1]!r}")
 
 
-def twotone_deck(folder, header, netlist):
-    """benches/twotone.sp on the transistors, in FOLDER/twotone, with the corner's header."""
-    sub = os.path.join(folder, "twotone")
+def check_compress_stimulus():
+    """model/compress.sp's source, ports, levels and analyses are benches/compress.sp's."""
+    ours = [" ".join(ln.split()) for ln in open(os.path.join(HERE, "compress.sp"), encoding="ascii")
+            if COMPRESS_STIMULUS.match(ln.strip())]
+    theirs = [" ".join(ln.split()) for ln in open(COMPRESS_DECK, encoding="ascii")
+              if COMPRESS_STIMULUS.match(ln.strip())]
+    if ours != theirs:
+        diff = next((a, b) for a, b in zip(ours + [""] * 99, theirs + [""] * 99) if a != b)
+        raise BenchError(f"model/compress.sp's stimulus differs from benches/compress.sp's: "
+                         f"{diff[0]!r} against {diff[1]!r}")
+
+
+def twotone_deck(folder, header, netlist, bench=TWOTONE_DECK, name="twotone"):
+    """A bench deck (benches/twotone.sp) on the transistors, in FOLDER/NAME, with the corner's
+    header."""
+    sub = os.path.join(folder, name)
     os.makedirs(sub, exist_ok=True)
-    with open(TWOTONE_DECK, encoding="ascii") as fh:
+    with open(bench, encoding="ascii") as fh:
         lines = fh.read().replace("$ROOT", ROOT).splitlines()
     deck = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
-    with open(os.path.join(sub, "twotone.sp"), "w", encoding="ascii") as fh:
+    with open(os.path.join(sub, f"{name}.sp"), "w", encoding="ascii") as fh:
         fh.write("\n".join(deck) + "\n")
     return sub
+
+
+class Transistors:
+    """The transistors' own benches in the run folder (compress; at tt twotone first), one after
+    the other beside the model's steps, so that the bench runs two ngspice at most."""
+
+    def __init__(self, folder, header, netlist, corner):
+        self.runs = []
+        if corner == "tt":
+            self.runs.append((twotone_deck(folder, header, netlist), "twotone.sp"))
+        self.runs.append((twotone_deck(folder, header, netlist, COMPRESS_DECK, "compress"),
+                          "compress.sp"))
+        self.done, self.proc, self.stop = {}, None, False
+        self.lock = threading.Lock()
+        self.thread = threading.Thread(target=self._run)
+        self.thread.start()
+
+    def _run(self):
+        for sub, deck in self.runs:
+            with self.lock:
+                if self.stop:
+                    return
+                self.proc = start_ngspice(sub, deck)
+            self.proc[0].wait()
+            self.done[deck] = (sub, self.proc)
+
+    def finish(self, deck, outputs):
+        """Wait for a deck's run; its folder, or BenchError if it failed."""
+        self.thread.join()
+        if deck not in self.done:
+            raise BenchError(f"the transistors' {deck} did not run")
+        sub, proc_log = self.done[deck]
+        finish_ngspice(sub, deck, proc_log, outputs)
+        return sub
+
+    def kill(self):
+        with self.lock:
+            self.stop = True
+            if self.proc is not None and self.proc[0].poll() is None:
+                self.proc[0].kill()
+        self.thread.join()
+
+
+def gain_rise(points, p1db_dbm):
+    """The largest rise of the gain from one level to the next, over the levels up to
+    p1db_dbm + ABOVE_P1DB (0 when it never rises), dB."""
+    upto = [g for p, g in points if p <= p1db_dbm + ABOVE_P1DB]
+    return max([0.0] + [b - a for a, b in zip(upto, upto[1:])])
 
 
 def iip3(folder):
@@ -212,25 +282,23 @@ def run():
     if not shutil.which("ngspice") or not shutil.which("openvaf"):
         raise BenchError("ngspice and openvaf must be on PATH")
     check_stimulus()
+    check_compress_stimulus()
     os.makedirs(folder, exist_ok=True)
-    for name in ("bias.inc", "params.inc", "blolad.osdi"):
+    stale = ["bias.inc", "params.inc", "blolad.osdi", "wide1.txt", "wide2.txt"]
+    stale += [f"compress_{k}.txt" for k in range(compress.LEVELS)]
+    for name in stale:
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
 
-    transistor = None
-    if corner == "tt":
-        sub = twotone_deck(folder, header, netlist)
-        transistor = (sub, start_ngspice(sub, "twotone.sp"))
+    transistors = Transistors(folder, header, netlist, corner)
     try:
-        return steps(folder, header, netlist, temp_c, transistor)
+        return steps(folder, header, netlist, temp_c, transistors, corner)
     finally:
-        if transistor is not None and transistor[1][0].poll() is None:
-            transistor[1][0].kill()
-            transistor[1][0].wait()
+        transistors.kill()
 
 
-def steps(folder, header, netlist, temp_c, transistor):
-    """Steps 1 to 5, and the transistors' two-tone when it runs."""
+def steps(folder, header, netlist, temp_c, transistors, corner):
+    """Steps 1 to 5, and the transistors' compression and (at tt) two-tone."""
 
     fill(os.path.join(HERE, "amp.sp"), os.path.join(folder, "amp.sp"),
          HEADER=header, NETLIST=netlist, ROOT=ROOT)
@@ -239,6 +307,11 @@ def steps(folder, header, netlist, temp_c, transistor):
          HEADER=header, NETLIST=netlist, DVG=DVG, DVD=DVD)
     ngspice(folder, "stages.sp", ("y_g.txt", "y_d.txt", "y_p.txt", "dc1.txt", "dc2.txt",
                                   "noise_on.txt", "noise_off.txt"))
+    grid = {s: "{} {} {} {} {} {} {} {}".format(f"Vg{s}s", *fit.WIDE[s][0], f"Vd{s}s",
+                                                *fit.WIDE[s][1]) for s in "12"}
+    fill(os.path.join(HERE, "swing.sp"), os.path.join(folder, "swing.sp"),
+         HEADER=header, NETLIST=netlist, GRIDONE=grid["1"], GRIDTWO=grid["2"])
+    ngspice(folder, "swing.sp", ("wide1.txt", "wide2.txt"))
     params, residuals = fit.fit(folder, temp_c)
     with open(os.path.join(folder, "params.inc"), "w", encoding="ascii") as fh:
         fh.write(fit.model_card("amp", params))
@@ -253,6 +326,8 @@ def steps(folder, header, netlist, temp_c, transistor):
     top_model(os.path.join(folder, "top_model.sp"))
     fill(os.path.join(HERE, "model.sp"), os.path.join(folder, "model.sp"), HEADER=header)
     ngspice(folder, "model.sp", ("model_s21.txt",) + spectrum.TWOTONE_FILES)
+    fill(os.path.join(HERE, "compress.sp"), os.path.join(folder, "compress.sp"), HEADER=header)
+    ngspice(folder, "compress.sp", tuple(f"compress_{k}.txt" for k in range(compress.LEVELS)))
 
     s21_t = figure(os.path.join(folder, "amp_s21.txt"), "s21_transistor_db")
     s21_m = figure(os.path.join(folder, "model_s21.txt"), "s21_model_db")
@@ -260,9 +335,15 @@ def steps(folder, header, netlist, temp_c, transistor):
     out = [("iip3_dbm", model["iip3_dbm"]), ("s21_err_db", abs(s21_m - s21_t)),
            ("s21_model_db", s21_m), ("s21_transistor_db", s21_t),
            ("iip3_im3_slope", model["im3_slope"])]
-    if transistor is not None:
-        sub, proc_log = transistor
-        finish_ngspice(sub, "twotone.sp", proc_log, spectrum.TWOTONE_FILES)
+    points = compress.gains(folder)
+    _, p1db_m = compress.p1db(points)
+    sub = transistors.finish("compress.sp",
+                             tuple(f"compress_{k}.txt" for k in range(compress.LEVELS)))
+    _, p1db_t = compress.p1db(compress.gains(sub))
+    out += [("p1db_model_dbm", p1db_m), ("p1db_transistor_dbm", p1db_t),
+            ("p1db_err_db", abs(p1db_m - p1db_t)), ("gain_rise_db", gain_rise(points, p1db_m))]
+    if corner == "tt":
+        sub = transistors.finish("twotone.sp", spectrum.TWOTONE_FILES)
         two = iip3(sub)
         out += [("iip3_twotone_dbm", two["iip3_dbm"]),
                 ("iip3_model_minus_twotone_db", model["iip3_dbm"] - two["iip3_dbm"])]

@@ -7,7 +7,13 @@
 //
 // Drain current of each stage: its Taylor series about the bias in gate and drain voltage,
 //     i = sum a_jk vgs^j vds^k, 1 <= j + k <= 3,  a10 = gm, a01 = go;
-// a1..a3 of the gate are a10, a20, a30. The second-order products at f2 - f1 and 2f that stage 1
+// a1..a3 of the gate are a10, a20, a30. Past the bias the series is taken in clamped voltages
+// u = x/(1 + (x/X)^4)^(1/4) (X: xlo below the bias, xhi above; u = x + O(x^5), so the a_jk are
+// still the Taylor terms at the bias) and carries higher gate terms fitted over the swing up to
+// P1dB + 6 dB (model/fit.py, wide_fit):
+//     i = sum a_jk u^j v^k + sum b_jk u^j v^k,  4 <= j + k <= 7, k <= 2;
+// beyond the clamps the current stops: cut-off and triode, never the polynomial's fold-back.
+// The second-order products at f2 - f1 and 2f that stage 1
 // makes at d1 reach g2 through Cc2 and mix there (design review R6): the network carries them.
 // CF is inside cbc, fitted from the extracted stage1 cell: never added again.
 // Noise: M1's channel alone (eq. 11's gamma/gm1; Rg is the top's RgM1); the rest is noiseless.
@@ -24,6 +30,12 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
     parameter real go1 = 0.0;          // a01: 1/go1 = RL1 || ro1, eq. 3's RL1 (vdd is AC ground, s1)
     parameter real a20_1 = 0.0, a11_1 = 0.0, a02_1 = 0.0;
     parameter real a30_1 = 0.0, a21_1 = 0.0, a12_1 = 0.0, a03_1 = 0.0;
+    // stage 1 past the bias: gate terms to u^7, times v and v^2
+    parameter real b40_1 = 0.0, b50_1 = 0.0, b60_1 = 0.0, b70_1 = 0.0;
+    parameter real b31_1 = 0.0, b41_1 = 0.0, b51_1 = 0.0, b61_1 = 0.0;
+    parameter real b22_1 = 0.0, b32_1 = 0.0, b42_1 = 0.0, b52_1 = 0.0;
+    parameter real xlo1 = 1e3 from (0:inf), xhi1 = 1e3 from (0:inf);   // gate clamps, V
+    parameter real ylo1 = 1e3 from (0:inf), yhi1 = 1e3 from (0:inf);   // drain clamps, V
     parameter real cgs1 = 0.0;         // Cpi1, F
     parameter real cbc = 0.0;          // CBC = Cgd1 + CF + drawn g1-d1 coupling
     parameter real cl1 = 0.0;          // CL1: everything at d1 to ground
@@ -33,6 +45,11 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
     parameter real go2 = 0.0;          // 1/ro2
     parameter real a20_2 = 0.0, a11_2 = 0.0, a02_2 = 0.0;
     parameter real a30_2 = 0.0, a21_2 = 0.0, a12_2 = 0.0, a03_2 = 0.0;
+    parameter real b40_2 = 0.0, b50_2 = 0.0, b60_2 = 0.0, b70_2 = 0.0;
+    parameter real b31_2 = 0.0, b41_2 = 0.0, b51_2 = 0.0, b61_2 = 0.0;
+    parameter real b22_2 = 0.0, b32_2 = 0.0, b42_2 = 0.0, b52_2 = 0.0;
+    parameter real xlo2 = 1e3 from (0:inf), xhi2 = 1e3 from (0:inf);
+    parameter real ylo2 = 1e3 from (0:inf), yhi2 = 1e3 from (0:inf);
     parameter real cgs2 = 0.0;         // Cpi2
     parameter real cgd2 = 0.0;         // Cmu2
     parameter real cd2 = 0.0;          // at d2 to ground
@@ -47,16 +64,39 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
                   + a30*x*x*x + a21*x*x*y + a12*x*y*y + a03*y*y*y;
     endfunction
 
-    real vg1, vd1, vg2, vd2;
+    analog function real beyond;       // sum b_jk x^j y^k, 4 <= j + k <= 7, k <= 2
+        input x, y, b40, b50, b60, b70, b31, b41, b51, b61, b22, b32, b42, b52;
+        real x, y, b40, b50, b60, b70, b31, b41, b51, b61, b22, b32, b42, b52;
+        beyond = x*x*x*(x*(b40 + x*(b50 + x*(b60 + x*b70)))
+                        + y*(b31 + x*(b41 + x*(b51 + x*b61))))
+                 + x*x*y*y*(b22 + x*(b32 + x*(b42 + x*b52)));
+    endfunction
+
+    analog function real clamp;        // x + O(x^5), to lo below 0 and hi above
+        input x, lo, hi;
+        real x, lo, hi, r;
+        begin
+            r = x/((x < 0) ? lo : hi);
+            clamp = x/pow(1 + r*r*r*r, 0.25);
+        end
+    endfunction
+
+    real vg1, vd1, vg2, vd2, u1, v1, u2, v2;
 
     analog begin
         vg1 = V(g1, s1);
         vd1 = V(d1, s1);
         vg2 = V(g2, s2);
         vd2 = V(d2, s2);
+        u1 = clamp(vg1, xlo1, xhi1);
+        v1 = clamp(vd1, ylo1, yhi1);
+        u2 = clamp(vg2, xlo2, xhi2);
+        v2 = clamp(vd2, ylo2, yhi2);
 
         // stage 1: gm1 into RL1 || ro1 with CL1, the pole of eq. 3 (1/(RL1 (CBC + CL1)))
-        I(d1, s1) <+ taylor3(vg1, vd1, gm1, go1, a20_1, a11_1, a02_1, a30_1, a21_1, a12_1, a03_1);
+        I(d1, s1) <+ taylor3(u1, v1, gm1, go1, a20_1, a11_1, a02_1, a30_1, a21_1, a12_1, a03_1)
+                     + beyond(u1, v1, b40_1, b50_1, b60_1, b70_1, b31_1, b41_1, b51_1, b61_1,
+                              b22_1, b32_1, b42_1, b52_1);
         I(d1, s1) <+ cl1*ddt(vd1);
         // eq. 9: the Miller branch CBC from g1 to d1, Cpi1 in parallel at the gate
         I(g1, d1) <+ cbc*ddt(V(g1, d1));
@@ -65,7 +105,9 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2);
         I(d1, s1) <+ white_noise(4*`P_K*$temperature*gamma1*gm1, "channel");
 
         // stage 2: gm2 into the shunt-peaked load, RL2 to pk, Lpk (netlist) || Rd to AC ground
-        I(d2, s2) <+ taylor3(vg2, vd2, gm2, go2, a20_2, a11_2, a02_2, a30_2, a21_2, a12_2, a03_2);
+        I(d2, s2) <+ taylor3(u2, v2, gm2, go2, a20_2, a11_2, a02_2, a30_2, a21_2, a12_2, a03_2)
+                     + beyond(u2, v2, b40_2, b50_2, b60_2, b70_2, b31_2, b41_2, b51_2, b61_2,
+                              b22_2, b32_2, b42_2, b52_2);
         I(d2, s2) <+ cd2*ddt(vd2);
         I(g2, d2) <+ cgd2*ddt(V(g2, d2));
         I(g2, s2) <+ cgs2*ddt(vg2);

@@ -19,6 +19,15 @@ K_B = 1.380649e-23
 MODULE = "blolad_amp"
 BIAS_KEYS = ("vg1", "vd1", "vdd1", "vg2", "vd2", "vpk", "vdd2")
 TERMS = ((1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (3, 0), (2, 1), (1, 2), (0, 3))
+# Past the bias (model/swing.sp): each stage's DC grid over its swing at the transistors' input
+# P1dB + 6 dB with about 20 % to spare (tt: g1 -0.09/+0.07, d1 -0.32/+0.17, g2 -0.28/+0.14,
+# d2 -0.43/+0.24 V at -14 dBm), as (start, stop, step) of the gate and the drain offsets, V.
+WIDE = {"1": ((-0.14, 0.12, 0.01), (-0.45, 0.25, 0.05)),
+        "2": ((-0.34, 0.20, 0.01), (-0.55, 0.30, 0.05))}
+BEYOND = ((4, 0), (5, 0), (6, 0), (7, 0), (3, 1), (4, 1), (5, 1), (6, 1),
+          (2, 2), (3, 2), (4, 2), (5, 2))
+CLAMP = 1.3            # the clamps sit this far past the grid's edges
+MAX_WIDE_RMS = 0.01    # wide fit's residual, rms, against the span of the current
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 
 
@@ -212,16 +221,69 @@ def fit_stage2(folder, bias):
     return p, rms
 
 
+def clamp(x, lo, hi):
+    """The model's clamped voltage: x/(1 + (x/X)^4)^(1/4), X = lo below 0, hi above."""
+    r = x / np.where(x < 0, lo, hi)
+    return x / (1 + r ** 4) ** 0.25
+
+
+def wide_fit(x, y, i, a, span):
+    """The terms b_jk (BEYOND) that, with the Taylor terms a_jk held, fit i(x, y) over the wide
+    grid in the clamped voltages u, v; returns ({name: value} of b_jk and the four clamps, rms
+    residual / span of i). The grid must hold the bias point (its current is subtracted)."""
+    x, y, i = (np.asarray(v, dtype=float) for v in (x, y, i))
+    at = np.flatnonzero((np.abs(x) < 1e-9) & (np.abs(y) < 1e-9))
+    if at.size != 1:
+        raise FitError("the wide DC grid does not hold the bias point once")
+    (x0, x1, _), (y0, y1, _) = span
+    if not (x.min() <= x0 + 1e-9 and x.max() >= x1 - 1e-9
+            and y.min() <= y0 + 1e-9 and y.max() >= y1 - 1e-9):
+        raise FitError("the wide DC grid does not reach its span")
+    lim = {"xlo": -CLAMP * x0, "xhi": CLAMP * x1, "ylo": -CLAMP * y0, "yhi": CLAMP * y1}
+    u = clamp(x, lim["xlo"], lim["xhi"])
+    v = clamp(y, lim["ylo"], lim["yhi"])
+    rest = i - i[at[0]] - sum(c * u ** j * v ** k for (j, k), c in a.items())
+    sx, sy = max(-x0, x1), max(-y0, y1)
+    m = np.column_stack([(u / sx) ** j * (v / sy) ** k for j, k in BEYOND])
+    coef, _, rank, _ = np.linalg.lstsq(m, rest, rcond=None)
+    if rank < len(BEYOND):
+        raise FitError(f"the wide DC grid cannot fix the terms past the bias (rank {rank})")
+    span_i = np.ptp(i)
+    rms = float(np.sqrt(np.mean((rest - m @ coef) ** 2)) / span_i)
+    if rms > MAX_WIDE_RMS:
+        raise FitError(f"the wide fit misses the DC current by {rms:.2e} of its span "
+                       f"(at most {MAX_WIDE_RMS:g})")
+    out = {f"b{j}{k}": c / (sx ** j * sy ** k) for (j, k), c in zip(BEYOND, coef)}
+    return {**out, **lim}, rms
+
+
+def fit_wide(folder, bias, stage, params):
+    """Stage 1's or 2's terms past the bias, from model/swing.sp's grid (wide1.txt, wide2.txt)."""
+    path = os.path.join(folder, f"wide{stage}.txt")
+    d = read_columns(path)
+    x = column(d, f"v(g{stage})", path) - bias[f"vg{stage}"]
+    y = column(d, f"v(d{stage})", path) - bias[f"vd{stage}"]
+    i = -column(d, f"i(Vd{stage})", path)
+    if stage == "2":
+        i = i - column(d, "i(Vpk)", path)
+    a = {(1, 0): params[f"gm{stage}"], (0, 1): params[f"go{stage}"]}
+    a.update({(j, k): params[f"a{j}{k}_{stage}"] for j, k in TERMS[2:]})
+    b, rms = wide_fit(x, y, i, a, WIDE[stage])
+    return {(f"{k}_{stage}" if k.startswith("b") else f"{k}{stage}"): v for k, v in b.items()}, rms
+
+
 def fit(folder, temp_c):
     """Every parameter of blolad_amp, in the module's order, and the two fits' residuals."""
     bias = read_bias(os.path.join(folder, "bias.inc"))
     p1, rms1 = fit_stage1(folder, bias, temp_c)
     p2, rms2 = fit_stage2(folder, bias)
-    params = {**p1, **p2}
+    w1, wrms1 = fit_wide(folder, bias, "1", p1)
+    w2, wrms2 = fit_wide(folder, bias, "2", p2)
+    params = {**p1, **w1, **p2, **w2}
     for k, v in params.items():
         if not math.isfinite(v):
             raise FitError(f"{k} is not finite")
-    return params, {"fit_rms_1": rms1, "fit_rms_2": rms2}
+    return params, {"fit_rms_1": rms1, "fit_rms_2": rms2, "wide_rms_1": wrms1, "wide_rms_2": wrms2}
 
 
 def model_card(name, params):

@@ -1,8 +1,9 @@
 """Tests of model/fit.py (the parameters of model/blolad.va from block simulations) and of the
 model itself: a known polynomial and known Y-parameters recovered from files written as ngspice
 writes them; garbled, short, non-finite and inconsistent inputs failing; the compiled model in
-ngspice giving back its Taylor current, its capacitances and its channel noise; and bench.py's
-checks of the model deck against benches/twotone.sp and of the top it rewrites."""
+ngspice giving back its Taylor current (and, past the bias, its higher terms in clamped voltages),
+its capacitances and its channel noise; and bench.py's checks of the model decks against
+benches/twotone.sp and benches/compress.sp, its gain-rise figure and the top it rewrites."""
 
 import math
 import shutil
@@ -36,6 +37,11 @@ TAYLOR2 = {(1, 0): 0.0714, (0, 1): 0.00278, (2, 0): 0.262, (1, 1): 0.0263, (0, 2
 HIGHER = {(4, 0): 0.31, (3, 1): -0.12, (2, 2): 0.05, (5, 0): -0.4, (0, 4): 1e-4}
 CAPS = dict(cgs1=468.5e-15, cbc=328.1e-15, cl1=890.6e-15, cgs2=383.0e-15, cgd2=107.3e-15,
             cd2=207.5e-15, cpk=28.6e-15)
+# terms past the bias (model/fit.py BEYOND), in the clamped voltages, over the wide grid
+BEYOND1 = {(4, 0): -0.8, (5, 0): 31.0, (6, 0): 105.0, (7, 0): -42.0, (3, 1): -0.12, (4, 1): 5.1,
+           (5, 1): -17.0, (6, 1): 60.0, (2, 2): -0.09, (3, 2): 0.7, (4, 2): 3.3, (5, 2): -9.0}
+BEYOND2 = {(4, 0): -1.9, (5, 0): -6.2, (6, 0): 3.7, (7, 0): 11.0, (3, 1): -0.05, (4, 1): 0.4,
+           (5, 1): 1.6, (6, 1): -2.2, (2, 2): -0.03, (3, 2): 0.11, (4, 2): -0.5, (5, 2): 0.8}
 RL2, RD, RL1 = 50.83, 508.9, 178.2
 GAMMA1 = 1.55
 CDG_EXTRA = 92e-15          # Cdg1 - Cgd1, which the model leaves out
@@ -66,6 +72,25 @@ def write_columns(path, columns):
 def grid(dvg=0.06, dvd=0.2, ng=13, nd=11):
     x, y = np.meshgrid(np.linspace(-dvg, dvg, ng), np.linspace(-dvd, dvd, nd))
     return x.ravel(), y.ravel()
+
+
+def wide_grid(stage):
+    (x0, x1, dx), (y0, y1, dy) = fit.WIDE[stage]
+    x, y = np.meshgrid(np.arange(round((x1 - x0) / dx) + 1) * dx + x0,
+                       np.arange(round((y1 - y0) / dy) + 1) * dy + y0)
+    return np.round(x.ravel(), 9), np.round(y.ravel(), 9)
+
+
+def clamps(stage):
+    (x0, x1, _), (y0, y1, _) = fit.WIDE[stage]
+    c = fit.CLAMP
+    return -c * x0, c * x1, -c * y0, c * y1
+
+
+def wide_current(stage, taylor, beyond, x, y):
+    xlo, xhi, ylo, yhi = clamps(stage)
+    u, v = fit.clamp(x, xlo, xhi), fit.clamp(y, ylo, yhi)
+    return poly(taylor, u, v) + poly(beyond, u, v)
 
 
 def write_case(folder, taylor1=TAYLOR1, taylor2=TAYLOR2, gm1_ac=None):
@@ -106,6 +131,16 @@ def write_case(folder, taylor1=TAYLOR1, taylor2=TAYLOR2, gm1_ac=None):
     write_columns(folder / "dc2.txt", {"v-sweep": sweep, "v(g2)": BIAS["vg2"] + x,
                                        "v(d2)": BIAS["vd2"] + yy, "i(Vd2)": -(i2 + irl2),
                                        "i(Vpk)": irl2 - 3e-4})
+    x, yy = wide_grid("1")
+    write_columns(folder / "wide1.txt", {
+        "v-sweep": np.arange(x.size) * 1e-3, "v(g1)": BIAS["vg1"] + x, "v(d1)": BIAS["vd1"] + yy,
+        "i(Vd1)": -(4.5e-3 + wide_current("1", taylor1, BEYOND1, x, yy))})
+    x, yy = wide_grid("2")
+    irl2 = (BIAS["vd2"] + yy - BIAS["vpk"]) * g2
+    write_columns(folder / "wide2.txt", {
+        "v-sweep": np.arange(x.size) * 1e-3, "v(g2)": BIAS["vg2"] + x, "v(d2)": BIAS["vd2"] + yy,
+        "i(Vd2)": -(6.0e-3 + wide_current("2", taylor2, BEYOND2, x, yy) + irl2),
+        "i(Vpk)": irl2 - 3e-4})
     kt4 = 4 * K_B * (TEMP_C + 273.15)
     s_off = kt4 / RL1
     s_on = s_off + kt4 * GAMMA1 * taylor1[(1, 0)]
@@ -220,7 +255,14 @@ def test_fit_recovers_every_parameter(tmp_path):
     assert p["rl2"] == pytest.approx(RL2, rel=1e-9)
     assert p["rd"] == pytest.approx(RD, rel=1e-9)
     assert p["gamma1"] == pytest.approx(GAMMA1, rel=1e-9)
-    assert max(rms.values()) < 1e-8
+    for stage, beyond in (("1", BEYOND1), ("2", BEYOND2)):
+        for (j, k), b in beyond.items():
+            assert p[f"b{j}{k}_{stage}"] == pytest.approx(b, rel=1e-2, abs=1e-2), (stage, j, k)
+        lims = clamps(stage)
+        for name, lim in zip(("xlo", "xhi", "ylo", "yhi"), lims):
+            assert p[name + stage] == pytest.approx(lim, rel=1e-12)
+    assert rms["fit_rms_1"] < 1e-8 and rms["fit_rms_2"] < 1e-8
+    assert rms["wide_rms_1"] < 1e-5 and rms["wide_rms_2"] < 1e-5
     # the .model card holds every parameter once, in the module's order
     card = fit.model_card("amp", p).splitlines()
     assert card[0] == ".model amp blolad_amp"
@@ -273,6 +315,37 @@ def test_cli_writes_params_or_fails(tmp_path):
     assert not (tmp_path / "params.inc").exists()
 
 
+def test_wide_grid_without_the_bias_point_fails(tmp_path):
+    write_case(tmp_path)
+    text = (tmp_path / "wide2.txt").read_text().splitlines()
+    x, y = wide_grid("2")
+    at = int(np.flatnonzero((x == 0) & (y == 0))[0])
+    del text[at + 1]
+    (tmp_path / "wide2.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(FitError, match="bias point"):
+        fit.fit(str(tmp_path), TEMP_C)
+
+
+def test_wide_fit_that_misses_fails():
+    """A step in the current (a garbled half of the grid) is no smooth stage: the fit refuses it."""
+    x, y = wide_grid("2")
+    a = {t: TAYLOR2[t] for t in fit.TERMS}
+    i = wide_current("2", TAYLOR2, BEYOND2, x, y) + np.where(x > 0.05, 2e-3, 0.0)
+    with pytest.raises(FitError, match="wide fit misses"):
+        fit.wide_fit(x, y, i, a, fit.WIDE["2"])
+
+
+def test_clamp_keeps_the_taylor_terms_and_stops():
+    """u = x + O(x^5) at the bias, rising everywhere, and bounded by its clamps."""
+    x = np.linspace(-3, 3, 6001)
+    u = fit.clamp(x, 0.2, 0.3)
+    assert np.all(np.diff(u) > 0)
+    assert u.min() > -0.2 and u.max() < 0.3
+    for x0, lim in ((-1e-2, 0.2), (1e-2, 0.3)):      # u/x - 1 = -(x/X)^4/4 + ...
+        assert fit.clamp(np.array(x0), 0.2, 0.3) / x0 - 1 == pytest.approx(-(x0 / lim) ** 4 / 4,
+                                                                            rel=1e-5)
+
+
 # ---- the compiled model in ngspice ----
 
 def run_model(tmp_path, params, lines):
@@ -313,6 +386,24 @@ def test_model_dc_current_is_its_taylor_series(tmp_path):
          'echo "fig_i2 = $&b"']))
     assert fig["fig_i1"] == pytest.approx(poly(TAYLOR1, x1, y1), rel=ECHO_REL)
     assert fig["fig_i2"] == pytest.approx(poly(TAYLOR2, x2, y2), rel=ECHO_REL)
+
+
+def test_model_current_past_the_bias(tmp_path):
+    """With the terms past the bias and the clamps, far outside the grid too: the model's DC
+    current is sum a_jk u^j v^k + sum b_jk u^j v^k in the clamped voltages."""
+    p = model_params()
+    for stage, beyond in (("1", BEYOND1), ("2", BEYOND2)):
+        p.update({f"b{j}{k}_{stage}": b for (j, k), b in beyond.items()})
+        p.update(zip((f"xlo{stage}", f"xhi{stage}", f"ylo{stage}", f"yhi{stage}"), clamps(stage)))
+    x1, y1, x2, y2 = 0.093, -0.61, -0.47, 0.22
+    fig = run_model(tmp_path, p, (
+        [f"Vg1 g1 0 {x1}", f"Vd1 d1 0 {y1}", f"Vg2 g2 0 {x2}", f"Vd2 d2 0 {y2}", "Vpk pk 0 0"],
+        ["op", "let a = -i(Vd1)", "let b = -i(Vd2) - i(Vpk)", 'echo "fig_i1 = $&a"',
+         'echo "fig_i2 = $&b"']))
+    i1 = wide_current("1", TAYLOR1, BEYOND1, np.array(x1), np.array(y1))
+    i2 = wide_current("2", TAYLOR2, BEYOND2, np.array(x2), np.array(y2))
+    assert fig["fig_i1"] == pytest.approx(float(i1), rel=ECHO_REL)
+    assert fig["fig_i2"] == pytest.approx(float(i2), rel=ECHO_REL)
 
 
 def test_model_y_parameters_and_load(tmp_path):
@@ -362,6 +453,28 @@ def test_model_deck_stimulus_mismatch_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "HERE", str(tmp_path))
     with pytest.raises(bench.BenchError, match="differs from benches/twotone.sp"):
         bench.check_stimulus()
+
+
+def test_model_compress_deck_is_the_compress_bench():
+    bench.check_compress_stimulus()
+
+
+def test_model_compress_deck_mismatch_fails(tmp_path, monkeypatch):
+    text = (ROOT / "model" / "compress.sp").read_text().replace("126.2m 200m", "126.2m 178m")
+    (tmp_path / "compress.sp").write_text(text)
+    (tmp_path / "model.sp").write_text((ROOT / "model" / "model.sp").read_text())
+    monkeypatch.setattr(bench, "HERE", str(tmp_path))
+    with pytest.raises(bench.BenchError, match="differs from benches/compress.sp"):
+        bench.check_compress_stimulus()
+
+
+def test_gain_rise():
+    """The largest step up of the gain, over the levels up to P1dB + 5 dB only."""
+    pts = [(-35.0, 17.4), (-32.0, 17.38), (-29.0, 17.39), (-26.0, 17.2), (-23.0, 16.9),
+           (-20.0, 16.4), (-17.0, 15.4), (-14.0, 13.7), (-10.0, 16.0)]
+    assert bench.gain_rise(pts, -20.2) == pytest.approx(0.01)
+    assert bench.gain_rise(pts, -15.0) == pytest.approx(2.3)
+    assert bench.gain_rise(sorted(pts, key=lambda p: p[0])[:2], -30.0) == 0.0
 
 
 def test_top_model_replaces_the_three_blocks(tmp_path):

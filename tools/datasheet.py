@@ -55,6 +55,8 @@ TABLES = {
         ("S21 1.6 GHz, model (dB)", "model", "s21_model_db"),
         ("S21 1.6 GHz, transistors (dB)", "model", "s21_transistor_db"),
         ("difference (dB)", "model", "s21_err_db"),
+        ("P1dB 1.6 GHz, model (dBm)", "model", "p1db_model_dbm"),
+        ("P1dB 1.6 GHz, transistors (dBm)", "model", "p1db_transistor_dbm"),
     ],
     "modelparams": [
         ("gm1 (mS)", "model", "gm1", 1e3),
