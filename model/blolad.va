@@ -12,9 +12,10 @@
 // still the Taylor terms at the bias) and carries higher gate terms fitted over the swing up to
 // P1dB + 6 dB (model/fit.py, wide_fit):
 //     i = sum a_jk u^j v^k + sum b_jk u^j v^k,  4 <= j + k <= 7, k <= 2;
-// beyond the clamps the current stops: cut-off and triode, never the polynomial's fold-back.
-// The second-order products at f2 - f1 and 2f that stage 1
-// makes at d1 reach g2 through Cc2 and mix there (design review R6): the network carries them.
+// over the grid the b_jk follow cut-off and triode; beyond the clamps the current stops
+// changing, never folding back as a bare polynomial does. The second-order products at f2 - f1
+// and 2f that stage 1 makes at d1 reach g2 through Cc2 and mix there (design review R6): the
+// network carries them.
 // CF is inside cbc, fitted from the extracted stage1 cell: never added again.
 // Noise: M1's channel alone (eq. 11's gamma/gm1; Rg is the top's RgM1); the rest is noiseless.
 // Stage 1 has one gate node, behind RgM1: the cell's bus (CF's plate) and M1's gates joined.
