@@ -34,5 +34,12 @@ echo ".param vdd2 = $&vdd2" >> bias.inc
 ac lin 1 1.6g 1.6g
 let s21 = db(2*v(p2)/v(e1))
 echo "s21_transistor_db = $&s21" > amp_s21.txt
+* the band edges, for the model's S21 over the band
+ac lin 1 0.8g 0.8g
+let s21 = db(2*v(p2)/v(e1))
+echo "s21_transistor_0g8_db = $&s21" >> amp_s21.txt
+ac lin 1 2.5g 2.5g
+let s21 = db(2*v(p2)/v(e1))
+echo "s21_transistor_2g5_db = $&s21" >> amp_s21.txt
 .endc
 .end

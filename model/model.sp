@@ -27,6 +27,12 @@ alter Vt1 ac=1
 ac lin 1 1.6g 1.6g
 let s21 = db(2*v(p2)/v(e))
 echo "s21_model_db = $&s21" > model_s21.txt
+ac lin 1 0.8g 0.8g
+let s21 = db(2*v(p2)/v(e))
+echo "s21_model_0g8_db = $&s21" >> model_s21.txt
+ac lin 1 2.5g 2.5g
+let s21 = db(2*v(p2)/v(e))
+echo "s21_model_2g5_db = $&s21" >> model_s21.txt
 alter Vt1 ac=0
 save v(e) v(p2)
 tran 2.5p 30n 0 2.5p

@@ -71,6 +71,12 @@ TABLES = {
         ("S21 1.6 GHz, model (dB)", "model", "s21_model_db"),
         ("S21 1.6 GHz, transistors (dB)", "model", "s21_transistor_db"),
         ("difference (dB)", "model", "s21_err_db"),
+        ("S21 difference, most of 0.8, 1.6, 2.5 GHz (dB)", "model", "s21_band_err_db"),
+        ("P1dB 1.6 GHz, model (dBm)", "model", "p1db_model_dbm"),
+        ("P1dB 1.6 GHz, transistors (dBm)", "model", "p1db_transistor_dbm"),
+        ("gain, model − transistors, most up to P1dB + 5 dB (dB)", "model", "gain_err_db"),
+        ("same at −10 dBm (dB)", "model", "gain_err_top_db"),
+        ("NF, model − .noise, most 0.8–2.5 GHz (dB)", "model", "nf_err_db"),
     ],
     "modelparams": [
         ("gm1 (mS)", "model", "gm1", 1e3),
