@@ -87,6 +87,7 @@ TABLES = {
         ("CBC (fF)", "model", "cbc", 1e15),
         ("CL1 (fF)", "model", "cl1", 1e15),
         ("gamma1", "model", "gamma1"),
+        ("gamma2", "model", "gamma2"),
         ("gm2 (mS)", "model", "gm2", 1e3),
         ("go2 (mS)", "model", "go2", 1e3),
         ("a20_2 (mA/V²)", "model", "a20_2", 1e3),
