@@ -1,5 +1,5 @@
 * compress: input 1 dB compression of the whole LNA at 1.6 GHz, from the operating point
-* Nine runs of one tone, -35 to -14 dBm available in 3 dB steps, then -10 dBm; each 10 ns, read
+* Eleven runs of one tone, -41 to -14 dBm available in 3 dB steps, then -10 dBm; each 10 ns, read
 * over 5-10 ns (8 periods, coherent). A burst from the operating point: the gate feeds' ~2 us
 * settling (review P5) is not in it, so this is the compression of a blocker that has just come.
 * tools/compress.py: gain at each level against the first, P1dB where it has fallen 1 dB.
@@ -18,7 +18,7 @@ set wr_vecnames
 set numdgt=15
 save v(e) v(p2)
 let level = 0
-foreach amp 11.25m 15.89m 22.44m 31.7m 44.77m 63.25m 89.34m 126.2m 200m
+foreach amp 5.63m 7.96m 11.25m 15.89m 22.44m 31.7m 44.77m 63.25m 89.34m 126.2m 200m
   alter @vt[sin] = [ 0 $amp 1.6g ]
   tran 2.5p 10n 0 2.5p
   linearize v(e) v(p2)

@@ -408,35 +408,64 @@ def steps(folder, header, netlist, temp_c, transistors, corner):
                  - figure(os.path.join(folder, "amp_s21.txt"), f"s21_transistor_{tag}_db"))
              for tag in ("0g8", "2g5")]
     out += [("s21_band_err_db", max(edges + [abs(s21_m - s21_t)]))]
+    missed = []
+    out += part("compression", missed, lambda: compression(folder, transistors))
+    if corner == "tt":
+        out += part("two-tone", missed, lambda: twotone_figures(transistors, model))
+    out += part("noise", missed, lambda: noise_figures(folder, header, netlist))
+    out += list(params.items()) + list(residuals.items())
+    return out, missed
+
+
+PART_ERRORS = (BenchError, fit.FitError, spectrum.MeasureError, OSError)
+
+
+def part(name, missed, figures):
+    """The figures of one part of the bench (compression, two-tone, noise); a part that fails
+    leaves its figures out, so that its rows read as not measured, and the others stand."""
+    try:
+        return figures()
+    except PART_ERRORS as err:
+        missed.append(f"{name}: {err}")
+        return []
+
+
+def compression(folder, transistors):
+    """The model's compression sweep beside the transistors' (benches/compress.sp)."""
     points = compress.gains(folder)
     _, p1db_m = compress.p1db(points)
     sub = transistors.finish("compress.sp",
                              tuple(f"compress_{k}.txt" for k in range(compress.LEVELS)))
     points_t = compress.gains(sub)
     _, p1db_t = compress.p1db(points_t)
-    out += [("p1db_model_dbm", p1db_m), ("p1db_transistor_dbm", p1db_t),
+    return [("p1db_model_dbm", p1db_m), ("p1db_transistor_dbm", p1db_t),
             ("p1db_err_db", abs(p1db_m - p1db_t)), ("gain_rise_db", gain_rise(points, p1db_m)),
             ("gain_err_db", gain_err(points, points_t, p1db_m)),
             ("gain_err_top_db", points[-1][1] - points_t[-1][1])]
-    if corner == "tt":
-        sub = transistors.finish("twotone.sp", spectrum.TWOTONE_FILES)
-        two = iip3(sub)
-        out += [("iip3_twotone_dbm", two["iip3_dbm"]),
-                ("iip3_model_minus_twotone_db", model["iip3_dbm"] - two["iip3_dbm"])]
-    out += noise_figures(folder, header, netlist)
-    out += list(params.items()) + list(residuals.items())
-    return out
+
+
+def twotone_figures(transistors, model):
+    """The transistors' two-tone IIP3 (tt) beside the model's."""
+    sub = transistors.finish("twotone.sp", spectrum.TWOTONE_FILES)
+    two = iip3(sub)
+    return [("iip3_twotone_dbm", two["iip3_dbm"]),
+            ("iip3_model_minus_twotone_db", model["iip3_dbm"] - two["iip3_dbm"])]
 
 
 def main():
+    """Exit 1 when the fit or the model's own runs fail; a part that fails (compression,
+    two-tone, noise) is named on stderr and its figures are left out, so that signoff reads its
+    rows as not measured (failed) while the rest, IIP3 among them, stand."""
     try:
-        out = run()
+        out, missed = run()
         for name, value in out:
             if not math.isfinite(value):
                 raise BenchError(f"{name} is not finite")
-    except (BenchError, fit.FitError, spectrum.MeasureError, OSError) as err:
+    except PART_ERRORS as err:
         sys.stderr.write(f"model bench: {err}\n")
         return 1
+    for text in missed:
+        sys.stderr.write(f"model bench: {text}; its figures are left out\n")
     for name, value in out:
         print(f"{name} = {value:.6g}")
     return 0

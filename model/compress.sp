@@ -20,7 +20,7 @@ set wr_vecnames
 set numdgt=15
 save v(e) v(p2)
 let level = 0
-foreach amp 11.25m 15.89m 22.44m 31.7m 44.77m 63.25m 89.34m 126.2m 200m
+foreach amp 5.63m 7.96m 11.25m 15.89m 22.44m 31.7m 44.77m 63.25m 89.34m 126.2m 200m
   alter @vt[sin] = [ 0 $amp 1.6g ]
   tran 2.5p 10n 0 2.5p
   linearize v(e) v(p2)

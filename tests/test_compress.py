@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import compress  # noqa: E402
 import spectrum  # noqa: E402
 
-AMPS = [11.25e-3, 15.89e-3, 22.44e-3, 31.7e-3, 44.77e-3, 63.25e-3, 89.34e-3, 126.2e-3, 200e-3]
+AMPS = [5.63e-3, 7.96e-3, 11.25e-3, 15.89e-3, 22.44e-3, 31.7e-3, 44.77e-3, 63.25e-3, 89.34e-3, 126.2e-3, 200e-3]
 GAIN = 8.0                      # |V2| / (|E| / 2) = 8: 18.06 dB
 K3 = 4.0                        # v2 = GAIN/2 (e - K3 e^3)
 

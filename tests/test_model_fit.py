@@ -611,3 +611,15 @@ def test_gain_err():
     assert bench.gain_err(pts, pts_t, -19.0) == pytest.approx(0.2)
     with pytest.raises(bench.BenchError, match="levels differ"):
         bench.gain_err(pts, pts_t[:3] + [(-11.0, 10.2)], -20.2)
+
+
+def test_failed_part_leaves_its_figures_out():
+    """A part that fails (here the compression) is named and leaves only its own figures out."""
+    missed = []
+
+    def broken():
+        raise bench.spectrum.MeasureError("the two smallest levels differ")
+
+    assert bench.part("compression", missed, broken) == []
+    assert bench.part("noise", missed, lambda: [("nf_err_db", 0.1)]) == [("nf_err_db", 0.1)]
+    assert missed == ["compression: the two smallest levels differ"]

@@ -9,7 +9,7 @@ import wrdata
 
 FREQ = 1.6e9
 WINDOW = (5e-9, 10e-9)          # 8 periods of 1.6 GHz
-LEVELS = 9                      # compress_0.txt ... compress_8.txt, rising
+LEVELS = 11                     # compress_0.txt ... compress_10.txt, rising
 SMALL_STEP_DB = 0.05            # the two smallest levels agree within this: the first is small
 
 
