@@ -6,7 +6,7 @@ for none) and the test or run that covers it today. Severity: *high* where a bin
 fail, *medium* where a row would pass for the wrong reason or without margin, *low* for an error in
 the plan that no row would show. Figures named "extracted" are from the extracted core (couple, stage1,
 stage2 and bias from their layouts, the ladder and coils schematic). Worst figures over the six
-corners are those of ``make results`` (``doc/results.md``); per-corner figures of the benches
+corners are those of ``make results`` at commit eda9f5d (``doc/results.md``); per-corner figures of the benches
 ``nfbound`` and ``model`` are in the datasheet's generated tables from the same run.
 
 First review of the plan
@@ -39,10 +39,8 @@ First review of the plan
      - medium
      - Sizes and the model use eq. 9 with Cpi1 in parallel.
      - ``tests/test_miller.py`` (eq. 9 against ngspice AC of ``tests/cases/miller_stage1.sp``); row
-       ``model_s21`` at every corner (bench ``model``: at most 0.048 dB, ss_hot_rlow, ``signoff
-       sim`` at each corner on the extracted core). With CBC doubled by hand in the fitted
-       parameters the model read 13.96 dB against the transistors' 17.97 dB at tt (one run while
-       the bench was built, not recorded).
+       ``model_s21`` at every corner (bench ``model``: at most 0.041 dB, ss_hot_rlow, extracted
+       core); ``tests/test_miller.py`` also with ro1 (D9).
    * - R4
      - Coil loss at 0.8 GHz was half counted and never cascaded: NF near 4.9 dB at 85 C.
      - high
@@ -61,7 +59,7 @@ First review of the plan
        the amplifier's own network, so the second-order products of stage 1 mix in stage 2; with
        the third-order terms alone it read IIP3 about 10 dB high (``doc/failures.md`` 20).
      - Row ``iip3`` (model, every corner) and ``iip3_schematic`` (two-tone at tt; extracted
-       -11.08 dBm); ``make iip3-corners`` (``doc/iip3_corners.md``): the model within 0.17 dB of
+       -10.83 dBm); ``make iip3-corners`` (``doc/iip3_corners.md``): the model within 0.13 dB of
        the transistors' two-tone at tt, ff_cold and ss_hot_rlow; fault ``cf_plate``.
    * - R7
      - mu falls below 1 near stage 2's drain resonance.
@@ -145,8 +143,8 @@ Errors in the plan found while building
    * - P6
      - P4 has the NF-bound check fail where ``.noise`` beats the bound. On the extracted amplifier
        eq. 10 lies below ``.noise`` at 2.5 GHz at ss_hot, ss_hot_rlow and ss_hot_rlow_chigh (by
-       0.05, 0.03 and 0.08 dB), since stage 2's noise, which eq. 10 leaves out, outweighs the cross
-       term that it overstates there.
+       0.20, 0.18 and 0.24 dB in its form with Rg as a series source term, D8), since stage 2's
+       noise, which eq. 10 leaves out, outweighs the cross term that it overstates there.
      - low
      - The check follows L5: the bound within 2 dB of ``.noise`` at both edges, its sign printed.
      - Row ``nf_bound``; bench ``nfbound`` prints ``nf_bound_minus_noise_0g8_db`` and ``_2g5_db``.
@@ -210,8 +208,9 @@ Review of the layout, model and NF-bound plan
 Review of the drawn core
 ------------------------
 
-Findings on the signed-off design, read with its layout. D6 to D9 (the model's noise and
-compression, the NF bound, the Miller numbers) are not mended yet and stand in ``signoff/pending``.
+Findings on the signed-off design, read with its layout, its model and its NF bound. Figures of
+D6 to D9 are from ``make records`` at commit eda9f5d (``signoff run signoff/blolad.toml``, extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +261,48 @@ compression, the NF bound, the Miller numbers) are not mended yet and stand in `
        port, so RgM1 sits between the bus and the fingers with CF ahead of it
        (``doc/failures.md`` 24, 25).
      - Row ``nf``; benches ``nfbound`` and ``model`` read RgM1 behind CF.
+   * - D6
+     - The model's compression was never checked and folded back: fitted over +-60 mV at the gates
+       and +-0.2 V at the drains, its gain at -17, -14, -10 dBm read 15.0, 9.1, 16.8 dB against
+       the transistors' 15.9, 14.2, 10.5 dB (tt).
+     - high
+     - Each stage's series in clamped voltages with gate terms up to u^7 fitted over the swing at
+       P1dB + 6 dB (``model/swing.sp``); beyond the clamps the current stops
+       (``doc/failures.md`` 29).
+     - Rows ``model_p1db`` (model P1dB within 1 dB of the transistors' ``benches/compress.sp``,
+       run in the same folder; at most 0.27 dB, tt) and ``model_gain_monotonic`` (the model's gain
+       never rises with drive up to P1dB + 5 dB), every corner; ``tests/test_model_fit.py``.
+   * - D7
+     - The model's noise was partial: RL1, RL2, Rd and M2 noiseless, gamma read at 1.6 GHz only;
+       model NF 2.94, 1.73, 1.83 dB against ``.noise`` 3.27, 2.16, 2.67 dB (tt).
+     - medium
+     - Every noise source of the two stages in the model: each channel white plus a fitted
+       flicker term over the band, RL1, RL2 and Rd thermal; the gate feeds, RgM1, RgM2 and the
+       coils as netlist elements (``doc/failures.md`` 30, 31).
+     - Row ``model_nf`` (model NF against the transistors' ``benches/noise.sp`` at every point
+       from 0.8 to 2.5 GHz, every corner; at most 0.036 dB, ss_hot); ``tests/test_model_fit.py`` runs each
+       noise source of the compiled model.
+   * - D8
+     - Eq. 10 was called a bound but landed on both sides of ``.noise`` (+0.26 dB at 0.8 GHz at
+       tt, -0.08 dB at 2.5 GHz at ss_hot_rlow_chigh), and the gate resistance sat in Rn under
+       the w^2 C^2 term.
+     - medium
+     - The lower bound: the input network with M1's channel noise referred exactly through stage
+       1's measured Y, everything after it noiseless. Eq. 10 stays as the paper's estimate, with
+       Rn = gamma/gm1 and RgM1 a series source term; the datasheet names each, and the plot
+       shows both (``doc/failures.md`` 32).
+     - Row ``nf_lower_bound`` (bound - ``.noise`` at most 0 dB over the band, every corner; at
+       most -0.18 dB, ff_cold); row ``nf_bound`` unchanged; ``tests/test_nfbound.py`` (a hand-worked network,
+       and a referral without its cross term that lands above ``.noise``).
+   * - D9
+     - The datasheet's Miller numbers left out ro1: 1 + A about 8, not 13; eq. 1 52 % high at
+       0.1 GHz, not 31 %; C2 falls by about 1.9 across the band, not 4.
+     - low
+     - ZL1 = RL1 || ro1 || 1/(jwCL1) || Zin2 in ``tools/miller.py``; the numbers in the text come
+       from the bench's printed stage-1 table (``doc/failures.md`` 33).
+     - The datasheet's generated stage-1 table (bench ``nfbound``: gd, RL1 || ro1, 1 + A,
+       eq. 1's error, eq. 9's R and C2 at 0.8, 1.6 and 2.5 GHz, eq. 12's corner);
+       ``tests/test_miller.py`` against an ngspice run with ro1 (``tests/cases/miller_ro1.sp``).
 
 A new user's first run
 ----------------------

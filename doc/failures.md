@@ -245,3 +245,62 @@ Schematic runs at tt unless named.
 - Seen: `make layout`'s printed check on the first core: the via4 from M2's source bus to the
   vss pin strap at 281 % of its limit.
 - Fix: a via4 array of 16 cuts (18 %).
+
+## 29. The model's gain folded back past P1dB
+- Seen: design review D6, on the model fitted at tt (extracted core): its gain 15.0, 9.1 and
+  16.8 dB at -17, -14 and -10 dBm against the transistors' 15.9, 14.2 and 10.5 dB; model P1dB
+  -21.1 dBm against -20.3 dBm. Nothing held the model's compression.
+- Cause: each stage's current was its Taylor series to third order, fitted over +-60 mV at the
+  gates and +-0.2 V at the drains; at -20 dBm g2 already swings 0.13 V and d2 0.26 V, and a cubic
+  turns up again outside its span.
+- Fix: the series is taken in clamped voltages (u = x + O(x^5), so the terms at the bias and the
+  IIP3 stay), with gate terms up to u^7 fitted over each stage's swing at the transistors'
+  P1dB + 6 dB (model/swing.sp); beyond the clamps the current stops. The bench model runs
+  benches/compress.sp on the transistors beside the model's sweep at every corner (rows
+  model_p1db and model_gain_monotonic).
+
+## 30. The model's noise was M1's channel alone, read at 1.6 GHz
+- Seen: design review D7 (tt, extracted core): model NF 2.94, 1.73, 1.83 dB against `.noise`
+  3.27, 2.16, 2.67 dB at 0.8, 1.6 and 2.5 GHz.
+- Cause: RL1, RL2, Rd and M2 were noiseless in the model, and gamma1 was one reading at 1.6 GHz
+  that folded about 15 % of the kit's flicker noise into the white term.
+- Fix: each channel's drain noise is white plus kf/f^ef, fitted over the band from `.noise` of
+  each cell's drain current (M on less M off); RL1, RL2 and Rd thermal; row model_nf against the
+  transistors' benches/noise.sp at every corner.
+
+## 31. The multi-point noise runs wrote empty spectra
+- Seen: model/stages.sp with its noise runs widened from one point to the band: `wrdata
+  onoise_spectrum` found no vector.
+- Cause: after a `.noise` sweep of more than one point, ngspice makes the integrated-noise plot
+  current; a one-point run leaves the spectrum current, so the old deck worked.
+- Fix: `setplot previous` before each `wrdata`.
+
+## 32. Eq. 10 was called a bound and landed on both sides of `.noise`
+- Seen: design review D8: +0.26 dB above `.noise` at 0.8 GHz at tt and -0.08 dB below it at
+  2.5 GHz at ss_hot_rlow_chigh (bench nfbound, extracted core).
+- Cause: eq. 10 drops the (negative) cross term of the two parts of the input noise current and
+  leaves out RL1 and stage 2, so it is an estimate; and the gate resistance sat inside Rn, where
+  the w^2 C^2 term multiplied it.
+- Fix: the lower bound is the input network with M1's drain noise referred exactly through stage
+  1's measured Y and all after it noiseless (row nf_lower_bound, at most 0 dB above `.noise`);
+  eq. 10 stays as the paper's estimate with Rn = gamma/gm1 and RgM1 as a series source term.
+
+## 33. The datasheet's Miller numbers left out ro1
+- Seen: design review D9: with gd = 9.38 mS at tt (RL1 || ro1 = 107 ohm) 1 + A is about 8, not
+  13, and eq. 1 reads R 52 % high at 0.1 GHz, not 31 %.
+- Cause: the derivation took ZL1 = RL1 || 1/(jwCL1) || Zin2, and its numbers were worked by hand.
+- Fix: ZL1 holds ro1 (tools/miller.py); the bench nfbound prints gd, 1 + A, eq. 1's error and
+  eq. 9's R and C2 at the band points, and the datasheet's stage-1 table is generated from it.
+
+## 34. The planted CF fault went uncaught once the model bench ran the compression
+- Seen: `make records` at 68751fc, `signoff run signoff/blolad.toml`: fault cf_plate failed
+  ("no item of spec:iip3 went from pass to fail"); on the copy with CF strapped to d1 the bench
+  model exited 1 at every corner, "the two smallest levels differ by -0.071 dB" (tt). The
+  schematic's bench model failed the same way at ss_cold and one other corner (-0.053 dB).
+- Cause: the compress sweep began at -35 dBm, where a stage with more gain than the extracted
+  core's already compresses by more than the 0.05 dB that tools/compress.py allows between its
+  two smallest levels; and any failed part of the bench took every figure with it, IIP3 too.
+- Fix: the sweep begins at -41 dBm (eleven levels); a part of the bench that fails
+  (compression, two-tone, noise) is named on stderr and leaves out only its own figures, so that
+  its rows read as not measured and the others stand. `signoff run signoff/blolad.toml --only
+  faults` on that change: both faults caught.

@@ -1,6 +1,6 @@
 # Ground bond sweep
 
-Made by `make ground-sweep` (tools/simtable.py), commit 51297ba.
+Made by `make ground-sweep` (tools/simtable.py), commit eda9f5d.
 The last line of signoff sim: "Not a sign-off. Schematic of ladder" (so every other block is its extracted layout).
 Each ground pin (vss, vssin) reaches the ports' ground through lgnd and 50 mohm; bench sparams.
 
