@@ -27,8 +27,10 @@ make bench   # the main job: the layout, then every bench once at tt on the extr
 make check   # the tests: pytest, the layout, signoff run on each configuration, the pending list
 ```
 
-`make bench` took 459 s on a fresh clone with an empty HOME and PDK_ROOT unset (commit 51297ba,
-two simulations at a time, `JOBS=2`, on 8 cores, nothing else running), the layout included. It
+`make bench` took 1341 s on a fresh clone with an empty HOME and PDK_ROOT unset (commit eda9f5d,
+two simulations at a time, `JOBS=2`, on 8 cores, the layout included; CI ran beside it for its
+last 12 minutes, so alone it takes less). The bench `model` is most of it: at tt it runs the
+transistors' two-tone, compression sweep and noise beside the model's. It
 needs ngspice 45, OpenVAF, Magic, `signoff` and the sky130A kit under PDK_ROOT (default
 `/opt/pdk`); a missing one stops it with one line. signoff labels a row "on the schematic"
 whenever any cell is a netlist: here the ladder, never drawn; the four drawn blocks are their
@@ -229,8 +231,10 @@ SIGNOFF OPEN means that every failing item is on the pending list.
 - Tests (the README's test command, which CI runs): `make check` — the measurement code's tests
   (`make tests`, pytest), the layout (`make layout`), then `signoff run` whole on each
   configuration in `signoff/`, then the pending list; it fails on SIGNOFF FAIL or ERROR.
-  `.ci/run` on a clean clone with an empty HOME took 692 s (12 minutes) at commit 85a2183 on 8
-  cores, every configuration ending SIGNOFF PASS.
+  `.ci/run` on a clean clone with an empty HOME took 1537 s (26 minutes) at commit 2eb6abd on 8
+  cores, with a `make bench` beside it for its first 12 minutes, every configuration ending
+  SIGNOFF PASS; the bench model (the transistors' compression, noise and two-tone beside the
+  model's) and the planted faults are most of it.
 - The drawn core: `make layout` (GDS, and the gate resistances it prints), `make layout-plot`.
 - Records outside CI, all from one clean commit: `make records` (it refuses a dirty tree), or one
   at a time: `make results` (README results, datasheet tables), `make ground-sweep`,
