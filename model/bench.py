@@ -197,26 +197,23 @@ def check_stimulus():
                          f"{diff[0]!r} against {diff[1]!r}")
 
 
-def check_noise_stimulus():
-    """model/noise.sp's source, load, grid and output are benches/noise.sp's."""
-    ours, theirs = (stimulus(path, NOISE_STIMULUS)
-                    for path in (os.path.join(HERE, "noise.sp"), NOISE_DECK))
+def check_deck_stimulus(name, bench, pattern):
+    """model/NAME's lines that PATTERN picks are the bench deck's, word for word."""
+    ours, theirs = stimulus(os.path.join(HERE, name), pattern), stimulus(bench, pattern)
     if ours != theirs:
         diff = next((a, b) for a, b in zip(ours + [""] * 99, theirs + [""] * 99) if a != b)
-        raise BenchError(f"model/noise.sp's stimulus differs from benches/noise.sp's: "
-                         f"{diff[0]!r} against {diff[1]!r}")
+        raise BenchError(f"model/{name}'s stimulus differs from "
+                         f"{os.path.relpath(bench, ROOT)}'s: {diff[0]!r} against {diff[1]!r}")
+
+
+def check_noise_stimulus():
+    """model/noise.sp's source, load, grid and output are benches/noise.sp's."""
+    check_deck_stimulus("noise.sp", NOISE_DECK, NOISE_STIMULUS)
 
 
 def noise_deck(folder, header, netlist):
     """benches/noise.sp on the transistors, in FOLDER/noise, with the corner's header."""
-    sub = os.path.join(folder, "noise")
-    os.makedirs(sub, exist_ok=True)
-    with open(NOISE_DECK, encoding="ascii") as fh:
-        lines = fh.read().replace("$ROOT", ROOT).splitlines()
-    deck = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
-    with open(os.path.join(sub, "noise.sp"), "w", encoding="ascii") as fh:
-        fh.write("\n".join(deck) + "\n")
-    return sub
+    return twotone_deck(folder, header, netlist, NOISE_DECK, "noise")
 
 
 def noise_figures(folder, header, netlist):
@@ -250,14 +247,7 @@ def noise_figures(folder, header, netlist):
 
 def check_compress_stimulus():
     """model/compress.sp's source, ports, levels and analyses are benches/compress.sp's."""
-    ours = [" ".join(ln.split()) for ln in open(os.path.join(HERE, "compress.sp"), encoding="ascii")
-            if COMPRESS_STIMULUS.match(ln.strip())]
-    theirs = [" ".join(ln.split()) for ln in open(COMPRESS_DECK, encoding="ascii")
-              if COMPRESS_STIMULUS.match(ln.strip())]
-    if ours != theirs:
-        diff = next((a, b) for a, b in zip(ours + [""] * 99, theirs + [""] * 99) if a != b)
-        raise BenchError(f"model/compress.sp's stimulus differs from benches/compress.sp's: "
-                         f"{diff[0]!r} against {diff[1]!r}")
+    check_deck_stimulus("compress.sp", COMPRESS_DECK, COMPRESS_STIMULUS)
 
 
 def twotone_deck(folder, header, netlist, bench=TWOTONE_DECK, name="twotone"):
