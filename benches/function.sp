@@ -15,7 +15,10 @@ Vt1 e1 0 sin(0 0.632m 0.8g 10u)
 Vt2 e2 e1 sin(0 0.632m 1.6g 10u)
 Vt3 e e2 sin(0 0.632m 2.5g 10u)
 Rs e p1 50
-Xd p1 p2 iref vdd 0 0 blolad
+.include $ROOT/benches/band.sp
+.param band_ramp=1
+Xd p1 p3 p2 iref band vdd 0 0 0 blolad
+R3 p3 0 50
 R2 p2 0 50
 .control
 set num_threads=1

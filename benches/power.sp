@@ -7,7 +7,10 @@
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Iref vdd iref 100u
 Rref vdd iref 1meg
-Xd p1 p2 iref vdd 0 0 blolad
+.include $ROOT/benches/band.sp
+.param band_ramp=1
+Xd p1 p3 p2 iref band vdd 0 0 0 blolad
+R3 p3 0 50
 R1 p1 0 50
 R2 p2 0 50
 .control

@@ -10,7 +10,9 @@ Rref vdd iref 1meg
 Vt1 e1 0 sin(0 11.25m 1.6g)
 Vt2 e e1 sin(0 11.25m 1.8g)
 Rs e p1 50
-Xd p1 p2 iref vdd 0 0 blolad
+.include $ROOT/benches/band.sp
+Xd p1 p3 p2 iref band vdd 0 0 0 blolad
+R3 p3 0 50
 R2 p2 0 50
 .control
 set num_threads=1

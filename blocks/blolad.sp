@@ -1,19 +1,25 @@
-* blolad: the whole LNA. Decks .include this file; signoff supplies the five leaf blocks
-* (ladder, couple, stage1, stage2, bias) and this file joins them.
-.subckt blolad rfin rfout iref vdd vss vssin
+* blolad: the whole LNA. Decks .include this file; signoff supplies the leaf blocks (ladder,
+* ladder_lb, couple, stage1, stage2, bias, branch_lb, ctl) and this file joins them.
+.subckt blolad rfin rfin_lb rfout iref band vdd vss vssin vssin_lb
 * The ladder's shunt L1 || C1 returns to its own pin beside rfin. On the core's vss it shared the
 * bond with stage 2's output current, and 20 pH there took mu below 1 at the d2 resonance.
 Xlad rfin lad vssin ladder
-Xcpl ladc g1c vb1 d1c g2c vb2 d2c rfoutc gc couple
+Xcpl ladc g1c vf1 d1c g2c vb2 d2c rfoutc gc couple
 Xs1 g1 g1m d1 vd1 gs1 stage1
 Xs2 g2m d2 pks vd2 gs2 stage2
 Xbias iref vb1b vb2b vd1 gb bias
 * Lpk: peaking coil vdd -> pk, off core, 6.8 nH: lifts stage 2's load toward the top edge (review R2).
 XLpk vdd pk coil l=6.8n
 
+* Low band: its own ladder and input ground, its branch on d1, and the band switch
+Xladb rfin_lb ladb vssin_lb ladder_lb
+Xlb ladb g1b g1bm vf1b d1 gs1 branch_lb
+Xctl band vb1 vf1 vf1b g1 g1b vd1 gs1 ctl
+
 * Drawn gate resistances, between each gate bus and its fingers (printed by make layout)
 RgM1 g1 g1m 1.02                       ; CF lands on the bus, ahead of it
 RgM2 g2 g2m 1.21
+RgM1b g1b g1bm 1.02                    ; M1's unit and fingers
 
 * Drawn wires and straps (layout/core.tcl, cell core), each as make layout prints it: series L
 * (straight strip) and R (the kit's sheet values), its C to the substrate half at each end, to that

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from sparams import BAND_HZ, SPOT_HZ, check_covers, span_mask, value_at
+from sparams import BANDS, check_covers, read_band, span_mask, value_at
 from wrdata import MeasureError, read_vectors, run_post
 
 BOLTZMANN = 1.380649e-23  # J/K, exact in SI
@@ -41,23 +41,31 @@ def read_noise(directory):
     return freq, inoise
 
 
-def figures(freq, inoise):
-    """The bench's figures, in print order, as (name, value) pairs."""
-    check_covers(freq, *BAND_HZ, "band")
-    band = span_mask(freq, *BAND_HZ)
+def figures(freq, inoise, band=0):
+    """The bench's figures for the band its run selected, in print order, as (name, value)
+    pairs; the low band's names carry _lb."""
+    b = BANDS[band]
+    x = b["suffix"]
+    check_covers(freq, *b["hz"], "band")
+    inband = span_mask(freq, *b["hz"])
     nf = noise_figure_db(inoise)
-    i_max = np.flatnonzero(band)[np.argmax(nf[band])]
-    out = [("nf_max_db", float(nf[i_max]))]         # band edges included
-    out += [(f"nf_{tag}_db", float(value_at(freq, nf, f0))) for tag, f0 in SPOT_HZ.items()]
-    out += [("nf_max_ghz", float(freq[i_max] / 1e9))]
+    i_max = np.flatnonzero(inband)[np.argmax(nf[inband])]
+    out = [(f"nf{x}_max_db", float(nf[i_max]))]         # band edges included
+    out += [(f"nf{x}_{tag}_db", float(value_at(freq, nf, f0))) for tag, f0 in b["spots"].items()]
+    out += [(f"nf{x}_max_ghz", float(freq[i_max] / 1e9))]
     for name, value in out:
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")
     return out
 
 
+def bench_figures(directory):
+    """The figures of one run of the noise bench, for the band that its deck selected."""
+    return figures(*read_noise(directory), read_band(directory))
+
+
 def main(argv):
-    return run_post("noisefig", lambda directory: figures(*read_noise(directory)), argv)
+    return run_post("noisefig", bench_figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,13 @@
+* ladder_lb: the low band's LC-ladder input match, 0.4 to 0.8 GHz (design review E2)
+* Same form as the main ladder: shunt L1b || C1b at rfin_lb, series L2b, and the series R + C2b
+* that M1b's Miller impedance supplies through Cc1b. Coils are the lumped model in coil.sp (Q = 10
+* at 1.6 GHz, so only 2.5 at 0.4 GHz), off core. The prototype with its return-loss point on the
+* edges (L1b 11 nH, L2b 17 nH) gives NF 6.65 dB at 0.4 GHz; a large shunt coil with a small C1b
+* and a shorter L2b is centred on noise first.
+.include coil.sp
+.subckt ladder_lb rfin lad vss
+XL1 rfin vss coil l=43n                ; shunt coil: large, so that its shunt loss stays small
+* C1b: shunt MIM, bottom plate to vss
+XC1 rfin vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XL2 rfin lad coil l=13.5n              ; series coil: resonates with C2b (Miller) near f0
+.ends ladder_lb
