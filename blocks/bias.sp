@@ -8,12 +8,14 @@ XMR iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4
 * Dummies either side of the replica, gate, drain and source tied to vss.
 XMDa vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.39 as=0.39 pd=2.39 ps=2.39
 XMDb vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.39 as=0.39 pd=2.39 ps=2.39
-* RC filters: one a gate, so the stages do not couple through the bias line; 20 kohm, 2.5 pF
-* (3 MHz). The gates settle through Cc1 and Rf1 + Rb1 instead, in 1.5 to 2.2 us (review P5).
-XRb1 iref vb1 vss sky130_fd_pr__res_high_po w=0.35 l=21
+* RC filters: one a gate, so the stages do not couple through the bias line; 13.5 kohm, 2.5 pF
+* (4.7 MHz). The gates settle through Cc1 and Rf1 + Rb1 instead, in 1.4 us: a band switch
+* recharges the newly selected gate the same way, and 20 kohm kept it 0.17 dB off 10 us after
+* the edge (design review E3).
+XRb1 iref vb1 vss sky130_fd_pr__res_high_po w=0.35 l=14
 XCb1a vb1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCb1b vb1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XRb2 iref vb2 vss sky130_fd_pr__res_high_po w=0.35 l=21
+XRb2 iref vb2 vss sky130_fd_pr__res_high_po w=0.35 l=14
 XCb2a vb2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCb2b vb2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Cdec: decoupling beside the bias, ~1.3 pF

@@ -503,7 +503,7 @@ proc draw_bias {} {
     set effl 0.245          ;# both-end gate contacts (as M1, M2)
     set pitch 0.54          ;# the finger pitch that effl gives
     # filter resistors and MIM units
-    set rl 21
+    set rl 14               ;# Rb1, Rb2 ~13.5 kohm: with Cb 2.5 pF, 4.7 MHz
     set cw 25
     set ncb 2               ;# MIM units per filter
     set gap 2.0             ;# between MIM columns

@@ -29,7 +29,7 @@ def test_one_self_contained_file(root):
     lines = [ln.split() for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
     assert not [ln for ln in lines if ln[0].lower() in (".include", ".inc", ".lib")]
     names = [ln[1] for ln in lines if ln[0].lower() == ".subckt"]
-    assert sorted(names) == sorted(["blolad", "coil", "ladder", *netlist.DRAWN])
+    assert sorted(names) == sorted(["blolad", *netlist.OFF_CORE, *netlist.DRAWN])
     assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" in text
 
 

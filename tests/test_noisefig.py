@@ -1,6 +1,7 @@
 """Tests of tools/noisefig.py: known answers, the worst point at either band edge, bad inputs,
 and benches/noise.sp with resistive two-ports whose noise figure is known in closed form."""
 
+import os
 import shutil
 import subprocess
 import sys
@@ -14,13 +15,16 @@ sys.path.insert(0, str(ROOT / "tools"))
 import noisefig  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-BAND = 0.8e9 + 1e7 * np.arange(171)     # the bench's grid: 0.8 to 2.5 GHz in 10 MHz steps
+BAND = 0.8e9 + 1e7 * np.arange(171)     # the bench's grids: 0.8 to 2.5 GHz in 10 MHz steps,
+LOW = 0.4e9 + 5e6 * np.arange(81)        # and the low band, 0.4 to 0.8 GHz in 5 MHz steps
 K = 1.380649e-23
 T0 = 290.0
 
 
-def write_noise(directory, freq, factor):
-    """A wrdata file of inoise and onoise whose noise factor is factor(f) (Rs = 50 ohm at T0)."""
+def write_noise(directory, freq, factor, band=0):
+    """A wrdata file of inoise and onoise whose noise factor is factor(f) (Rs = 50 ohm at T0),
+    and the band file of a run that selected band."""
+    (Path(directory) / "band.txt").write_text(f"{band}\n")
     inoise = np.sqrt(np.broadcast_to(factor(freq), freq.shape) * 4 * K * T0 * 50)
     onoise = inoise * 0.3
     lines = [" frequency           inoise_spectrum     onoise_spectrum    "]
@@ -66,6 +70,31 @@ def test_flat_noise_factor(tmp_path, capsys, factor, nf_db):
     assert list(figs) == ["nf_max_db", "nf_0g8_db", "nf_1g6_db", "nf_2g5_db", "nf_max_ghz"]
     for name in ("nf_max_db", "nf_0g8_db", "nf_1g6_db", "nf_2g5_db"):
         assert figs[name] == pytest.approx(nf_db, abs=1e-4)
+
+
+def test_low_band_names_and_edges(tmp_path, capsys):
+    # band 1: the low band's grid and names; F = 2*(f/0.6 GHz) is most at 0.8 GHz, and the main
+    # band's points beside it (worse) do not count
+    freq = np.concatenate([LOW, BAND[1:]])
+    write_noise(tmp_path, freq, lambda f: 2 * f / 0.6e9, band=1)
+    figs = figures_of(tmp_path, capsys)
+    assert list(figs) == ["nf_lb_max_db", "nf_lb_0g4_db", "nf_lb_0g6_db", "nf_lb_0g8_db",
+                          "nf_lb_max_ghz"]
+    assert figs["nf_lb_max_db"] == pytest.approx(10 * np.log10(2 * 0.8 / 0.6), abs=1e-6)
+    assert figs["nf_lb_0g4_db"] == pytest.approx(10 * np.log10(2 * 0.4 / 0.6), abs=1e-6)
+    assert figs["nf_lb_max_ghz"] == pytest.approx(0.8, rel=1e-9)
+
+
+def test_low_band_on_main_grid_fails(tmp_path, capsys):
+    write_noise(tmp_path, BAND, lambda f: 2 + 0 * f, band=1)
+    assert_fails(tmp_path, capsys)
+
+
+@pytest.mark.parametrize("text", ["", "0.5\n", "main\n"])
+def test_bad_band_file_fails(tmp_path, capsys, text):
+    good(tmp_path)
+    (tmp_path / "band.txt").write_text(text)
+    assert_fails(tmp_path, capsys)
 
 
 # ---- (b) the worst point at either band edge, and nothing from outside the band ----
@@ -195,8 +224,9 @@ def test_cli_reads_signoff_dir(tmp_path):
 NGSPICE = shutil.which("ngspice")
 
 
-def bench_deck_with(dut, case, temp):
-    """benches/noise.sp with the two-port dut from case in blolad's place, at temp (C)."""
+def bench_deck_with(dut, case, temp, band=0):
+    """benches/noise.sp with the two-port dut from case in blolad's place, at temp (C), the band
+    pin's parameter at band."""
     lines = (ROOT / "benches" / "noise.sp").read_text().splitlines()
     include = [i for i, ln in enumerate(lines) if ln.strip() == ".include $ROOT/blocks/blolad.sp"]
     inst = [i for i, ln in enumerate(lines) if ln.split()[:1] == ["Xd"]]
@@ -204,12 +234,14 @@ def bench_deck_with(dut, case, temp):
     assert lines[inst[0]].split()[-1] == "blolad"
     lines[include[0]] = f".include {case}"
     lines[inst[0]] = " ".join(lines[inst[0]].split()[:-1] + [dut])
-    return "\n".join(lines[:1] + [f".temp {temp}", ".param vdd=1.8"] + lines[1:]) + "\n"
+    return "\n".join(lines[:1] + [f".temp {temp}", ".param vdd=1.8"] + lines[1:]
+                     + [f".param band={band}"]) + "\n"
 
 
 def closed_form_nf_db(dut, temp):
     """The noise figure with the source at 290 K and the network at temp (C)."""
     t = temp + 273.15
+    dut = dut.removesuffix("_lb")
     if dut == "tpad6":       # matched pad, loss L = 4: F = 1 + (L - 1)*T/T0
         factor = 1 + 3 * t / T0
     elif dut == "series50":  # series R = Rs between source and a noiseless load: F = 1 + T/T0
@@ -223,19 +255,23 @@ def closed_form_nf_db(dut, temp):
 
 @pytest.mark.parametrize("behaviour", ["", "hsa"])
 @pytest.mark.parametrize("temp", [-40, 27, 85])
-@pytest.mark.parametrize("dut", ["tpad6", "series50", "thru"])
+@pytest.mark.parametrize("dut", ["tpad6", "series50", "thru", "tpad6_lb", "series50_lb"])
 def test_bench_against_closed_form(tmp_path, capsys, dut, temp, behaviour):
     assert NGSPICE, "ngspice is not on PATH"
     if behaviour:
         (tmp_path / ".spiceinit").write_text(f"set ngbehavior={behaviour}\n")
-    (tmp_path / "deck.sp").write_text(bench_deck_with(dut, CASES / "noise_pads.sp", temp))
+    band = 1 if dut.endswith("_lb") else 0
+    (tmp_path / "deck.sp").write_text(bench_deck_with(dut, CASES / "noise_pads.sp", temp, band))
+    env = {**os.environ, "ROOT": str(ROOT)}     # the bench includes $ROOT/benches/band.sp
     res = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300, check=False)
+                         text=True, timeout=300, check=False, env=env)
     log = res.stdout + res.stderr
     assert res.returncode == 0, log
     assert "error" not in log.lower(), log
     assert f"TEMP = {temp:.6f}" in log      # the network is at the corner temperature
     figs = figures_of(tmp_path, capsys)
     want = closed_form_nf_db(dut, temp)
-    for name in ("nf_max_db", "nf_0g8_db", "nf_1g6_db", "nf_2g5_db"):
+    names = (("nf_lb_max_db", "nf_lb_0g4_db", "nf_lb_0g6_db", "nf_lb_0g8_db") if band else
+             ("nf_max_db", "nf_0g8_db", "nf_1g6_db", "nf_2g5_db"))
+    for name in names:
         assert figs[name] == pytest.approx(want, abs=0.05), name

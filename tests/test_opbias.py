@@ -57,3 +57,13 @@ def test_bad_tables_fail(tmp_path, text):
 
 def test_missing_file_fails(tmp_path):
     assert opbias.main(["opbias.py", str(tmp_path)]) == 1
+
+
+def test_low_band_takes_m1b_and_leaves_out_the_off_m1(tmp_path):
+    # band 1: M1b (branch_lb) conducts and M1 (stage1) is off; stage 1 is M1b alone
+    text = TABLE.replace("m.xd.xs1.x1.msky13", "m.xd.xlb.x1.msky13")
+    text = text.replace("         id            1.0e-4", "         id            1.0e-9")
+    figures = dict(opbias.stage_figures(opbias.read_show(write(tmp_path, text))))
+    assert figures["gm1_ms"] == pytest.approx(2.0)
+    assert figures["id1_ma"] == pytest.approx(0.1)
+    assert figures["headroom1_v"] == pytest.approx(0.71)

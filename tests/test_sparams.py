@@ -15,9 +15,10 @@ sys.path.insert(0, str(ROOT / "tools"))
 import sparams  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-# The bench's grids: a log sweep, 100 points a decade from 10 MHz, ending on 20 GHz, and the band
-# in 10 MHz steps.
+# The bench's grids: a log sweep, 100 points a decade from 10 MHz, ending on 20 GHz, the low band
+# in 5 MHz steps and the main band in 10 MHz steps.
 WIDE = np.append(1e7 * 10 ** (np.arange(331) / 100), 2e10)
+LOW = 0.4e9 + 5e6 * np.arange(81)
 BAND = 0.8e9 + 1e7 * np.arange(171)
 
 
@@ -37,23 +38,33 @@ def write_wrdata(path, freq, names, columns, is_complex=True):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_bench(directory, smatrix, emf=1.0, grids=(WIDE, BAND)):
-    """Write the four files of the bench for S-parameters smatrix(f) -> (s11, s12, s21, s22).
+def three_port(smatrix):
+    """The bench's three-port from a two-port smatrix(f) -> (s11, s12, s21, s22) of rfin and
+    rfout, with rfin_lb (port 3) matched and isolated."""
+    def s3(f):
+        s11, s12, s21, s22 = (np.broadcast_to(np.asarray(x, complex), f.shape) for x in smatrix(f))
+        s = np.zeros(f.shape + (3, 3), complex)
+        s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = s11, s12, s21, s22
+        return s
+    return s3
 
-    Run 1 drives port 1 with EMF emf behind 50 ohm: V1 = E*(1 + S11)/2, V2 = E*S21/2.
-    Run 2 drives port 2: V2 = E*(1 + S22)/2, V1 = E*S12/2.
+
+def write_bench(directory, smatrix=None, emf=1.0, grids=(WIDE, LOW, BAND), band=0, s3=None):
+    """Write the bench's files for a two-port smatrix(f) -> (s11, s12, s21, s22) between rfin and
+    rfout, or a three-port s3(f) -> S[f, j, k] (ports rfin, rfout, rfin_lb), and band.txt.
+
+    Run k drives port k with EMF emf behind 50 ohm: V_j = E*(delta_jk + S_jk)/2.
     """
+    s3 = s3 or three_port(smatrix)
     for port, files in sparams.RUN_FILES.items():
         for grid, name in zip(grids, files):
-            s11, s12, s21, s22 = (np.broadcast_to(np.asarray(s, complex), grid.shape)
-                                  for s in smatrix(grid))
-            zero = np.zeros(grid.shape, complex)
+            s = s3(grid)
             e = np.full(grid.shape, emf, complex)
-            if port == 1:
-                cols = (e, zero, e * (1 + s11) / 2, e * s21 / 2)
-            else:
-                cols = (zero, e, e * s12 / 2, e * (1 + s22) / 2)
-            write_wrdata(Path(directory) / name, grid, sparams.PORT_COLUMNS, cols)
+            zero = np.zeros(grid.shape, complex)
+            emfs = [e if k == port else zero for k in sparams.PORTS]
+            volts = [e * ((j == port) + s[:, j - 1, port - 1]) / 2 for j in sparams.PORTS]
+            write_wrdata(Path(directory) / name, grid, sparams.PORT_COLUMNS, emfs + volts)
+    (Path(directory) / sparams.BAND_FILE).write_text(f"{band}\n")
 
 
 def run_cli(directory, capsys):
@@ -158,6 +169,67 @@ def test_equations_directly():
     assert sparams.mu_factor(0.5, 0, 4, 0.3) == pytest.approx(1 / 0.3)
 
 
+# ---- the third port: the deselected input's gain, and that input open or shorted ----
+
+def star(f):
+    """Three ports, each through Z0/3 to a common node: matched, S_jk = 1/2 for j != k."""
+    s = np.full(f.shape + (3, 3), 0.5, complex)
+    for k in range(3):
+        s[:, k, k] = 0
+    return s
+
+
+def test_star_ended_open_and_short():
+    # Port 3 open: a 2 Z0/3 series resistor between 1 and 2, S11 = 1/4, S21 = 3/4. Shorted: a tee
+    # of Z0/3 arms, S11 = -1/4, S21 = 1/4.
+    f = np.array([1e9])
+    for gamma, s11, s21 in ((1.0, 0.25, 0.75), (-1.0, -0.25, 0.25)):
+        s = sparams.ended(star(f), 3, gamma)
+        assert s[0, 0, 0] == pytest.approx(s11) and s[0, 1, 0] == pytest.approx(s21)
+        assert s[0, 0, 1] == pytest.approx(s21) and s[0, 1, 1] == pytest.approx(s11)
+        assert s[0, 2, 0] == 0 and s[0, 0, 2] == 0
+    assert np.allclose(sparams.ended(star(f), 3, 0.0)[:, :2, :2], star(f)[:, :2, :2])
+
+
+@pytest.mark.parametrize("band", [0, 1])
+def test_star_figures_either_band(tmp_path, capsys, band):
+    # The selected input (rfin in band 0, rfin_lb in band 1) and the deselected one both reach
+    # rfout at -6 dB: isolation 0 dB; ended open or shorted the worse S21 is 1/4, S11 -12 dB.
+    write_bench(tmp_path, s3=star, band=band)
+    figs = figures_of(tmp_path, capsys)
+    x = "" if band == 0 else "_lb"
+    assert figs[f"s21{x}_min_db"] == pytest.approx(-6.0206, abs=1e-4)
+    assert figs[f"isolation{x}_db"] == pytest.approx(0, abs=1e-9)
+    assert figs[f"s21{x}_min_os_db"] == pytest.approx(20 * np.log10(0.25), abs=1e-6)
+    assert figs[f"s11{x}_max_os_db"] == pytest.approx(20 * np.log10(0.25), abs=1e-6)
+    spots = ("0g4", "0g6", "0g8") if band else ("0g8", "1g6", "2g5")
+    assert all(f"s21{x}_{t}_db" in figs for t in spots)
+    assert not any(name.startswith("s21_lb" if band == 0 else "s21_min") for name in figs)
+
+
+@pytest.mark.parametrize("band, selected, other", [(0, 0, 2), (1, 2, 0)])
+def test_isolation_least_margin_either_band(tmp_path, capsys, band, selected, other):
+    # S21 from the selected input 10, from the other 0.1*(f/0.6 GHz): least margin at the band's
+    # top edge (0.8 or 2.5 GHz), and points outside the band do not count.
+    def s3(f):
+        s = np.full(f.shape + (3, 3), 0.2, complex)
+        s[:, 1, selected] = 10
+        s[:, 1, other] = 0.1 * f / 0.6e9
+        return s
+    write_bench(tmp_path, s3=s3, band=band)
+    figs = figures_of(tmp_path, capsys)
+    top = 2.5e9 if band == 0 else 0.8e9
+    name = "isolation_db" if band == 0 else "isolation_lb_db"
+    assert figs[name] == pytest.approx(20 * np.log10(100 * 0.6e9 / top), abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["2\n", "low\n", ""])
+def test_bad_band_file_fails(tmp_path, capsys, text):
+    good_bench(tmp_path)
+    (tmp_path / "band.txt").write_text(text)
+    assert_fails(tmp_path, capsys)
+
+
 # ---- (b) the worst point at either end, and nothing from outside the range ----
 
 @pytest.mark.parametrize("slope", [+1, -1])
@@ -203,7 +275,7 @@ def test_mu_ignores_points_outside_span(tmp_path, capsys):
     # Points below 10 MHz and above 20 GHz with a worse mu must not count.
     wide = np.concatenate([[5e6], WIDE, [25e9]])
     write_bench(tmp_path, lambda f: (0.2, 0, 4, np.where((f < 1e7) | (f > 2e10), 0.9, 0.5)),
-                grids=(wide, BAND))
+                grids=(wide, LOW, BAND))
     figs = figures_of(tmp_path, capsys)
     assert figs["mu_min"] == pytest.approx(2.0, rel=1e-6)
 
@@ -253,8 +325,9 @@ def assert_fails(directory, capsys):
     assert "error" in err
 
 
-@pytest.mark.parametrize("name", ["port1_wide.txt", "port1_band.txt",
-                                  "port2_wide.txt", "port2_band.txt"])
+@pytest.mark.parametrize("name", ["port1_wide.txt", "port1_band.txt", "port1_low.txt",
+                                  "port2_wide.txt", "port2_band.txt", "port3_wide.txt",
+                                  "port3_low.txt", "band.txt"])
 def test_missing_file_fails(tmp_path, capsys, name):
     good_bench(tmp_path)
     (tmp_path / name).unlink()
@@ -265,7 +338,8 @@ def test_good_bench_passes(tmp_path, capsys):
     good_bench(tmp_path)
     figs = figures_of(tmp_path, capsys)
     assert list(figs) == ["s21_min_db", "s11_max_db", "mu_min", "s21_0g8_db", "s21_1g6_db",
-                          "s21_2g5_db", "s22_max_db", "mu_min_ghz", "mu_min_above_100m"]
+                          "s21_2g5_db", "s22_max_db", "mu_min_ghz", "mu_min_above_100m",
+                          "isolation_db", "s21_min_os_db", "s11_max_os_db", "mu_min_os"]
 
 
 @pytest.mark.parametrize("garble", [
@@ -315,7 +389,7 @@ def test_cut_last_line_fails(tmp_path, capsys):
 @pytest.mark.parametrize("f0", [0.8e9, 1.6e9, 2.5e9])
 def test_missing_band_point_fails(tmp_path, capsys, f0):
     good_bench(tmp_path)
-    for name in ("port1_band.txt", "port2_band.txt"):
+    for name in (n for files in sparams.RUN_FILES.values() for n in files):
         drop_rows(tmp_path / name, lambda f: abs(f - f0) > 1)
     assert_fails(tmp_path, capsys)
 
@@ -328,7 +402,7 @@ def test_missing_band_point_fails(tmp_path, capsys, f0):
 ])
 def test_grid_not_covering_fails(tmp_path, capsys, keep):
     good_bench(tmp_path)
-    for name in ("port1_wide.txt", "port1_band.txt", "port2_wide.txt", "port2_band.txt"):
+    for name in (n for files in sparams.RUN_FILES.values() for n in files):
         drop_rows(tmp_path / name, keep)
     assert_fails(tmp_path, capsys)
 
@@ -381,7 +455,7 @@ NGSPICE = shutil.which("ngspice")
 
 
 def bench_deck_with(dut, case, temp=27):
-    """benches/sparams.sp with the two-port dut from case in blolad's place."""
+    """benches/sparams.sp with the three-port dut from case in blolad's place."""
     lines = (ROOT / "benches" / "sparams.sp").read_text().splitlines()
     include = [i for i, ln in enumerate(lines) if ln.strip() == ".include $ROOT/blocks/blolad.sp"]
     inst = [i for i, ln in enumerate(lines) if ln.split()[:1] == ["Xd"]]
@@ -393,7 +467,7 @@ def bench_deck_with(dut, case, temp=27):
 
 
 def reference_deck(dut, case, freqs):
-    """The same two-port under ngspice's .sp analysis, one point at each of freqs.
+    """The same three-port under ngspice's .sp analysis, one point at each of freqs.
 
     (.sp's log sweep steps by 10^(1/N) and ends short of the stop, while .ac's log sweep ends
     on it, so the reference takes the bench's own frequencies one at a time.)
@@ -403,7 +477,8 @@ def reference_deck(dut, case, freqs):
         f".include {case}",
         "V1 p1 0 dc 0 ac 1 portnum 1 z0 50",
         "V2 p2 0 dc 0 ac 0 portnum 2 z0 50",
-        f"Xd p1 p2 0 0 0 0 {dut}",
+        "V3 p3 0 dc 0 ac 0 portnum 3 z0 50",
+        f"Xd p1 p3 p2 0 0 0 0 0 0 {dut}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -411,9 +486,12 @@ def reference_deck(dut, case, freqs):
         "set appendwrite",
     ]
     for f in freqs:
-        lines += [f"sp lin 1 {f:.12e} {f:.12e}", "wrdata ref.txt S_1_1 S_2_1 S_1_2 S_2_2",
+        lines += [f"sp lin 1 {f:.12e} {f:.12e}", f"wrdata ref.txt {' '.join(REF_NAMES)}",
                   "destroy"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+REF_NAMES = [f"S_{j}_{k}" for j in (1, 2, 3) for k in (1, 2, 3)]
 
 
 def run_ngspice(directory, deck, behaviour):
@@ -437,22 +515,24 @@ def test_against_ngspice_sp_analysis(tmp_path, capsys, dut, behaviour):
     ref.mkdir()
     run_ngspice(bench, bench_deck_with(dut, case), behaviour)
 
-    f, s11, s12, s21, s22 = sparams.s_parameters(bench)
+    f, s = sparams.s_matrix(bench)
     run_ngspice(ref, reference_deck(dut, case, f), behaviour)
     data = np.loadtxt(ref / "ref.txt")
-    assert data.shape == (len(f), 9)
+    assert data.shape == (len(f), 1 + 2 * len(REF_NAMES))
     assert np.allclose(data[:, 0], f, rtol=1e-11, atol=0)
-    r = {name: data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i]
-         for i, name in enumerate(("S_1_1", "S_2_1", "S_1_2", "S_2_2"))}
-    for got, want in ((s11, "S_1_1"), (s21, "S_2_1"), (s12, "S_1_2"), (s22, "S_2_2")):
-        assert np.max(np.abs(got - r[want])) < 1e-8, want
+    r = np.zeros_like(s)
+    for i, name in enumerate(REF_NAMES):
+        j, k = int(name[2]), int(name[4])
+        r[:, j - 1, k - 1] = data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i]
+    assert np.max(np.abs(s - r)) < 1e-8
     # the cases tell the ports apart: unlike ends, and (feedback_gm) S21 unlike S12
-    assert np.max(np.abs(s11 - s22)) > 0.1
+    assert np.max(np.abs(s[:, 0, 0] - s[:, 1, 1])) > 0.1
+    assert np.max(np.abs(s[:, 1, 2])) > 1e-3
     if dut == "feedback_gm":
-        assert np.max(np.abs(s21 - s12)) > 0.1
+        assert np.max(np.abs(s[:, 1, 0] - s[:, 0, 1])) > 0.1
 
     figs = figures_of(bench, capsys)
-    want = dict(sparams.figures(f, r["S_1_1"], r["S_1_2"], r["S_2_1"], r["S_2_2"]))
+    want = dict(sparams.band_figures(f, r, 0))
     assert set(figs) == set(want)
     for name, value in want.items():
         assert figs[name] == pytest.approx(value, rel=1e-5, abs=1e-5), name

@@ -110,10 +110,10 @@ def test_power_conventions():
 
 # ---- IIP3 ----
 
-def cubic_run(amp, a, c, t=None):
+def cubic_run(amp, a, c, t=None, f1=F1, f2=F2):
     """Two tones of EMF amplitude amp behind 50 ohm into a matched cubic y = a x + c x^3."""
     t = grid(0, 30e-9) if t is None else t
-    e = amp * (np.sin(TWO_PI * F1 * t) + np.sin(TWO_PI * F2 * t))
+    e = amp * (np.sin(TWO_PI * f1 * t) + np.sin(TWO_PI * f2 * t))
     x = e / 2
     return t, e, a * x + c * x ** 3
 
@@ -353,6 +353,66 @@ def test_cli_iip3_from_signoff_dir(tmp_path):
     assert set(fig) == {"iip3_dbm", "im3_lo_dbc", "im3_hi_dbc", "im3_slope", "fund_slope",
                         "pin_dbm", "gain_1g6_db"}
     assert float(fig["iip3_dbm"]) == pytest.approx(cubic_expected(0.02, a, c), abs=1e-3)
+
+
+def test_cli_iip3_lb_reads_the_low_band_tones(tmp_path):
+    # the low band's tones (0.6, 0.65 GHz): its IM3 at 0.55 and 0.7 GHz; the main band's command
+    # on the same files finds no tones at 1.6 and 1.8 GHz and fails
+    a, c = 4.0, -168.65
+    f1, f2 = spectrum.TWOTONE_LB_F1, spectrum.TWOTONE_LB_F2
+    for name, amp in zip(spectrum.TWOTONE_FILES, (0.02, 0.01)):
+        t, e, y = cubic_run(amp, a, c, f1=f1, f2=f2)
+        write_wrdata(tmp_path / name, {"time": t, "v(e)": e, "v(p2)": y})
+    res = run_cli("iip3_lb", str(tmp_path))
+    assert res.returncode == 0, res.stderr
+    fig = dict(line.split(" = ") for line in res.stdout.splitlines())
+    assert set(fig) == {"iip3_dbm", "im3_lo_dbc", "im3_hi_dbc", "im3_slope", "fund_slope",
+                        "pin_dbm", "gain_0g6_db"}
+    assert float(fig["iip3_dbm"]) == pytest.approx(cubic_expected(0.02, a, c), abs=1e-3)
+    assert run_cli("iip3", str(tmp_path)).returncode != 0
+
+
+# ---- the band switch ----
+
+def switch_folder(tmp_path, band, gains_db, emf_amp=0.632e-3):
+    """The band switch bench's three files: the selected band's tone at its input EMF and an
+    output at gains_db (5, 10 and 30 us after the edge); the other input's EMF zero."""
+    (tmp_path / "band.txt").write_text(f"{band}\n")
+    f, emf_name = spectrum.SWITCH_TONES[band]
+    for k, g in gains_db.items():
+        t = grid(*spectrum.SWITCH_WINDOWS[k])
+        e = emf_amp * np.sin(TWO_PI * f * t)
+        v = 10 ** (g / 20) * emf_amp / 2 * np.sin(TWO_PI * f * t + 0.7)
+        zero = np.zeros_like(t)
+        cols = {"time": t, "v(e1)": zero, "v(e3)": zero, "v(p2)": v}
+        cols[emf_name] = e
+        write_wrdata(tmp_path / spectrum.SWITCH_FILES[k], cols)
+
+
+@pytest.mark.parametrize("band", [0, 1])
+@pytest.mark.parametrize("gains", [{5: 15.0, 10: 16.25, 30: 16.35}, {5: 17.1, 10: 16.37, 30: 16.35}])
+def test_switch_error_either_band_either_side(tmp_path, band, gains):
+    switch_folder(tmp_path, band, gains)
+    fig = dict(spectrum.cmd_switch(str(tmp_path)))
+    assert fig["switch_err_db"] == pytest.approx(abs(gains[10] - gains[30]), abs=1e-6)
+    assert fig["switch_err_5us_db"] == pytest.approx(abs(gains[5] - gains[30]), abs=1e-6)
+    assert fig["gain_settled_db"] == pytest.approx(gains[30], abs=1e-6)
+
+
+def test_switch_wrong_band_tone_fails(tmp_path):
+    # files of a band-1 run read as band 0: no 1.6 GHz tone at rfin
+    switch_folder(tmp_path, 1, {5: 20.0, 10: 21.0, 30: 21.0})
+    (tmp_path / "band.txt").write_text("0\n")
+    with pytest.raises(MeasureError):
+        spectrum.cmd_switch(str(tmp_path))
+
+
+@pytest.mark.parametrize("missing", ["band.txt", "switch_10us.txt", "switch_30us.txt"])
+def test_switch_missing_file_fails(tmp_path, missing):
+    switch_folder(tmp_path, 0, {5: 15.0, 10: 16.3, 30: 16.35})
+    (tmp_path / missing).unlink()
+    res = run_cli("switch", str(tmp_path))
+    assert res.returncode != 0 and res.stdout == ""
 
 
 def test_cli_ring_from_folder(tmp_path):

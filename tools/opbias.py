@@ -9,8 +9,9 @@ import wrdata
 
 # Device-name prefixes of each group; extracted fingers are summed, a schematic m= device is one.
 # The extraction renames the bias devices, so the replica is the bias block's conducting fingers
-# (its dummies carry no current).
-GROUPS = {"1": "m.xd.xs1.", "2": "m.xd.xs2.", "r": "m.xd.xbias."}
+# (its dummies carry no current). Stage 1 is M1 or, in the low band, M1b (branch_lb): whichever
+# conducts.
+GROUPS = {"1": ("m.xd.xs1.", "m.xd.xlb."), "2": ("m.xd.xs2.",), "r": ("m.xd.xbias.",)}
 IDLE_A = 1e-6
 FIELDS = ("gm", "id", "vds", "vdsat")
 
@@ -53,10 +54,11 @@ def read_show(path):
 def stage_figures(devices):
     """Per group: gm (mS), Id (mA), gm/Id (1/V), VDS and the least VDS - VDsat (V)."""
     out = []
-    for tag, prefix in GROUPS.items():
-        group = [d for d in devices if d["device"].startswith(prefix) and abs(d["id"]) > IDLE_A]
+    for tag, prefixes in GROUPS.items():
+        prefix = "* or ".join(prefixes)
+        group = [d for d in devices if d["device"].startswith(prefixes) and abs(d["id"]) > IDLE_A]
         if not group:
-            raise OpError(f"no device named {prefix}*")
+            raise OpError(f"no conducting device named {prefix}*")
         gm = sum(d["gm"] for d in group)
         current = sum(abs(d["id"]) for d in group)
         if not (gm > 0 and current > 0):

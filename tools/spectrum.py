@@ -15,6 +15,7 @@ R0 = 50.0  # port impedance, ohm
 # twotone.sp: two runs, tones at F1 and F2 of equal available power, the second 6 dB lower.
 TWOTONE_FILES = ("twotone_1.txt", "twotone_2.txt")
 TWOTONE_F1, TWOTONE_F2 = 1.6e9, 1.8e9
+TWOTONE_LB_F1, TWOTONE_LB_F2 = 0.6e9, 0.65e9   # twotone_lb.sp: IM3 at 0.55/0.7 GHz, bins 11/14
 TWOTONE_WINDOW = (10e-9, 30e-9)        # 20 ns: 50 MHz bins; 1.4/1.6/1.8/2.0 GHz are bins 28/32/36/40
 IM3_SLOPE_TOL = 0.5                    # IM3 must grow 3 +- 0.5 dB per dB of input
 FUND_SLOPE_TOL = 0.2                   # the fundamentals 1 +- 0.2 dB per dB
@@ -26,6 +27,12 @@ GAIN_FREQS = (0.8e9, 1.6e9, 2.5e9)
 TONES_ON = 10e-6
 GAIN_WINDOWS = ((TONES_ON + 20e-9, TONES_ON + 40e-9), (TONES_ON + 180e-9, TONES_ON + 200e-9))
 SETTLE_TOL_DB = 0.005                  # the gains of windows A and B agree within this
+# band_switch.sp: bursts 5, 10 and 30 us after the band edge, each read over its last 20 ns; the
+# selected band's tone, EMF and input; the 30 us window is the settled value.
+SWITCH_FILES = {5: "switch_5us.txt", 10: "switch_10us.txt", 30: "switch_30us.txt"}
+SWITCH_WINDOWS = {5: (17.01e-6, 17.03e-6), 10: (22.01e-6, 22.03e-6), 30: (42.01e-6, 42.03e-6)}
+SWITCH_TONES = {0: (1.6e9, "v(e1)"), 1: (0.6e9, "v(e3)")}
+SWITCH_SETTLED = 30
 # kick.sp: kicks from KICK_FIRST on; ringing read over RING_WINDOW against the first peak.
 KICK_FILE = "kick.txt"
 KICK_FIRST = 1e-9
@@ -245,17 +252,20 @@ def ring(t, v, t_kick, t0, t1):
 
 
 # ---------------------------------------------------------------- command line
-def cmd_iip3(folder):
+def cmd_iip3(folder, f1=TWOTONE_F1, f2=TWOTONE_F2, gain_name="gain_1g6_db"):
     levels = []
     for name in TWOTONE_FILES:
         path = os.path.join(folder, name)
         d = read_wrdata(path)
         levels.append(twotone_level(column(d, "time", path), column(d, "v(e)", path),
-                                    column(d, "v(p2)", path), TWOTONE_F1, TWOTONE_F2,
-                                    *TWOTONE_WINDOW))
+                                    column(d, "v(p2)", path), f1, f2, *TWOTONE_WINDOW))
     r = iip3(levels)
     return [(k, r[k]) for k in ("iip3_dbm", "im3_lo_dbc", "im3_hi_dbc", "im3_slope",
-                                "fund_slope", "pin_dbm", "gain_1g6_db")]
+                                "fund_slope", "pin_dbm")] + [(gain_name, r["gain_1g6_db"])]
+
+
+def cmd_iip3_lb(folder):
+    return cmd_iip3(folder, TWOTONE_LB_F1, TWOTONE_LB_F2, "gain_0g6_db")
 
 
 def cmd_gain(folder):
@@ -275,7 +285,36 @@ def cmd_ring(folder):
     return [("ring_db", level), ("ring_peak_mv", peak * 1e3), ("ring_detrended_db", detrended)]
 
 
-COMMANDS = {"iip3": cmd_iip3, "gain": cmd_gain, "ring": cmd_ring}
+def switch_errors(gains, settled=SWITCH_SETTLED):
+    """{delay: gain - settled gain} (dB) of the windows after the band edge."""
+    if settled not in gains:
+        raise MeasureError(f"no window {settled} us after the edge, the settled value")
+    return {k: g - gains[settled] for k, g in gains.items() if k != settled}
+
+
+def cmd_switch(folder):
+    band_path = os.path.join(folder, "band.txt")
+    try:
+        with open(band_path, encoding="ascii") as handle:
+            band = float(handle.read().strip())
+    except (OSError, ValueError) as err:
+        raise MeasureError(f"{band_path}: no band ({err})") from None
+    if band not in SWITCH_TONES:
+        raise MeasureError(f"{band_path}: band {band:g} is neither 0 nor 1")
+    f, emf_name = SWITCH_TONES[int(band)]
+    gains = {}
+    for k, name in SWITCH_FILES.items():
+        path = os.path.join(folder, name)
+        d = read_wrdata(path)
+        (g,), _ = tone_gains(column(d, "time", path), column(d, emf_name, path),
+                             column(d, "v(p2)", path), (f,), *SWITCH_WINDOWS[k])
+        gains[k] = g
+    err = switch_errors(gains)
+    return [("switch_err_db", abs(err[10])), ("switch_err_5us_db", abs(err[5])),
+            ("gain_settled_db", gains[SWITCH_SETTLED])]
+
+
+COMMANDS = {"iip3": cmd_iip3, "iip3_lb": cmd_iip3_lb, "gain": cmd_gain, "ring": cmd_ring, "switch": cmd_switch}
 
 
 def main(argv):
