@@ -13,7 +13,7 @@ LEAVES  := couple stage1 stage2 bias
 CELLS   := $(LEAVES) core
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparams noise twotone power function kick nfbound model
+BENCHES := sparams noise twotone power function kick nfbound model band_switch twotone_lb
 
 # The commit that a record names. make records pins it for every run it makes (RECORD_COMMIT),
 # after checking that the tree is clean, so one record's file does not make the next read dirty.
@@ -106,13 +106,15 @@ lock:
 	signoff lock
 
 # Datasheet plots (committed PNGs, generated here): sparams and noise at every corner of
-# signoff/blolad.toml, one bench at one corner a run, then tools/plots.py draws doc/plots/*.png.
+# signoff/blolad.toml in each band, one bench at one corner a run, then tools/plots.py draws doc/plots/*.png.
 PLOT_CORNERS := tt ss_cold ss_hot ss_hot_rlow ff_cold ss_hot_rlow_chigh
 plots: layout
 	rm -rf build/plots
 	@for c in $(PLOT_CORNERS); do for b in sparams noise; do \
 	  signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 > /dev/null || exit 1; \
 	  mkdir -p build/plots/$$c && cp -r build/signoff/blolad.sim.$$b/spec/$$b/$$c build/plots/$$c/$$b; \
+	  signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 --at band=1 > /dev/null || exit 1; \
+	  cp -r $$(ls -d build/signoff/blolad.sim.$$b/spec/$$b/$${c}_band_1* | grep -v lgnd) build/plots/$$c/$${b}_lb; \
 	done; done
 	PLOT_RUN="make plots, commit $(COMMIT), extracted core" $(PYTHON) tools/plots.py doc/plots build/plots
 
@@ -158,7 +160,9 @@ crossings: layout
 	  echo "Made by \`make crossings\` (tools/simtable.py), commit $$(cat build/crossings/commit)."; \
 	  echo "The last line of signoff sim: \"$$(tail -n 1 build/crossings/tt_rlow.sparams.log | sed 's/; runs in.*//')\" (so every other block is its extracted layout)."; \
 	  echo "Benches sparams, noise, power and kick, one run each; settings in signoff/extra/crossings.toml; a figure outside its row's limit is marked (misses)."; echo; \
-	  $(PYTHON) tools/simtable.py --corners signoff/extra/crossings.toml s21,s11,nf,mu,mu_ground,power,stability,stability_ground build/crossings/*.csv; } > doc/crossings.md
+	  $(PYTHON) tools/simtable.py --corners signoff/extra/crossings.toml s21,s11,nf,mu,mu_ground,power,stability,stability_ground build/crossings/*.csv && echo && \
+	  echo "The low band (band = 1) and the band switch's isolation, same runs:"; echo; \
+	  $(PYTHON) tools/simtable.py --corners signoff/extra/crossings.toml s21_lb,s11_lb,nf_lb,mu_lb,stability_lb,isolation,isolation_lb,power_lb build/crossings/*.csv; } > doc/crossings.md
 
 # Transistor two-tones at the extremes beside the model's IIP3 (design review R6), outside CI:
 # bench twotone at ff_cold and ss_hot_rlow, bench model there and at tt (where it runs its own
@@ -241,28 +245,33 @@ datasheet-doc:
 	done
 
 # Touchstone views (views/*.s2p, committed, generated here) of the extracted core at tt and at the
-# least (ss_hot) and greatest (ff_cold) S21 corners, bench sparams, one corner a run; only the
-# ladder and coils may be schematic. tools/touchstone.py reads each file back and checks its S21
-# against the bench's printed figures.
+# least (ss_hot) and greatest (ff_cold) S21 corners, bench sparams, one corner and band a run: a
+# two-port per band, port 1 the selected input and the other input ended in 50 ohm
+# (blolad_CORNER.s2p the main band from rfin, blolad_lb_CORNER.s2p the low band from rfin_lb);
+# only the ladders and coils may be schematic. tools/touchstone.py reads each file back and
+# checks its S21 against the bench's printed figures.
 VIEW_CORNERS := tt ss_hot ff_cold
+VIEW_SCHEMATIC := Not a sign-off. Schematic of ladder, ladder_lb
 views: layout
 	rm -rf build/views && mkdir -p build/views
 	@commit=$(COMMIT); \
-	for c in $(VIEW_CORNERS); do \
-	  signoff sim signoff/blolad.toml sparams --corner $$c --samples 0 -j 2 > build/views/$$c.log; \
-	  last=$$(tail -n 1 build/views/$$c.log | sed 's/; runs in.*//'); \
-	  [ "$$last" = "Not a sign-off. Schematic of ladder" ] || { echo "views: $$c: $$last" >&2; exit 1; }; \
-	  run=build/signoff/blolad.sim.sparams/spec/sparams/$$c; \
-	  $(PYTHON) tools/touchstone.py $$run build/views/blolad_$$c.s2p \
-	    "Blolad, wideband LNA on SKY130: S-parameters, port 1 rfin, port 2 rfout, 50 ohm" \
+	for b in 0 1; do for c in $(VIEW_CORNERS); do \
+	  if [ $$b = 0 ]; then name=blolad_$$c; what="main band, port 1 rfin"; else name=blolad_lb_$$c; what="low band, port 1 rfin_lb"; fi; \
+	  signoff sim signoff/blolad.toml sparams --corner $$c --samples 0 --at band=$$b -j 2 > build/views/$$name.log; \
+	  last=$$(tail -n 1 build/views/$$name.log | sed 's/; runs in.*//'); \
+	  [ "$$last" = "$(VIEW_SCHEMATIC)" ] || { echo "views: $$c band $$b: $$last" >&2; exit 1; }; \
+	  run=$$(ls -d build/signoff/blolad.sim.sparams/spec/sparams/$${c}_band_$$b* | grep -v lgnd); \
+	  [ $$(echo "$$run" | wc -w) = 1 ] || { echo "views: $$c band $$b: no single run folder" >&2; exit 1; }; \
+	  $(PYTHON) tools/touchstone.py $$run build/views/$$name.s2p \
+	    "Blolad, wideband LNA on SKY130: S-parameters, $$what, port 2 rfout, 50 ohm; the other input ended in 50 ohm" \
 	    "Generated by make views (tools/touchstone.py, bench sparams), commit $$commit" \
-	    "Corner $$c: $$(head -n 1 $$run/run.sp | sed 's/^\* run at //')" \
-	    "Extracted core: couple, stage1, stage2 and bias from Magic (capacitance); ladder and coils schematic" \
-	    "signoff sim signoff/blolad.toml sparams --corner $$c --samples 0: $$last" \
-	    "Bias: 100 uA into iref, ideal ground (no bond); merged grid: 10 MHz to 20 GHz log, band in 10 MHz steps" \
-	    > build/views/$$c.check || exit 1; \
-	  echo "views: $$c: $$(tr '\n' ' ' < build/views/$$c.check)"; \
-	done
+	    "Corner $$c, band $$b: $$(head -n 1 $$run/run.sp | sed 's/^\* run at //')" \
+	    "Extracted core: every drawn cell from Magic (capacitance); ladders and coils schematic" \
+	    "signoff sim signoff/blolad.toml sparams --corner $$c --samples 0 --at band=$$b: $$last" \
+	    "Bias: 100 uA into iref, ideal ground (no bond); merged grid: 10 MHz to 20 GHz log, 0.4 to 0.8 GHz in 5 MHz and 0.8 to 2.5 GHz in 10 MHz steps" \
+	    > build/views/$$name.check || exit 1; \
+	  echo "views: $$name: $$(tr '\n' ' ' < build/views/$$name.check)"; \
+	done; done
 	mkdir -p views && cp build/views/*.s2p views/
 
 # The model as a view (model/view.py): for each corner of signoff/blolad.toml, the bench model

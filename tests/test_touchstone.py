@@ -114,10 +114,29 @@ def test_cli_writes_the_merged_grid(tmp_path, capsys):
     assert float(printed["s21_1g6_db"]) == pytest.approx(figs["s21_1g6_db"], abs=1e-4)
     f, s11, s12, s21, s22, _ = touchstone.read_s2p(out)
     want = sparams.s_parameters(tmp_path)
-    assert len(f) == len(want[0]) == 332 + 171 - 1      # 1 GHz, on both grids, once
+    assert len(f) == len(want[0]) == 332 + 81 + 171 - 2   # 1 and 0.8 GHz on two grids, once
     for got, w in zip((f, s11, s12, s21, s22), want):
         assert np.allclose(got, w, rtol=1e-8, atol=0)
     assert out.read_text().startswith("! corner tt\n! a note\n# Hz S RI R 50\n")
+
+
+def test_cli_low_band_writes_rfin_lb(tmp_path, capsys):
+    # band 1: port 1 of the file is rfin_lb; the post.log's low-band S21 at 0.4, 0.6, 0.8 GHz
+    def s3(f):
+        s = np.full(f.shape + (3, 3), 0.1 + 0.05j)
+        s[:, 1, 2] = 4 * f / 0.6e9
+        s[:, 1, 0] = 0.01
+        return s
+    write_bench(tmp_path, s3=s3, band=1)
+    f, s = sparams.s_matrix(tmp_path)
+    figs = sparams.band_figures(f, s, 1)
+    (tmp_path / "post.log").write_text("".join(f"{n} = {v:.9g}\n" for n, v in figs))
+    out = tmp_path / "lb.s2p"
+    assert touchstone.main(["touchstone.py", str(tmp_path), str(out)]) == 0
+    printed = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"s21_lb_0g4_db", "s21_lb_0g6_db", "s21_lb_0g8_db"}
+    got = touchstone.read_s2p(out)
+    assert np.allclose(got[3], s[:, 1, 2], rtol=1e-8)
 
 
 def test_cli_refuses_a_post_log_of_another_run(tmp_path, capsys):
@@ -152,7 +171,8 @@ def test_against_ngspice_wrs2p(tmp_path, capsys):
         f".include {case}",
         "V1 p1 0 dc 0 ac 1 portnum 1 z0 50",
         "V2 p2 0 dc 0 ac 0 portnum 2 z0 50",
-        "Xd p1 p2 0 0 0 0 feedback_gm",
+        "R3 p3 0 50",
+        "Xd p1 p3 p2 0 0 0 0 0 0 feedback_gm",
         ".control",
         "set num_threads=1",
         "sp lin 18 0.8g 2.5g",

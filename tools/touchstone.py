@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from sparams import SPOT_HZ, db, s_parameters, value_at
+from sparams import BANDS, db, read_band, s_parameters, value_at
 from wrdata import MeasureError, number_row, printed_figures
 
 UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
@@ -88,22 +88,24 @@ def read_s2p(path):
 
 
 def main(argv):
-    """touchstone.py RUNDIR OUT.s2p [COMMENT...]: write the run's S-parameters, read the file
-    back, and check its S21 at 0.8, 1.6 and 2.5 GHz against the bench's RUNDIR/post.log."""
+    """touchstone.py RUNDIR OUT.s2p [COMMENT...]: write the run's two-port of the band it selected
+    (port 1 its input, the other input ended in 50 ohm), read the file back, and check its S21 at
+    the band's spot frequencies against the bench's RUNDIR/post.log."""
     if len(argv) < 3 or argv[1].startswith("-"):
         print("usage: python3 tools/touchstone.py RUNDIR OUT.s2p [COMMENT...]", file=sys.stderr)
         return 2
     run, out, comments = argv[1], argv[2], argv[3:]
     try:
-        freq, s11, s12, s21, s22 = s_parameters(run)
+        band = read_band(run)
+        freq, s11, s12, s21, s22 = s_parameters(run, band)
         write_s2p(out, freq, s11, s12, s21, s22, comments)
         back = read_s2p(out)
         for a, b in zip((freq, s11, s12, s21, s22), back):
             if len(a) != len(b) or not np.allclose(a, b, rtol=1e-8, atol=0):
                 raise MeasureError(f"{out}: does not read back as written")
         printed = printed_figures(os.path.join(run, "post.log"))
-        for tag, f0 in SPOT_HZ.items():
-            name = f"s21_{tag}_db"
+        for tag, f0 in BANDS[band]["spots"].items():
+            name = f"s21{BANDS[band]['suffix']}_{tag}_db"
             if name not in printed:
                 raise MeasureError(f"{run}/post.log: no {name}")
             value = float(value_at(back[0], db(back[3]), f0))
