@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS    ?= 2
-LEAVES  := couple stage1 stage2 bias
+LEAVES  := couple stage1 stage2 bias branch_lb ctl
 CELLS   := $(LEAVES) core
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -662,6 +662,91 @@ proc draw_bias {} {
 }
 
 
+# ---- low band: branch_lb and ctl
+
+# Substrate tie ring (tap, li, m1), 2 um wide, just inside x1 y1 x2 y2.
+proc tie_ring {x1 y1 x2 y2} {
+    foreach {layer d1 d2} {psd 0 1 psc 0.25 0.75 li 0 2 mcon 1.25 1.75 m1 0 2} {
+        rect $layer [expr {$x1 + $d1}] [expr {$y1 + $d1}] [expr {$x2 - $d1}] [expr {$y1 + $d2}]
+        rect $layer [expr {$x1 + $d1}] [expr {$y2 - $d2}] [expr {$x2 - $d1}] [expr {$y2 - $d1}]
+        rect $layer [expr {$x1 + $d1}] [expr {$y1 + $d1}] [expr {$x1 + $d2}] [expr {$y2 - $d1}]
+        rect $layer [expr {$x2 - $d2}] [expr {$y1 + $d1}] [expr {$x2 - $d1}] [expr {$y2 - $d1}]
+    }
+}
+
+# M1b as stage1 draws M1 (gate bus, drain bus, CFb landing), then CFb, Rf1b and Cc1b to its right
+# on one g1b strap, in a tie ring. The core places it mirrored, M1b's vss bus toward the star.
+proc draw_branch_lb {} {
+    set m1_units 207     ;# M1b fingers, 2 x 0.15 um, M1's unit and count
+    set m1_rows 9        ;# 23 fingers a row, a dummy at each end
+    set m1_w 2.0
+    set m1_l 0.15
+    set wd 3.0           ;# d1 bus, 5.6 mA at ff_cold
+    set cfb_w 12.0       ;# CFb, square
+    set n_cc 11          ;# Cc1b units, 30 x 30 um
+    set col_cc 3         ;# Cc1b columns
+    set w_cc 30
+    set l_rf 30          ;# Rf1b: 0.35 x 30 um
+    set m 2.0            ;# inner margin to the ring
+
+    # M1b: gate bus g1m (m4), drain bus d1 (m2), vss bus (m2)
+    lassign [fet M1b $m1_units $m1_rows $m1_w $m1_l 0 0 $wd] wm hm
+    set xg0 [expr {$wm + 0.4}]
+    set xg1 [expr {$wm + 2.4}]
+    set xd0 [expr {$wm + 2.8}]
+    set xd1 [expr {$xd0 + $wd}]
+
+    # CFb (top g1b, bottom d1) right of the drain bus, its landing at M1b's mid-height
+    set xc [expr {$xd1 + 1.5}]
+    set ygf [expr {round($hm / 2.0) - 1.0}]
+    set ycf [expr {$ygf - 2.0}]
+    mim CFb $cfb_w $cfb_w $xc $ycf
+    set ycft [expr {$ycf + $cfb_w + 0.4}]
+    via via2 [expr {$xd0 + 0.15}] [expr {$ycf + 1.0}] [expr {$xd1 - 0.15}] [expr {$ycft - 1.0}]
+    rect m3 [expr {$xd0 + 0.1}] $ycf [expr {$xc + 0.1}] $ycft
+    rect m4 [expr {$xd0 + 0.1}] $ygf [expr {$xc + 2.0}] [expr {$ygf + 2.0}]
+    via via4 [expr {$xd0 + 0.4}] $ygf [expr {$xd0 + 4.0}] [expr {$ygf + 2.0}]
+
+    # Rf1b hanging from the g1b strap; Cc1b right of it, its first row strap on the g1b strap
+    set xr [expr {$xc + $cfb_w + 1.86 + 2.5}]
+    set pad [couple_res rf1b $l_rf $xr [expr {$ygf + 1.0}] -1]
+    set xa [expr {$xr + 3.0}]
+    set ya [expr {$ygf + 1.0 - ($w_cc + 1.0)}]
+    lassign [couple_mim cc1b $n_cc $col_cc $w_cc $xa $ya l] ax1 ay1 ax2 ay2 as1 yg
+    rect m5 [expr {$xd0 + 0.28}] [expr {$ygf - 0.12}] [expr {$as1 + 8}] [expr {$ygf + 2.12}]
+
+    # ring; g1b tap and d1 drop to its lower side for the core's straps
+    lassign [lsort -real [list [lindex $pad 1] [lindex $pad 3]]] py0 py1
+    set yb [expr {min($py0, $ya - 0.6) - $m}]
+    set xl [expr {-3.2 - $m - 2.0}]
+    set xh [expr {$ax2 + $m + 2.0}]
+    set yh [expr {$ay2 + $m + 2.0}]
+    tie_ring $xl [expr {$yb - 2.0}] $xh $yh
+    rect m5 [expr {$xr + 1.2}] $yb [expr {$xr + 3.0}] [expr {$ygf + 2.12}]
+    rect m2 $xd0 -5.0 $xd1 $hm
+    stack $xd0 -4.8 $xd1 -3.2 2 4
+    rect m4 $xd0 $yb $xd1 -3.2
+    # vss bus onto the ring's left side
+    rect m2 $xl 0 -3.2 $hm
+    via via1 [expr {$xl + 0.1}] 0.2 [expr {$xl + 1.9}] [expr {$hm - 0.2}]
+    rect fillblock $xl [expr {$yb - 2.0}] $xh $yh
+
+    # ports, in the order of the .subckt line
+    set ym [expr {$hm / 2.0}]
+    pin lad 1 m3 [expr {$ax2 - 1}] [expr {$ay1 + 2}] $ax2 [expr {$ay1 + 6}]
+    pin g1 2 m5 [expr {$xr + 1.2}] $yb [expr {$xr + 3.0}] [expr {$yb + 2.0}]
+    pin g1m 3 m4 $xg0 [expr {$ym - 1.0}] $xg1 [expr {$ym + 1.0}]
+    pin vf 4 m2 {*}$pad
+    pin d1 5 m4 $xd0 $yb $xd1 [expr {$yb + 2.0}]
+    pin vss 6 m2 -3.0 [expr {$ym - 1.0}] 0.0 [expr {$ym + 1.0}]
+
+    puts [format "branch_lb: M1b Rg = %.2f ohm (fingers, neck, bands, bus fed at the g1b landing)" \
+        [gate_r $m1_units $m1_rows $m1_w $m1_l [expr {$hm + 1.25}] [expr {$ygf + 1.625}]]]
+    puts [format "branch_lb: %.2f x %.2f um" [expr {$xh - $xl}] [expr {$yh - $yb + 2.0}]]
+    foreach k {xg0 xg1 xd0 xd1 hm ygf xr yb xl xh yh ax2 ay1} {set ::lb($k) [set $k]}
+    set ::lb(pad) $pad
+}
+
 # ---- core: the four blocks as placed, and the wires between them
 
 # DC currents at ff_cold (mA), from signoff sim signoff/blolad.toml power --corner ff_cold
