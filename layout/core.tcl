@@ -747,6 +747,160 @@ proc draw_branch_lb {} {
     set ::lb(pad) $pad
 }
 
+# A switch: generator fet (w, nf fingers, its own tie ring with m1 on top and bottom) centred at
+# cx cy. Gate pads joined by m1 bars along both ends and an m1 post at the left, with a via
+# stack to m4 at its middle; sources (even strips) to an m2 bar in the lower half, drains (odd)
+# in the upper half, both running right to x2. Returns {gate post x, ring m1 strip y, ring half
+# width}; the bars sit at -w/2..-0.12 and 0.12..w/2 about cy.
+proc swfet {name type w nf cx cy x2} {
+    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    dict set p w $w
+    dict set p nf $nf
+    dict set p viagb 100
+    dict set p viagt 100
+    at $cx $cy
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$p
+    select cell $name
+    lassign [lmap v [box values] {magic::i2u $v}] x1 y1 xx yy
+    move to [format %.3fum [expr {$cx - ($xx - $x1) / 2.0}]] [format %.3fum [expr {$cy - ($yy - $y1) / 2.0}]]
+    select clear
+    set rx [expr {($xx - $x1) / 2.0 - 0.18}]
+    set h [expr {$w / 2.0}]
+    if {$nf == 1} {
+        set pitch 0.44
+        set gp [expr {$type eq "pfet" ? 0.205 : 0.16}]
+        set xe 0.145
+    } else {
+        set pitch 0.48
+        set gp 0.16
+        set xe [expr {$pitch * $nf / 2.0 - 0.095}]
+    }
+    set gx [expr {$cx - $rx - 0.8}]
+    foreach s {-1 1} {
+        set ya [expr {$cy + $s * ($h + $gp)}]
+        set yb [expr {$cy + $s * ($h + $gp + 0.23)}]
+        rect m1 $gx $ya [expr {$cx + $xe}] $yb
+    }
+    rect m1 $gx [expr {$cy - $h - $gp - 0.23}] [expr {$gx + 0.5}] [expr {$cy + $h + $gp + 0.23}]
+    stack $gx [expr {$cy - 0.3}] [expr {$gx + 0.5}] [expr {$cy + 0.3}] 1 4
+    set x0 [expr {$cx - $pitch * $nf / 2.0}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set sx [expr {$x0 + $pitch * $j}]
+        if {$j % 2} {
+            via via1 [expr {$sx - 0.13}] [expr {$cy + 0.17}] [expr {$sx + 0.13}] [expr {$cy + $h - 0.05}]
+        } else {
+            via via1 [expr {$sx - 0.13}] [expr {$cy - $h + 0.05}] [expr {$sx + 0.13}] [expr {$cy - 0.17}]
+        }
+    }
+    rect m2 [expr {$x0 - 0.13}] [expr {$cy - $h}] $x2 [expr {$cy - 0.12}]
+    rect m2 [expr {$x0 + $pitch - 0.13}] [expr {$cy + 0.12}] $x2 [expr {$cy + $h}]
+    set yr [expr {$h + ($type eq "pfet" ? 0.715 : 0.67)}]
+    return [list $gx $yr $rx]
+}
+
+# ctl: the band pull-down (two legs in series) at the left, beside two m3 lines (band, bandb) that
+# take the gates from the left; the switches, pull-downs and inverter in one column; to their
+# right one m3 line a net, each source and drain bar dropping onto its own by via2. The g1 port
+# is an m5 strap across the cell at the height where the core's strap from CF's landing arrives.
+proc draw_ctl {} {
+    set wsw 4.0          ;# Sa, Sb, Ta, Tb: 10 fingers of 4 um
+    set nsw 10
+    set l_pd 30          ;# Rpd legs, 0.35 x 30 um
+    set xdev 11.0        ;# device column centre
+    set yg1 22.0         ;# g1 strap, as the core places it
+
+    # right lines, m3: name, x, width
+    set lines {vb1 14.8 0.5 vf1 15.8 0.5 vf1b 16.8 0.5 g1 17.8 1.0 g1b 19.3 1.0 bandb 20.8 0.5 \
+        vss 21.8 1.0 vdd 23.3 0.5 band 24.3 0.5}
+    foreach {n x w} $lines {set lx($n) [list $x [expr {$x + $w}]]}
+    set top 44.5
+    set x2 [expr {[lindex $lx(band) 1] + 0.2}]
+    foreach {n x w} $lines {rect m3 $x 0 [expr {$x + $w}] $top}
+    set lx(band_l) {4.2 4.7}
+    set lx(bandb_l) {5.2 5.7}
+    foreach n {band_l bandb_l} {rect m3 {*}[lindex $lx($n) 0] 2.0 [lindex $lx($n) 1] $top}
+
+    # devices: name type w nf y, gate, source, drain
+    set devs [list \
+        Ta nfet $wsw $nsw 5.65 band vss g1 \
+        Tb nfet $wsw $nsw 12.05 bandb vss g1b \
+        Sa nfet $wsw $nsw 18.45 bandb vb1 vf1 \
+        Sb nfet $wsw $nsw 24.85 band vb1 vf1b \
+        Pa nfet 1.0 1 29.65 band vss vf1 \
+        Pb nfet 1.0 1 32.95 bandb vss vf1b \
+        MNi nfet 1.0 1 36.25 band vss bandb \
+        MPi pfet 2.0 1 40.9 band vdd bandb]
+    foreach {nm type w nf y g sn dn} $devs {
+        lassign [swfet $nm $type $w $nf $xdev $y $x2] gx yr rx
+        set h [expr {$w / 2.0}]
+        # gate: m4 from the post's stack to its line on the left
+        set gl [lindex $lx(${g}_l) 0]
+        rect m4 $gl [expr {$y - 0.3}] [expr {$gx + 0.5}] [expr {$y + 0.3}]
+        via via3 $gl [expr {$y - 0.3}] [lindex $lx(${g}_l) 1] [expr {$y + 0.3}]
+        # source and drain onto their lines
+        lassign $lx($sn) a b
+        via via2 $a [expr {$y - $h + 0.05}] $b [expr {$y - 0.17}]
+        lassign $lx($dn) a b
+        via via2 $a [expr {$y + 0.17}] $b [expr {$y + $h - 0.05}]
+        # ring: m1 strip out to the vss line (the pfet's n-tap ring to vdd)
+        set rn [expr {$type eq "pfet" ? "vdd" : "vss"}]
+        set s [expr {$type eq "pfet" ? 1 : -1}]
+        set ya [expr {$y + $s * $yr}]
+        set yb [expr {$y + $s * ($yr + 0.23)}]
+        lassign $lx($rn) a b
+        rect m1 [expr {$xdev + $rx - 0.2}] [expr {min($ya, $yb)}] $b [expr {max($ya, $yb)}]
+        stack $a [expr {min($ya, $yb) - 0.1}] $b [expr {max($ya, $yb) + 0.1}] 1 3
+    }
+    # bandb and band: the right lines joined to the left ones in m4 across the top
+    foreach n {bandb band} y {42.5 43.5} {
+        rect m4 [lindex $lx(${n}_l) 0] $y [lindex $lx($n) 1] [expr {$y + 0.6}]
+        via via3 [lindex $lx(${n}_l) 0] $y [lindex $lx(${n}_l) 1] [expr {$y + 0.6}]
+        via via3 [lindex $lx($n) 0] $y [lindex $lx($n) 1] [expr {$y + 0.6}]
+    }
+
+    # Rpd: two legs in one ring; band at leg A's foot, the tops joined (pdm), leg B's foot to
+    # the ring and on to vss
+    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set p l $l_pd
+    dict set p nx 2
+    dict set p viagb 100
+    at 2.0 20.0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rpd {*}$p
+    select cell Rpd
+    lassign [lmap v [box values] {magic::i2u $v}] x1 y1 xx yy
+    set hr [expr {($yy - $y1) / 2.0}]
+    move to [format %.3fum [expr {2.0 - ($xx - $x1) / 2.0}]] 2.0um
+    select clear
+    set yc [expr {2.0 + $hr}]
+    set hd [expr {$l_pd / 2.0 + 2.05}]
+    rect m1 1.46 [expr {$yc + $hd - 2.1}] 2.54 [expr {$yc + $hd}]
+    rect m1 2.29 [expr {$yc - $hd - 0.75}] 2.54 [expr {$yc - $hd + 0.3}]
+    stack 1.33 [expr {$yc - $hd + 0.1}] 1.71 [expr {$yc - $hd + 2.0}] 1 3
+    rect m3 1.33 [expr {$yc - $hd + 0.1}] [lindex $lx(band_l) 1] [expr {$yc - $hd + 1.0}]
+    set yrb [expr {$yc - $hd - 0.75}]
+    rect m1 1.0 [expr {$yrb - 0.4}] [lindex $lx(vss) 1] [expr {$yrb + 0.1}]
+    stack [lindex $lx(vss) 0] [expr {$yrb - 0.4}] [lindex $lx(vss) 1] [expr {$yrb + 0.1}] 1 3
+
+    # g1: m5 from the left edge to its line
+    rect m5 0 [expr {$yg1 - 0.2}] [expr {[lindex $lx(g1) 1] + 0.5}] [expr {$yg1 + 2.2}]
+    stack [expr {[lindex $lx(g1) 0] - 0.1}] $yg1 [expr {[lindex $lx(g1) 1] + 0.1}] [expr {$yg1 + 2.0}] 3 5
+    rect fillblock 0 0 [expr {$x2 + 0.5}] $top
+
+    # ports, in the order of the .subckt line
+    pin band 1 m3 [lindex $lx(band) 0] [expr {$top - 1}] [lindex $lx(band) 1] $top
+    pin vb1 2 m3 [lindex $lx(vb1) 0] 0 [lindex $lx(vb1) 1] 1
+    pin vf1 3 m3 [lindex $lx(vf1) 0] 0 [lindex $lx(vf1) 1] 1
+    pin vf1b 4 m3 [lindex $lx(vf1b) 0] [expr {$top - 1}] [lindex $lx(vf1b) 1] $top
+    pin g1 5 m5 0 $yg1 1.6 [expr {$yg1 + 2.0}]
+    pin g1b 6 m3 [lindex $lx(g1b) 0] [expr {$top - 1}] [lindex $lx(g1b) 1] $top
+    pin vdd 7 m3 [lindex $lx(vdd) 0] [expr {$top - 1}] [lindex $lx(vdd) 1] $top
+    pin vss 8 m3 [lindex $lx(vss) 0] [expr {$top - 1}] [lindex $lx(vss) 1] $top
+    puts [format "ctl: %.2f x %.2f um" [expr {$x2 + 0.5}] $top]
+    array set ::ct [array get lx]
+    set ::ct(top) $top
+    set ::ct(yg1) $yg1
+}
+
 # ---- core: the four blocks as placed, and the wires between them
 
 # DC currents at ff_cold (mA), from signoff sim signoff/blolad.toml power --corner ff_cold
