@@ -256,7 +256,7 @@ proc draw_stage1 {} {
     set yf [expr {$ygf + 1.0 + 0.625}]
     puts [format "stage1: M1 Rg = %.2f ohm (fingers, neck, bands, bus fed at the g1 landing)" \
         [gate_r $m1_units $m1_rows $m1_w $m1_l [expr {$hm + 1.25}] $yf]]
-    foreach k {xg0 xg1 xd0 xd1 hm ygf yr hl xr} {set ::s1($k) [set $k]}
+    foreach k {xg0 xg1 xd0 xd1 hm ygf yr hl xr ycl cl1_w} {set ::s1($k) [set $k]}
     set ::s1(legs) $rl1_legs
     set ::s1(xc) $xc
     set ::s1(via_d1) [cuts via1 [expr {$xd0 + 0.1}] [expr {$yr + 0.8}] [expr {$xd1 - 0.1}] [expr {$yr + 2.45}]]
@@ -975,7 +975,7 @@ proc place {cell x y} {
 
 proc draw_core {} {
     global I1 I2 IPK IRD IB IVSS
-    foreach c {couple stage1 stage2 bias} {
+    foreach c {couple stage1 stage2 bias branch_lb ctl} {
         load $c
         units default
         draw_$c
@@ -986,6 +986,8 @@ proc draw_core {} {
     array set s1 [array get ::s1]
     array set s2 [array get ::s2]
     array set bs [array get ::bs]
+    array set lb [array get ::lb]
+    array set ct [array get ::ct]
 
     # Floorplan: couple below; above it, left to right, bias, stage1 and stage2 in one row, all
     # in the same orientation. Stage1's g1 landing sits over Cc1's spine, stage2's drain bus
@@ -1002,6 +1004,10 @@ proc draw_core {} {
     set bb1 [place stage1 $X1 $Y1]
     set bb2 [place stage2 $X2 $Y2]
     set bbb [place bias $Xb $Yb]
+    # ctl in the gap right of stage1, its g1 strap level with CF's landing
+    set Xc [expr {[lindex $bb1 2] + 3.66}]
+    set Yc [expr {$Y1 + $s1(ygf) - $ct(yg1)}]
+    set bbt [place ctl $Xc $Yc]
     set xl [lindex $bbc 0]
     set yl [lindex $bbc 1]
     set xh [lindex $bbc 2]
@@ -1041,10 +1047,26 @@ proc draw_core {} {
     set bx1 [expr {$Xb + $bs(xs1)}]
     set bx2 [expr {$Xb + $bs(xs2)}]
     set yv [expr {$Yb + $bs(yv)}]
-    wire vb1 "bias.vb1 - couple.vb1" [list \
+    # vb1 to ctl and ctl's vf1 back to Rf1's pad: each passes under vb2 on m1
+    set xa [expr {$vx1 - 1.0}]
+    set xc1 [expr {$Xc + [lindex $ct(vb1) 0]}]
+    set xb [expr {$Xc + [lindex $ct(vf1) 0]}]
+    via via1 $xa [expr {$H + 0.4}] [expr {$xa + 0.5}] [expr {$H + 0.9}]
+    via via1 $xa [expr {$H + 2.1}] [expr {$xa + 0.5}] [expr {$H + 2.45}]
+    via via2 $xc1 $Yc [expr {$xc1 + 0.5}] [expr {$Yc + 1.0}]
+    wire vb1 "bias.vb1 - ctl.vb1" [list \
         [list m2 [expr {$bx1 - 0.25}] [expr {$H + 0.9}] [expr {$bx1 + 0.25}] $yv] \
-        [list m2 [expr {$bx1 - 0.25}] [expr {$H + 0.4}] [expr {$vx1 + 0.5}] [expr {$H + 0.9}]] \
-        [list m2 $vx1 [expr {$p1y0 + 1.2}] [expr {$vx1 + 0.5}] [expr {$H + 0.4}]] \
+        [list m2 [expr {$bx1 - 0.25}] [expr {$H + 0.4}] [expr {$xa + 0.5}] [expr {$H + 0.9}]] \
+        [list m1 $xa [expr {$H + 0.4}] [expr {$xa + 0.5}] [expr {$H + 2.45}]] \
+        [list m2 $xa [expr {$H + 2.1}] [expr {$xc1 + 0.5}] [expr {$H + 2.45}]] \
+        [list m2 $xc1 [expr {$H + 2.1}] [expr {$xc1 + 0.5}] [expr {$Yc + 1.0}]]] 0
+    via via1 $vx1 [expr {$H + 0.4}] [expr {$vx1 + 0.5}] [expr {$H + 0.9}]
+    via via1 $xb [expr {$H + 0.4}] [expr {$xb + 0.5}] [expr {$H + 0.9}]
+    via via2 $xb $Yc [expr {$xb + 0.5}] [expr {$Yc + 1.0}]
+    wire vf1 "ctl.vf1 - couple.vb1" [list \
+        [list m2 $xb [expr {$H + 0.4}] [expr {$xb + 0.5}] [expr {$Yc + 1.0}]] \
+        [list m1 $vx1 [expr {$H + 0.4}] [expr {$xb + 0.5}] [expr {$H + 0.9}]] \
+        [list m2 $vx1 [expr {$p1y0 + 1.2}] [expr {$vx1 + 0.5}] [expr {$H + 0.9}]] \
         [list m2 [expr {[lindex $cp(pad1) 2] - 0.1}] $p1y0 [expr {$vx1 + 0.5}] [expr {$p1y0 + 1.2}]]] 0
     wire vb2 "bias.vb2 - couple.vb2" [list \
         [list m2 [expr {$bx2 - 0.25}] [expr {$H + 1.9}] [expr {$bx2 + 0.25}] $yv] \
@@ -1105,8 +1127,71 @@ proc draw_core {} {
     set xk [expr {$X2 + $s2(xr) + 3.43 + 6.86 - 2.2}]
     wire pk "stage2.pk - pin pk" [list [list m5 $xk $yk $xh [expr {$yk + 4.4}]]] 0
 
+    # ---- low band. ctl: g1 strap from CF's landing, vss onto stage1's strap, vdd up to its strap
+    set ygc [expr {$Y1 + $s1(ygf)}]
+    wire g1t "stage1.g1 - ctl.g1" [list [list m5 [expr {$X1 + $s1(xd0) + 2.0}] [expr {$ygc - 0.2}] [expr {$Xc + 0.5}] [expr {$ygc + 2.2}]]]
+    set xv [expr {$Xc + [lindex $ct(vss) 0]}]
+    via via3 $xv $ys1 [expr {$xv + 1.0}] [expr {$ys1 + 3.6}]
+    rect m4 [expr {$xv - 0.2}] $ys1 [expr {$xv + 1.2}] [expr {$ys1 + 3.6}]
+    via via4 [expr {$xv - 0.2}] $ys1 [expr {$xv + 1.2}] [expr {$ys1 + 3.6}]
+    set xvd [expr {$Xc + [lindex $ct(vdd) 0]}]
+    set ytc [expr {$Yc + $ct(top)}]
+    wire vddc "vdd - ctl.vdd" [list [list m3 $xvd $ytc [expr {$xvd + 0.5}] $yt]] 0
+    stack [expr {$xvd - 0.9}] [expr {$yt - 2.6}] [expr {$xvd + 0.4}] [expr {$yt - 0.4}] 3 5
+
+    # branch_lb above the top strap, mirrored: M1b's drain bus straight over CL1's top plate, its
+    # vss bus toward the star
+    set Xd1 [expr {$X1 + $s1(xc) + 0.395 + $s1(cl1_w) - 1.0}]
+    set K [expr {$Xd1 + $lb(xd0)}]
+    set Ylb [expr {$yt + 6.5 - $lb(yb)}]
+    set bbl [place branch_lb 0 $Ylb]
+    select cell branch_lb_0
+    sideways
+    move to [format %.3fum [expr {$K - [lindex $bbl 2]}]] [format %.3fum [lindex $bbl 1]]
+    select clear
+    set bbl [list [expr {$K - [lindex $bbl 2]}] [lindex $bbl 1] [expr {$K - [lindex $bbl 0]}] [lindex $bbl 3]]
+    set ytop [expr {$Ylb + $lb(yh)}]
+    set ydb [expr {$Ylb + $lb(yb) + 2.0}]
+    wire d1b "stage1.d1 (CL1's top plate) - branch_lb.d1" [list \
+        [list m4 [expr {$Xd1 - 3.0}] [expr {$Y1 + $s1(ycl) + $s1(cl1_w) / 2.0}] $Xd1 $ydb]]
+    set ylg [expr {$Ylb + $lb(ygf)}]
+    wire g1bm "branch_lb.g1 - branch_lb.g1m" [list [list m4 [expr {$K - $lb(xd0) - 0.6}] $ylg [expr {$K - $lb(xg1) + 0.5}] [expr {$ylg + 2}]]]
+    set xla [expr {$K - $lb(ax2)}]
+    set yla [expr {$Ylb + $lb(ay1) + 2}]
+    wire lad_lb "pin lad_lb - branch_lb.lad" [list [list m3 $xl $yla [expr {$xla + 0.5}] [expr {$yla + 4}]]]
+    # ctl's g1b and vf1b up to a channel under branch_lb, along it and up into the tap and pad
+    set xgb [expr {$Xc + [lindex $ct(g1b) 0]}]
+    set xt0 [expr {$K - $lb(xr) - 3.0}]
+    set xt1 [expr {$K - $lb(xr) - 1.2}]
+    stack [expr {$xgb - 0.1}] [expr {$yt + 2.3}] [expr {$xgb + 1.1}] [expr {$yt + 3.7}] 3 5
+    wire g1b "ctl.g1b - branch_lb.g1" [list \
+        [list m3 $xgb [expr {$ytc - 1.0}] [expr {$xgb + 1.0}] [expr {$yt + 4.0}]] \
+        [list m5 $xt0 [expr {$yt + 2.0}] [expr {$xgb + 1.6}] [expr {$yt + 4.0}]] \
+        [list m5 $xt0 [expr {$yt + 2.0}] $xt1 $ydb]]
+    set xfb [expr {$Xc + [lindex $ct(vf1b) 0]}]
+    lassign $lb(pad) q0 q1 q2 q3
+    set xp0 [expr {$K - $q2}]
+    via via2 $xfb [expr {$yt + 0.4}] [expr {$xfb + 0.5}] [expr {$yt + 0.9}]
+    wire vf1b "ctl.vf1b - branch_lb.vf" [list \
+        [list m3 $xfb [expr {$ytc - 1.0}] [expr {$xfb + 0.5}] [expr {$yt + 0.9}]] \
+        [list m2 $xp0 [expr {$yt + 0.4}] [expr {$xfb + 0.5}] [expr {$yt + 0.9}]] \
+        [list m2 $xp0 [expr {$yt + 0.4}] [expr {$xp0 + 1.2}] [expr {$Ylb + min($q1, $q3) + 0.6}]]] 0
+    # band: straight up from ctl to the top edge
+    set xbd [expr {$Xc + [lindex $ct(band) 0]}]
+    wire band "ctl.band - pin band" [list [list m4 $xbd [expr {$ytc - 1.0}] [expr {$xbd + 0.5}] $ytop]] 0
+    # M1b's vss: m5 along its rows, m4 down onto stage1's vss strap 9 um short of the star
+    set ymb [expr {$Ylb + $lb(hm) / 2.0}]
+    set xm0 [expr {$Xc + 26.0}]
+    set xm1 [expr {min($xm0 + 8.0, $X2 - 9.5)}]
+    stack [expr {$K - 0.1}] [expr {$ymb - 3.0}] [expr {$K + 3.1}] [expr {$ymb + 3.0}] 2 5
+    via via4 $xm0 [expr {$ymb - 2.5}] $xm1 [expr {$ymb + 2.5}]
+    via via4 $xm0 $ys1 $xm1 [expr {$ys1 + 3.6}]
+    wire vsslb "branch_lb.vss - stage1's vss strap" [list \
+        [list m5 [expr {$K - 0.2}] [expr {$ymb - 2.5}] $xm1 [expr {$ymb + 2.5}]] \
+        [list m4 $xm0 $ys1 $xm1 [expr {$ymb + 2.5}]]] 0
+
     # fill blockage over the RF blocks (the wires have theirs)
-    foreach bb [list $bbc $bb1 $bb2] {rect fillblock {*}$bb}
+    foreach bb [list $bbc $bb1 $bb2 $bbl $bbt] {rect fillblock {*}$bb}
 
     # pins at the cell's edge, in the order of the .subckt line
     pin lad 1 m3 $xl [expr {$cp(ay1) + 2}] [expr {$xl + 1}] [expr {$cp(ay1) + 6}]
@@ -1115,6 +1200,8 @@ proc draw_core {} {
     pin iref 4 m5 $xl [expr {$yi - 0.15}] [expr {$xl + 1}] [expr {$yi + 1.75}]
     pin vdd 5 m5 $xl [expr {$yt - 3}] [expr {$xl + 1}] $yt
     pin vss 6 m5 $xs [expr {$yt - 1}] [expr {$X2 + 0.2}] $yt
+    pin lad_lb 7 m3 $xl $yla [expr {$xl + 1}] [expr {$yla + 4}]
+    pin band 8 m4 $xbd [expr {$ytop - 1}] [expr {$xbd + 0.5}] $ytop
 
     # current densities at ff_cold
     bus "d1 (M1 drain bus)" $I1 [expr {$s1(xd1) - $s1(xd0)}] m2
@@ -1140,9 +1227,14 @@ proc draw_core {} {
     stackvias "pk, worst stack (legs 0, 1)" [expr {$IPK / 3}] [expr {$cx - 2.2}] $yk [expr {$cx + 2.2}] [expr {$yk + 4.4}] 4 5
     bus "pk strap" $IPK 4.4 m5
     bus "iref strap" $IB 1.9 m5
+    bus "d1b strap to M1b" $I1 3.0 m4
+    stackvias "M1b vss bus up" $I1 [expr {$K - 0.1}] [expr {$ymb - 3.0}] [expr {$K + 3.1}] [expr {$ymb + 3.0}] 2 5
+    bus "M1b vss strap" $I1 5.0 m5
+    bus "M1b vss drop" $I1 [expr {$xm1 - $xm0}] m4
+    vias "M1b vss drop via4 (each end)" $I1 via4 [cuts via4 $xm0 $ys1 $xm1 [expr {$ys1 + 3.6}]]
 
     set w [expr {$xh - $xl}]
-    set h [expr {$yt - $yl}]
+    set h [expr {$ytop - $yl}]
     puts [format "core: %.1f x %.1f um, %.4f mm2" $w $h [expr {$w * $h / 1e6}]]
 }
 
