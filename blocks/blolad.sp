@@ -13,8 +13,8 @@ XLpk vdd pk coil l=6.8n
 
 * Low band: its own ladder and input ground, its branch on d1, and the band switch
 Xladb rfin_lb ladb vssin_lb ladder_lb
-Xlb ladb g1b g1bm vf1b d1 gs1 branch_lb
-Xctl band vb1 vf1 vf1b g1 g1b vd1 gs1 ctl
+Xlb ladbc g1b g1bm vf1bc d1b glb branch_lb
+Xctl bandc vb1 vf1s vf1b g1t g1bt vdc gs1 ctl
 
 * Drawn gate resistances, between each gate bus and its fingers (printed by make layout)
 RgM1 g1 g1m 1.02                       ; CF lands on the bus, ahead of it
@@ -77,11 +77,42 @@ Lwout rfoutc rfoutw 17p                ; Cout spine to the rfout pin, 32 x 6 um 
 Rwout rfoutw rfout 0.155
 Cwouta rfoutc gc 2.1f
 Cwoutb rfout vss 2.1f
-Rwvb1 vb1b vb1 50.4                    ; bias feeds, 0.5 um met2, about 200 um each;
-* iref's strap (0.72 ohm in a 100 uA feed) is left out
-Cwvb1a vb1b gb 8.7f
-Cwvb1b vb1 gc 8.7f
+Rwvb1 vb1b vb1 39.2                    ; bias feeds, 0.5 um met2, about 150 to 200 um each;
+* iref's strap (0.72 ohm in a 100 uA feed) is left out. vb1 now ends at ctl.
+Cwvb1a vb1b gb 6.35f
+Cwvb1b vb1 gs1 6.35f
 Rwvb2 vb2b vb2 41.3
 Cwvb2a vb2b gb 7.1f
 Cwvb2b vb2 gc 7.1f
+
+* Low band: wires and straps to branch_lb and ctl
+Lwladb ladb ladbw 7p                   ; lad_lb pin to Cc1b, 14.8 x 4 um met3
+Rwladb ladbw ladbc 0.174
+Cwladb ladbc glb 2.3f
+Lwd1b d1 d1bw 45p                      ; CL1's top plate to M1b's drain bus, 57.1 x 3 um met4
+Rwd1b d1bw d1b 0.895
+Cwd1ba d1 gs1 2.95f
+Cwd1bb d1b glb 2.95f
+Lwg1t g1 g1tw 16p                      ; CF's landing to Ta, 25.5 x 2.4 um met5
+Rwg1t g1tw g1t 0.308
+Cwg1ta g1 gs1 1.3f
+Cwg1tb g1t gs1 1.3f
+Lwg1b g1bt g1bw 56p                    ; Tb to Cc1b's spine side, 19 x 1 um met3 + 57 x 2 um met5
+Rwg1b g1bw g1b 1.74
+Cwg1ba g1bt gs1 3.7f
+Cwg1bb g1b glb 3.7f
+Lvsslb glb glbw 62p                    ; M1b's vss, 22.9 x 5 um met5 + 75.8 x 8 um met4, onto
+Rvsslb glbw gs2 0.578                  ; stage1's strap 13 um short of the star
+Cvsslba glb gs2 7.05f
+Rwvf1 vf1s vf1 24.5                    ; ctl's feeds and control, 0.5 um met1 to met4
+Cwvf1a vf1s gs1 4.35f
+Cwvf1b vf1 gc 4.35f
+Rwvf1b vf1b vf1bc 13.6
+Cwvf1ba vf1b gs1 3.1f
+Cwvf1bb vf1bc glb 3.1f
+Rwband band bandc 15.0
+Cwbanda band vss 6.2f
+Cwbandb bandc gs1 6.2f
+Rwvddc vd1 vdc 1.32
+Cwvddc vdc gs1 1.3f
 .ends blolad
