@@ -190,8 +190,8 @@ RgM1, so the top keeps CF's port g1 apart from M1's gates g1m; the drawn core jo
 
 ## Layout
 
-`layout/core.tcl` draws couple, stage1, stage2 and bias as cells of their own, and the cell `core`
-that places the four and draws the straight straps between them, with the kit's generators
+`layout/core.tcl` draws couple, stage1, stage2, bias, branch_lb and ctl as cells of their own, and
+the cell `core` that places the six and draws the straight straps between them, with the kit's generators
 through Magic (`make layout`, GDS into `build/gds/`, never committed). M1 and M2 have shared
 drains, gates contacted at both ends, a dummy finger at each row end, guard rings and substrate
 ties; the bias replica sits beside the stages in the same orientation as their unit, with
@@ -200,17 +200,23 @@ are sized for their current at ff_cold. The RF nodes (lad, g1, d1, g2, d2, rfout
 blockage. Every pin sits at the core's edge on a strap that carries its current: lad, iref and vdd
 on the left, rfout at the bottom, pk (to the off-core Lpk) on the right, and vss at the top,
 straight down onto M2's source bus, the ground star, which stage1, bias and couple each reach on a
-strap of their own. The core is 273.7 × 197.2 µm, 0.054 mm².
+strap of their own. The low band sits above: branch_lb (M1b as M1 with its end dummies, CFb, Rf1b
+and Cc1b in one tie ring) is placed mirrored, M1b's drain bus straight over CL1's top plate (d1) and
+its vss dropping onto stage 1's strap near the star; ctl (band switch) sits in the gap right of
+stage 1, Ta's strap level with CF's landing, vb1 in and vf1 out under the channel's vb2 on m1, and
+g1b and vf1b up to a channel under branch_lb. lad_lb is on the left and band at the top; the vss
+pin stays at the top of the first row, in the open notch right of branch_lb. The core is
+273.7 × 341.5 µm, 0.094 mm².
 
 `make layout` prints each wire's length, width, layer, resistance, inductance (a straight strip,
 L ≈ 0.2·l·(ln(2l/(w + t)) + 0.5) nH with l in mm) and capacitance, and each bus's and via array's
 current density at ff_cold against the kit's limit; the most loaded is stage 2's vss bus at 74 %
 (2.06 mA/µm of met2 against 2.8). Each drawn block has its own analog configuration,
-`signoff/{couple,stage1,stage2,bias}.toml` (DRC, LVS, extraction and one row with a bench that
-loads the block with its neighbours), and `signoff/core.toml` holds DRC and LVS of the whole core
+`signoff/{couple,stage1,stage2,bias,branch_lb,ctl}.toml` (DRC, LVS, extraction and a row with a
+bench that loads the block with its neighbours), and `signoff/core.toml` holds DRC and LVS of the whole core
 and S21 at 2.5 GHz on its whole extraction with the ladder, coils and Lpk around it. Magic
 extracts no inductance, and a listed parent would hide its children's layouts, so
-`signoff/blolad.toml` simulates the four leaves' extractions (C) joined by the top.
+`signoff/blolad.toml` simulates the six leaves' extractions (C) joined by the top.
 
 ![The assembled core](doc/plots/layout.png)
 

@@ -304,3 +304,24 @@ Schematic runs at tt unless named.
   (compression, two-tone, noise) is named on stderr and leaves out only its own figures, so that
   its rows read as not measured and the others stand. `signoff run signoff/blolad.toml --only
   faults` on that change: both faults caught.
+
+## 35. ctl's switch fingers shorted source and drain bars (m2 spacing)
+- Seen: `signoff run signoff/ctl.toml`, drc: 525 of met2.2 in the switches and pull-downs.
+- Cause: the kit's via1_draw grows m2 0.05 um north and south of its box; with the source and
+  drain vias reaching the bars' inner edges at ±0.07 um the two bars came 0.04 um apart. The
+  same growth on via2 at the net lines, and via4's on a 2 um strap, left m2 and m5 slivers.
+- Fix: bars at ±0.12 um with the vias 0.05 um inside them; straps wider than the via's own metal.
+
+## 36. The core's outline lost its height
+- Seen: `make layout` printed "core: 273.7 x 99.2 um" once branch_lb was placed.
+- Cause: the landing strap's level was stored in `yl`, the name that holds the couple's lower edge.
+- Fix: its own name (`ylg`).
+
+## 37. New straps against the via4 growth of the old ones (m5 spacing in the core)
+- Seen: `signoff run signoff/core.toml --only drc`: met5.2 at the top strap and at CF's landing,
+  met4.2 and met3.2 beside ctl's vss and vdd stacks.
+- Cause: RL1's vdd stacks grow m5 0.06 um above the top strap, so a channel strap 1.6 um above its
+  drawn edge is too close; Ta's strap was 0.12 um shorter than the landing pad (a notch); the vss
+  and vdd stacks onto ctl's lines were widened for via4 down through m3, into the next lines.
+- Fix: the channel strap 2 um above, Ta's strap as tall as the pad, via3 on the line's own width
+  with only m4 and m5 widened, and the vdd stack moved off the band strap.
