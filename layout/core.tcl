@@ -256,7 +256,7 @@ proc draw_stage1 {} {
     set yf [expr {$ygf + 1.0 + 0.625}]
     puts [format "stage1: M1 Rg = %.2f ohm (fingers, neck, bands, bus fed at the g1 landing)" \
         [gate_r $m1_units $m1_rows $m1_w $m1_l [expr {$hm + 1.25}] $yf]]
-    foreach k {xg0 xg1 xd0 xd1 hm ygf yr hl xr} {set ::s1($k) [set $k]}
+    foreach k {xg0 xg1 xd0 xd1 hm ygf yr hl xr ycl cl1_w} {set ::s1($k) [set $k]}
     set ::s1(legs) $rl1_legs
     set ::s1(xc) $xc
     set ::s1(via_d1) [cuts via1 [expr {$xd0 + 0.1}] [expr {$yr + 0.8}] [expr {$xd1 - 0.1}] [expr {$yr + 2.45}]]
@@ -662,6 +662,245 @@ proc draw_bias {} {
 }
 
 
+# ---- low band: branch_lb and ctl
+
+# Substrate tie ring (tap, li, m1), 2 um wide, just inside x1 y1 x2 y2.
+proc tie_ring {x1 y1 x2 y2} {
+    foreach {layer d1 d2} {psd 0 1 psc 0.25 0.75 li 0 2 mcon 1.25 1.75 m1 0 2} {
+        rect $layer [expr {$x1 + $d1}] [expr {$y1 + $d1}] [expr {$x2 - $d1}] [expr {$y1 + $d2}]
+        rect $layer [expr {$x1 + $d1}] [expr {$y2 - $d2}] [expr {$x2 - $d1}] [expr {$y2 - $d1}]
+        rect $layer [expr {$x1 + $d1}] [expr {$y1 + $d1}] [expr {$x1 + $d2}] [expr {$y2 - $d1}]
+        rect $layer [expr {$x2 - $d2}] [expr {$y1 + $d1}] [expr {$x2 - $d1}] [expr {$y2 - $d1}]
+    }
+}
+
+# M1b as stage1 draws M1 (gate bus, drain bus, CFb landing), then CFb, Rf1b and Cc1b to its right
+# on one g1b strap, in a tie ring. The core places it mirrored, M1b's vss bus toward the star.
+proc draw_branch_lb {} {
+    set m1_units 207     ;# M1b fingers, 2 x 0.15 um, M1's unit and count
+    set m1_rows 9        ;# 23 fingers a row, a dummy at each end
+    set m1_w 2.0
+    set m1_l 0.15
+    set wd 3.0           ;# d1 bus, 5.6 mA at ff_cold
+    set cfb_w 12.0       ;# CFb, square
+    set n_cc 11          ;# Cc1b units, 30 x 30 um
+    set col_cc 3         ;# Cc1b columns
+    set w_cc 30
+    set l_rf 30          ;# Rf1b: 0.35 x 30 um
+    set m 2.0            ;# inner margin to the ring
+
+    # M1b: gate bus g1m (m4), drain bus d1 (m2), vss bus (m2)
+    lassign [fet M1b $m1_units $m1_rows $m1_w $m1_l 0 0 $wd] wm hm
+    set xg0 [expr {$wm + 0.4}]
+    set xg1 [expr {$wm + 2.4}]
+    set xd0 [expr {$wm + 2.8}]
+    set xd1 [expr {$xd0 + $wd}]
+
+    # CFb (top g1b, bottom d1) right of the drain bus, its landing at M1b's mid-height
+    set xc [expr {$xd1 + 1.5}]
+    set ygf [expr {round($hm / 2.0) - 1.0}]
+    set ycf [expr {$ygf - 2.0}]
+    mim CFb $cfb_w $cfb_w $xc $ycf
+    set ycft [expr {$ycf + $cfb_w + 0.4}]
+    via via2 [expr {$xd0 + 0.15}] [expr {$ycf + 1.0}] [expr {$xd1 - 0.15}] [expr {$ycft - 1.0}]
+    rect m3 [expr {$xd0 + 0.1}] $ycf [expr {$xc + 0.1}] $ycft
+    rect m4 [expr {$xd0 + 0.1}] $ygf [expr {$xc + 2.0}] [expr {$ygf + 2.0}]
+    via via4 [expr {$xd0 + 0.4}] $ygf [expr {$xd0 + 4.0}] [expr {$ygf + 2.0}]
+
+    # Rf1b hanging from the g1b strap; Cc1b right of it, its first row strap on the g1b strap
+    set xr [expr {$xc + $cfb_w + 1.86 + 2.5}]
+    set pad [couple_res rf1b $l_rf $xr [expr {$ygf + 1.0}] -1]
+    set xa [expr {$xr + 3.0}]
+    set ya [expr {$ygf + 1.0 - ($w_cc + 1.0)}]
+    lassign [couple_mim cc1b $n_cc $col_cc $w_cc $xa $ya l] ax1 ay1 ax2 ay2 as1 yg
+    rect m5 [expr {$xd0 + 0.28}] [expr {$ygf - 0.12}] [expr {$as1 + 8}] [expr {$ygf + 2.12}]
+
+    # ring; g1b tap and d1 drop to its lower side for the core's straps
+    lassign [lsort -real [list [lindex $pad 1] [lindex $pad 3]]] py0 py1
+    set yb [expr {min($py0, $ya - 0.6) - $m}]
+    set xl [expr {-3.2 - $m - 2.0}]
+    set xh [expr {$ax2 + $m + 2.0}]
+    set yh [expr {$ay2 + $m + 2.0}]
+    tie_ring $xl [expr {$yb - 2.0}] $xh $yh
+    rect m5 [expr {$xr + 1.2}] $yb [expr {$xr + 3.0}] [expr {$ygf + 2.12}]
+    rect m2 $xd0 -5.0 $xd1 $hm
+    stack $xd0 -4.8 $xd1 -3.2 2 4
+    rect m4 $xd0 $yb $xd1 -3.2
+    # vss bus onto the ring's left side
+    rect m2 $xl 0 -3.2 $hm
+    via via1 [expr {$xl + 0.1}] 0.2 [expr {$xl + 1.9}] [expr {$hm - 0.2}]
+    rect fillblock $xl [expr {$yb - 2.0}] $xh $yh
+
+    # ports, in the order of the .subckt line
+    set ym [expr {$hm / 2.0}]
+    pin lad 1 m3 [expr {$ax2 - 1}] [expr {$ay1 + 2}] $ax2 [expr {$ay1 + 6}]
+    pin g1 2 m5 [expr {$xr + 1.2}] $yb [expr {$xr + 3.0}] [expr {$yb + 2.0}]
+    pin g1m 3 m4 $xg0 [expr {$ym - 1.0}] $xg1 [expr {$ym + 1.0}]
+    pin vf 4 m2 {*}$pad
+    pin d1 5 m4 $xd0 $yb $xd1 [expr {$yb + 2.0}]
+    pin vss 6 m2 -3.0 [expr {$ym - 1.0}] 0.0 [expr {$ym + 1.0}]
+
+    puts [format "branch_lb: M1b Rg = %.2f ohm (fingers, neck, bands, bus fed at the g1b landing)" \
+        [gate_r $m1_units $m1_rows $m1_w $m1_l [expr {$hm + 1.25}] [expr {$ygf + 1.625}]]]
+    puts [format "branch_lb: %.2f x %.2f um" [expr {$xh - $xl}] [expr {$yh - $yb + 2.0}]]
+    foreach k {xg0 xg1 xd0 xd1 hm ygf xr yb xl xh yh ax2 ay1} {set ::lb($k) [set $k]}
+    set ::lb(pad) $pad
+}
+
+# A switch: generator fet (w, nf fingers, its own tie ring with m1 on top and bottom) centred at
+# cx cy. Gate pads joined by m1 bars along both ends and an m1 post at the left, with a via
+# stack to m4 at its middle; sources (even strips) to an m2 bar in the lower half, drains (odd)
+# in the upper half, both running right to x2. Returns {gate post x, ring m1 strip y, ring half
+# width}; the bars sit at -w/2..-0.12 and 0.12..w/2 about cy.
+proc swfet {name type w nf cx cy x2} {
+    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    dict set p w $w
+    dict set p nf $nf
+    dict set p viagb 100
+    dict set p viagt 100
+    at $cx $cy
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$p
+    select cell $name
+    lassign [lmap v [box values] {magic::i2u $v}] x1 y1 xx yy
+    move to [format %.3fum [expr {$cx - ($xx - $x1) / 2.0}]] [format %.3fum [expr {$cy - ($yy - $y1) / 2.0}]]
+    select clear
+    set rx [expr {($xx - $x1) / 2.0 - 0.18}]
+    set h [expr {$w / 2.0}]
+    if {$nf == 1} {
+        set pitch 0.44
+        set gp [expr {$type eq "pfet" ? 0.205 : 0.16}]
+        set xe 0.145
+    } else {
+        set pitch 0.48
+        set gp 0.16
+        set xe [expr {$pitch * $nf / 2.0 - 0.095}]
+    }
+    set gx [expr {$cx - $rx - 0.8}]
+    foreach s {-1 1} {
+        set ya [expr {$cy + $s * ($h + $gp)}]
+        set yb [expr {$cy + $s * ($h + $gp + 0.23)}]
+        rect m1 $gx $ya [expr {$cx + $xe}] $yb
+    }
+    rect m1 $gx [expr {$cy - $h - $gp - 0.23}] [expr {$gx + 0.5}] [expr {$cy + $h + $gp + 0.23}]
+    stack $gx [expr {$cy - 0.3}] [expr {$gx + 0.5}] [expr {$cy + 0.3}] 1 4
+    set x0 [expr {$cx - $pitch * $nf / 2.0}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set sx [expr {$x0 + $pitch * $j}]
+        if {$j % 2} {
+            via via1 [expr {$sx - 0.13}] [expr {$cy + 0.17}] [expr {$sx + 0.13}] [expr {$cy + $h - 0.05}]
+        } else {
+            via via1 [expr {$sx - 0.13}] [expr {$cy - $h + 0.05}] [expr {$sx + 0.13}] [expr {$cy - 0.17}]
+        }
+    }
+    rect m2 [expr {$x0 - 0.13}] [expr {$cy - $h}] $x2 [expr {$cy - 0.12}]
+    rect m2 [expr {$x0 + $pitch - 0.13}] [expr {$cy + 0.12}] $x2 [expr {$cy + $h}]
+    set yr [expr {$h + ($type eq "pfet" ? 0.715 : 0.67)}]
+    return [list $gx $yr $rx]
+}
+
+# ctl: the band pull-down (two legs in series) at the left, beside two m3 lines (band, bandb) that
+# take the gates from the left; the switches, pull-downs and inverter in one column; to their
+# right one m3 line a net, each source and drain bar dropping onto its own by via2. The g1 port
+# is an m5 strap across the cell at the height where the core's strap from CF's landing arrives.
+proc draw_ctl {} {
+    set wsw 4.0          ;# Sa, Sb, Ta, Tb: 10 fingers of 4 um
+    set nsw 10
+    set l_pd 30          ;# Rpd legs, 0.35 x 30 um
+    set xdev 11.0        ;# device column centre
+    set yg1 22.0         ;# g1 strap, as the core places it
+
+    # right lines, m3: name, x, width
+    set lines {vb1 14.8 0.5 vf1 15.8 0.5 vf1b 16.8 0.5 g1 17.8 1.0 g1b 19.3 1.0 bandb 20.8 0.5 \
+        vss 21.8 1.0 vdd 23.3 0.5 band 24.3 0.5}
+    foreach {n x w} $lines {set lx($n) [list $x [expr {$x + $w}]]}
+    set top 44.5
+    set x2 [expr {[lindex $lx(band) 1] + 0.2}]
+    foreach {n x w} $lines {rect m3 $x 0 [expr {$x + $w}] $top}
+    set lx(band_l) {4.2 4.7}
+    set lx(bandb_l) {5.2 5.7}
+    foreach n {band_l bandb_l} {rect m3 {*}[lindex $lx($n) 0] 2.0 [lindex $lx($n) 1] $top}
+
+    # devices: name type w nf y, gate, source, drain
+    set devs [list \
+        Ta nfet $wsw $nsw 5.65 band vss g1 \
+        Tb nfet $wsw $nsw 12.05 bandb vss g1b \
+        Sa nfet $wsw $nsw 18.45 bandb vb1 vf1 \
+        Sb nfet $wsw $nsw 24.85 band vb1 vf1b \
+        Pa nfet 1.0 1 29.65 band vss vf1 \
+        Pb nfet 1.0 1 32.95 bandb vss vf1b \
+        MNi nfet 1.0 1 36.25 band vss bandb \
+        MPi pfet 2.0 1 40.9 band vdd bandb]
+    foreach {nm type w nf y g sn dn} $devs {
+        lassign [swfet $nm $type $w $nf $xdev $y $x2] gx yr rx
+        set h [expr {$w / 2.0}]
+        # gate: m4 from the post's stack to its line on the left
+        set gl [lindex $lx(${g}_l) 0]
+        rect m4 $gl [expr {$y - 0.3}] [expr {$gx + 0.5}] [expr {$y + 0.3}]
+        via via3 $gl [expr {$y - 0.3}] [lindex $lx(${g}_l) 1] [expr {$y + 0.3}]
+        # source and drain onto their lines
+        lassign $lx($sn) a b
+        via via2 $a [expr {$y - $h + 0.05}] $b [expr {$y - 0.17}]
+        lassign $lx($dn) a b
+        via via2 $a [expr {$y + 0.17}] $b [expr {$y + $h - 0.05}]
+        # ring: m1 strip out to the vss line (the pfet's n-tap ring to vdd)
+        set rn [expr {$type eq "pfet" ? "vdd" : "vss"}]
+        set s [expr {$type eq "pfet" ? 1 : -1}]
+        set ya [expr {$y + $s * $yr}]
+        set yb [expr {$y + $s * ($yr + 0.23)}]
+        lassign $lx($rn) a b
+        rect m1 [expr {$xdev + $rx - 0.2}] [expr {min($ya, $yb)}] $b [expr {max($ya, $yb)}]
+        stack $a [expr {min($ya, $yb) - 0.1}] $b [expr {max($ya, $yb) + 0.1}] 1 3
+    }
+    # bandb and band: the right lines joined to the left ones in m4 across the top
+    foreach n {bandb band} y {42.5 43.5} {
+        rect m4 [lindex $lx(${n}_l) 0] $y [lindex $lx($n) 1] [expr {$y + 0.6}]
+        via via3 [lindex $lx(${n}_l) 0] $y [lindex $lx(${n}_l) 1] [expr {$y + 0.6}]
+        via via3 [lindex $lx($n) 0] $y [lindex $lx($n) 1] [expr {$y + 0.6}]
+    }
+
+    # Rpd: two legs in one ring; band at leg A's foot, the tops joined (pdm), leg B's foot to
+    # the ring and on to vss
+    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set p l $l_pd
+    dict set p nx 2
+    dict set p viagb 100
+    at 2.0 20.0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rpd {*}$p
+    select cell Rpd
+    lassign [lmap v [box values] {magic::i2u $v}] x1 y1 xx yy
+    set hr [expr {($yy - $y1) / 2.0}]
+    move to [format %.3fum [expr {2.0 - ($xx - $x1) / 2.0}]] 2.0um
+    select clear
+    set yc [expr {2.0 + $hr}]
+    set hd [expr {$l_pd / 2.0 + 2.05}]
+    rect m1 1.46 [expr {$yc + $hd - 2.1}] 2.54 [expr {$yc + $hd}]
+    rect m1 2.29 [expr {$yc - $hd - 0.75}] 2.54 [expr {$yc - $hd + 0.3}]
+    stack 1.33 [expr {$yc - $hd + 0.1}] 1.71 [expr {$yc - $hd + 2.0}] 1 3
+    rect m3 1.33 [expr {$yc - $hd + 0.1}] [lindex $lx(band_l) 1] [expr {$yc - $hd + 1.0}]
+    set yrb [expr {$yc - $hd - 0.75}]
+    rect m1 1.0 [expr {$yrb - 0.4}] [lindex $lx(vss) 1] [expr {$yrb + 0.1}]
+    stack [lindex $lx(vss) 0] [expr {$yrb - 0.4}] [lindex $lx(vss) 1] [expr {$yrb + 0.1}] 1 3
+
+    # g1: m5 from the left edge to its line
+    rect m5 0 [expr {$yg1 - 0.2}] [expr {[lindex $lx(g1) 1] + 0.5}] [expr {$yg1 + 2.2}]
+    stack [expr {[lindex $lx(g1) 0] - 0.1}] $yg1 [expr {[lindex $lx(g1) 1] + 0.1}] [expr {$yg1 + 2.0}] 3 5
+    rect fillblock 0 0 [expr {$x2 + 0.5}] $top
+
+    # ports, in the order of the .subckt line
+    pin band 1 m3 [lindex $lx(band) 0] [expr {$top - 1}] [lindex $lx(band) 1] $top
+    pin vb1 2 m3 [lindex $lx(vb1) 0] 0 [lindex $lx(vb1) 1] 1
+    pin vf1 3 m3 [lindex $lx(vf1) 0] 0 [lindex $lx(vf1) 1] 1
+    pin vf1b 4 m3 [lindex $lx(vf1b) 0] [expr {$top - 1}] [lindex $lx(vf1b) 1] $top
+    pin g1 5 m5 0 $yg1 1.6 [expr {$yg1 + 2.0}]
+    pin g1b 6 m3 [lindex $lx(g1b) 0] [expr {$top - 1}] [lindex $lx(g1b) 1] $top
+    pin vdd 7 m3 [lindex $lx(vdd) 0] [expr {$top - 1}] [lindex $lx(vdd) 1] $top
+    pin vss 8 m3 [lindex $lx(vss) 0] [expr {$top - 1}] [lindex $lx(vss) 1] $top
+    puts [format "ctl: %.2f x %.2f um" [expr {$x2 + 0.5}] $top]
+    array set ::ct [array get lx]
+    set ::ct(top) $top
+    set ::ct(yg1) $yg1
+}
+
 # ---- core: the four blocks as placed, and the wires between them
 
 # DC currents at ff_cold (mA), from signoff sim signoff/blolad.toml power --corner ff_cold
@@ -736,7 +975,7 @@ proc place {cell x y} {
 
 proc draw_core {} {
     global I1 I2 IPK IRD IB IVSS
-    foreach c {couple stage1 stage2 bias} {
+    foreach c {couple stage1 stage2 bias branch_lb ctl} {
         load $c
         units default
         draw_$c
@@ -747,6 +986,8 @@ proc draw_core {} {
     array set s1 [array get ::s1]
     array set s2 [array get ::s2]
     array set bs [array get ::bs]
+    array set lb [array get ::lb]
+    array set ct [array get ::ct]
 
     # Floorplan: couple below; above it, left to right, bias, stage1 and stage2 in one row, all
     # in the same orientation. Stage1's g1 landing sits over Cc1's spine, stage2's drain bus
@@ -763,6 +1004,10 @@ proc draw_core {} {
     set bb1 [place stage1 $X1 $Y1]
     set bb2 [place stage2 $X2 $Y2]
     set bbb [place bias $Xb $Yb]
+    # ctl in the gap right of stage1, its g1 strap level with CF's landing
+    set Xc [expr {[lindex $bb1 2] + 3.66}]
+    set Yc [expr {$Y1 + $s1(ygf) - $ct(yg1)}]
+    set bbt [place ctl $Xc $Yc]
     set xl [lindex $bbc 0]
     set yl [lindex $bbc 1]
     set xh [lindex $bbc 2]
@@ -802,10 +1047,26 @@ proc draw_core {} {
     set bx1 [expr {$Xb + $bs(xs1)}]
     set bx2 [expr {$Xb + $bs(xs2)}]
     set yv [expr {$Yb + $bs(yv)}]
-    wire vb1 "bias.vb1 - couple.vb1" [list \
+    # vb1 to ctl and ctl's vf1 back to Rf1's pad: each passes under vb2 on m1
+    set xa [expr {$vx1 - 1.0}]
+    set xc1 [expr {$Xc + [lindex $ct(vb1) 0]}]
+    set xb [expr {$Xc + [lindex $ct(vf1) 0]}]
+    via via1 $xa [expr {$H + 0.4}] [expr {$xa + 0.5}] [expr {$H + 0.9}]
+    via via1 $xa [expr {$H + 2.1}] [expr {$xa + 0.5}] [expr {$H + 2.45}]
+    via via2 $xc1 $Yc [expr {$xc1 + 0.5}] [expr {$Yc + 1.0}]
+    wire vb1 "bias.vb1 - ctl.vb1" [list \
         [list m2 [expr {$bx1 - 0.25}] [expr {$H + 0.9}] [expr {$bx1 + 0.25}] $yv] \
-        [list m2 [expr {$bx1 - 0.25}] [expr {$H + 0.4}] [expr {$vx1 + 0.5}] [expr {$H + 0.9}]] \
-        [list m2 $vx1 [expr {$p1y0 + 1.2}] [expr {$vx1 + 0.5}] [expr {$H + 0.4}]] \
+        [list m2 [expr {$bx1 - 0.25}] [expr {$H + 0.4}] [expr {$xa + 0.5}] [expr {$H + 0.9}]] \
+        [list m1 $xa [expr {$H + 0.4}] [expr {$xa + 0.5}] [expr {$H + 2.45}]] \
+        [list m2 $xa [expr {$H + 2.1}] [expr {$xc1 + 0.5}] [expr {$H + 2.45}]] \
+        [list m2 $xc1 [expr {$H + 2.1}] [expr {$xc1 + 0.5}] [expr {$Yc + 1.0}]]] 0
+    via via1 $vx1 [expr {$H + 0.4}] [expr {$vx1 + 0.5}] [expr {$H + 0.9}]
+    via via1 $xb [expr {$H + 0.4}] [expr {$xb + 0.5}] [expr {$H + 0.9}]
+    via via2 $xb $Yc [expr {$xb + 0.5}] [expr {$Yc + 1.0}]
+    wire vf1 "ctl.vf1 - couple.vb1" [list \
+        [list m2 $xb [expr {$H + 0.4}] [expr {$xb + 0.5}] [expr {$Yc + 1.0}]] \
+        [list m1 $vx1 [expr {$H + 0.4}] [expr {$xb + 0.5}] [expr {$H + 0.9}]] \
+        [list m2 $vx1 [expr {$p1y0 + 1.2}] [expr {$vx1 + 0.5}] [expr {$H + 0.9}]] \
         [list m2 [expr {[lindex $cp(pad1) 2] - 0.1}] $p1y0 [expr {$vx1 + 0.5}] [expr {$p1y0 + 1.2}]]] 0
     wire vb2 "bias.vb2 - couple.vb2" [list \
         [list m2 [expr {$bx2 - 0.25}] [expr {$H + 1.9}] [expr {$bx2 + 0.25}] $yv] \
@@ -866,8 +1127,71 @@ proc draw_core {} {
     set xk [expr {$X2 + $s2(xr) + 3.43 + 6.86 - 2.2}]
     wire pk "stage2.pk - pin pk" [list [list m5 $xk $yk $xh [expr {$yk + 4.4}]]] 0
 
+    # ---- low band. ctl: g1 strap from CF's landing, vss onto stage1's strap, vdd up to its strap
+    set ygc [expr {$Y1 + $s1(ygf)}]
+    wire g1t "stage1.g1 - ctl.g1" [list [list m5 [expr {$X1 + $s1(xd0) + 2.0}] [expr {$ygc - 0.2}] [expr {$Xc + 0.5}] [expr {$ygc + 2.2}]]]
+    set xv [expr {$Xc + [lindex $ct(vss) 0]}]
+    via via3 $xv $ys1 [expr {$xv + 1.0}] [expr {$ys1 + 3.6}]
+    rect m4 [expr {$xv - 0.2}] $ys1 [expr {$xv + 1.2}] [expr {$ys1 + 3.6}]
+    via via4 [expr {$xv - 0.2}] $ys1 [expr {$xv + 1.2}] [expr {$ys1 + 3.6}]
+    set xvd [expr {$Xc + [lindex $ct(vdd) 0]}]
+    set ytc [expr {$Yc + $ct(top)}]
+    wire vddc "vdd - ctl.vdd" [list [list m3 $xvd $ytc [expr {$xvd + 0.5}] $yt]] 0
+    stack [expr {$xvd - 0.9}] [expr {$yt - 2.6}] [expr {$xvd + 0.4}] [expr {$yt - 0.4}] 3 5
+
+    # branch_lb above the top strap, mirrored: M1b's drain bus straight over CL1's top plate, its
+    # vss bus toward the star
+    set Xd1 [expr {$X1 + $s1(xc) + 0.395 + $s1(cl1_w) - 1.0}]
+    set K [expr {$Xd1 + $lb(xd0)}]
+    set Ylb [expr {$yt + 6.5 - $lb(yb)}]
+    set bbl [place branch_lb 0 $Ylb]
+    select cell branch_lb_0
+    sideways
+    move to [format %.3fum [expr {$K - [lindex $bbl 2]}]] [format %.3fum [lindex $bbl 1]]
+    select clear
+    set bbl [list [expr {$K - [lindex $bbl 2]}] [lindex $bbl 1] [expr {$K - [lindex $bbl 0]}] [lindex $bbl 3]]
+    set ytop [expr {$Ylb + $lb(yh)}]
+    set ydb [expr {$Ylb + $lb(yb) + 2.0}]
+    wire d1b "stage1.d1 (CL1's top plate) - branch_lb.d1" [list \
+        [list m4 [expr {$Xd1 - 3.0}] [expr {$Y1 + $s1(ycl) + $s1(cl1_w) / 2.0}] $Xd1 $ydb]]
+    set ylg [expr {$Ylb + $lb(ygf)}]
+    wire g1bm "branch_lb.g1 - branch_lb.g1m" [list [list m4 [expr {$K - $lb(xd0) - 0.6}] $ylg [expr {$K - $lb(xg1) + 0.5}] [expr {$ylg + 2}]]]
+    set xla [expr {$K - $lb(ax2)}]
+    set yla [expr {$Ylb + $lb(ay1) + 2}]
+    wire lad_lb "pin lad_lb - branch_lb.lad" [list [list m3 $xl $yla [expr {$xla + 0.5}] [expr {$yla + 4}]]]
+    # ctl's g1b and vf1b up to a channel under branch_lb, along it and up into the tap and pad
+    set xgb [expr {$Xc + [lindex $ct(g1b) 0]}]
+    set xt0 [expr {$K - $lb(xr) - 3.0}]
+    set xt1 [expr {$K - $lb(xr) - 1.2}]
+    stack [expr {$xgb - 0.1}] [expr {$yt + 2.3}] [expr {$xgb + 1.1}] [expr {$yt + 3.7}] 3 5
+    wire g1b "ctl.g1b - branch_lb.g1" [list \
+        [list m3 $xgb [expr {$ytc - 1.0}] [expr {$xgb + 1.0}] [expr {$yt + 4.0}]] \
+        [list m5 $xt0 [expr {$yt + 2.0}] [expr {$xgb + 1.6}] [expr {$yt + 4.0}]] \
+        [list m5 $xt0 [expr {$yt + 2.0}] $xt1 $ydb]]
+    set xfb [expr {$Xc + [lindex $ct(vf1b) 0]}]
+    lassign $lb(pad) q0 q1 q2 q3
+    set xp0 [expr {$K - $q2}]
+    via via2 $xfb [expr {$yt + 0.4}] [expr {$xfb + 0.5}] [expr {$yt + 0.9}]
+    wire vf1b "ctl.vf1b - branch_lb.vf" [list \
+        [list m3 $xfb [expr {$ytc - 1.0}] [expr {$xfb + 0.5}] [expr {$yt + 0.9}]] \
+        [list m2 $xp0 [expr {$yt + 0.4}] [expr {$xfb + 0.5}] [expr {$yt + 0.9}]] \
+        [list m2 $xp0 [expr {$yt + 0.4}] [expr {$xp0 + 1.2}] [expr {$Ylb + min($q1, $q3) + 0.6}]]] 0
+    # band: straight up from ctl to the top edge
+    set xbd [expr {$Xc + [lindex $ct(band) 0]}]
+    wire band "ctl.band - pin band" [list [list m4 $xbd [expr {$ytc - 1.0}] [expr {$xbd + 0.5}] $ytop]] 0
+    # M1b's vss: m5 along its rows, m4 down onto stage1's vss strap 9 um short of the star
+    set ymb [expr {$Ylb + $lb(hm) / 2.0}]
+    set xm0 [expr {$Xc + 26.0}]
+    set xm1 [expr {min($xm0 + 8.0, $X2 - 9.5)}]
+    stack [expr {$K - 0.1}] [expr {$ymb - 3.0}] [expr {$K + 3.1}] [expr {$ymb + 3.0}] 2 5
+    via via4 $xm0 [expr {$ymb - 2.5}] $xm1 [expr {$ymb + 2.5}]
+    via via4 $xm0 $ys1 $xm1 [expr {$ys1 + 3.6}]
+    wire vsslb "branch_lb.vss - stage1's vss strap" [list \
+        [list m5 [expr {$K - 0.2}] [expr {$ymb - 2.5}] $xm1 [expr {$ymb + 2.5}]] \
+        [list m4 $xm0 $ys1 $xm1 [expr {$ymb + 2.5}]]] 0
+
     # fill blockage over the RF blocks (the wires have theirs)
-    foreach bb [list $bbc $bb1 $bb2] {rect fillblock {*}$bb}
+    foreach bb [list $bbc $bb1 $bb2 $bbl $bbt] {rect fillblock {*}$bb}
 
     # pins at the cell's edge, in the order of the .subckt line
     pin lad 1 m3 $xl [expr {$cp(ay1) + 2}] [expr {$xl + 1}] [expr {$cp(ay1) + 6}]
@@ -876,6 +1200,8 @@ proc draw_core {} {
     pin iref 4 m5 $xl [expr {$yi - 0.15}] [expr {$xl + 1}] [expr {$yi + 1.75}]
     pin vdd 5 m5 $xl [expr {$yt - 3}] [expr {$xl + 1}] $yt
     pin vss 6 m5 $xs [expr {$yt - 1}] [expr {$X2 + 0.2}] $yt
+    pin lad_lb 7 m3 $xl $yla [expr {$xl + 1}] [expr {$yla + 4}]
+    pin band 8 m4 $xbd [expr {$ytop - 1}] [expr {$xbd + 0.5}] $ytop
 
     # current densities at ff_cold
     bus "d1 (M1 drain bus)" $I1 [expr {$s1(xd1) - $s1(xd0)}] m2
@@ -901,9 +1227,14 @@ proc draw_core {} {
     stackvias "pk, worst stack (legs 0, 1)" [expr {$IPK / 3}] [expr {$cx - 2.2}] $yk [expr {$cx + 2.2}] [expr {$yk + 4.4}] 4 5
     bus "pk strap" $IPK 4.4 m5
     bus "iref strap" $IB 1.9 m5
+    bus "d1b strap to M1b" $I1 3.0 m4
+    stackvias "M1b vss bus up" $I1 [expr {$K - 0.1}] [expr {$ymb - 3.0}] [expr {$K + 3.1}] [expr {$ymb + 3.0}] 2 5
+    bus "M1b vss strap" $I1 5.0 m5
+    bus "M1b vss drop" $I1 [expr {$xm1 - $xm0}] m4
+    vias "M1b vss drop via4 (each end)" $I1 via4 [cuts via4 $xm0 $ys1 $xm1 [expr {$ys1 + 3.6}]]
 
     set w [expr {$xh - $xl}]
-    set h [expr {$yt - $yl}]
+    set h [expr {$ytop - $yl}]
     puts [format "core: %.1f x %.1f um, %.4f mm2" $w $h [expr {$w * $h / 1e6}]]
 }
 
