@@ -201,7 +201,7 @@ proc draw_stage1 {} {
     set rl1_legs 4       ;# RL1 legs, 1.35 mA each
     set rl1_l 11.3       ;# RL1 leg length, 5.73 um wide
     set cf_w 9.5         ;# CF, square
-    set cl1_w 17.0       ;# CL1, square
+    set cl1_w 3.0        ;# CL1, square; the off low-band branch is the rest of d1's load
 
     # M1: gate bus g1m (m4), drain bus d1 (m2), vss bus (m2)
     lassign [fet M1 $m1_units $m1_rows $m1_w $m1_l 0 0 $wd] wm hm
