@@ -3,8 +3,9 @@
 * Deselected, its gate is held at vss by ctl's shunt, and CFb, Cgd and the drain junction stand at
 * d1 as capacitance to ground, in place of part of CL1 (design review E1).
 .subckt branch_lb lad g1 g1m vf d1 vss
-* Cc1b: lad -> g1b, ~ 20 pF, 11 units; bottom plate toward L2b. No larger than the match needs:
-* the newly selected gate charges through Rb1 + Rf1b into it (design review E3).
+* Cc1b: lad -> g1b, 13 x 30 x 30 um, 23.6 pF; bottom plate toward L2b. Little above C2b's 3 pF
+* it costs S11 (25 pF: 0.1 dB better); no larger, since the newly selected gate charges through
+* Rb1 + Rf1b into it (design review E3)
 XCc1a g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc1b g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc1c g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -16,6 +17,8 @@ XCc1h g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc1i g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc1j g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc1k g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1l g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc1m g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Rf1b: gate feed, as Rf1 (29 kohm)
 XRf1 vf g1 vss sky130_fd_pr__res_high_po w=0.35 l=30
 * M1b: M1's unit and finger count on the same replica, so stage 1 draws the same 5.4 mA in
@@ -25,6 +28,8 @@ XM1 d1 g1m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=207 mult=207
 * MD1b: end dummies, as M1's
 XMD1 d1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=9 mult=9
 + ad=0.39 as=0.68 pd=2.39 ps=2.68
-* CFb: d1 -> g1b feedback MIM; top plate on g1b, bottom plate on d1
-XCF g1 d1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* CFb: 12.5 x 12.5 um, 0.32 pF; top plate on g1b, bottom plate on d1. As large as d1's budget
+* allows (CFb + Cgd1b + Cdb1b in place of CL1's 0.59 pF): a larger CBCb lowers the Miller R
+* toward 45 ohm and raises C2b, both for the match
+XCF g1 d1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 .ends branch_lb
