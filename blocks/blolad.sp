@@ -14,7 +14,7 @@ XLpk vdd pk coil l=6.8n
 * Low band: its own ladder and input ground, its branch on d1, and the band switch
 Xladb rfin_lb ladb vssin_lb ladder_lb
 Xlb ladb g1b g1bm vf1b d1 gs1 branch_lb
-Xctl band vb1 vf1 vf1b g1 g1b vd1 gs1 ctl
+Xctl band vb1 vf1 vf1b g1 g1b vd1 gs1 vssin vssin_lb ctl
 
 * Drawn gate resistances, between each gate bus and its fingers (printed by make layout)
 RgM1 g1 g1m 1.02                       ; CF lands on the bus, ahead of it

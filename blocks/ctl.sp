@@ -1,8 +1,11 @@
 * ctl: the band switch. band = 0 (or open) selects the main band, 1 the low band.
 * Pass switches and pull-downs sit at the bias end of each gate feed, where Rf isolates their
-* capacitance from the RF gate; the shunts hold the deselected gate at vss, so that its branch is
+* capacitance from the RF gate; the shunts hold the deselected gate at ground, so that its branch is
 * a capacitance at d1 and not a trap (design review E1). No switch stands in a selected RF path.
-.subckt ctl band vb1 vf1 vf1b g1 g1b vdd vss
+* Each gate shunt returns to its own input's ground pin (vssin, vssin_lb), not to stage 1's vss: the
+* deselected ladder's current in stage 1's ground strap reached M1's source (isolation 35 dB, 44
+* dB on its own pin).
+.subckt ctl band vb1 vf1 vf1b g1 g1b vdd vss vssin vssin_lb
 * Rpd: open pin gives the main band; 2 x 29 kohm, 31 uA from a driven pin
 XRpda band pdm vss sky130_fd_pr__res_high_po w=0.35 l=30
 XRpdb pdm vss vss sky130_fd_pr__res_high_po w=0.35 l=30
@@ -22,8 +25,8 @@ XPa vf1 band vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 XPb vf1b bandb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate shunts: ~10 ohm on at 1.62 V; off, their drain junction adds ~40 fF to the selected gate
-XTa g1 band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
+XTa g1 band vssin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTb g1b bandb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
+XTb g1b bandb vssin_lb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ctl
