@@ -174,7 +174,7 @@ Both grounds are pins so that stage 2's output current never returns through the
 |---|---|---|---|
 | input ladder | `blocks/ladder.sp` | L1 11.3 nH ∥ C1 0.81 pF shunt at rfin, L2 4.2 nH series | no: off core with its coils |
 | coupling and gate feed | `blocks/couple.sp` | Cc1 16 × 30×30 µm MIM ≈ 30 pF, Cc2 2 × 29×29 µm ≈ 3.4 pF, Cout 12 × 29×29 µm ≈ 20.4 pF; Rf1, Rf2 29 kΩ (res_high_po) | yes |
-| first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm) and a dummy finger at each row end, 5.2 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF on its own port g1; CL1 17×17 µm ≈ 0.59 pF | yes |
+| first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm) and a dummy finger at each row end, 5.2 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF on its own port g1; CL1 3×3 µm ≈ 0.02 pF, the off low-band branch (0.57 pF) the rest of d1's load | yes |
 | second stage | `blocks/stage2.sp` | M2 169 × (2 µm / 0.15 µm) and a dummy finger at each row end, 6.1 mA; RL2 6 legs ≈ 51 Ω; Rd 2 legs ≈ 255 Ω across Lpk; local decoupling | yes |
 | bias | `blocks/bias.sp` | 4-finger diode replica of the M1/M2 unit with dummies, two RC gate filters | yes |
 | coil model | `blocks/coil.sp` | L with series R = 2π·1.6 GHz·L/10 | no |

@@ -42,7 +42,7 @@ flows through the input's ground.
 |---|---|
 | input ladder | L1 11.3 nH ∥ C1 0.81 pF shunt, L2 4.2 nH series (coils Q = 10 at 1.6 GHz, off core) |
 | coupling and gate feed | Cc1 ≈ 30 pF, Cc2 ≈ 3.4 pF, Cout ≈ 20.4 pF (MIM), Rf1 and Rf2 29 kohm (res_high_po) |
-| first stage | M1 207 × 2 µm / 0.15 µm, RL1 ≈ 180 ohm, CF ≈ 0.19 pF, CL1 ≈ 0.59 pF |
+| first stage | M1 207 × 2 µm / 0.15 µm, RL1 ≈ 180 ohm, CF ≈ 0.19 pF, CL1 ≈ 0.02 pF beside the off low-band branch's 0.57 pF |
 | second stage | M2 169 × 2 µm / 0.15 µm, RL2 ≈ 51 ohm, Rd ≈ 255 ohm across Lpk, decoupling |
 | bias | 4-finger diode replica with dummies, two RC gate filters |
 

@@ -304,3 +304,44 @@ Schematic runs at tt unless named.
   (compression, two-tone, noise) is named on stderr and leaves out only its own figures, so that
   its rows read as not measured and the others stand. `signoff run signoff/blolad.toml --only
   faults` on that change: both faults caught.
+
+## 35. The off low-band branch took the main band's top-edge gain
+- Seen: `signoff sim signoff/blolad.toml sparams --corner C` on the first-cut low band (62c259f),
+  band 0, extracted core: S21 at 2.5 GHz 12.71 dB at tt (13.83 before the branch), 9.69 dB at
+  ss_hot, below the 10 dB row; NF 4.74 dB at ss_hot (4.31 before).
+- Cause: the deselected branch stands at d1 as CFb (12 × 12 µm, 0.30 pF), M1b's Cgd and drain
+  junction (0.24 pF at 0.84 V) and its dummies (0.01 pF), on top of CL1's 0.59 pF; the top-edge
+  gain goes as 1/(d1's capacitance).
+- Fix: CL1 17 × 17 → 3 × 3 µm (0.02 pF); with CFb 12.5 µm the branch is 0.57 pF, within the
+  0.59 pF it replaces (design review E1). S21 at 2.5 GHz 13.77 dB at tt, 10.97 dB at ss_hot
+  (57c934a); NF 4.30 dB at ss_hot.
+
+## 36. The low-band match stayed at -7.8 dB with its Miller R above the source
+- Seen: same runs, band 1: S11 at rfin_lb -7.8 dB at tt, -6.20 dB at ss_hot_rlow; sweeps of
+  L1b, C1b, L2b and Cc1b gave no S11 below -8 dB at tt without NF above 4.3 dB.
+- Cause: with CL1 at 0.59 pF and CFb 12 µm, the Miller R at g1b was 59 ohm at tt (66 ohm at
+  ss_hot_rlow; a short run with the ladder replaced by a wire). With L2b kept short for noise the
+  series branch stays capacitive in the band, and the ladder works as a shunt-L, series-C section,
+  which steps resistance down only.
+- Fix: CL1 3 µm and CFb 12.5 µm (E1's budget) give R 45 ohm and C2b 3.4 pF at tt (51 ohm, 2.6 pF
+  at ss_hot_rlow); then L1b 62 nH, C1b 0.55 pF, L2b 20 nH, Cc1b 23.6 pF: S11 -9.1 dB at tt,
+  -6.6 dB at ss_hot_rlow (the corner spread of C2b, 2.6 to 4.3 pF, sets the worst).
+
+## 37. Low-band NF 4.90 dB at ss_hot, 0.1 dB from the row
+- Seen: noise bench, band 1, first cut: NF at 0.4 GHz 4.09 dB at tt, 4.90 dB at ss_hot,
+  4.88 dB at ss_hot_rlow.
+- Cause: the coils' fixed loss (Q = 2.5 at 0.4 GHz) adds 1.6 to 1.8 dB (the same ladder with
+  lossless coils: 2.5 dB at tt); L1b's shunt loss falls as its inductance rises (Rp = 310 ohm at
+  43 nH).
+- Fix: L1b 62 nH (Rp 450 ohm) with C1b 0.81 → 0.55 pF to keep their resonance above the band
+  (0.86 GHz), and the lower Miller R of note 36: NF 3.93 dB at tt, 4.68 dB at ss_hot.
+
+## 38. Isolation 35 dB: the gate shunts returned to stage 1's ground
+- Seen: sparams, both bands: isolation 35.2 and 36.5 dB at tt, 33.8 dB at ss_hot (band 0),
+  against the 40 dB target; shunts of twice the width (20 × 4 µm) moved it by less than 1 dB.
+- Cause: Ta and Tb had their sources on vss (stage 1's ground, M1's source): the deselected
+  ladder's current ran through stage 1's ground strap (82 pH, 0.79 ohm) and drove the selected
+  device's source.
+- Fix: each shunt returns to its own input's ground pin (Ta to vssin, Tb to vssin_lb), as the
+  plan has it: isolation 44.1 and 46.4 dB at tt, 39.1 and 42.2 dB at ss_hot (119a49b). The off
+  CFb no longer returns to M1's source as CL1 did: main-band S21 at 2.5 GHz 0.13 dB lower.
