@@ -3,9 +3,9 @@
 * Deselected, its gate is held at vss by ctl's shunt, and CFb, Cgd and the drain junction stand at
 * d1 as capacitance to ground, in place of part of CL1 (design review E1).
 .subckt branch_lb lad g1 g1m vf d1 vss
-* Cc1b: lad -> g1b, 13 x 30 x 30 um, 23.6 pF; bottom plate toward L2b. Little above C2b's 3 pF
-* it costs S11 (25 pF: 0.1 dB better); no larger, since the newly selected gate charges through
-* Rb1 + Rf1b into it (design review E3)
+* Cc1b: lad -> g1b, 13 x 30 x 30 um, 23.6 pF; bottom plate toward L2b. 20 pF reads S11 0.4 dB
+* worse at tt; no larger, since the newly selected gate charges through Rb1 + Rf1b into it:
+* tau = 49 kohm x 23.6 pF = 1.2 us (design review E3)
 XCc1a g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc1b g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc1c g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
