@@ -84,3 +84,13 @@ def test_stage1_and_nfbound_tables_hold_the_miller_and_bound_figures():
     assert {"nf_lower_0g8_db", "nf_lower_1g6_db", "nf_lower_2g5_db", "nf_lower_minus_noise_db",
             "nf_bound_0g8_db", "nf_bound_2g5_db"} <= nf
     assert {c[1] for c in datasheet.TABLES["stage1"] + datasheet.TABLES["nfbound"]} == {"nfbound"}
+
+
+def test_at_column_reads_its_own_run(tmp_path):
+    # sparams:band_1 reads the corner's band-1 folder, not the default run beside it
+    write_run(tmp_path, "sparams", "tt", "post.log", "s21_lb_0g6_db = 1.0\n")
+    write_run(tmp_path, "sparams", "tt_band_1", "post.log", "s21_lb_0g6_db = 21.5\n")
+    lines = datasheet.table(str(tmp_path), ["tt"], [("S21", "sparams:band_1", "s21_lb_0g6_db")])
+    assert lines.splitlines()[2] == "| tt | 21.5 |"
+    with pytest.raises(datasheet.SheetError):
+        datasheet.table(str(tmp_path), ["tt"], [("S21", "sparams:band_2", "s21_lb_0g6_db")])

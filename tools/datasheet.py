@@ -8,6 +8,10 @@ import sys
 import wrdata
 
 # (heading, bench, figure): each figure a "name = number" line of the bench's post.log or run.log.
+# A bench written BENCH:AT reads the run at CORNER_AT (a row's at-values, as signoff names its
+# folder: band 1 is band_1).
+LB = "band_1"
+LB_BONDS = "band_1_lgnd_0.1n_rgnd_0.05"
 TABLES = {
     "s21points": [
         ("S21 0.8 GHz (dB)", "sparams", "s21_0g8_db"),
@@ -97,6 +101,19 @@ TABLES = {
         ("RL2 (ohm)", "model", "rl2"),
         ("Rd (ohm)", "model", "rd"),
     ],
+    "lowband": [
+        ("S21 0.4 GHz (dB)", f"sparams:{LB}", "s21_lb_0g4_db"),
+        ("S21 0.6 GHz (dB)", f"sparams:{LB}", "s21_lb_0g6_db"),
+        ("S21 0.8 GHz (dB)", f"sparams:{LB}", "s21_lb_0g8_db"),
+        ("S11 most (dB)", f"sparams:{LB}", "s11_lb_max_db"),
+        ("NF most (dB)", f"noise:{LB}", "nf_lb_max_db"),
+        ("NF 0.4 GHz (dB)", f"noise:{LB}", "nf_lb_0g4_db"),
+        ("isolation, low band (dB)", f"sparams:{LB}", "isolation_lb_db"),
+        ("isolation, main band (dB)", "sparams", "isolation_db"),
+        ("mu least, bonds", f"sparams:{LB_BONDS}", "mu_lb_min"),
+        ("ringing, bonds (dB)", f"kick:{LB_BONDS}", "ring_db"),
+        ("S11 most, rfin open or shorted (dB)", f"sparams:{LB}", "s11_lb_max_os_db"),
+    ],
     "bias": [
         ("power (mW)", "power", "p_mw"),
         ("I1 (mA)", "power", "i1_ma"),
@@ -140,7 +157,8 @@ def table(spec_dir, corners, columns):
         for column in columns:
             _, bench, name = column[:3]
             scale = column[3] if len(column) > 3 else 1.0
-            folder = os.path.join(spec_dir, bench, corner)
+            bench, _, at = bench.partition(":")
+            folder = os.path.join(spec_dir, bench, f"{corner}_{at}" if at else corner)
             if folder not in cache:
                 if not os.path.isdir(folder):
                     raise SheetError(f"{folder}: no run of {bench} at {corner}")
