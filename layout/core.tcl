@@ -802,28 +802,34 @@ proc swfet {name type w nf cx cy x2} {
 # take the gates from the left; the switches, pull-downs and inverter in one column; to their
 # right one m3 line a net, each source and drain bar dropping onto its own by via2. The g1 port
 # is an m5 strap across the cell at the height where the core's strap from CF's landing arrives.
+# The shunts' sources have lines of their own: vssin from Ta down to the bottom, vssin_lb from Tb
+# up to the top.
 proc draw_ctl {} {
     set wsw 4.0          ;# Sa, Sb, Ta, Tb: 10 fingers of 4 um
     set nsw 10
     set l_pd 30          ;# Rpd legs, 0.35 x 30 um
     set xdev 11.0        ;# device column centre
-    set yg1 22.0         ;# g1 strap, as the core places it
+    set yg1 8.8          ;# g1 strap, as the core places it: the cell clears the couple's ring
 
     # right lines, m3: name, x, width
     set lines {vb1 14.8 0.5 vf1 15.8 0.5 vf1b 16.8 0.5 g1 17.8 1.0 g1b 19.3 1.0 bandb 20.8 0.5 \
-        vss 21.8 1.0 vdd 23.3 0.5 band 24.3 0.5}
+        vss 21.8 1.0 vdd 23.3 0.5 band 24.3 0.5 vssin_lb 25.3 1.0 vssin 26.8 1.0}
     foreach {n x w} $lines {set lx($n) [list $x [expr {$x + $w}]]}
     set top 44.5
-    set x2 [expr {[lindex $lx(band) 1] + 0.2}]
-    foreach {n x w} $lines {rect m3 $x 0 [expr {$x + $w}] $top}
+    set x2 [expr {[lindex $lx(vssin) 1] + 0.2}]
+    foreach {n x w} $lines {
+        set y0 [expr {$n eq "vssin_lb" ? 9.5 : 0}]
+        set y1 [expr {$n eq "vssin" ? 7.0 : $top}]
+        rect m3 $x $y0 [expr {$x + $w}] $y1
+    }
     set lx(band_l) {4.2 4.7}
     set lx(bandb_l) {5.2 5.7}
     foreach n {band_l bandb_l} {rect m3 {*}[lindex $lx($n) 0] 2.0 [lindex $lx($n) 1] $top}
 
     # devices: name type w nf y, gate, source, drain
     set devs [list \
-        Ta nfet $wsw $nsw 5.65 band vss g1 \
-        Tb nfet $wsw $nsw 12.05 bandb vss g1b \
+        Ta nfet $wsw $nsw 5.65 band vssin g1 \
+        Tb nfet $wsw $nsw 12.05 bandb vssin_lb g1b \
         Sa nfet $wsw $nsw 18.45 bandb vb1 vf1 \
         Sb nfet $wsw $nsw 24.85 band vb1 vf1b \
         Pa nfet 1.0 1 29.65 band vss vf1 \
@@ -895,6 +901,8 @@ proc draw_ctl {} {
     pin g1b 6 m3 [lindex $lx(g1b) 0] [expr {$top - 1}] [lindex $lx(g1b) 1] $top
     pin vdd 7 m3 [lindex $lx(vdd) 0] [expr {$top - 1}] [lindex $lx(vdd) 1] $top
     pin vss 8 m3 [lindex $lx(vss) 0] [expr {$top - 1}] [lindex $lx(vss) 1] $top
+    pin vssin 9 m3 [lindex $lx(vssin) 0] 0 [lindex $lx(vssin) 1] 1
+    pin vssin_lb 10 m3 [lindex $lx(vssin_lb) 0] [expr {$top - 1}] [lindex $lx(vssin_lb) 1] $top
     puts [format "ctl: %.2f x %.2f um" [expr {$x2 + 0.5}] $top]
     array set ::ct [array get lx]
     set ::ct(top) $top
