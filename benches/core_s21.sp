@@ -6,8 +6,9 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Rref vdd iref 1meg
 Xlad p1 lad 0 ladder
-* main band (band low); the low band's ladder end at 50 ohm
-Xdut lad p2 pk iref vdd 0 ladb 0 core
+* main band (band low); the low band's ladder end at 50 ohm; the shunts' returns (vssin,
+* vssin_lb) on the ladders' grounds, as the top ties them
+Xdut lad p2 pk iref vdd 0 ladb 0 0 0 core
 Rladb ladb 0 50
 XLpk vdd pk coil l=6.8n
 V1 e1 0 dc 0 ac 1

@@ -462,7 +462,7 @@ proc draw_couple {} {
     pin rfout 8 m5 $os1 [expr {$yo - 2}] [expr {$os1 + 8}] [expr {$yo + 2}]
     pin vss   9 m1 0 [expr {$H/2 - 1}] 2 [expr {$H/2 + 1}]
     puts "couple: [format %.2f $W] x [format %.2f $H] um"
-    foreach k {ax1 ay1 as1 yg1 bx1 by2 bx2 bs1 yg2 oy2 os1 W H} {set ::cp($k) [set $k]}
+    foreach k {ax1 ay1 ax2 as1 yg1 bx1 by2 bx2 bs1 yg2 oy2 os1 W H} {set ::cp($k) [set $k]}
     set ::cp(g2r) [expr {$bx2 - $w_cc2 - 1.86 + 0.2 + $w_cc2/2 + 4}]
     set ::cp(ob) [expr {$oy1 + $w_co + 0.4 + 0.6 - 2}]
     set ::cp(pad1) $pad(1)
@@ -1016,7 +1016,10 @@ proc draw_core {} {
     set Xc [expr {[lindex $bb1 2] + 3.66}]
     set Yc [expr {$Y1 + $s1(ygf) - $ct(yg1)}]
     set bbt [place ctl $Xc $Yc]
-    set xl [lindex $bbc 0]
+    # branch_lb's drain bus over CL1 (placed below); its mirrored tie ring sets the left edge
+    set Xd1 [expr {$X1 + $s1(xc) + 0.395 + $s1(cl1_w) - 1.0}]
+    set K [expr {$Xd1 + $lb(xd0)}]
+    set xl [expr {min([lindex $bbc 0], $K - $lb(xh))}]
     set yl [lindex $bbc 1]
     set xh [lindex $bbc 2]
     set yt [expr {$Y2 + $s2(vtop) + 3.5}]
@@ -1028,9 +1031,10 @@ proc draw_core {} {
     # g1 joined to M1's gate bus (g1m) at the landing: the top puts RgM1 here
     wire g1m "stage1.g1 - stage1.g1m" [list [list m4 [expr {$X1 + $s1(xg1) - 0.5}] $ygf [expr {$X1 + $s1(xd0) + 0.6}] [expr {$ygf + 2}]]]
     set xd [expr {$X1 + $s1(xd0)}]
-    via via2 [expr {$xd + 0.15}] [expr {$Y1 + 1.1}] [expr {$xd + 1.85}] [expr {$Y1 + 2.9}]
+    # clear of CL1's via2 below, 0.4 um below CF's d1 strap (wide m3)
+    via via2 [expr {$xd + 0.15}] [expr {$Y1 + 1.3}] [expr {$xd + 1.85}] [expr {$Y1 + 2.6}]
     wire d1 "stage1.d1 - couple.d1" [list \
-        [list m3 $xd [expr {$H + 1.8}] [expr {$xd + 2}] [expr {$Y1 + 3.0}]] \
+        [list m3 $xd [expr {$H + 1.8}] [expr {$xd + 2}] [expr {$Y1 + 2.8}]] \
         [list m3 $xd [expr {$H - 0.2}] [expr {$cp(bx1) + 2}] [expr {$H + 1.8}]] \
         [list m3 $cp(bx1) $cp(by2) [expr {$cp(bx1) + 2}] [expr {$H - 0.2}]]]
     set xg0 [expr {$X2 + $s2(xg0)}]
@@ -1139,7 +1143,7 @@ proc draw_core {} {
     set ygc [expr {$Y1 + $s1(ygf)}]
     wire g1t "stage1.g1 - ctl.g1" [list [list m5 [expr {$X1 + $s1(xd0) + 2.0}] [expr {$ygc - 0.2}] [expr {$Xc + 0.5}] [expr {$ygc + 2.2}]]]
     set xv [expr {$Xc + [lindex $ct(vss) 0]}]
-    via via3 $xv $ys1 [expr {$xv + 1.0}] [expr {$ys1 + 3.6}]
+    via via3 [expr {$xv + 0.1}] $ys1 [expr {$xv + 0.9}] [expr {$ys1 + 3.6}]
     rect m4 [expr {$xv - 0.2}] $ys1 [expr {$xv + 1.2}] [expr {$ys1 + 3.6}]
     via via4 [expr {$xv - 0.2}] $ys1 [expr {$xv + 1.2}] [expr {$ys1 + 3.6}]
     set xvd [expr {$Xc + [lindex $ct(vdd) 0]}]
@@ -1149,8 +1153,6 @@ proc draw_core {} {
 
     # branch_lb above the top strap, mirrored: M1b's drain bus straight over CL1's top plate, its
     # vss bus toward the star
-    set Xd1 [expr {$X1 + $s1(xc) + 0.395 + $s1(cl1_w) - 1.0}]
-    set K [expr {$Xd1 + $lb(xd0)}]
     set Ylb [expr {$yt + 6.5 - $lb(yb)}]
     set bbl [place branch_lb 0 $Ylb]
     select cell branch_lb_0
@@ -1160,8 +1162,16 @@ proc draw_core {} {
     set bbl [list [expr {$K - [lindex $bbl 2]}] [lindex $bbl 1] [expr {$K - [lindex $bbl 0]}] [lindex $bbl 3]]
     set ytop [expr {$Ylb + $lb(yh)}]
     set ydb [expr {$Ylb + $lb(yb) + 2.0}]
-    wire d1b "stage1.d1 (CL1's top plate) - branch_lb.d1" [list \
-        [list m4 [expr {$Xd1 - 3.0}] [expr {$Y1 + $s1(ycl) + $s1(cl1_w) / 2.0}] $Xd1 $ydb]]
+    # d1b: from CF's d1 strap over the drain bus, up between RL1's third and fourth vdd stacks
+    # (clear of CF and its landing), along the channel and up into M1b's drain drop
+    set xb0 [expr {$X1 + $s1(xd0) + 0.6}]
+    set xb1 [expr {$xb0 + 2.1}]
+    set yb0 [expr {$Y1 + $s1(ygf) + 4.4}]
+    via via3 $xb0 $yb0 $xb1 [expr {$Y1 + $s1(ygf) + 7.6}]
+    wire d1b "stage1.d1 (CF's d1 strap) - branch_lb.d1" [list \
+        [list m4 $xb0 $yb0 $xb1 [expr {$yt + 3.4}]] \
+        [list m4 $xb0 [expr {$yt + 0.4}] $Xd1 [expr {$yt + 3.4}]] \
+        [list m4 [expr {$Xd1 - 3.0}] [expr {$yt + 0.4}] $Xd1 $ydb]]
     set ylg [expr {$Ylb + $lb(ygf)}]
     wire g1bm "branch_lb.g1 - branch_lb.g1m" [list [list m4 [expr {$K - $lb(xd0) - 0.6}] $ylg [expr {$K - $lb(xg1) + 0.5}] [expr {$ylg + 2}]]]
     set xla [expr {$K - $lb(ax2)}]
@@ -1198,6 +1208,41 @@ proc draw_core {} {
         [list m5 [expr {$K - 0.2}] [expr {$ymb - 2.5}] $xm1 [expr {$ymb + 2.5}]] \
         [list m4 $xm0 $ys1 $xm1 [expr {$ymb + 2.5}]]] 0
 
+    # The shunts' returns, each on its own strap to its own pin beside its ladder's (RF, a few mA).
+    # vssin: m4 along ctl's foot to the lane between Cc1 and Rf1, down it, m5 along the couple's
+    # foot to the left edge below lad.
+    lassign $ct(vssin) q0 q1
+    set xq1 [expr {$Xc + $q1}]
+    set yq0 [expr {$Yc + 0.8}]
+    set yq1 [expr {$Yc + 2.8}]
+    via via3 [expr {$Xc + $q0}] $yq0 $xq1 $yq1
+    set xn0 [expr {$cp(ax2) + 0.36}]
+    set xn1 [expr {$cp(ax2) + 2.65}]
+    set yn0 [expr {$yl + 0.3}]
+    set yn1 [expr {$yl + 3.3}]
+    via via4 $xn0 $yn0 $xn1 $yn1
+    wire vssin "ctl.vssin - pin vssin" [list \
+        [list m4 $xn0 $yq0 $xq1 $yq1] \
+        [list m4 $xn0 $yn0 $xn1 $yq1] \
+        [list m5 $xl $yn0 $xn1 $yn1]] 0
+    # vssin_lb: m3 up from ctl's top into the channel under branch_lb, m4 over g1b's line, m3
+    # along the channel under g1b's strap, m5 from left of its drop to the left edge below lad_lb
+    set xw0 [expr {$Xc + [lindex $ct(vssin_lb) 0]}]
+    set xw1 [expr {$xw0 + 1.8}]
+    set xj0 [expr {$xgb - 1.35}]
+    set xj1 [expr {$xgb + 2.25}]
+    set xe0 [expr {$xt0 - 6.5}]
+    set xe1 [expr {$xt0 - 3.5}]
+    via via3 [expr {$xgb + 1.6}] [expr {$yt + 0.5}] [expr {$xgb + 2.15}] [expr {$yt + 1.8}]
+    via via3 [expr {$xgb - 1.25}] [expr {$yt + 0.5}] [expr {$xgb - 0.7}] [expr {$yt + 1.8}]
+    stack $xe0 [expr {$yt + 2.0}] $xe1 [expr {$yt + 4.4}] 3 5
+    wire vssin_lb "ctl.vssin_lb - pin vssin_lb" [list \
+        [list m3 $xw0 [expr {$ytc - 1.0}] $xw1 [expr {$yt + 4.4}]] \
+        [list m3 [expr {$xgb + 1.6}] [expr {$yt + 0.4}] $xw0 [expr {$yt + 3.35}]] \
+        [list m4 $xj0 [expr {$yt + 0.4}] $xj1 [expr {$yt + 1.9}]] \
+        [list m3 $xe0 [expr {$yt + 1.45}] [expr {$xgb - 0.65}] [expr {$yt + 4.4}]] \
+        [list m5 $xl [expr {$yt + 2.0}] $xe1 [expr {$yt + 5.0}]]] 0
+
     # fill blockage over the RF blocks (the wires have theirs)
     foreach bb [list $bbc $bb1 $bb2 $bbl $bbt] {rect fillblock {*}$bb}
 
@@ -1210,6 +1255,8 @@ proc draw_core {} {
     pin vss 6 m5 $xs [expr {$yt - 1}] [expr {$X2 + 0.2}] $yt
     pin lad_lb 7 m3 $xl $yla [expr {$xl + 1}] [expr {$yla + 4}]
     pin band 8 m4 $xbd [expr {$ytop - 1}] [expr {$xbd + 0.5}] $ytop
+    pin vssin 9 m5 $xl $yn0 [expr {$xl + 1}] $yn1
+    pin vssin_lb 10 m5 $xl [expr {$yt + 2.0}] [expr {$xl + 1}] [expr {$yt + 5.0}]
 
     # current densities at ff_cold
     bus "d1 (M1 drain bus)" $I1 [expr {$s1(xd1) - $s1(xd0)}] m2
@@ -1235,7 +1282,8 @@ proc draw_core {} {
     stackvias "pk, worst stack (legs 0, 1)" [expr {$IPK / 3}] [expr {$cx - 2.2}] $yk [expr {$cx + 2.2}] [expr {$yk + 4.4}] 4 5
     bus "pk strap" $IPK 4.4 m5
     bus "iref strap" $IB 1.9 m5
-    bus "d1b strap to M1b" $I1 3.0 m4
+    bus "d1b strap to M1b" $I1 2.1 m4
+    vias "d1b from CF's d1 strap via3" $I1 via3 [cuts via3 $xb0 $yb0 $xb1 [expr {$Y1 + $s1(ygf) + 7.6}]]
     stackvias "M1b vss bus up" $I1 [expr {$K - 0.1}] [expr {$ymb - 3.0}] [expr {$K + 3.1}] [expr {$ymb + 3.0}] 2 5
     bus "M1b vss strap" $I1 5.0 m5
     bus "M1b vss drop" $I1 [expr {$xm1 - $xm0}] m4
