@@ -14,7 +14,7 @@ XLpk vdd pk coil l=6.8n
 * Low band: its own ladder and input ground, its branch on d1, and the band switch
 Xladb rfin_lb ladb vssin_lb ladder_lb
 Xlb ladbc g1b g1bm vf1bc d1b glb branch_lb
-Xctl bandc vb1 vf1s vf1b g1t g1bt vdc gs1 vssin vssin_lb ctl
+Xctl bandc vb1 vf1s vf1b g1t g1bt vdc gs1 vssinc vssinbc ctl
 
 * Drawn gate resistances, between each gate bus and its fingers (printed by make layout)
 RgM1 g1 g1m 1.02                       ; CF lands on the bus, ahead of it
@@ -41,10 +41,10 @@ Cvssc gc gs2 0.9f
 
 * Supply: one strap from the vdd pin past bias and stage1 (taken at its far end), then a drop to
 * stage 2
-Lvdd vdd vddw 187p                     ; 187.5 x 3 um met5
-Rvdd vddw vd1 1.81
-Cvdda vdd vss 9.2f
-Cvddb vd1 gs1 9.2f
+Lvdd vdd vddw 192p                     ; 191.6 x 3 um met5
+Rvdd vddw vd1 1.85
+Cvdda vdd vss 9.4f
+Cvddb vd1 gs1 9.4f
 Lvd2 vd1 vd2w 27p                      ; 38.9 x 3 um met4
 Rvd2 vd2w vd2 0.609
 Cvd2 vd2 gs2 4.1f
@@ -54,13 +54,13 @@ Cwpka pks gs2 4.1f
 Cwpkb pk vss 4.1f
 
 * Inter-block wires
-Lwlad lad ladw 1p                      ; lad pin to Cc1, 4.5 x 4 um met3
-Rwlad ladw ladc 0.053
-Cwlad ladc gc 0.9f
-Lwg1 g1c g1w 44p                       ; Cc1 spine to CF's landing, 60.4 x 4 um met5
-Rwg1 g1w g1 0.438
-Cwg1a g1c gc 3.25f
-Cwg1b g1 gs1 3.25f
+Lwlad lad ladw 3p                      ; lad pin to Cc1, 8.7 x 4 um met3
+Rwlad ladw ladc 0.102
+Cwlad ladc gc 1.5f
+Lwg1 g1c g1w 31p                       ; Cc1 spine to CF's landing, 46.4 x 4 um met5
+Rwg1 g1w g1 0.336
+Cwg1a g1c gc 2.55f
+Cwg1b g1 gs1 2.55f
 Lwd1 d1 d1w 32p                        ; M1 drain bus to Cc2, 49.9 x 2 um met3
 Rwd1 d1w d1c 1.17
 Cwd1a d1 gs1 2.9f
@@ -77,42 +77,52 @@ Lwout rfoutc rfoutw 17p                ; Cout spine to the rfout pin, 32 x 6 um 
 Rwout rfoutw rfout 0.155
 Cwouta rfoutc gc 2.1f
 Cwoutb rfout vss 2.1f
-Rwvb1 vb1b vb1 39.2                    ; bias feeds, 0.5 um met2, about 150 to 200 um each;
+Rwvb1 vb1b vb1 34.6                    ; bias feeds, 0.5 um met2, about 150 to 200 um each;
 * iref's strap (0.72 ohm in a 100 uA feed) is left out. vb1 now ends at ctl.
-Cwvb1a vb1b gb 6.35f
-Cwvb1b vb1 gs1 6.35f
-Rwvb2 vb2b vb2 41.3
-Cwvb2a vb2b gb 7.1f
-Cwvb2b vb2 gc 7.1f
+Cwvb1a vb1b gb 5.7f
+Cwvb1b vb1 gs1 5.7f
+Rwvb2 vb2b vb2 39.6
+Cwvb2a vb2b gb 6.8f
+Cwvb2b vb2 gc 6.8f
 
 * Low band: wires and straps to branch_lb and ctl
-Lwladb ladb ladbw 7p                   ; lad_lb pin to Cc1b, 14.8 x 4 um met3
-Rwladb ladbw ladbc 0.174
-Cwladb ladbc glb 2.3f
-Lwd1b d1 d1bw 45p                      ; CL1's top plate to M1b's drain bus, 57.1 x 3 um met4
-Rwd1b d1bw d1b 0.895
-Cwd1ba d1 gs1 2.95f
-Cwd1bb d1b glb 2.95f
-Lwg1t g1 g1tw 16p                      ; CF's landing to Ta, 25.5 x 2.4 um met5
-Rwg1t g1tw g1t 0.308
-Cwg1ta g1 gs1 1.3f
-Cwg1tb g1t gs1 1.3f
-Lwg1b g1bt g1bw 56p                    ; Tb to Cc1b's spine side, 19 x 1 um met3 + 57 x 2 um met5
-Rwg1b g1bw g1b 1.74
-Cwg1ba g1bt gs1 3.7f
-Cwg1bb g1b glb 3.7f
-Lvsslb glb glbw 62p                    ; M1b's vss, 22.9 x 5 um met5 + 75.8 x 8 um met4, onto
-Rvsslb glbw gs2 0.578                  ; stage1's strap 13 um short of the star
-Cvsslba glb gs2 7.05f
-Rwvf1 vf1s vf1 24.5                    ; ctl's feeds and control, 0.5 um met1 to met4
-Cwvf1a vf1s gs1 4.35f
-Cwvf1b vf1 gc 4.35f
-Rwvf1b vf1b vf1bc 13.6
-Cwvf1ba vf1b gs1 3.1f
-Cwvf1bb vf1bc glb 3.1f
-Rwband band bandc 15.0
-Cwbanda band vss 6.2f
-Cwbandb bandc gs1 6.2f
-Rwvddc vd1 vdc 1.32
+Lwladb ladb ladbw 1p                   ; lad_lb pin to Cc1b, 4.5 x 4 um met3
+Rwladb ladbw ladbc 0.053
+Cwladb ladbc glb 0.9f
+Lwd1b d1 d1bw 45p                      ; CF's d1 strap to M1b's drain bus, 49.5 x 2.1 + 14.4 x 3 um met4
+Rwd1b d1bw d1b 1.33
+Cwd1ba d1 gs1 3.25f
+Cwd1bb d1b glb 3.25f
+Lwg1t g1 g1tw 10p                      ; CF's landing to Ta, 18 x 2.4 um met5
+Rwg1t g1tw g1t 0.218
+Cwg1ta g1 gs1 0.95f
+Cwg1tb g1t gs1 0.95f
+Lwg1b g1bt g1bw 64p                    ; Tb to Cc1b's spine side, 19.8 x 1 um met3 + 64.4 x 2 um met5
+Rwg1b g1bw g1b 1.88
+Cwg1ba g1bt gs1 4.05f
+Cwg1bb g1b glb 4.05f
+Lvsslb glb glbw 67p                    ; M1b's vss, 29.4 x 5 um met5 + 75.8 x 8 um met4, onto
+Rvsslb glbw gs2 0.616                  ; stage1's strap 13 um short of the star
+Cvsslba glb gs2 7.45f
+Rwvf1 vf1s vf1 22.4                    ; ctl's feeds and control, 0.5 um met1 to met4
+Cwvf1a vf1s gs1 4.0f
+Cwvf1b vf1 gc 4.0f
+Rwvf1b vf1b vf1bc 15.5
+Cwvf1ba vf1b gs1 3.45f
+Cwvf1bb vf1bc glb 3.45f
+Rwband band bandc 18.0
+Cwbanda band vss 7.45f
+Cwbandb bandc gs1 7.45f
+Rwvddc vd1 vdc 1.40
 Cwvddc vdc gs1 1.3f
+
+* The shunts' returns, each on its own strap from ctl to its pin beside its ladder's (note 38)
+Lvssin vssinc vssinw 291p              ; Ta to the vssin pin: 28.1 x 2 + 140.4 x 2.3 um met4, 139.2 x 3 um met5
+Rvssin vssinw vssin 4.89
+Cvssina vssinc gs1 14.75f
+Cvssinb vssin gc 14.75f
+Lvssinb vssinbc vssinbw 149p           ; Tb to the vssin_lb pin: met3 and met4, 96.7 x 3 um met5
+Rvssinb vssinbw vssin_lb 2.64
+Cvssinba vssinbc gs1 10.3f
+Cvssinbb vssin_lb glb 10.3f
 .ends blolad
