@@ -366,3 +366,32 @@ Schematic runs at tt unless named.
   and vdd stacks onto ctl's lines were widened for via4 down through m3, into the next lines.
 - Fix: the channel strap 2 um above, Ta's strap as tall as the pad, via3 on the line's own width
   with only m4 and m5 widened, and the vdd stack moved off the band strap.
+
+## 42. CL1 at 3 um left the core's placement stale (LVS: d1, g1 and vdd merged)
+- Seen: `signoff run signoff/core.toml` after CL1 17 → 3 µm: lvs "18 nets in the layout, 20 in
+  the schematic", d1, g1 and g1b unmatched, vdd holding MIM plates and transistor terminals; ctl's
+  m3 lines lay 1.8 µm into Cc2's bottom plate.
+- Cause: ctl is placed from CF's landing and d1b from CL1's right side, both 14 µm lower with the
+  small CL1: ctl sank over Cc2 and the couple's ring (its vss line stopped short of its via to
+  stage 1's strap), and d1b's straight m4 drop crossed CF's top plate and RL1's fourth vdd stack.
+- Fix: ctl's g1 strap 22 → 8.8 µm in the cell (the cell above the couple's ring); d1b from CF's d1
+  strap (via3) up between RL1's third and fourth vdd stacks and along the channel into M1b's drain
+  drop.
+
+## 43. New straps in the core: m3 and via2 spacing
+- Seen: `signoff run signoff/core.toml`, drc: met3.2 and m3.3cd at ctl's vss via, below CF's d1
+  strap and at vssin_lb's channel strap; via2.2 where the d1 wire meets CL1's via2.
+- Cause: a via box as wide as its line grows past it by the cut grid (a notch); the d1 wire's m3
+  ended 0.2 µm under CF's wide d1 strap, and its via2 abutted CL1's with another cut grid; the
+  channel strap was over 3 µm wide (0.4 µm rule) 0.35 µm from g1b's line.
+- Fix: vias inside their line, the d1 wire 0.4 µm below the strap and its via2 0.2 µm from CL1's,
+  channel straps under 3 µm wide.
+
+## 44. branch_lb's Miller R at ff_cold below its block row
+- Seen: `signoff run signoff/branch_lb.toml`: zin_lb_re 26.6 ohm at ff_cold (row 30 to 70 ohm);
+  on the schematic 29.6 ohm at ff_cold, 34.8 at tt, 39.2 at ss_hot_rlow.
+- Cause: CFb 12 → 12.5 µm and CL1 3 µm lower the Miller R on purpose (note 36: 45 ohm at tt in the
+  top, 0.4 GHz), and gm is highest at ff_cold; the extraction adds CFb's plate-to-plate term and
+  the drain bus, about 3 ohm less.
+- Fix: open. The sizes and the row are the circuit's: the row's lower limit follows note 36's
+  target, or CFb and CL1 go back; the layout draws the schematic's sizes.
