@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import miller  # noqa: E402
 import noisefig  # noqa: E402
+import sparams  # noqa: E402
 import wrdata  # noqa: E402
 
 K = 1.380649e-23           # J/K
@@ -43,6 +44,9 @@ NOISE_COLUMNS = ("inoise_spectrum", "onoise_spectrum")
 RUN_FILE = "nfb_run.txt"
 RUN_KEYS = ("temp_c", "rg_ohm", "shunt_lad_ff", "shunt_g1_ff")
 OP_FILES = ("nfb_op_whole.txt", "nfb_op_cut.txt")
+# The top's ports on the parts deck's nets (benches/noise.sp's: rfin pc1, rfout pc2, rfin_lb pc3)
+PORT_NETS = {"rfin": "pc1", "rfin_lb": "pc3", "rfout": "pc2", "iref": "iref", "band": "band",
+             "vdd": "vdd", "vss": "0", "vssin": "0", "vssin_lb": "0"}
 
 
 class BenchError(Exception):
@@ -192,25 +196,36 @@ def couple_shunts(netlist):
 
 
 def noise_deck(text):
-    """benches/noise.sp: (title, lines, the amplifier's instance name, sweep after 'noise')."""
+    """benches/noise.sp: (title, lines, the amplifier's instance name, the main band's sweep after
+    'noise', and that noise line). The deck may hold a noise line a band; the main band's is the
+    one whose sweep spans BAND_HZ."""
     lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError("the noise deck has no title line")
-    sweeps = [line.split()[3:] for line in lines if line.split()[:1] == ["noise"]]
-    if len(sweeps) != 1 or len(sweeps[0]) != 4 or sweeps[0][0] != "lin":
-        raise BenchError("the noise deck needs one 'noise v(out) SRC lin N F1 F2' line")
+    noise = [line for line in lines if line.split()[:1] == ["noise"]]
+    main = []
+    for line in noise:
+        tok = line.split()
+        if len(tok) != 7 or tok[3] != "lin":
+            raise BenchError(f"the noise deck's '{line.strip()}' is not 'noise v(out) SRC lin N F1 F2'")
+        if (spice_number(tok[5]) <= BAND_HZ[0] * (1 + FREQ_RTOL)
+                and spice_number(tok[6]) >= BAND_HZ[1] * (1 - FREQ_RTOL)):
+            main.append(line)
+    if len(main) != 1:
+        raise BenchError(f"the noise deck needs one 'noise v(out) SRC lin N F1 F2' line over the "
+                         f"main band, has {len(main)}")
     names = [instance(line)[0] for line in logical_lines(text)
              if line[0] in "xX" and instance(line)[2].lower() == "blolad"]
     if len(names) != 1:
         raise BenchError("the noise deck needs one blolad instance")
-    return lines[0], lines[1:], names[0], " ".join(sweeps[0])
+    return lines[0], lines[1:], names[0], " ".join(main[0].split()[3:]), main[0]
 
 
 # ---- decks ----
 
-def deck_whole(title, body, header, netlist_path, root, top_path, name, bus, drain):
+def deck_whole(title, body, header, netlist_path, root, top_path, name, bus, drain, main):
     """benches/noise.sp with the header and cells, its top from top_path, and the operating
-    point written before its noise analysis."""
+    point written before its main band's noise analysis (the line main)."""
     out = [title, header.rstrip(), f".include {netlist_path}"]
     dut = name.lower()
     tops = 0
@@ -219,7 +234,7 @@ def deck_whole(title, body, header, netlist_path, root, top_path, name, bus, dra
         tok = line.split()
         if tok[:1] == [".include"] and len(tok) == 2 and tok[1].endswith(TOP_INCLUDE):
             line, tops = f".include {top_path}", tops + 1
-        if tok[:1] == ["noise"]:
+        if line == main:
             out += ["op", f"wrdata {OP_FILES[0]} v({dut}.{bus}) v({dut}.{drain})", "destroy all"]
         out.append(line)
     if tops != 1:
@@ -227,15 +242,32 @@ def deck_whole(title, body, header, netlist_path, root, top_path, name, bus, dra
     return out
 
 
-def deck_parts(header, netlist_path, top_path, cut, passives, sweep, rg):
+def cut_instance(ports, root):
+    """The cut copy's instance line on the parts deck's nets, and the lines that end its ports
+    as benches/noise.sp does at the main band: band driven low through benches/band.sp, the
+    low-band input ended in 50 ohm at 290 K (its noise counts, as a second antenna port's)."""
+    nodes, extra = [], []
+    for port in ports:
+        if port not in PORT_NETS:
+            raise BenchError(f"the top's port {port} is not one of {', '.join(PORT_NETS)}")
+        nodes.append(PORT_NETS[port])
+    missing = [p for p in ("rfin", "rfout", "iref", "vdd", "vss") if p not in ports]
+    if missing:
+        raise BenchError(f"the top has no port {', '.join(missing)}")
+    if "band" in ports:
+        extra.append(f".include {root}/benches/band.sp")
+    if "rfin_lb" in ports:
+        extra += ["Rsc3 pc3 0 nfb_rs290 r=50 temp=16.85", ".model nfb_rs290 r tnom=0"]
+    return [f"Xc {' '.join(nodes)} gmc d1c g1sc g1msc d1sc nfb_cut", *extra]
+
+
+def deck_parts(header, netlist_path, top_path, cut, passives, sweep, rg, ports, root):
     """The parts of the linear model on the cut copy of the top (see the module's docstring)."""
     out = ["* nfbound: the parts of the linear model at the whole amplifier's bias",
            header.rstrip(), f".include {netlist_path}", f".include {top_path}", *cut, *passives]
-    out += f"""Vdd vdd 0 {{vdd}}
-Iref vdd iref 100u
-Rref vdd iref 1meg
-Xc pc1 pc2 iref vdd 0 0 gmc d1c g1sc g1msc d1sc nfb_cut
-Vsc esc 0 dc 0 ac 0
+    out += ["Vdd vdd 0 {vdd}", "Iref vdd iref 100u", "Rref vdd iref 1meg",
+            *cut_instance(ports, root)]
+    out += f"""Vsc esc 0 dc 0 ac 0
 Rsc esc pc1 50 noisy=0
 RLc pc2 0 50 noisy=0
 * input network: Ts (Vsc) and Zth (Iin) at the gate bus
@@ -320,11 +352,12 @@ def simulate(directory, header_path, netlist_path, temp_c, root, top_path, noise
     cut, bus, drain, rg = cut_top(ports, body)
     passives = stage1_passives(netlist)
     lad, g1 = couple_shunts(netlist)
-    title, lines, name, sweep = noise_deck(deck)
+    title, lines, name, sweep, main = noise_deck(deck)
     run_ngspice(directory, "nfb_whole.sp",
-                deck_whole(title, lines, header, netlist_path, root, top_path, name, bus, drain))
+                deck_whole(title, lines, header, netlist_path, root, top_path, name, bus, drain,
+                           main))
     run_ngspice(directory, "nfb_parts.sp",
-                deck_parts(header, netlist_path, top_path, cut, passives, sweep, rg))
+                deck_parts(header, netlist_path, top_path, cut, passives, sweep, rg, ports, root))
     with open(os.path.join(directory, RUN_FILE), "w", encoding="ascii") as fh:
         for key, value in zip(RUN_KEYS, (temp_c, rg, lad, g1)):
             fh.write(f"{key} = {value:.12g}\n")
@@ -387,6 +420,12 @@ def read_run(directory):
         freq, inoise = noisefig.read_noise(directory)
     except wrdata.MeasureError as err:
         raise BenchError(str(err)) from err
+    try:
+        band = sparams.read_band(directory)
+    except sparams.MeasurementError as err:
+        raise BenchError(str(err)) from err
+    if band != 0:
+        raise BenchError(f"the noise deck ran band {band}: nfbound holds the main band (band = 0)")
     run = {"f": freq, "inoise": inoise}
     tables = {}
     for name, cols in AC_FILES.items():
