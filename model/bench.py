@@ -20,7 +20,7 @@ import compress  # noqa: E402
 import fit  # noqa: E402
 import noisefig  # noqa: E402
 import spectrum  # noqa: E402
-from sparams import SPOT_HZ  # noqa: E402
+from sparams import LOW_SPOT_HZ, SPOT_HZ  # noqa: E402
 
 HERE = os.path.join(ROOT, "model")
 TWOTONE_DECK = os.path.join(ROOT, "benches", "twotone.sp")
@@ -30,23 +30,36 @@ COMPRESS_DECK = os.path.join(ROOT, "benches", "compress.sp")
 # DC grids about the bias (offset start, stop, step; V): gate and drain
 DVG = "-0.06 0.06 0.01"
 DVD = "-0.2 0.2 0.04"
-# The blocks that the model replaces, with their ports and the model's
-# terminals g1 d1 s1 g2 d2 pk s2 taken from them. stage1's g1 is the gate bus (CF's plate),
-# g1m M1's gates behind RgM1: the model's stage 1 has one gate node, at g1m, so CF moves behind
-# the top's RgM1 (1 ohm). Its S21 at 1.6 GHz, tt, schematic: 0.016 dB off the cells' there,
-# 0.11 dB with the model on the bus and RgM1 left out.
+# The blocks that the model replaces, with their ports. stage1's g1 is the gate bus (CF's plate),
+# g1m M1's gates behind RgM1 (branch_lb's likewise, with RgM1b): the model's stage 1 has one gate
+# node, at the selected device's gates, so its feedback MIM moves behind the top's Rg (1 ohm). Its
+# S21 at 1.6 GHz, tt, schematic: 0.016 dB off the cells' there, 0.11 dB with the model on the bus
+# and RgM1 left out. branch_lb's coupling cap and gate feed (its elements on neither d1 nor M1b's
+# gates) stay netlist elements (branch_lb_feed), the rest is in the fit (branch_lb_stage).
 REPLACED = {"stage1": ("g1", "g1m", "d1", "vdd", "vss"),
             "stage2": ("g2", "d2", "pk", "vdd", "vss"),
-            "bias": ("iref", "vb1", "vb2", "vdd", "vss")}
-KEPT = ("ladder", "couple", "coil")
+            "bias": ("iref", "vb1", "vb2", "vdd", "vss"),
+            "branch_lb": ("lad", "g1", "g1m", "vf", "d1", "vss"),
+            "ctl": ("band", "vb1", "vf1", "vf1b", "g1", "g1b", "vdd", "vss")}
+KEPT = ("ladder", "ladder_lb", "couple", "coil")
+BRANCH = "branch_lb"
+BRANCH_STAGE = ("g1", "g1m", "d1", "vss")     # branch_lb_stage's ports
+BRANCH_FEED = ("lad", "g1", "vf", "vss")      # branch_lb_feed's ports
+# Each band: its sub-folder of the run folder, the inputs' order on the top (p1 is driven), where
+# S21 is held (centre) and printed (edges), the block simulations' span and the fit's card name.
+BANDS = {0: dict(sub="", inputs="p1 p3", centre=("", 1.6e9),
+                 edges=(("0g8", 0.8e9), ("2g5", 2.5e9)), span=(0.8e9, 2.5e9)),
+         1: dict(sub="lb", inputs="p3 p1", centre=("", 0.6e9),
+                 edges=(("0g4", 0.4e9), ("0g8", 0.8e9)), span=(0.4e9, 0.8e9))}
 # The stimulus lines of benches/twotone.sp that model/model.sp must repeat word for word.
-STIMULUS = re.compile(r"^(Vt1|Vt2|Rs|R2|tran|alter|linearize|wrdata|save)\b", re.IGNORECASE)
+STIMULUS = re.compile(r"^(Vt1|Vt2|Rs|Xd|R2|R3|tran|alter|linearize|wrdata|save)\b",
+                      re.IGNORECASE)
 # The lines of benches/noise.sp that model/noise.sp must repeat word for word.
-NOISE_STIMULUS = re.compile(r"^(Vs|Rs|\.model|RL|Xd|noise|setplot|wrdata|option)\b",
-                            re.IGNORECASE)
+NOISE_STIMULUS = re.compile(r"^(Vs\w*|Rs\w*|\.model|RL|Xd|noise|setplot|wrdata|option|if|else|"
+                            r"end)\b", re.IGNORECASE)
 # Those of benches/compress.sp that model/compress.sp must repeat word for word.
-COMPRESS_STIMULUS = re.compile(r"^(Vt|Rs|Xd|R2|save|let|foreach|alter|tran|linearize|wrdata|end)\b",
-                               re.IGNORECASE)
+COMPRESS_STIMULUS = re.compile(r"^(Vt|Rs|Xd|R2|R3|save|let|foreach|alter|tran|linearize|wrdata|"
+                               r"end)\b", re.IGNORECASE)
 ABOVE_P1DB = 5.0        # the model's gain must not rise with drive up to its P1dB + this, dB
 
 
@@ -134,21 +147,76 @@ def subckts(path):
     return blocks
 
 
+def element_nodes(line):
+    """The nodes of one element line of a cell (continuations joined): X its words before the
+    model, parameters left out; M four; R, C, L, D two."""
+    words = [w for w in line.split() if "=" not in w]
+    kind = words[0][0].lower()
+    if kind == "x":
+        return words[1:-1]
+    if kind == "m":
+        return words[1:5]
+    if kind in "rcld":
+        return words[1:3]
+    raise BenchError(f"{BRANCH}: cannot read the element '{line.strip()}'")
+
+
+def split_branch(netlist):
+    """branch_lb of signoff's netlist as two cells: branch_lb_stage (ports g1 g1m d1 vss: every
+    element on d1 or on M1b's gates, so M1b, its dummies and CFb, which the fit holds) and
+    branch_lb_feed (ports lad g1 vf vss: the rest, Cc1b and Rf1b, which stay netlist elements).
+    Returns the two cells' texts."""
+    text = subckts(netlist).get(BRANCH)
+    if text is None:
+        raise BenchError(f"{netlist}: no subcircuit {BRANCH}")
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    ports = lines[0].split()[2:]
+    if tuple(ports) != REPLACED[BRANCH]:
+        raise BenchError(f"{netlist}: {BRANCH} has ports {' '.join(ports)}, expected "
+                         f"{' '.join(REPLACED[BRANCH])}")
+    net = dict(zip(REPLACED[BRANCH], ports))
+    stage, feed = [], []
+    for line in lines[1:-1]:
+        nodes = element_nodes(line)
+        (stage if {net["d1"], net["g1m"]} & set(nodes) else feed).append((line, nodes))
+    for name, part, allowed in (("branch_lb_stage", stage, BRANCH_STAGE),
+                                ("branch_lb_feed", feed, BRANCH_FEED)):
+        if not part:
+            raise BenchError(f"{netlist}: {BRANCH} leaves {name} empty")
+        outside = {n for _, nodes in part for n in nodes} & ({net[p] for p in REPLACED[BRANCH]}
+                                                             - {net[p] for p in allowed})
+        if outside:
+            raise BenchError(f"{netlist}: {name} would need {', '.join(sorted(outside))}")
+    return tuple(f".subckt {name} {' '.join(net[p] for p in allowed)}\n"
+                 + "\n".join(line for line, _ in part) + f"\n.ends {name}\n"
+                 for name, part, allowed in (("branch_lb_stage", stage, BRANCH_STAGE),
+                                             ("branch_lb_feed", feed, BRANCH_FEED)))
+
+
 def passives(netlist, out):
-    """The kept cells (ladder, couple, coil) of signoff's netlist, as they are there."""
+    """The kept cells (ladder, ladder_lb, couple, coil) of signoff's netlist, as they are there,
+    and branch_lb_feed."""
     blocks = subckts(netlist)
     missing = [c for c in KEPT if c not in blocks]
     if missing:
         raise BenchError(f"{netlist}: no subcircuit {', '.join(missing)}")
     with open(out, "w", encoding="ascii") as fh:
-        fh.write("* ladder, couple and coil from signoff's netlist of this corner\n")
+        fh.write("* ladder, ladder_lb, couple and coil from signoff's netlist of this corner,\n"
+                 "* and branch_lb's coupling cap and gate feed (model/bench.py)\n")
         fh.write("\n".join(blocks[c] for c in KEPT))
+        fh.write(split_branch(netlist)[1])
 
 
-def top_model(out):
-    """blocks/blolad.sp with stage1, stage2 and bias replaced by one blolad_amp instance (its g1
-    on M1's gate net, behind RgM1) and the gate bias lines held at 0 V (increments) to the bias
-    block's ground; the stage1 instance's bus net must reach its gate net through RgM1 alone."""
+def read_top():
+    """The top's instances of the replaced cells ({cell: {port: net}}) and its other lines."""
     with open(TOP, encoding="ascii") as fh:
         lines = fh.read().splitlines()
     found, kept = {}, []
@@ -163,19 +231,49 @@ def top_model(out):
         kept.append(line)
     if set(found) != set(REPLACED):
         raise BenchError(f"{TOP}: no instance of {', '.join(sorted(set(REPLACED) - set(found)))}")
-    s1, s2, b = found["stage1"], found["stage2"], found["bias"]
+    s1, lb, ctl = found["stage1"], found[BRANCH], found["ctl"]
+    joined = ((s1["d1"], lb["d1"]), (s1["g1"], ctl["g1"]), (lb["g1"], ctl["g1b"]),
+              (s1["vss"], lb["vss"]), (s1["vss"], ctl["vss"]))
+    if any(a != b for a, b in joined) or ctl["vf1"] == ctl["vf1b"]:
+        raise BenchError(f"{TOP}: stage1, {BRANCH} and ctl are not joined as the model assumes")
+    return found, kept
+
+
+def band_nets(found, band):
+    """(selected gate net, selected bus, other gate bus, selected feed, other feed) of a band."""
+    s1, lb, ctl = found["stage1"], found[BRANCH], found["ctl"]
+    if band == 0:
+        return s1["g1m"], s1["g1"], lb["g1"], ctl["vf1"], ctl["vf1b"]
+    return lb["g1m"], lb["g1"], s1["g1"], ctl["vf1b"], ctl["vf1"]
+
+
+def top_model(out, band=0):
+    """blocks/blolad.sp with stage1, stage2, bias, ctl and branch_lb replaced by one blolad_amp
+    instance of the band (card amp; its g1 on the selected device's gate net, behind its Rg; its
+    gx on the other branch's gate bus), branch_lb's feed cell, the gate bias lines held at 0 V
+    (increments) to the bias block's ground, and ctl's feed switches as the band sets them: the
+    selected feed on vb1, the other pulled down to vss (their on-resistance, under 0.1 kohm at
+    tt, is left out beside Rf's 29 kohm). The selected gate net must reach its bus through one
+    resistor alone."""
+    found, kept = read_top()
+    s1, s2, b, lb, ctl = (found[c] for c in ("stage1", "stage2", "bias", BRANCH, "ctl"))
+    gate, bus, other, feed, off = band_nets(found, band)
     elements = [ln for ln in kept if ln.split() and ln.split()[0][0] not in "*.+"]
-    on_gate = [ln for ln in elements if s1["g1m"] in ln.split(";")[0].split()[1:]]
+    on_gate = [ln for ln in elements if gate in ln.split(";")[0].split()[1:]]
     rg = [ln for ln in on_gate
-          if ln.split()[0][0] in "rR" and set(ln.split()[1:3]) == {s1["g1"], s1["g1m"]}]
+          if ln.split()[0][0] in "rR" and set(ln.split()[1:3]) == {bus, gate}]
     if len(rg) != 1 or on_gate != rg:
-        raise BenchError(f"{TOP}: expected one resistor, RgM1, alone on {s1['g1m']} "
+        raise BenchError(f"{TOP}: expected one resistor, the gate's Rg, alone on {gate} "
                          f"(found {len(on_gate)} lines)")
-    model = [f"* blolad_amp in place of stage1, stage2 and bias (model/bench.py)",
-             f"Namp {s1['g1m']} {s1['d1']} {s1['vss']} {s2['g2']} {s2['d2']} {s2['pk']} "
-             f"{s2['vss']} amp",
+    model = [f"* blolad_amp in place of stage1, stage2, bias, ctl and branch_lb's stage part, "
+             f"band {band} (model/bench.py)",
+             f"Namp {gate} {s1['d1']} {s1['vss']} {s2['g2']} {s2['d2']} {s2['pk']} "
+             f"{s2['vss']} {other} amp",
+             f"Xlbf {lb['lad']} {lb['g1']} {lb['vf']} {lb['vss']} branch_lb_feed",
              f"Vb1 {b['vb1']} {b['vss']} 0",
-             f"Vb2 {b['vb2']} {b['vss']} 0"]
+             f"Vb2 {b['vb2']} {b['vss']} 0",
+             f"Vfs {feed} {ctl['vb1']} 0",
+             f"Vfo {off} {ctl['vss']} 0"]
     at = next(i for i, ln in enumerate(kept) if ln.split() and ln.split()[0].lower() == ".ends")
     with open(out, "w", encoding="ascii") as fh:
         fh.write("\n".join(kept[:at] + model + kept[at:]) + "\n")
@@ -211,18 +309,20 @@ def check_noise_stimulus():
     check_deck_stimulus("noise.sp", NOISE_DECK, NOISE_STIMULUS)
 
 
-def noise_deck(folder, header, netlist):
-    """benches/noise.sp on the transistors, in FOLDER/noise, with the corner's header."""
-    return twotone_deck(folder, header, netlist, NOISE_DECK, "noise")
+def noise_deck(folder, header, netlist, band=0):
+    """benches/noise.sp on the transistors at a band, in FOLDER/noise, with the corner's header."""
+    return twotone_deck(folder, header, netlist, NOISE_DECK, "noise", band)
 
 
-def noise_figures(folder, header, netlist):
-    """The model's NF (model/noise.sp in FOLDER) against the transistors' (benches/noise.sp in
-    FOLDER/noise) at every grid point, both through tools/noisefig.py. The two decks run side by
-    side: steps() calls this after the two-tone has finished."""
+def noise_figures(folder, header, netlist, band=0):
+    """The model's NF (model/noise.sp in FOLDER, the band's fit) against the transistors'
+    (benches/noise.sp in FOLDER/noise) at every grid point of the band, both through
+    tools/noisefig.py. The two decks run side by side: steps() calls this after the transistors'
+    own benches have finished. The low band's names carry _lb."""
     check_noise_stimulus()
-    fill(os.path.join(HERE, "noise.sp"), os.path.join(folder, "noise.sp"), HEADER=header)
-    sub = noise_deck(folder, header, netlist)
+    fill(os.path.join(HERE, "noise.sp"), os.path.join(folder, "noise.sp"), HEADER=header,
+         ROOT=ROOT, BAND=str(band))
+    sub = noise_deck(folder, header, netlist, band)
     started = [(f, start_ngspice(f, "noise.sp")) for f in (folder, sub)]
     try:
         for f, proc_log in started:
@@ -232,16 +332,22 @@ def noise_figures(folder, header, netlist):
             if proc.poll() is None:
                 proc.kill()
                 proc.wait()
+    for f in (folder, sub):
+        if noisefig.read_band(f) != band:
+            raise BenchError(f"{f}/noise.sp ran band {noisefig.read_band(f)}, not {band}")
     f_m, in_m = noisefig.read_noise(folder)
     f_t, in_t = noisefig.read_noise(sub)
     if f_m.shape != f_t.shape or np.any(np.abs(f_m - f_t) > 1e-6 * f_t):
         raise BenchError("model/noise.sp's grid is not benches/noise.sp's")
-    model, transistor = dict(noisefig.figures(f_m, in_m)), dict(noisefig.figures(f_t, in_t))
+    model = dict(noisefig.figures(f_m, in_m, band))
+    transistor = dict(noisefig.figures(f_t, in_t, band))
     err = np.abs(noisefig.noise_figure_db(in_m) - noisefig.noise_figure_db(in_t))
-    out = [("nf_err_db", float(np.max(err))), ("nf_err_ghz", float(f_t[np.argmax(err)] / 1e9))]
-    for tag in SPOT_HZ:
-        out += [(f"nf_model_{tag}_db", model[f"nf_{tag}_db"]),
-                (f"nf_noise_{tag}_db", transistor[f"nf_{tag}_db"])]
+    x = "_lb" if band else ""
+    out = [(f"nf{x}_err_db", float(np.max(err))),
+           (f"nf{x}_err_ghz", float(f_t[np.argmax(err)] / 1e9))]
+    for tag in (LOW_SPOT_HZ if band else SPOT_HZ):
+        out += [(f"nf{x}_model_{tag}_db", model[f"nf{x}_{tag}_db"]),
+                (f"nf{x}_noise_{tag}_db", transistor[f"nf{x}_{tag}_db"])]
     return out
 
 
@@ -250,14 +356,19 @@ def check_compress_stimulus():
     check_deck_stimulus("compress.sp", COMPRESS_DECK, COMPRESS_STIMULUS)
 
 
-def twotone_deck(folder, header, netlist, bench=TWOTONE_DECK, name="twotone"):
+def twotone_deck(folder, header, netlist, bench=TWOTONE_DECK, name="twotone", band=0):
     """A bench deck (benches/twotone.sp) on the transistors, in FOLDER/NAME, with the corner's
-    header."""
+    header; at band 1 with the deck parameter band set last, as signoff's `at` sets it."""
     sub = os.path.join(folder, name)
     os.makedirs(sub, exist_ok=True)
     with open(bench, encoding="ascii") as fh:
         lines = fh.read().replace("$ROOT", ROOT).splitlines()
     deck = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
+    if band:
+        ends = [i for i, ln in enumerate(deck) if ln.strip().lower() == ".end"]
+        if not ends:
+            raise BenchError(f"{bench}: no .end")
+        deck.insert(ends[-1], f".param band={band}")
     with open(os.path.join(sub, f"{name}.sp"), "w", encoding="ascii") as fh:
         fh.write("\n".join(deck) + "\n")
     return sub
@@ -333,6 +444,72 @@ def iip3(folder):
     return spectrum.iip3(levels)
 
 
+# Stage 1's instances in model/stages.sp and model/swing.sp a band: the selected device's gate
+# bus and gates on g1, the other branch's on gx, ctl's band pin on vband.
+STAGE_ONE = {0: ("Xs1 g1 g1 d1 vs1 0 stage1", "Xlb gx gx d1 0 branch_lb_stage",
+                 "Xctl vband vb1 vf1 vf1b g1 gx vs1 0 ctl"),
+             1: ("Xs1 gx gx d1 vs1 0 stage1", "Xlb g1 g1 d1 0 branch_lb_stage",
+                 "Xctl vband vb1 vf1 vf1b gx g1 vs1 0 ctl")}
+
+
+def s21_lines(band, who, source, out):
+    """ngspice lines: S21 = 2 V(p2)/V(source) at the band's centre and edges, into the file out
+    as s21_WHO_db (centre) and s21_WHO_EDGE_db."""
+    b = BANDS[band]
+    lines = []
+    for k, (tag, f0) in enumerate((b["centre"],) + b["edges"]):
+        name = f"s21_{who}_{tag}_db" if tag else f"s21_{who}_db"
+        lines += [f"ac lin 1 {f0:g} {f0:g}", f"let s21 = db(2*v(p2)/v({source}))",
+                  f'echo "{name} = $&s21" {">" if k == 0 else ">>"} {out}']
+    return "\n".join(lines)
+
+
+def fit_band(folder, band, header, netlist, temp_c):
+    """The transistors' operating point and S21 at a band (model/amp.sp), the block simulations
+    about that bias (model/stages.sp, model/swing.sp), the fit (params.inc) and the model's top
+    and passives, all in folder: (parameters, residuals)."""
+    os.makedirs(folder, exist_ok=True)
+    found, _ = read_top()
+    gate, _, other, _, _ = band_nets(found, band)
+    b = BANDS[band]
+    fill(os.path.join(HERE, "amp.sp"), os.path.join(folder, "amp.sp"), HEADER=header,
+         NETLIST=netlist, ROOT=ROOT, BAND=str(band), INPUTS=b["inputs"], GSEL=gate, GX=other,
+         S21=s21_lines(band, "transistor", "e1", "amp_s21.txt"))
+    ngspice(folder, "amp.sp", ("bias.inc", "amp_s21.txt"))
+    with open(os.path.join(folder, "branch_lb_stage.spice"), "w", encoding="ascii") as fh:
+        fh.write(split_branch(netlist)[0])
+    stage_one = "\n".join(STAGE_ONE[band])
+    fill(os.path.join(HERE, "stages.sp"), os.path.join(folder, "stages.sp"),
+         HEADER=header, NETLIST=netlist, DVG=DVG, DVD=DVD, STAGEONE=stage_one,
+         SWEEP="lin 18 {:g} {:g}".format(*b["span"]))
+    ngspice(folder, "stages.sp", ("y_g.txt", "y_d.txt", "y_p.txt", "y_x.txt", "dc1.txt",
+                                  "dc2.txt", "noise_on.txt", "noise_off.txt", "noise2_on.txt",
+                                  "noise2_off.txt", "noise_pk.txt"))
+    grid = {s: "{} {} {} {} {} {} {} {}".format(f"Vg{s}s", *fit.WIDE[s][0], f"Vd{s}s",
+                                                *fit.WIDE[s][1]) for s in "12"}
+    fill(os.path.join(HERE, "swing.sp"), os.path.join(folder, "swing.sp"),
+         HEADER=header, NETLIST=netlist, GRIDONE=grid["1"], GRIDTWO=grid["2"],
+         STAGEONE=stage_one)
+    ngspice(folder, "swing.sp", ("wide1.txt", "wide2.txt"))
+    params, residuals = fit.fit(folder, temp_c, b["span"])
+    with open(os.path.join(folder, "params.inc"), "w", encoding="ascii") as fh:
+        fh.write(fit.model_card("amp", params))
+    passives(netlist, os.path.join(folder, "passives.spice"))
+    top_model(os.path.join(folder, "top_model.sp"), band)
+    return params, residuals
+
+
+def s21_errors(folder, band):
+    """|model - transistor| S21 at the band's centre and the largest of it and the edges."""
+    b = BANDS[band]
+    model = os.path.join(folder, "model_s21.txt")
+    transistor = os.path.join(folder, "amp_s21.txt")
+    s21_m, s21_t = figure(model, "s21_model_db"), figure(transistor, "s21_transistor_db")
+    edges = [abs(figure(model, f"s21_model_{tag}_db")
+                 - figure(transistor, f"s21_transistor_{tag}_db")) for tag, _ in b["edges"]]
+    return s21_m, s21_t, abs(s21_m - s21_t), max(edges + [abs(s21_m - s21_t)])
+
+
 def run():
     folder = env("SIGNOFF_DIR")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -341,12 +518,14 @@ def run():
         raise BenchError("ngspice and openvaf must be on PATH")
     check_stimulus()
     check_compress_stimulus()
+    check_noise_stimulus()
     os.makedirs(folder, exist_ok=True)
     stale = ["bias.inc", "params.inc", "blolad.osdi", "wide1.txt", "wide2.txt"]
     stale += [f"compress_{k}.txt" for k in range(compress.LEVELS)]
     for name in stale:
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
+    shutil.rmtree(os.path.join(folder, BANDS[1]["sub"]), ignore_errors=True)
 
     transistors = Transistors(folder, header, netlist, corner)
     try:
@@ -356,54 +535,45 @@ def run():
 
 
 def steps(folder, header, netlist, temp_c, transistors, corner):
-    """Steps 1 to 5, and the transistors' compression and (at tt) two-tone."""
-
-    fill(os.path.join(HERE, "amp.sp"), os.path.join(folder, "amp.sp"),
-         HEADER=header, NETLIST=netlist, ROOT=ROOT)
-    ngspice(folder, "amp.sp", ("bias.inc", "amp_s21.txt"))
-    fill(os.path.join(HERE, "stages.sp"), os.path.join(folder, "stages.sp"),
-         HEADER=header, NETLIST=netlist, DVG=DVG, DVD=DVD)
-    ngspice(folder, "stages.sp", ("y_g.txt", "y_d.txt", "y_p.txt", "dc1.txt", "dc2.txt",
-                                  "noise_on.txt", "noise_off.txt", "noise2_on.txt",
-                                  "noise2_off.txt", "noise_pk.txt"))
-    grid = {s: "{} {} {} {} {} {} {} {}".format(f"Vg{s}s", *fit.WIDE[s][0], f"Vd{s}s",
-                                                *fit.WIDE[s][1]) for s in "12"}
-    fill(os.path.join(HERE, "swing.sp"), os.path.join(folder, "swing.sp"),
-         HEADER=header, NETLIST=netlist, GRIDONE=grid["1"], GRIDTWO=grid["2"])
-    ngspice(folder, "swing.sp", ("wide1.txt", "wide2.txt"))
-    params, residuals = fit.fit(folder, temp_c)
-    with open(os.path.join(folder, "params.inc"), "w", encoding="ascii") as fh:
-        fh.write(fit.model_card("amp", params))
-
-    res = subprocess.run(["openvaf", os.path.join(HERE, "blolad.va"), "-o",
-                          os.path.join(folder, "blolad.osdi")],
+    """The main band's fit and model runs, the low band's (in FOLDER/lb), and the transistors'
+    compression, (at tt) two-tone and noise in both bands beside the model's."""
+    params, residuals = fit_band(folder, 0, header, netlist, temp_c)
+    osdi = os.path.join(folder, "blolad.osdi")
+    res = subprocess.run(["openvaf", os.path.join(HERE, "blolad.va"), "-o", osdi],
                          cwd=folder, capture_output=True, text=True, check=False)
-    if res.returncode != 0 or not os.path.isfile(os.path.join(folder, "blolad.osdi")):
+    if res.returncode != 0 or not os.path.isfile(osdi):
         raise BenchError(f"openvaf failed: {(res.stdout + res.stderr).strip()}")
-
-    passives(netlist, os.path.join(folder, "passives.spice"))
-    top_model(os.path.join(folder, "top_model.sp"))
-    fill(os.path.join(HERE, "model.sp"), os.path.join(folder, "model.sp"), HEADER=header)
+    fill(os.path.join(HERE, "model.sp"), os.path.join(folder, "model.sp"), HEADER=header,
+         ROOT=ROOT)
     ngspice(folder, "model.sp", ("model_s21.txt",) + spectrum.TWOTONE_FILES)
-    fill(os.path.join(HERE, "compress.sp"), os.path.join(folder, "compress.sp"), HEADER=header)
+    fill(os.path.join(HERE, "compress.sp"), os.path.join(folder, "compress.sp"), HEADER=header,
+         ROOT=ROOT)
     ngspice(folder, "compress.sp", tuple(f"compress_{k}.txt" for k in range(compress.LEVELS)))
 
-    s21_t = figure(os.path.join(folder, "amp_s21.txt"), "s21_transistor_db")
-    s21_m = figure(os.path.join(folder, "model_s21.txt"), "s21_model_db")
+    # the low band: its own fit, M1b selected and M1's branch deselected
+    lb = os.path.join(folder, BANDS[1]["sub"])
+    params_lb, residuals_lb = fit_band(lb, 1, header, netlist, temp_c)
+    shutil.copy(osdi, os.path.join(lb, "blolad.osdi"))
+    fill(os.path.join(HERE, "lb.sp"), os.path.join(lb, "model.sp"), HEADER=header,
+         S21=s21_lines(1, "model", "e1", "model_s21.txt"))
+    ngspice(lb, "model.sp", ("model_s21.txt",))
+
+    s21_m, s21_t, err, band_err = s21_errors(folder, 0)
     model = iip3(folder)
-    out = [("iip3_dbm", model["iip3_dbm"]), ("s21_err_db", abs(s21_m - s21_t)),
+    out = [("iip3_dbm", model["iip3_dbm"]), ("s21_err_db", err),
            ("s21_model_db", s21_m), ("s21_transistor_db", s21_t),
-           ("iip3_im3_slope", model["im3_slope"])]
-    edges = [abs(figure(os.path.join(folder, "model_s21.txt"), f"s21_model_{tag}_db")
-                 - figure(os.path.join(folder, "amp_s21.txt"), f"s21_transistor_{tag}_db"))
-             for tag in ("0g8", "2g5")]
-    out += [("s21_band_err_db", max(edges + [abs(s21_m - s21_t)]))]
+           ("iip3_im3_slope", model["im3_slope"]), ("s21_band_err_db", band_err)]
+    s21_m, s21_t, err, band_err = s21_errors(lb, 1)
+    out += [("s21_lb_err_db", err), ("s21_lb_model_db", s21_m), ("s21_lb_transistor_db", s21_t),
+            ("s21_lb_band_err_db", band_err)]
     missed = []
     out += part("compression", missed, lambda: compression(folder, transistors))
     if corner == "tt":
         out += part("two-tone", missed, lambda: twotone_figures(transistors, model))
     out += part("noise", missed, lambda: noise_figures(folder, header, netlist))
+    out += part("low-band noise", missed, lambda: noise_figures(lb, header, netlist, 1))
     out += list(params.items()) + list(residuals.items())
+    out += [(f"{k}_lb", v) for k, v in {**params_lb, **residuals_lb}.items()]
     return out, missed
 
 

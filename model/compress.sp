@@ -1,7 +1,7 @@
 * model compress: the input 1 dB compression of the model at 1.6 GHz, beside the transistors'
 * (benches/compress.sp, run in the same folder): the amplifier with blolad_amp in place of stage1,
-* stage2 and bias (top_model.sp, passives.spice, params.inc, as in model/model.sp), the
-* supply at 0 V (increments about the bias). Its tone, levels and analyses are benches/compress.sp's
+* stage2, bias, ctl and branch_lb's stage part (top_model.sp, passives.spice, params.inc, as in
+* model/model.sp), main band, the supply at 0 V (increments about the bias). Its tone, levels and analyses are benches/compress.sp's
 * unchanged (bench.py fails unless those lines match), read by tools/compress.py.
 .include @HEADER@
 .include passives.spice
@@ -10,7 +10,9 @@
 Vdd vdd 0 0
 Vt e 0 sin(0 11.25m 1.6g)
 Rs e p1 50
-Xd p1 p2 iref vdd 0 0 blolad
+.include @ROOT@/benches/band.sp
+Xd p1 p3 p2 iref band vdd 0 0 0 blolad
+R3 p3 0 50
 R2 p2 0 50
 .control
 pre_osdi blolad.osdi

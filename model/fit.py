@@ -14,12 +14,12 @@ import wrdata  # noqa: E402
 DEGREE = 6             # total degree of the DC polynomial; its terms to third order are kept
 MAX_FIT_RMS = 1e-5     # polynomial residual, rms, against the span of the current
 AGREE = 0.01           # DC gm, go against Re(Y) over the band, relative
-NOISE_BAND_HZ = (0.8e9, 2.5e9)  # the drain-noise runs' span
+NOISE_BAND_HZ = (0.8e9, 2.5e9)  # the drain-noise runs' span, main band (band 1: 0.4 to 0.8 GHz)
 MAX_NOISE_MISFIT = 0.01        # white plus flicker against the channel noise, relative, worst point
 EF_GRID = np.arange(0.3, 2.5005, 0.001)  # flicker exponents tried
 K_B = 1.380649e-23
 MODULE = "blolad_amp"
-BIAS_KEYS = ("vg1", "vd1", "vdd1", "vg2", "vd2", "vpk", "vdd2")
+BIAS_KEYS = ("vg1", "vd1", "vdd1", "vg2", "vd2", "vpk", "vdd2", "vgx", "vb1", "vband")
 TERMS = ((1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (3, 0), (2, 1), (1, 2), (0, 3))
 # Past the bias (model/swing.sp): each stage's DC grid over its swing at the transistors' input
 # P1dB + 6 dB with about 20 % to spare (tt: g1 -0.09/+0.07, d1 -0.32/+0.17, g2 -0.28/+0.14,
@@ -162,12 +162,12 @@ def positive(params, names):
             raise FitError(f"{n} = {params[n]:.4g} is not positive")
 
 
-def noise_spectrum(path):
+def noise_spectrum(path, band_hz=NOISE_BAND_HZ):
     """(f, S) of a drain-noise run over the band: S in A^2/Hz (the current copied into 1 ohm)."""
     d = read_columns(path)
     f = np.asarray(column(d, "frequency", path), dtype=float)
     v = np.asarray(column(d, "onoise_spectrum", path), dtype=float)
-    lo, hi = NOISE_BAND_HZ
+    lo, hi = band_hz
     if f.size < 4 or abs(f[0] - lo) > 1e-6 * lo or abs(f[-1] - hi) > 1e-6 * hi:
         raise FitError(f"{path}: expected four or more points from {lo:g} to {hi:g} Hz")
     if np.any(v <= 0):
@@ -175,10 +175,10 @@ def noise_spectrum(path):
     return f, v ** 2
 
 
-def noise_pair(folder, on, off):
+def noise_pair(folder, on, off, band_hz=NOISE_BAND_HZ):
     """(f, S_on, S_off) of two drain-noise runs on the same frequencies."""
-    f, s_on = noise_spectrum(os.path.join(folder, on))
-    f_off, s_off = noise_spectrum(os.path.join(folder, off))
+    f, s_on = noise_spectrum(os.path.join(folder, on), band_hz)
+    f_off, s_off = noise_spectrum(os.path.join(folder, off), band_hz)
     if f_off.shape != f.shape or np.any(np.abs(f_off - f) > 1e-6 * f):
         raise FitError(f"{off}: frequencies differ from {on}'s")
     return f, s_on, s_off
@@ -214,34 +214,41 @@ def thermal_r(name, s, temp_c):
     return 4 * K_B * (temp_c + 273.15) / mean
 
 
-def channel_noise(folder, on, off, gm, temp_c, n):
+def channel_noise(folder, on, off, gm, temp_c, n, band_hz=NOISE_BAND_HZ):
     """M<n>'s channel noise from the drain-noise runs at the bias (on) and off: gamma<n> of its
     white part, kf<n> and ef<n> of its flicker part; and (f, S_off) for the loads."""
-    f, s_on, s_off = noise_pair(folder, on, off)
+    f, s_on, s_off = noise_pair(folder, on, off, band_hz)
     white, kf, ef, misfit = white_flicker_fit(f, s_on - s_off)
     p = {f"gamma{n}": white / (4 * K_B * (temp_c + 273.15) * gm), f"kf{n}": kf, f"ef{n}": ef}
     return p, s_off, misfit
 
 
 def fit_stage1(folder, bias):
-    """Stage 1's parameters: Taylor terms, Cpi1, CBC, CL1."""
+    """Stage 1's parameters: Taylor terms, Cpi1, CBC, CL1; and the deselected branch's gate bus
+    gx: its shunt rx, its capacitance cx to ground and cxd to d1. The block simulation holds the
+    selected gate (g1), d1 and gx, so that CL1 is everything at d1 to ground, the deselected
+    branch's junctions included, and that branch's feedback MIM is cxd alone."""
     path = os.path.join(folder, "dc1.txt")
     d = read_columns(path)
     a, rms = taylor_fit(column(d, "v(g1)", path) - bias["vg1"],
                         column(d, "v(d1)", path) - bias["vd1"],
                         -column(d, "i(Vd1)", path))
-    f, y = y_matrix(folder, {"Vg1": "y_g.txt", "Vd1": "y_d.txt"}, ("Vg1", "Vd1"))
-    g11, c11 = band_fit(f, y[("Vg1", "Vg1")])
-    g12, c12 = band_fit(f, y[("Vg1", "Vd1")])
+    f, y = y_matrix(folder, {"Vg1": "y_g.txt", "Vd1": "y_d.txt", "Vgx": "y_x.txt"},
+                    ("Vg1", "Vd1", "Vgx"))
+    c = {k: band_fit(f, v)[1] for k, v in y.items()}
     g21, _ = band_fit(f, y[("Vd1", "Vg1")])
-    g22, c22 = band_fit(f, y[("Vd1", "Vd1")])
+    g22, _ = band_fit(f, y[("Vd1", "Vd1")])
+    gxx, _ = band_fit(f, y[("Vgx", "Vgx")])
     check_agree("gm1", a[(1, 0)], g21)
     check_agree("go1", a[(0, 1)], g22)
     p = {"gm1": a[(1, 0)], "go1": a[(0, 1)]}
     p.update({f"a{j}{k}_1": a[(j, k)] for j, k in TERMS[2:]})
+    g, dr, x = "Vg1", "Vd1", "Vgx"
     # Cdg - Cgd (about 90 fF in M1) left out: 0.004 dB of S21 at 1.6 GHz, tt
-    p.update(cgs1=c11 + c12, cbc=-c12, cl1=c22 + c12)
-    positive(p, ("gm1", "go1", "cgs1", "cbc", "cl1"))
+    p.update(cgs1=c[(g, g)] + c[(g, dr)] + c[(g, x)], cbc=-c[(g, dr)],
+             cl1=c[(dr, dr)] + c[(g, dr)] + c[(dr, x)])
+    p.update(rx=1.0 / gxx, cx=c[(x, x)] + c[(x, g)] + c[(x, dr)], cxd=-c[(x, dr)])
+    positive(p, ("gm1", "go1", "cgs1", "cbc", "cl1", "rx", "cx", "cxd"))
     return p, rms
 
 
@@ -272,7 +279,7 @@ def fit_stage2(folder, bias):
     return p, rms
 
 
-def fit_noise(folder, p1, p2, temp_c):
+def fit_noise(folder, p1, p2, temp_c, band_hz=NOISE_BAND_HZ):
     """The noise parameters: M1's and M2's channel noise (gamma, kf, ef), RL1 from d1's noise
     with M1 off; RL2's and Rd's noise, which the model makes from the fitted rl2 and rd, checked
     against d2's noise with M2 off and pk's. Returns (parameters, worst misfits)."""
@@ -280,13 +287,13 @@ def fit_noise(folder, p1, p2, temp_c):
     for n, gm in ((1, p1["gm1"]), (2, p2["gm2"])):
         tag = "" if n == 1 else "2"
         noise, s_off, misfit[f"noise_misfit_{n}"] = channel_noise(
-            folder, f"noise{tag}_on.txt", f"noise{tag}_off.txt", gm, temp_c, n)
+            folder, f"noise{tag}_on.txt", f"noise{tag}_off.txt", gm, temp_c, n, band_hz)
         p.update(noise)
         if n == 1:
             p["rl1"] = thermal_r("RL1", s_off, temp_c)
         else:
             check_agree("RL2's noise", thermal_r("RL2", s_off, temp_c), p2["rl2"])
-    _, s_pk = noise_spectrum(os.path.join(folder, "noise_pk.txt"))
+    _, s_pk = noise_spectrum(os.path.join(folder, "noise_pk.txt"), band_hz)
     check_agree("RL2 || Rd's noise", thermal_r("pk", s_pk, temp_c),
                 p2["rl2"] * p2["rd"] / (p2["rl2"] + p2["rd"]))
     positive(p, ("gamma1", "gamma2", "rl1"))
@@ -346,12 +353,13 @@ def fit_wide(folder, bias, stage, params):
     return {(f"{k}_{stage}" if k.startswith("b") else f"{k}{stage}"): v for k, v in b.items()}, rms
 
 
-def fit(folder, temp_c):
-    """Every parameter of blolad_amp, in the module's order, and the two fits' residuals."""
+def fit(folder, temp_c, band_hz=NOISE_BAND_HZ):
+    """Every parameter of blolad_amp, in the module's order, and the two fits' residuals; the
+    block simulations' AC and noise runs span band_hz (the band that the model serves)."""
     bias = read_bias(os.path.join(folder, "bias.inc"))
     p1, rms1 = fit_stage1(folder, bias)
     p2, rms2 = fit_stage2(folder, bias)
-    pn, misfit = fit_noise(folder, p1, p2, temp_c)
+    pn, misfit = fit_noise(folder, p1, p2, temp_c, band_hz)
     w1, wrms1 = fit_wide(folder, bias, "1", p1)
     w2, wrms2 = fit_wide(folder, bias, "2", p2)
     params = {**p1, **w1, **p2, **w2, **pn}

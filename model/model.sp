@@ -1,7 +1,8 @@
 * model: the amplifier with blolad_amp (model/blolad.va, compiled to blolad.osdi) in place of
-* stage1, stage2 and bias (top_model.sp: blocks/blolad.sp with those three instances replaced,
-* its wires, straps and RgM1 kept); the ladder, couple and coils are the corner's netlist
-* elements (passives.spice, from signoff's netlist). Parameters: params.inc from model/fit.py.
+* stage1, stage2, bias, ctl and branch_lb's stage part, main band (top_model.sp: blocks/blolad.sp
+* with those instances replaced, its wires, straps and RgM1 kept); the ladders, couple, coils and
+* branch_lb's feed are the corner's netlist elements (passives.spice, from signoff's netlist).
+* Parameters: params.inc from model/fit.py.
 * The model's voltages are increments about the bias, so the supply is AC ground at 0 V.
 *  - AC at 1.6 GHz: S21 = 2 V2/E with 50-ohm ports, as the transistors' in model/amp.sp;
 *  - the two-tone transients of benches/twotone.sp, its stimulus and output unchanged (bench.py
@@ -15,7 +16,9 @@ Vdd vdd 0 0
 Vt1 e1 0 sin(0 11.25m 1.6g)
 Vt2 e e1 sin(0 11.25m 1.8g)
 Rs e p1 50
-Xd p1 p2 iref vdd 0 0 blolad
+.include @ROOT@/benches/band.sp
+Xd p1 p3 p2 iref band vdd 0 0 0 blolad
+R3 p3 0 50
 R2 p2 0 50
 .control
 pre_osdi blolad.osdi

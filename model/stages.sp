@@ -8,12 +8,20 @@
 *    noiseless 1 ohm), at the bias and with M1, M2 off: the difference is each channel's noise,
 *    the rest RL1's at d1 and RL2's at d2; pk's current (Fp) holds RL2's and Rd's.
 * Offsets sweep in series with the bias sources (Vg1s ...), so each grid holds the bias point.
-* Stage 1's gate bus and M1's gates joined: the model's stage 1 has one gate node.
+* Stage 1 is the selected band's input device with its gate bus and gates joined (the model's
+* stage 1 has one gate node), the shared load (stage1's RL1 and CL1), the other branch held by ctl
+* as the band pin holds it, and that branch's gate bus gx held at its bias (its feedback MIM is
+* then a capacitance to gx, the model's cxd, never in CL1). bench.py writes the three instances:
+* stage1, branch_lb_stage (branch_lb's elements on d1 and M1b's gates) and ctl.
 .include @HEADER@
 .include @NETLIST@
+.include branch_lb_stage.spice
 .include bias.inc
-* stage 1
-Xs1 g1 g1 d1 vs1 0 stage1
+* stage 1, the other branch and the band switch
+@STAGEONE@
+Vgx gx 0 dc {vgx} ac 0
+Vb1 vb1 0 dc {vb1}
+Vband vband 0 dc {vband}
 Vg1 g1 g1o dc {vg1} ac 0
 Vg1s g1o 0 dc 0
 Vd1 d1 d1o dc {vd1} ac 0
@@ -41,20 +49,24 @@ set numdgt=15
 option sparse
 alter Vg1 ac=1
 alter Vg2 ac=1
-ac lin 18 0.8g 2.5g
-wrdata y_g.txt i(Vg1) i(Vd1) i(Vg2) i(Vd2) i(Vpk)
+ac @SWEEP@
+wrdata y_g.txt i(Vg1) i(Vd1) i(Vgx) i(Vg2) i(Vd2) i(Vpk)
 alter Vg1 ac=0
 alter Vg2 ac=0
 alter Vd1 ac=1
 alter Vd2 ac=1
-ac lin 18 0.8g 2.5g
-wrdata y_d.txt i(Vg1) i(Vd1) i(Vg2) i(Vd2) i(Vpk)
+ac @SWEEP@
+wrdata y_d.txt i(Vg1) i(Vd1) i(Vgx) i(Vg2) i(Vd2) i(Vpk)
 alter Vd1 ac=0
 alter Vd2 ac=0
 alter Vpk ac=1
-ac lin 18 0.8g 2.5g
+ac @SWEEP@
 wrdata y_p.txt i(Vg2) i(Vd2) i(Vpk)
 alter Vpk ac=0
+alter Vgx ac=1
+ac @SWEEP@
+wrdata y_x.txt i(Vg1) i(Vd1) i(Vgx)
+alter Vgx ac=0
 dc Vg1s @DVG@ Vd1s @DVD@
 wrdata dc1.txt v(g1) v(d1) i(Vd1)
 dc Vg2s @DVG@ Vd2s @DVD@
@@ -62,21 +74,21 @@ wrdata dc2.txt v(g2) v(d2) i(Vd2) i(Vpk)
 * noise: each run leaves its integral as the current plot, the spectrum is the one before
 alter Vg1 ac=1
 alter Vg2 ac=1
-noise v(nout) Vg1 lin 18 0.8g 2.5g
+noise v(nout) Vg1 @SWEEP@
 setplot previous
 wrdata noise_on.txt onoise_spectrum
-noise v(nout2) Vg2 lin 18 0.8g 2.5g
+noise v(nout2) Vg2 @SWEEP@
 setplot previous
 wrdata noise2_on.txt onoise_spectrum
 alter Vg1 dc=0
 alter Vg2 dc=0
-noise v(nout) Vg1 lin 18 0.8g 2.5g
+noise v(nout) Vg1 @SWEEP@
 setplot previous
 wrdata noise_off.txt onoise_spectrum
-noise v(nout2) Vg2 lin 18 0.8g 2.5g
+noise v(nout2) Vg2 @SWEEP@
 setplot previous
 wrdata noise2_off.txt onoise_spectrum
-noise v(npk) Vg2 lin 18 0.8g 2.5g
+noise v(npk) Vg2 @SWEEP@
 setplot previous
 wrdata noise_pk.txt onoise_spectrum
 .endc

@@ -3,9 +3,13 @@
 * spans its swing up to past the input P1dB (model/fit.py WIDE): the model's terms past the bias.
 .include @HEADER@
 .include @NETLIST@
+.include branch_lb_stage.spice
 .include bias.inc
-* stage 1, its gate bus and M1's gates joined
-Xs1 g1 g1 d1 vs1 0 stage1
+* stage 1 as in model/stages.sp: the selected device, the other branch held by ctl, gx at its bias
+@STAGEONE@
+Vgx gx 0 dc {vgx}
+Vb1 vb1 0 dc {vb1}
+Vband vband 0 dc {vband}
 Vg1 g1 g1o dc {vg1}
 Vg1s g1o 0 dc 0
 Vd1 d1 d1o dc {vd1}
