@@ -29,7 +29,7 @@ TEMP_C = 27.0
 
 # A made-up stage pair: unequal, non-round values of the sizes that the fit meets.
 BIAS = dict(vg1=0.7876, vd1=0.8403, vdd1=1.7984, vg2=0.7880, vd2=1.4476, vpk=1.7586,
-            vdd2=1.7999)
+            vdd2=1.7999, vgx=3.1e-7, vb1=0.7912, vband=0.0313)
 TAYLOR1 = {(1, 0): 0.0674, (0, 1): 0.00908, (2, 0): 0.287, (1, 1): 0.0332, (0, 2): -8.4e-5,
            (3, 0): 0.137, (2, 1): 0.0595, (1, 2): -0.00153, (0, 3): 5.7e-5}
 TAYLOR2 = {(1, 0): 0.0714, (0, 1): 0.00278, (2, 0): 0.262, (1, 1): 0.0263, (0, 2): -3.1e-5,
@@ -37,7 +37,9 @@ TAYLOR2 = {(1, 0): 0.0714, (0, 1): 0.00278, (2, 0): 0.262, (1, 1): 0.0263, (0, 2
 # fourth- and fifth-order terms that the fit must see past
 HIGHER = {(4, 0): 0.31, (3, 1): -0.12, (2, 2): 0.05, (5, 0): -0.4, (0, 4): 1e-4}
 CAPS = dict(cgs1=468.5e-15, cbc=328.1e-15, cl1=890.6e-15, cgs2=383.0e-15, cgd2=107.3e-15,
-            cd2=207.5e-15, cpk=28.6e-15)
+            cd2=207.5e-15, cpk=28.6e-15, cx=512.4e-15, cxd=391.7e-15)
+RX = 9.37                   # the deselected branch's shunt switch, on
+CGX = 3.3e-15               # a stray from the selected gate to the deselected bus: to ground
 # terms past the bias (model/fit.py BEYOND), in the clamped voltages, over the wide grid
 BEYOND1 = {(4, 0): -0.8, (5, 0): 31.0, (6, 0): 105.0, (7, 0): -42.0, (3, 1): -0.12, (4, 1): 5.1,
            (5, 1): -17.0, (6, 1): 60.0, (2, 2): -0.09, (3, 2): 0.7, (4, 2): 3.3, (5, 2): -9.0}
@@ -106,9 +108,12 @@ def write_case(folder, taylor1=TAYLOR1, taylor2=TAYLOR2, gm1_ac=None):
     gm2, go1, go2 = taylor2[(1, 0)], taylor1[(0, 1)], taylor2[(0, 1)]
     g2, gd = 1 / RL2, 1 / RD
     y = {  # (sense, drive)
-        ("Vg1", "Vg1"): jw * (c["cgs1"] + c["cbc"]), ("Vg1", "Vd1"): -jw * c["cbc"],
+        ("Vg1", "Vg1"): jw * (c["cgs1"] + c["cbc"] + CGX), ("Vg1", "Vd1"): -jw * c["cbc"],
         ("Vd1", "Vg1"): gm1 - jw * (c["cbc"] + CDG_EXTRA),
-        ("Vd1", "Vd1"): go1 + jw * (c["cbc"] + c["cl1"]),
+        ("Vd1", "Vd1"): go1 + jw * (c["cbc"] + c["cl1"] + c["cxd"]),
+        ("Vgx", "Vgx"): 1 / RX + jw * (c["cx"] + c["cxd"] + CGX),
+        ("Vgx", "Vd1"): -jw * c["cxd"], ("Vd1", "Vgx"): -jw * c["cxd"],
+        ("Vgx", "Vg1"): -jw * CGX, ("Vg1", "Vgx"): -jw * CGX,
         ("Vg2", "Vg2"): jw * (c["cgs2"] + c["cgd2"]), ("Vg2", "Vd2"): -jw * c["cgd2"],
         ("Vg2", "Vpk"): 0 * jw, ("Vd2", "Vg2"): gm2 - jw * c["cgd2"],
         ("Vd2", "Vd2"): go2 + g2 + jw * (c["cgd2"] + c["cd2"]), ("Vd2", "Vpk"): -g2 + 0 * jw,
@@ -116,11 +121,13 @@ def write_case(folder, taylor1=TAYLOR1, taylor2=TAYLOR2, gm1_ac=None):
     }
     for name, drives in (("y_g.txt", ("Vg1", "Vg2")), ("y_d.txt", ("Vd1", "Vd2"))):
         cols = {"frequency": f}
-        for sense in ("Vg1", "Vd1", "Vg2", "Vd2", "Vpk"):
+        for sense in ("Vg1", "Vd1", "Vgx", "Vg2", "Vd2", "Vpk"):
             stage = "2" if sense[-1] in "2k" else "1"
             drive = next(d for d in drives if d.endswith(stage))
             cols[f"i({sense})"] = -y.get((sense, drive), 0 * jw) + 0j
         write_columns(folder / name, cols)
+    write_columns(folder / "y_x.txt", {"frequency": f, **{
+        f"i({s})": -y[(s, "Vgx")] + 0j for s in ("Vg1", "Vd1", "Vgx")}})
     write_columns(folder / "y_p.txt", {"frequency": f, **{
         f"i({s})": -y[(s, "Vpk")] + 0j for s in ("Vg2", "Vd2", "Vpk")}})
     x, yy = grid()
@@ -267,6 +274,7 @@ def test_fit_recovers_every_parameter(tmp_path):
                 assert p[f"a{j}{k}_{stage}"] == pytest.approx(a, rel=1e-4, abs=1e-7), (j, k)
     for name, value in CAPS.items():
         assert p[name] == pytest.approx(value, rel=1e-9), name
+    assert p["rx"] == pytest.approx(RX, rel=1e-9)
     assert p["rl2"] == pytest.approx(RL2, rel=1e-9)
     assert p["rd"] == pytest.approx(RD, rel=1e-9)
     for name, value in (("gamma1", GAMMA1), ("gamma2", GAMMA2), ("kf1", KF1), ("kf2", KF2),
@@ -408,7 +416,7 @@ def run_model(tmp_path, params, lines):
     assert res.returncode == 0, res.stdout + res.stderr
     (tmp_path / "params.inc").write_text(fit.model_card("amp", params))
     deck = ["* blolad_amp alone", ".include params.inc",
-            "Namp g1 d1 0 g2 d2 pk 0 amp", *lines[0], ".control", "pre_osdi blolad.osdi",
+            "Namp g1 d1 0 g2 d2 pk 0 gx amp", *lines[0], ".control", "pre_osdi blolad.osdi",
             "set num_threads=1", "set numdgt=15", *lines[1], ".endc", ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
     res = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
@@ -422,8 +430,8 @@ def run_model(tmp_path, params, lines):
 def model_params():
     p = {"gm1": TAYLOR1[(1, 0)], "go1": TAYLOR1[(0, 1)]}
     p.update({f"a{j}{k}_1": a for (j, k), a in TAYLOR1.items() if j + k > 1})
-    p.update(cgs1=CAPS["cgs1"], cbc=CAPS["cbc"], cl1=CAPS["cl1"],
-             gm2=TAYLOR2[(1, 0)], go2=TAYLOR2[(0, 1)])
+    p.update(cgs1=CAPS["cgs1"], cbc=CAPS["cbc"], cl1=CAPS["cl1"], rx=RX, cx=CAPS["cx"],
+             cxd=CAPS["cxd"], gm2=TAYLOR2[(1, 0)], go2=TAYLOR2[(0, 1)])
     p.update({f"a{j}{k}_2": a for (j, k), a in TAYLOR2.items() if j + k > 1})
     p.update({k: CAPS[k] for k in ("cgs2", "cgd2", "cd2", "cpk")}, rl2=RL2, rd=RD)
     p.update(gamma1=GAMMA1, kf1=KF1, ef1=EF1, rl1=RL1, gamma2=GAMMA2, kf2=KF2, ef2=EF2)
@@ -481,16 +489,38 @@ def test_model_y_parameters_and_load(tmp_path):
     assert fig["fig_ypdr"] == pytest.approx(-1 / RL2, rel=ECHO_REL)
 
 
+def test_model_deselected_gate_bus(tmp_path):
+    """gx, the deselected branch's gate bus: its shunt rx and cx to ground, cxd to d1 (the
+    branch's feedback MIM with the off device's Cgd), at 1.6 GHz; nothing of it at g1."""
+    f = 1.6e9
+    w = 2 * np.pi * f
+    fig = run_model(tmp_path, model_params(), (
+        ["Vg1 g1 0 dc 0", "Vd1 d1 0 dc 0", "Vg2 g2 0 dc 0", "Vd2 d2 0 dc 0", "Vpk pk 0 dc 0",
+         "Vgx gx 0 dc 0 ac 1"],
+        [f"ac lin 1 {f} {f}", "let yxx = -i(Vgx)", "let ydx = -i(Vd1)", "let ygx = -i(Vg1)",
+         *[f'let {n}r = real({n})' for n in ("yxx", "ydx", "ygx")],
+         *[f'let {n}i = imag({n})' for n in ("yxx", "ydx", "ygx")],
+         *[f'echo "fig_{n}{p} = ${"&"}{n}{p}"' for n in ("yxx", "ydx", "ygx") for p in "ri"]]))
+    c = CAPS
+    assert fig["fig_yxxr"] == pytest.approx(1 / RX, rel=ECHO_REL)
+    assert fig["fig_yxxi"] == pytest.approx(w * (c["cx"] + c["cxd"]), rel=ECHO_REL)
+    assert fig["fig_ydxi"] == pytest.approx(-w * c["cxd"], rel=ECHO_REL)
+    assert fig["fig_ydxr"] == pytest.approx(0, abs=1e-12)
+    assert fig["fig_ygxi"] == pytest.approx(0, abs=1e-12)
+
+
 @pytest.mark.parametrize("f", [0.8e9, 2.5e9])
 def test_model_noise_sources(tmp_path, f):
-    """The short-circuit noise currents at d1 (M1 white and flicker, RL1), d2 (M2, RL2) and pk
-    (RL2, Rd), each copied into a noiseless 1 ohm, at both band edges."""
+    """The short-circuit noise currents at d1 (M1 white and flicker, RL1), d2 (M2, RL2), pk
+    (RL2, Rd) and gx (the deselected branch's shunt), each copied into a noiseless 1 ohm, at both
+    band edges."""
     fig = run_model(tmp_path, model_params(), (
         ["Vg1 g1 0 dc 0 ac 1", "Vd1 d1 0 dc 0", "Vg2 g2 0 dc 0", "Vd2 d2 0 dc 0", "Vpk pk 0 dc 0",
-         "F1 0 n1 Vd1 1", "R1 n1 0 1 noisy=0", "F2 0 n2 Vd2 1", "R2 n2 0 1 noisy=0",
-         "F3 0 n3 Vpk 1", "R3 n3 0 1 noisy=0", ".temp 27"],
+         "Vgx gx 0 dc 0", "F1 0 n1 Vd1 1", "R1 n1 0 1 noisy=0", "F2 0 n2 Vd2 1",
+         "R2 n2 0 1 noisy=0", "F3 0 n3 Vpk 1", "R3 n3 0 1 noisy=0", "F4 0 n4 Vgx 1",
+         "R4 n4 0 1 noisy=0", ".temp 27"],
         ["option sparse",
-         *[ln for n in (1, 2, 3) for ln in (
+         *[ln for n in (1, 2, 3, 4) for ln in (
              f"noise v(n{n}) Vg1 lin 1 {f} {f}",
              f"let s{n} = onoise_spectrum^2", f'echo "fig_s{n} = $&s{n}"')]]))
     kt4 = 4 * K_B * 300.15
@@ -499,6 +529,7 @@ def test_model_noise_sources(tmp_path, f):
     assert fig["fig_s2"] == pytest.approx(
         kt4 * (GAMMA2 * TAYLOR2[(1, 0)] + 1 / RL2) + flicker(f, KF2, EF2), rel=1e-3)
     assert fig["fig_s3"] == pytest.approx(kt4 * (1 / RL2 + 1 / RD), rel=1e-3)
+    assert fig["fig_s4"] == pytest.approx(kt4 / RX, rel=1e-3)
 
 
 # ---- bench.py's own checks ----
@@ -558,15 +589,29 @@ def test_gain_rise():
     assert bench.gain_rise(sorted(pts, key=lambda p: p[0])[:2], -30.0) == 0.0
 
 
-def test_top_model_replaces_the_three_blocks(tmp_path):
-    bench.top_model(str(tmp_path / "top.sp"))
+@pytest.mark.parametrize("band, amp, feeds", [
+    (0, "Namp g1m d1 gs1 g2m d2 pks gs2 g1b amp", ("Vfs vf1 vb1 0", "Vfo vf1b gs1 0")),
+    (1, "Namp g1bm d1 gs1 g2m d2 pks gs2 g1 amp", ("Vfs vf1b vb1 0", "Vfo vf1 gs1 0")),
+])
+def test_top_model_replaces_the_five_blocks(tmp_path, band, amp, feeds):
+    """Each band: the model on the selected device's gates, gx on the other branch's bus, the
+    selected feed on vb1 and the other pulled down; branch_lb's feed cell in branch_lb's place."""
+    bench.top_model(str(tmp_path / "top.sp"), band)
     text = (tmp_path / "top.sp").read_text()
-    assert "Namp g1m d1 gs1 g2m d2 pks gs2 amp" in text
+    assert amp in text
+    assert all(ln in text for ln in feeds)
+    assert "Xlbf ladb g1b vf1b gs1 branch_lb_feed" in text
     assert "Vb1 vb1b gb 0" in text and "Vb2 vb2b gb 0" in text
-    for cell in ("stage1", "stage2", "bias"):
+    for cell in ("stage1", "stage2", "bias", "ctl", "branch_lb"):
         assert not any(ln.split() and ln.split()[-1] == cell for ln in text.splitlines())
-    assert "RgM1 g1 g1m" in text and "XLpk vdd pk coil" in text
+    assert "RgM1 g1 g1m" in text and "RgM1b g1b g1bm" in text and "XLpk vdd pk coil" in text
+    assert "Xladb rfin_lb ladb vssin_lb ladder_lb" in text
     assert text.rstrip().endswith(".ends blolad")
+
+
+def test_top_model_bands_differ():
+    """The two bands' tops are not one circuit."""
+    assert bench.band_nets(bench.read_top()[0], 0) != bench.band_nets(bench.read_top()[0], 1)
 
 
 def test_top_model_missing_block_fails(tmp_path, monkeypatch):
@@ -584,23 +629,74 @@ def test_top_model_more_on_the_gate_fails(tmp_path, monkeypatch):
         "\n.ends blolad", "\nCx g1m gs1 1f\n.ends blolad")
     (tmp_path / "blolad.sp").write_text(top)
     monkeypatch.setattr(bench, "TOP", str(tmp_path / "blolad.sp"))
-    with pytest.raises(bench.BenchError, match="RgM1, alone on g1m"):
+    with pytest.raises(bench.BenchError, match="Rg, alone on g1m"):
         bench.top_model(str(tmp_path / "top.sp"))
+    bench.top_model(str(tmp_path / "top.sp"), 1)          # the low band's gate is another net
 
 
-def test_passives_keeps_ladder_couple_coil(tmp_path):
+BRANCH_CELL = """.subckt branch_lb lad g1 g1m vf d1 vss
+XCc1a g1 lad sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRf1 vf g1 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XM1 d1 g1m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=207 mult=207
++ ad=0.39 as=0.39 pd=2.39 ps=2.39
+XMD1 d1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=9 mult=9
+C1 d1 vss 1.5f
+XCF g1 d1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+.ends branch_lb
+"""
+
+
+def test_passives_keeps_ladders_couple_coil_and_the_branch_feed(tmp_path):
     net = tmp_path / "cells.spice"
     net.write_text("* cells\n.subckt couple a b\nC1 a b 1p\n.ends couple\n"
                    ".subckt stage1 g d v s\nR1 d v 1k\n.ends stage1\n"
                    ".subckt coil p n l=1n\nLc p n {l}\n.ends coil\n"
-                   ".subckt ladder a b c\nXL1 a c coil l=2n\n.ends ladder\n")
+                   ".subckt ladder a b c\nXL1 a c coil l=2n\n.ends ladder\n"
+                   ".subckt ladder_lb a b c\nXL1 a c coil l=9n\n.ends ladder_lb\n" + BRANCH_CELL)
     bench.passives(str(net), str(tmp_path / "p.spice"))
     text = (tmp_path / "p.spice").read_text()
-    assert ".subckt ladder" in text and ".subckt couple" in text and ".subckt coil" in text
-    assert "stage1" not in text
+    for cell in ("ladder", "ladder_lb", "couple", "coil", "branch_lb_feed lad g1 vf vss"):
+        assert f".subckt {cell}" in text
+    assert "stage1" not in text and "XM1" not in text and "XCF" not in text
     net.write_text("* cells\n.subckt couple a b\nC1 a b 1p\n.ends couple\n")
-    with pytest.raises(bench.BenchError, match="no subcircuit ladder, coil"):
+    with pytest.raises(bench.BenchError, match="no subcircuit ladder, ladder_lb, coil"):
         bench.passives(str(net), str(tmp_path / "p.spice"))
+
+
+def test_split_branch(tmp_path):
+    """M1b (on its gates), its dummies, the d1 stray and CFb (on d1) are the stage part; Cc1b and
+    Rf1b the feed part; each part's ports are its own."""
+    net = tmp_path / "cells.spice"
+    net.write_text(BRANCH_CELL)
+    stage, feed = bench.split_branch(str(net))
+    assert stage.splitlines()[0] == ".subckt branch_lb_stage g1 g1m d1 vss"
+    assert [ln.split()[0] for ln in stage.splitlines()[1:-1]] == ["XM1", "XMD1", "C1", "XCF"]
+    assert "+ ad=0.39" not in stage and "ad=0.39 as=0.39" in stage     # continuation joined
+    assert feed.splitlines()[0] == ".subckt branch_lb_feed lad g1 vf vss"
+    assert [ln.split()[0] for ln in feed.splitlines()[1:-1]] == ["XCc1a", "XRf1"]
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("C1 d1 vss 1.5f", "C1 d1 lad 1.5f", "branch_lb_stage would need lad"),
+    (".subckt branch_lb lad g1 g1m vf d1 vss", ".subckt branch_lb lad g1 g1m d1 vss", "ports"),
+    ("C1 d1 vss 1.5f", "B1 d1 vss v=0", "cannot read"),
+])
+def test_split_branch_garbled_fails(tmp_path, old, new, match):
+    net = tmp_path / "cells.spice"
+    net.write_text(BRANCH_CELL.replace(old, new))
+    with pytest.raises(bench.BenchError, match=match):
+        bench.split_branch(str(net))
+
+
+def test_s21_lines():
+    """The centre first, into a new file, then each edge appended; the band's own frequencies."""
+    lines = bench.s21_lines(1, "model", "e1", "s.txt").splitlines()
+    assert lines[0] == "ac lin 1 6e+08 6e+08"
+    assert lines[2] == 'echo "s21_model_db = $&s21" > s.txt'
+    assert lines[3] == "ac lin 1 4e+08 4e+08" and lines[5].endswith(">> s.txt")
+    assert lines[8] == 'echo "s21_model_0g8_db = $&s21" >> s.txt'
+    assert bench.s21_lines(0, "transistor", "e1", "a.txt").splitlines()[0] == (
+        "ac lin 1 1.6e+09 1.6e+09")
 
 
 def test_gain_err():

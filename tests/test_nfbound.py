@@ -158,7 +158,8 @@ def test_lower_bound_on_the_known_network(known_run):
         assert figs[f"nf_lower_{tag}_db"] == pytest.approx(lower_by_hand(f0, NET), abs=TOL_DB)
     assert figs["nf_lower_0g8_db"] == pytest.approx(3.2254, abs=1e-3)
     assert figs["nf_lower_2g5_db"] == pytest.approx(3.2254 - 1.4678, abs=1e-3)
-    assert figs["nf_lower_minus_noise_db"] == pytest.approx(-0.3742, abs=1e-3)
+    # with the deselected low-band branch on d1 (its load and noise in .noise, none in the bound)
+    assert figs["nf_lower_minus_noise_db"] == pytest.approx(-0.3864, abs=1e-3)
     for tag in nfbound.EDGES:
         assert figs[f"nf_lower_{tag}_db"] < figs[f"nf_noise_{tag}_db"]
     # the estimate and the lower bound are not the same figure
@@ -359,7 +360,11 @@ def spoiled(tmp_path, source, old, new):
     ("cells", ".subckt stage1 g1 g1m d1 vdd vss", ".subckt stage1 g1 d1 vdd vss"),  # old ports
     ("cells", "XM1 d1 g1m vss vss lin_nfet", "XM1 d1 d1 vss vss lin_nfet"),  # no M1 on g1m
     ("cells", "RL1 vdd d1 250", "RL1 vdd d1 {rl1x}"),                     # ngspice refuses it
+    ("top", "iref band vdd vss", "iref pd vdd vss"),                      # a port it cannot end
+    ("top", "Xlb ladb g1b g1bm vf1b d1 vss branch_lb", "Xlb ladb g1b g1m vf1b d1 vss branch_lb"),
     ("deck", "noise v(p2) Vs lin 171 800meg 2.5g", "noise v(p2) Vs dec 10 800meg 2.5g"),
+    ("deck", "noise v(p2) Vs lin 171 800meg 2.5g", "noise v(p2) Vs lin 171 900meg 2.5g"),
+    ("deck", "RL p2 0 50 noisy=0", "RL p2 0 50 noisy=0\n.param band=1"),     # the low band
     ("deck", ".include $ROOT/blocks/blolad.sp", "* no top"),
 ])
 def test_garbled_netlist_fails(tmp_path, what, old, new):

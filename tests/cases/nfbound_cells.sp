@@ -1,9 +1,11 @@
-* Linear stand-ins for Blolad's five cells, for tests/test_nfbound.py: the known network on which
+* Linear stand-ins for Blolad's eight cells, for tests/test_nfbound.py: the known network on which
 * tools/nfbound.py's bound (eq. 10 of "Design Trade-offs and Limitations of a LC-Ladder and
 * Capacitive Feedback LNA", section 5.1) and linear model are checked against hand-worked answers.
 * The ports are the real cells' (architecture section 1). M1 and M2 are lin_nfet: gm with Cgs and
 * Cgd, and a drain noise current 4kT gamma gm (Rx = gamma/gm alone at node x drives Gn). The
 * bias holds vb1 and vb2 at 0 V, so Rf1 ends on AC ground and no DC flows in the stand-ins.
+* The low band is deselected (band = 0): its branch is capacitance on d1 and its gate bus is
+* held by ctl's shunt, so that its load and noise reach d1 as the real branch's do.
 
 .subckt lin_nfet d g s b gm=60m cgs=0.4p cgd=0.1p gamma=1.2
 G1 d s g s {gm}
@@ -52,3 +54,27 @@ Vb1 vb1 vss 0
 Vb2 vb2 vss 0
 Rir iref vss 1k
 .ends bias
+
+.subckt ladder_lb rfin lad vss
+XL1 rfin vss coil l=43n
+C1 rfin vss 0.8p
+XL2 rfin lad coil l=13.5n
+.ends ladder_lb
+
+* The deselected branch: Cc1b and Rf1b, M1b off (its Cgd and drain junction), CFb.
+.subckt branch_lb lad g1 g1m vf d1 vss
+Cc1 g1 lad 20p
+Rf1 vf g1 25k
+Cgd g1m d1 0.02p
+Cdb d1 vss 0.03p
+CF g1 d1 0.06p
+.ends branch_lb
+
+* The band switch at band = 0: the main feed passed (a short), the low-band feed pulled down, the
+* low-band gate bus shunted; the band pin's pull-down.
+.subckt ctl band vb1 vf1 vf1b g1 g1b vdd vss
+Vsa vf1 vb1 0
+Rpb vf1b vss 1k
+Rtb g1b vss 10
+Rpd band vss 58k
+.ends ctl
