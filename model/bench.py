@@ -60,6 +60,7 @@ NOISE_STIMULUS = re.compile(r"^(Vs\w*|Rs\w*|\.model|RL|Xd|noise|setplot|wrdata|o
 # Those of benches/compress.sp that model/compress.sp must repeat word for word.
 COMPRESS_STIMULUS = re.compile(r"^(Vt|Rs|Xd|R2|R3|save|let|foreach|alter|tran|linearize|wrdata|"
                                r"end)\b", re.IGNORECASE)
+BAND_PIN_V = 0.1        # the band pin's largest distance from its rail at the bias, V
 ABOVE_P1DB = 5.0        # the model's gain must not rise with drive up to its P1dB + this, dB
 
 
@@ -161,14 +162,12 @@ def element_nodes(line):
     raise BenchError(f"{BRANCH}: cannot read the element '{line.strip()}'")
 
 
-def split_branch(netlist):
-    """branch_lb of signoff's netlist as two cells: branch_lb_stage (ports g1 g1m d1 vss: every
-    element on d1 or on M1b's gates, so M1b, its dummies and CFb, which the fit holds) and
-    branch_lb_feed (ports lad g1 vf vss: the rest, Cc1b and Rf1b, which stay netlist elements).
-    Returns the two cells' texts."""
-    text = subckts(netlist).get(BRANCH)
+def cell_lines(netlist, cell):
+    """The logical lines of a cell of signoff's netlist (continuations joined, comments out),
+    from its .subckt line to its .ends."""
+    text = subckts(netlist).get(cell)
     if text is None:
-        raise BenchError(f"{netlist}: no subcircuit {BRANCH}")
+        raise BenchError(f"{netlist}: no subcircuit {cell}")
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -178,6 +177,41 @@ def split_branch(netlist):
             lines[-1] += " " + line.lstrip()[1:]
         else:
             lines.append(line.strip())
+    return lines
+
+
+def ctl_shunts(netlist):
+    """ctl's gate shunts alone, the cell ctl_shunts (ports g1 g1b band bandx vss): its elements on
+    either gate bus, whose gates are the band pin and its inverse (bandx, ctl's inverter output,
+    inside ctl), which the block simulations drive at their rails. The rest of ctl (pull-down,
+    inverter, feed switches) acts on neither gate bus there, and its inverter, held at band = 1,
+    slowed every DC point of the low band's block simulations at ff_cold to minutes of CPU."""
+    lines = cell_lines(netlist, "ctl")
+    ports = lines[0].split()[2:]
+    if tuple(ports) != REPLACED["ctl"]:
+        raise BenchError(f"{netlist}: ctl has ports {' '.join(ports)}, expected "
+                         f"{' '.join(REPLACED['ctl'])}")
+    net = dict(zip(REPLACED["ctl"], ports))
+    buses = {net["g1"], net["g1b"]}
+    shunts = [(line, element_nodes(line)) for line in lines[1:-1]
+              if buses & set(element_nodes(line))]
+    inside = {n for _, nodes in shunts for n in nodes} - set(ports)
+    outside = {n for _, nodes in shunts for n in nodes} & (set(ports) - buses - {net["band"],
+                                                                                 net["vss"]})
+    if len(shunts) < 2 or len(inside) != 1 or outside:
+        raise BenchError(f"{netlist}: ctl's elements on g1 and g1b are not two shunts driven by "
+                         "band and one inverse of it")
+    bandx = inside.pop()
+    return (f".subckt ctl_shunts {net['g1']} {net['g1b']} {net['band']} {bandx} {net['vss']}\n"
+            + "\n".join(line for line, _ in shunts) + "\n.ends ctl_shunts\n")
+
+
+def split_branch(netlist):
+    """branch_lb of signoff's netlist as two cells: branch_lb_stage (ports g1 g1m d1 vss: every
+    element on d1 or on M1b's gates, so M1b, its dummies and CFb, which the fit holds) and
+    branch_lb_feed (ports lad g1 vf vss: the rest, Cc1b and Rf1b, which stay netlist elements).
+    Returns the two cells' texts."""
+    lines = cell_lines(netlist, BRANCH)
     ports = lines[0].split()[2:]
     if tuple(ports) != REPLACED[BRANCH]:
         raise BenchError(f"{netlist}: {BRANCH} has ports {' '.join(ports)}, expected "
@@ -447,9 +481,14 @@ def iip3(folder):
 # Stage 1's instances in model/stages.sp and model/swing.sp a band: the selected device's gate
 # bus and gates on g1, the other branch's on gx, ctl's band pin on vband.
 STAGE_ONE = {0: ("Xs1 g1 g1 d1 vs1 0 stage1", "Xlb gx gx d1 0 branch_lb_stage",
-                 "Xctl vband vb1 vf1 vf1b g1 gx vs1 0 ctl"),
+                 "Xctl g1 gx vband vbandx 0 ctl_shunts"),
              1: ("Xs1 gx gx d1 vs1 0 stage1", "Xlb g1 g1 d1 0 branch_lb_stage",
-                 "Xctl vband vb1 vf1 vf1b gx g1 vs1 0 ctl")}
+                 "Xctl gx g1 vband vbandx 0 ctl_shunts")}
+
+
+def rails(band):
+    """The levels of ctl's shunt gates in the block simulations: band and its inverse."""
+    return {"BANDLEVEL": "{vdd1}" if band else "0", "BANDXLEVEL": "0" if band else "{vdd1}"}
 
 
 def s21_lines(band, who, source, out):
@@ -477,11 +516,18 @@ def fit_band(folder, band, header, netlist, temp_c):
          S21=s21_lines(band, "transistor", "e1", "amp_s21.txt"))
     ngspice(folder, "amp.sp", ("bias.inc", "amp_s21.txt"))
     with open(os.path.join(folder, "branch_lb_stage.spice"), "w", encoding="ascii") as fh:
-        fh.write(split_branch(netlist)[0])
+        fh.write(split_branch(netlist)[0] + ctl_shunts(netlist))
+    # the shunts' gates at the rails: the band pin sits within BAND_PIN_V of its rail (31 uA of
+    # pull-down through the driver's 1 kohm), about 1 % of the on shunt's conductance
+    bias = fit.read_bias(os.path.join(folder, "bias.inc"))
+    rail = bias["vdd1"] if band else 0.0
+    if abs(bias["vband"] - rail) > BAND_PIN_V:
+        raise BenchError(f"the band pin sits at {bias['vband']:.4g} V, not within {BAND_PIN_V} V "
+                         f"of its rail {rail:.4g} V at band {band}")
     stage_one = "\n".join(STAGE_ONE[band])
     fill(os.path.join(HERE, "stages.sp"), os.path.join(folder, "stages.sp"),
          HEADER=header, NETLIST=netlist, DVG=DVG, DVD=DVD, STAGEONE=stage_one,
-         SWEEP="lin 18 {:g} {:g}".format(*b["span"]))
+         SWEEP="lin 18 {:g} {:g}".format(*b["span"]), **rails(band))
     ngspice(folder, "stages.sp", ("y_g.txt", "y_d.txt", "y_p.txt", "y_x.txt", "dc1.txt",
                                   "dc2.txt", "noise_on.txt", "noise_off.txt", "noise2_on.txt",
                                   "noise2_off.txt", "noise_pk.txt"))
@@ -489,7 +535,7 @@ def fit_band(folder, band, header, netlist, temp_c):
                                                 *fit.WIDE[s][1]) for s in "12"}
     fill(os.path.join(HERE, "swing.sp"), os.path.join(folder, "swing.sp"),
          HEADER=header, NETLIST=netlist, GRIDONE=grid["1"], GRIDTWO=grid["2"],
-         STAGEONE=stage_one)
+         STAGEONE=stage_one, **rails(band))
     ngspice(folder, "swing.sp", ("wide1.txt", "wide2.txt"))
     params, residuals = fit.fit(folder, temp_c, b["span"])
     with open(os.path.join(folder, "params.inc"), "w", encoding="ascii") as fh:

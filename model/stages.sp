@@ -9,10 +9,11 @@
 *    the rest RL1's at d1 and RL2's at d2; pk's current (Fp) holds RL2's and Rd's.
 * Offsets sweep in series with the bias sources (Vg1s ...), so each grid holds the bias point.
 * Stage 1 is the selected band's input device with its gate bus and gates joined (the model's
-* stage 1 has one gate node), the shared load (stage1's RL1 and CL1), the other branch held by ctl
-* as the band pin holds it, and that branch's gate bus gx held at its bias (its feedback MIM is
-* then a capacitance to gx, the model's cxd, never in CL1). bench.py writes the three instances:
-* stage1, branch_lb_stage (branch_lb's elements on d1 and M1b's gates) and ctl.
+* stage 1 has one gate node), the shared load (stage1's RL1 and CL1), ctl's two gate shunts with
+* their gates at the band's rails, and the other branch's gate bus gx held at its bias (its
+* feedback MIM is then a capacitance to gx, the model's cxd, never in CL1). bench.py writes the
+* three instances: stage1, branch_lb_stage (branch_lb's elements on d1 and M1b's gates) and
+* ctl_shunts (ctl's elements on either gate bus), both cells in branch_lb_stage.spice.
 .include @HEADER@
 .include @NETLIST@
 .include branch_lb_stage.spice
@@ -20,8 +21,8 @@
 * stage 1, the other branch and the band switch
 @STAGEONE@
 Vgx gx 0 dc {vgx} ac 0
-Vb1 vb1 0 dc {vb1}
-Vband vband 0 dc {vband}
+Vband vband 0 dc @BANDLEVEL@
+Vbandx vbandx 0 dc @BANDXLEVEL@
 Vg1 g1 g1o dc {vg1} ac 0
 Vg1s g1o 0 dc 0
 Vd1 d1 d1o dc {vd1} ac 0

@@ -5,11 +5,11 @@
 .include @NETLIST@
 .include branch_lb_stage.spice
 .include bias.inc
-* stage 1 as in model/stages.sp: the selected device, the other branch held by ctl, gx at its bias
+* stage 1 as in model/stages.sp: the selected device, the other branch, ctl's shunts, gx at its bias
 @STAGEONE@
 Vgx gx 0 dc {vgx}
-Vb1 vb1 0 dc {vb1}
-Vband vband 0 dc {vband}
+Vband vband 0 dc @BANDLEVEL@
+Vbandx vbandx 0 dc @BANDXLEVEL@
 Vg1 g1 g1o dc {vg1}
 Vg1s g1o 0 dc 0
 Vd1 d1 d1o dc {vd1}

@@ -688,6 +688,40 @@ def test_split_branch_garbled_fails(tmp_path, old, new, match):
         bench.split_branch(str(net))
 
 
+CTL_CELL = """.subckt ctl band vb1 vf1 vf1b g1 g1b vdd vss
+XRpda band pdm vss sky130_fd_pr__res_high_po w=0.35 l=30
+XMPi bandb band vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+XMNi bandb band vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+XSa vf1 bandb vb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
+XTa g1 band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTb g1b bandb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
+.ends ctl
+"""
+
+
+def test_ctl_shunts(tmp_path):
+    """ctl's two gate shunts alone, their gates the band pin and the inverter's output as ports."""
+    net = tmp_path / "cells.spice"
+    net.write_text(CTL_CELL)
+    lines = bench.ctl_shunts(str(net)).splitlines()
+    assert lines[0] == ".subckt ctl_shunts g1 g1b band bandb vss"
+    assert [ln.split()[0] for ln in lines[1:-1]] == ["XTa", "XTb"]
+    assert "ad=1.16" in lines[1]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XTa g1 band vss", "XTa g1 bandc vss"),           # two inner gates
+    ("XTa g1 band vss", "XTa g1 band vdd"),            # a shunt to the supply
+    ("XTb g1b bandb vss vss", "XTb vf1b bandb vss vss"),   # one shunt only
+])
+def test_ctl_shunts_unlike_fails(tmp_path, old, new):
+    net = tmp_path / "cells.spice"
+    net.write_text(CTL_CELL.replace(old, new))
+    with pytest.raises(bench.BenchError, match="not two shunts"):
+        bench.ctl_shunts(str(net))
+
+
 def test_s21_lines():
     """The centre first, into a new file, then each edge appended; the band's own frequencies."""
     lines = bench.s21_lines(1, "model", "e1", "s.txt").splitlines()
