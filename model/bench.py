@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""The bench `model`: the Verilog-A model fitted at this corner, beside the transistors: S21 at
-1.6 GHz, the compression sweep of benches/compress.sp (P1dB, and the model's gain falling with
-drive), and at tt the two-tone."""
+"""The bench `model`: the Verilog-A model fitted at this corner in each band, beside the
+transistors: S21 at 1.6 GHz, the compression sweep of benches/compress.sp (P1dB, and the model's
+gain falling with drive), NF over the band, and at tt the two-tone; at the low band (band = 1, in
+the sub-folder lb/) S21 at 0.6 GHz and NF over 0.4 to 0.8 GHz."""
 
 import math
 import os

@@ -1,5 +1,5 @@
-// blolad_amp: Blolad's two gain stages about their bias point, in place of the cells stage1,
-// stage2 and bias; for OpenVAF. Voltages and currents are increments about the whole
+// blolad_amp: Blolad's two gain stages about their bias point in one band, in place of the cells
+// stage1, stage2, bias and ctl and of branch_lb's device and feedback MIM; for OpenVAF. Voltages and currents are increments about the whole
 // amplifier's operating point at one corner; model/fit.py gives every parameter from block
 // simulations there. The ladder, coils, coupling caps, gate feeds and the top's wires stay
 // netlist elements around it. Equations: "Design Trade-offs and Limitations of a LC-Ladder and

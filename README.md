@@ -121,7 +121,8 @@ IIP3 at every corner comes from the Verilog-A model (`model/blolad.va`), fitted 
 from block simulations of the extracted cells by the bench `model`, which holds the model against
 the transistors in the same run folder: S21 at 1.6 GHz (row model_s21), NF from 0.8 to 2.5 GHz
 (row model_nf), input P1dB at 1.6 GHz (row model_p1db) and a gain that falls with drive up to
-P1dB + 5 dB (row model_gain_monotonic). The bench `nfbound` holds three noise figures of the same
+P1dB + 5 dB (row model_gain_monotonic); fitted again with the low band selected, S21 at 0.6 GHz
+(row model_s21_lb). The bench `nfbound` holds three noise figures of the same
 input network against `.noise`: a linear model with every noise source (row nf_linear), the
 paper's eq. 10 as an estimate (row nf_bound) and the lower bound, M1's channel noise referred
 exactly with everything after it noiseless (row nf_lower_bound). Touchstone views of the
