@@ -14,7 +14,7 @@ Rref vdd iref 1meg
 Vband band 0 {vdd}
 Xbias iref vb1 vb2 vdd 0 bias
 * the shunts' returns vssin, vssin_lb on ground, as the ladders' grounds
-Xctl band vb1 vf1 vf1b g1 g1b vdd 0 0 0 ctl
+Xctl band vb1 vf1 vf1b g1 g1b d1 vdd 0 0 0 ctl
 * neighbours: stage 1 deselected, Cc2, stage 2, Lpk, port; the main ladder's end at 50 ohm
 Xcpl lad g1 vf1 d1 g2 vb2 d2 rfout 0 couple
 Rlad lad 0 50

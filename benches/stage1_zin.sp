@@ -17,7 +17,7 @@ Xbias iref vb1 vb2 vdd 0 bias
 * neighbours: Cc2, stage 2, Lpk, port
 Xcpl g1 g1 vf1 d1 g2 vb2 d2 rfout 0 couple
 * the low band's branch, deselected, and its ladder ended in 50 ohm
-Xctl 0 vb1 vf1 vf1b g1 g1b vdd 0 0 0 ctl
+Xctl 0 vb1 vf1 vf1b g1 g1b d1 vdd 0 0 0 ctl
 Xlb ladb g1b g1b vf1b d1 0 branch_lb
 Xladb rfinb ladb 0 ladder_lb
 Rlb rfinb 0 50

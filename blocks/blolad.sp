@@ -14,7 +14,7 @@ XLpk vdd pk coil l=6.8n
 * Low band: its own ladder and input ground, its branch on d1, and the band switch
 Xladb rfin_lb ladb vssin_lb ladder_lb
 Xlb ladbc g1b g1bm vf1bc d1b glb branch_lb
-Xctl bandc vb1 vf1s vf1b g1t g1bt vdc gs1 vssinc vssinbc ctl
+Xctl bandc vb1 vf1s vf1b g1t g1bt d1 vdc gs1 vssinc vssinbc ctl
 
 * Drawn gate resistances, between each gate bus and its fingers (printed by make layout)
 RgM1 g1 g1m 1.02                       ; CF lands on the bus, ahead of it

@@ -28,8 +28,8 @@ XM1 d1 g1m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=207 mult=207
 * MD1b: end dummies, as M1's
 XMD1 d1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=9 mult=9
 + ad=0.39 as=0.68 pd=2.39 ps=2.68
-* CFb: 12.5 x 12.5 um, 0.32 pF; top plate on g1b, bottom plate on d1. As large as d1's budget
-* allows (CFb + Cgd1b + Cdb1b in place of CL1's 0.59 pF): a larger CBCb lowers the Miller R
-* toward 45 ohm and raises C2b, both for the match
-XCF g1 d1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+* CFb: 11 x 11 um, 0.25 pF; top plate on g1b, bottom plate on d1. CFb + Cgd1b + Cdb1b stand in
+* place of CL1's 0.59 pF; as drawn (drain bus and strap included) 12.5 um cost the main band
+* 0.2 dB at 2.5 GHz at ss_hot and set the Miller R at 27 ohm at ff_cold
+XCF g1 d1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .ends branch_lb

@@ -14,5 +14,5 @@ Xs1 g1 g1 d1 vdd vss stage1
 Xs2 g2 d2 pk vdd vss stage2
 Xbias iref vb1 vb2 vdd vss bias
 Xlb lad_lb g1b g1b vf1b d1 vss branch_lb
-Xctl band vb1 vf1 vf1b g1 g1b vdd vss vssin vssin_lb ctl
+Xctl band vb1 vf1 vf1b g1 g1b d1 vdd vss vssin vssin_lb ctl
 .ends core

@@ -5,7 +5,7 @@
 * Each gate shunt returns to its own input's ground pin (vssin, vssin_lb), not to stage 1's vss: the
 * deselected ladder's current in stage 1's ground strap reached M1's source (isolation 35 dB, 44
 * dB on its own pin).
-.subckt ctl band vb1 vf1 vf1b g1 g1b vdd vss vssin vssin_lb
+.subckt ctl band vb1 vf1 vf1b g1 g1b d1 vdd vss vssin vssin_lb
 * Rpd: open pin gives the main band; 2 x 29 kohm, 31 uA from a driven pin
 XRpda band pdm vss sky130_fd_pr__res_high_po w=0.35 l=30
 XRpdb pdm vss vss sky130_fd_pr__res_high_po w=0.35 l=30
@@ -29,4 +29,9 @@ XTa g1 band vssin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTb g1b bandb vssin_lb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* d1 trim, low band only: with CL1 at 3 um for the main band, the low band's Miller R at g1b fell
+* to 27 ohm at ff_cold; 0.2 pF more at d1 lifts it 12 % at every corner (design review E1)
+XCtrim d1 dtrim sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XStrim dtrim band vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ctl

@@ -682,7 +682,7 @@ proc draw_branch_lb {} {
     set m1_w 2.0
     set m1_l 0.15
     set wd 3.0           ;# d1 bus, 5.6 mA at ff_cold
-    set cfb_w 12.5       ;# CFb, square
+    set cfb_w 11       ;# CFb, square
     set n_cc 13          ;# Cc1b units, 30 x 30 um
     set col_cc 3         ;# Cc1b columns
     set w_cc 30
