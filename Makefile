@@ -207,8 +207,8 @@ results-doc:
 	{ echo "# Results"; echo; \
 	  echo "Made by \`make results\` (tools/simtable.py), commit $$(cat build/results/commit)."; \
 	  echo "Schematic: \`signoff sim signoff/blolad.toml BENCH --schematic\`, each bench at every corner, every block its schematic."; \
-	  echo "Extracted: \`signoff run signoff/blolad.toml\` ($$(cat build/results/run.seconds) s), couple, stage1, stage2 and bias their extracted layouts (C), the ladder and coils schematic; its last line: \"$$(tail -n 1 build/results/run.log)\"."; \
-	  echo "The schematic has no block-level layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge."; \
+	  echo "Extracted: \`signoff run signoff/blolad.toml\` ($$(cat build/results/run.seconds) s), couple, stage1, stage2, bias, branch_lb and ctl their extracted layouts (C), the ladders and coils schematic; its last line: \"$$(tail -n 1 build/results/run.log)\"."; \
+	  echo "The schematic has no block-level layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF, CFb and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge. Rows at band = 1 are the low band's."; \
 	  echo "Worst figure of each row over the corners (and mismatch samples, where the row takes them), with where it fell."; echo; \
 	  $(PYTHON) tools/simtable.py --results signoff/blolad.toml build/signoff/blolad/report.json build/signoff/blolad/spec/values.csv build/results/*.schematic.csv && echo && \
 	  echo "S21 (dB) at 0.8, 1.6 and 2.5 GHz on the extracted core (same run, bench sparams) at tt, the least corner (ss_hot) and the greatest (ff_cold):"; echo; \

@@ -1,25 +1,34 @@
 # Blolad — a wideband LNA IP on SKY130
 
 Blolad is a low-noise amplifier for the front end of a multi-band receiver: at least 10 dB of gain
-from 0.8 to 2.5 GHz through one input match, 50-ohm ports, about 21 mW from 1.8 V (1.62 to
-1.98 V, -40 to 85 C). Two common-source stages of nfet_01v8 with the kit's poly resistors and MIM
-capacitors; the input match is an LC ladder whose last series R and C are stage 1's Miller
-impedance through Cgd1 and a MIM feedback capacitor CF (capacitive shunt-shunt feedback; "Design
-Trade-offs and Limitations of a LC-Ladder and Capacitive Feedback LNA", sections 3.1 and 4). The
-coils (Q = 10 at 1.6 GHz) stay off the core. No logic: no digital block, no Liberty view.
+from 0.8 to 2.5 GHz through one input match, and a switchable low band, 0.4 to 0.8 GHz, on a
+second input with its own match, selected by the pin `band`; 50-ohm ports, about 21 mW from 1.8 V
+(1.62 to 1.98 V, -40 to 85 C) in either band. Two common-source stages of nfet_01v8 with the kit's
+poly resistors and MIM capacitors; each input's match is an LC ladder whose last series R and C are
+the Miller impedance of its own first-stage device through Cgd and a MIM feedback capacitor
+(capacitive shunt-shunt feedback; "Design Trade-offs and Limitations of a LC-Ladder and
+Capacitive Feedback LNA", sections 3.1 and 4). The two input devices share stage 1's load, stage 2
+and the output. The coils (Q = 10 at 1.6 GHz) stay off the core. No logic: the band switch is
+transistors, and there is no Liberty view.
 
 ```
                             vdd                         vdd
                              │                           │
                             RL1 4 x res_high_po         Lpk ∥ Rd  6.8 nH coil off core, Rd ~255 Ω
                              │                           │ pk
-                 ┌──── CF ───┤ d1 ── CL1 ── vss         RL2 6 x res_high_po, 51 Ω
+                 ┌──── CF ───┤ d1 ── CL1, trim ── vss   RL2 6 x res_high_po, 51 Ω
                  │           │                           │
  rfin ─L2─Cc1─┬──┴─ g1 ─RgM1─┤M1   d1 ─Cc2─┬─ g2 ─┤M2 ────┴ d2 ─Cout─ rfout
-   │          │         g1m  │             │        │
- L1 ∥ C1     Rf1            vss           Rf2      vss  (pad on M2's source: the star)
-   │          │                            │
- vssin       vb1 ◄──────── bias ─────────► vb2      bias ◄── iref (100 µA)
+   │          │     │   g1m  │             │        │
+ L1 ∥ C1     Rf1    Ta      vss           Rf2      vss  (pad on M2's source: the star)
+   │          │     │                      │
+ vssin       Sa ── vb1 ◄────── bias ─────► vb2      bias ◄── iref (100 µA)
+              │
+ rfin_lb ─L2b─Cc1b─┬─ g1b ─RgM1b─┤M1b ── d1      the low band's branch, on the same d1
+   │               │   └─ CFb ───────┘
+ L1b ∥ C1b        Rf1b ─ Sb ─ vb1                ctl: band ─ Rpd, inverter; Sa, Sb feed
+   │               Tb                            switches, Pa, Pb feed pull-downs, Ta, Tb gate
+ vssin_lb ─────────┘                             shunts to their inputs' grounds, trim at d1
 ```
 
 ```
@@ -133,7 +142,7 @@ What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Using Blolad in a deck
 
-`make netlist` writes `build/blolad_extracted.spice`: the four drawn blocks as Magic extracted
+`make netlist` writes `build/blolad_extracted.spice`: the six drawn blocks as Magic extracted
 them (capacitance), the ladder and coil models and the top, in one file with no include; its
 header names the commit. The kit's models are yours to load, first:
 
@@ -142,45 +151,51 @@ header names the commit. The kit's models are yours to load, first:
 .include build/blolad_extracted.spice
 Vdd vdd 0 1.8
 Iref vdd iref 100u
-Xlna rfin rfout iref vdd 0 0 blolad
+Vband band 0 0
+Xlna rfin rfin_lb rfout iref band vdd 0 0 0 blolad
 ```
 
-Pins in order: `rfin rfout iref vdd vss vssin`. iref takes 100 µA from the supply and sits at
-0.791 V at tt (`.op` of that file, `tests/cases/netlist_s21.sp`, run by `make netlist-check`).
-`make netlist-check` runs that deck and holds its S21 at 1.6 GHz to the bench sparams' at tt:
-17.4497 dB against 17.45 dB (commit eda9f5d).
+Pins in order: `rfin rfin_lb rfout iref band vdd vss vssin vssin_lb`. iref takes 100 µA from
+the supply. `band` at 0 V (or open) selects the main band at rfin, at vdd the low band at
+rfin_lb; give it a CMOS level through the driver's own resistance, and end the deselected input in
+its antenna or filter as usual. `make netlist-check` runs `tests/cases/netlist_s21.sp`, which
+holds that file's S21 at 1.6 GHz (main band, rfin_lb in 50 ohm) to the bench sparams' at tt.
 
-Simulate this file, not `blocks/*.sp`. The committed schematic blocks carry no layout loads and
-read high: at 1.6 GHz and tt, S21 19.39 dB and S11 -23.65 dB on the schematics against 17.45 dB
-and -16.63 dB on the extracted core, about 1.9 dB more gain and 7 dB better match (`signoff sim
-signoff/blolad.toml sparams --corner tt --samples 0 --schematic` and the results run's sparams at
-tt, commit eda9f5d; S11 read from each run's files with tools/sparams.py's `s_parameters`).
+Simulate this file, not `blocks/*.sp`: the committed schematic blocks carry no layout loads and
+read high at the top edge.
 
 ## Ports
 
 | Port | What |
 |---|---|
-| rfin | RF input, 50 Ω, DC-blocked by Cc1 |
-| rfout | RF output, 50 Ω, DC-blocked by Cout |
+| rfin | main-band RF input, 0.8 to 2.5 GHz, 50 Ω, DC-blocked by Cc1 |
+| rfin_lb | low-band RF input, 0.4 to 0.8 GHz, 50 Ω, DC-blocked by Cc1b |
+| rfout | RF output, 50 Ω, DC-blocked by Cout, either band |
 | iref | bias reference, 100 µA sunk into the replica |
+| band | band select, 1.8 V CMOS: 0 or open main band, 1 low band; 31 µA into its pull-down when high |
 | vdd | 1.8 V supply (1.62 to 1.98 V) |
 | vss | core ground; its pad lands on M2's source bus, the ground star |
-| vssin | the input ladder's shunt return (L1 ∥ C1), its own pin beside rfin (design review L4) |
+| vssin | the main ladder's shunt return and Ta's, its own pin beside rfin (design review L4, E1) |
+| vssin_lb | the low ladder's shunt return and Tb's, its own pin beside rfin_lb |
 
-Both grounds are pins so that stage 2's output current never returns through the input's ground.
+The input grounds are pins of their own so that stage 2's output current never returns through
+an input's ground, and the deselected input's current never runs in stage 1's source strap.
 
 ## Blocks
 
 | Block | File | Holds | Drawn |
 |---|---|---|---|
 | input ladder | `blocks/ladder.sp` | L1 11.3 nH ∥ C1 0.81 pF shunt at rfin, L2 4.2 nH series | no: off core with its coils |
+| low-band ladder | `blocks/ladder_lb.sp` | L1b 62 nH ∥ C1b 16.5×16.5 µm ≈ 0.55 pF shunt at rfin_lb, L2b 20 nH series, centred on noise (design review E2) | no: off core with its coils |
 | coupling and gate feed | `blocks/couple.sp` | Cc1 16 × 30×30 µm MIM ≈ 30 pF, Cc2 2 × 29×29 µm ≈ 3.4 pF, Cout 12 × 29×29 µm ≈ 20.4 pF; Rf1, Rf2 29 kΩ (res_high_po) | yes |
 | first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm) and a dummy finger at each row end, 5.2 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF on its own port g1; CL1 3×3 µm ≈ 0.02 pF, the off low-band branch (0.57 pF) the rest of d1's load | yes |
 | second stage | `blocks/stage2.sp` | M2 169 × (2 µm / 0.15 µm) and a dummy finger at each row end, 6.1 mA; RL2 6 legs ≈ 51 Ω; Rd 2 legs ≈ 255 Ω across Lpk; local decoupling | yes |
-| bias | `blocks/bias.sp` | 4-finger diode replica of the M1/M2 unit with dummies, two RC gate filters | yes |
+| bias | `blocks/bias.sp` | 4-finger diode replica of the M1/M2 unit with dummies, two RC gate filters (13.5 kΩ, 2.5 pF) | yes |
+| low-band branch | `blocks/branch_lb.sp` | Cc1b 13 × 30×30 µm ≈ 23.6 pF, Rf1b 29 kΩ; M1b as M1 (207 fingers and its end dummies) on the shared d1; CFb 11×11 µm ≈ 0.25 pF | yes |
+| band switch | `blocks/ctl.sp` | band's pull-down (2 × 29 kΩ), inverter; feed switches Sa, Sb (10 × 4 µm) and pull-downs Pa, Pb at the bias end of Rf1, Rf1b; gate shunts Ta, Tb (10 × 4 µm) to vssin, vssin_lb; d1 trim (10×10 µm MIM, on in the low band) | yes |
 | coil model | `blocks/coil.sp` | L with series R = 2π·1.6 GHz·L/10 | no |
-| top | `blocks/blolad.sp` | the five blocks and Lpk; every drawn wire and strap between them as series L and R with its C; the drawn gate resistances RgM1 1.02 Ω (from CF's landing g1 to M1's gates g1m) and RgM2 1.21 Ω | — |
-| core | `blocks/core.sp` | the four drawn blocks joined, the LVS schematic of the drawn cell `core` | yes |
+| top | `blocks/blolad.sp` | the eight blocks and Lpk; every drawn wire and strap between them as series L and R with its C; the drawn gate resistances RgM1 1.02 Ω (from CF's landing g1 to M1's gates g1m), RgM1b 1.02 Ω and RgM2 1.21 Ω | — |
+| core | `blocks/core.sp` | the six drawn blocks joined, the LVS schematic of the drawn cell `core` | yes |
 
 Each device carries the reason for its size beside it. CF and CL1 are smaller than the first
 schematic's (0.29 and 1.25 pF) by what the drawn blocks add at g1 and d1 (design review L1). The
@@ -256,7 +271,8 @@ SIGNOFF OPEN means that every failing item is on the pending list.
 The benches (`benches/`, plain ngspice decks) run through `signoff`, which supplies `{vdd}`,
 `$ROOT`, the kit's models at each corner and the cells, schematic or extracted. One bench at one
 corner while working: `signoff sim signoff/blolad.toml BENCH --corner tt` (benches: sparams, noise,
-twotone, power, function, kick, nfbound, model).
+twotone, power, function, kick, nfbound, model, band_switch, twotone_lb); `--at band=1` runs a
+bench in the low band.
 
 ## Layout of the repository
 
