@@ -114,6 +114,25 @@ TABLES = {
         ("ringing, bonds (dB)", f"kick:{LB_BONDS}", "ring_db"),
         ("S11 most, rfin open or shorted (dB)", f"sparams:{LB}", "s11_lb_max_os_db"),
     ],
+    "branch_lb": [
+        ("Re Zin at g1b, 0.6 GHz (ohm)", "branch_lb_zin", "zin_re_ohm"),
+        ("Im Zin at g1b, 0.6 GHz (ohm)", "branch_lb_zin", "zin_im_ohm"),
+    ],
+    "switch": [
+        ("to band 0: S21 1.6 GHz, settled (dB)", f"band_switch:band_0", "gain_settled_db"),
+        ("off at 5 µs (dB)", f"band_switch:band_0", "switch_err_5us_db"),
+        ("off at 10 µs (dB)", f"band_switch:band_0", "switch_err_db"),
+        ("to band 1: S21 0.6 GHz, settled (dB)", f"band_switch:{LB}", "gain_settled_db"),
+        ("off at 5 µs (dB)", f"band_switch:{LB}", "switch_err_5us_db"),
+        ("off at 10 µs (dB)", f"band_switch:{LB}", "switch_err_db"),
+    ],
+    "lowtt": [
+        ("IIP3, 0.6 and 0.65 GHz (dBm)", "twotone_lb", "iip3_dbm"),
+        ("S21 0.6 GHz, two-tone (dB)", "twotone_lb", "gain_0g6_db"),
+        ("power, band 1 (mW)", f"power:{LB}", "p_mw"),
+        ("I1, M1b (mA)", f"power:{LB}", "i1_ma"),
+        ("power, band 0 (mW)", "power", "p_mw"),
+    ],
     "bias": [
         ("power (mW)", "power", "p_mw"),
         ("I1 (mA)", "power", "i1_ma"),
