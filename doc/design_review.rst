@@ -304,6 +304,51 @@ core).
        eq. 1's error, eq. 9's R and C2 at 0.8, 1.6 and 2.5 GHz, eq. 12's corner);
        ``tests/test_miller.py`` against an ngspice run with ro1 (``tests/cases/miller_ro1.sp``).
 
+Review of the low-band plan
+---------------------------
+
+Figures named "extracted" come from the extracted core with the low band's cells drawn (couple,
+stage1, stage2, bias, branch_lb and ctl from their layouts; the ladders and coils schematic),
+``make results`` at the commit that ``doc/results.md`` names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With its gate held only through Rf, the deselected low-band branch is a resonant trap at d1
+       inside the main band: isolation 19.6 dB at 1.55 GHz, S11 -7.2 dB, S21 at 1.6 GHz 1.1 dB
+       down (first-cut review run, tt).
+     - high
+     - ctl's gate shunts Ta and Tb hold the deselected gate at its own input's ground (on stage
+       1's ground the deselected ladder's current ran in M1's source strap: 35 dB,
+       ``doc/failures.md`` 38); the off branch then stands at d1 as CFb, Cgd1b and Cdb1b, in
+       place of most of CL1 (17 -> 3 um, note 35); a d1 trim switched in for the low band keeps
+       its Miller R (note 44).
+     - Rows ``isolation`` and ``isolation_lb`` (at least 20 dB, every corner), ``open_short_*``
+       (the deselected input open or shorted), and every main-band row with the branch present,
+       extracted.
+   * - E2
+     - The prototype low-band ladder (L1b 11 nH, L2b 17 nH) misses the noise row: 6.65 dB at
+       0.4 GHz at tt, the coils' Q only 2.5 there.
+     - high
+     - The ladder centred on noise first: L1b 62 nH (Rp 450 ohm at 0.4 GHz), C1b 0.55 pF, L2b
+       20 nH, Cc1b 23.6 pF (note 37).
+     - Row ``nf_lb`` (at most 5 dB, every corner); rows ``s21_lb`` and ``s11_lb``.
+   * - E3
+     - The band switch's settling was put at 0.9 us; the newly selected gate charges through
+       Rb1 + Rf into its coupling capacitor, 1.5 us and more, and a first-cut run took 8.8 us.
+     - medium
+     - Rb1 and Rb2 13.5 kohm (was 20, the filter corner 4.7 MHz); Cc1b no larger than the
+       match needs; 40 um feed switches (note 45).
+     - Row ``band_switch`` (S21 within 0.1 dB of settled 10 us after the edge, both directions,
+       tt), bench ``band_switch``.
+
 A new user's first run
 ----------------------
 
