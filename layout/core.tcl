@@ -256,7 +256,7 @@ proc draw_stage1 {} {
     set yf [expr {$ygf + 1.0 + 0.625}]
     puts [format "stage1: M1 Rg = %.2f ohm (fingers, neck, bands, bus fed at the g1 landing)" \
         [gate_r $m1_units $m1_rows $m1_w $m1_l [expr {$hm + 1.25}] $yf]]
-    foreach k {xg0 xg1 xd0 xd1 hm ygf yr hl xr ycl cl1_w} {set ::s1($k) [set $k]}
+    foreach k {xg0 xg1 xd0 xd1 hm ygf yr hl xr ycl cl1_w cf_w} {set ::s1($k) [set $k]}
     set ::s1(legs) $rl1_legs
     set ::s1(xc) $xc
     set ::s1(via_d1) [cuts via1 [expr {$xd0 + 0.1}] [expr {$yr + 0.8}] [expr {$xd1 - 0.1}] [expr {$yr + 2.45}]]
@@ -810,6 +810,12 @@ proc draw_ctl {} {
     set l_pd 30          ;# Rpd legs, 0.35 x 30 um
     set xdev 11.0        ;# device column centre
     set yg1 8.8          ;# g1 strap, as the core places it: the cell clears the couple's ring
+    set yd1 12.8         ;# d1 strap, 1.8 um above g1's (met5.2), level with CF's bottom plate
+    set wtr 2.0          ;# Strim: 4 fingers of 2 um, ~50 ohm on against Ctrim's 1.3 kohm at 0.6 GHz
+    set ntr 4
+    set xtr 32.5         ;# Strim's centre, right of the lines
+    set ytr 4.65         ;# its ring's foot level with Ta's
+    set ctr_w 10.0       ;# Ctrim, square: 0.2 pF
 
     # right lines, m3: name, x, width
     set lines {vb1 14.8 0.5 vf1 15.8 0.5 vf1b 16.8 0.5 g1 17.8 1.0 g1b 19.3 1.0 bandb 20.8 0.5 \
@@ -890,7 +896,32 @@ proc draw_ctl {} {
     # g1: m5 from the left edge to its line
     rect m5 0 [expr {$yg1 - 0.2}] [expr {[lindex $lx(g1) 1] + 0.5}] [expr {$yg1 + 2.2}]
     stack [expr {[lindex $lx(g1) 0] - 0.1}] $yg1 [expr {[lindex $lx(g1) 1] + 0.1}] [expr {$yg1 + 2.0}] 3 5
+
+    # d1 trim, right of the lines: Strim, its ring's foot on Ta's ring strip (vss), gate from the
+    # band line in m4; Ctrim above it, bottom plate (m3) on Strim's drain, top plate (d1) by an m4
+    # neck and via4 to an m5 strap across the cell to its left edge, level with CF's bottom plate.
+    lassign [swfet Strim nfet $wtr $ntr $xtr $ytr [expr {$xtr + 6.5}]] gx yr rx
+    set h [expr {$wtr / 2.0}]
+    rect m4 [lindex $lx(band) 0] [expr {$ytr - 0.3}] [expr {$gx + 0.5}] [expr {$ytr + 0.3}]
+    via via3 [lindex $lx(band) 0] [expr {$ytr - 0.3}] [lindex $lx(band) 1] [expr {$ytr + 0.3}]
+    set ya [expr {$ytr - $yr - 0.23}]
+    set xs1 [expr {$xtr + 6.5}]
+    rect m1 [lindex $lx(vss) 1] [expr {$ya - 0.27}] $xs1 [expr {$ya + 0.23}]
+    # source bar down to the ring's foot
+    via via1 [expr {$xs1 - 0.6}] [expr {$ytr - $h + 0.05}] $xs1 [expr {$ytr - 0.17}]
+    rect m1 [expr {$xs1 - 0.6}] [expr {$ya - 0.27}] $xs1 [expr {$ytr - 0.12}]
+    # drain bar up into the bottom plate
+    set xm [expr {$xtr - 1.5}]
+    set ym [expr {$yd1 - 2.0}]
+    via via2 [expr {$xtr + 2.5}] [expr {$ytr + 0.17}] [expr {$xtr + 5.0}] [expr {$ytr + $h - 0.05}]
+    rect m3 [expr {$xtr + 2.5}] [expr {$ytr + 0.12}] [expr {$xtr + 5.0}] [expr {$ym + 0.1}]
+    mim Ctrim $ctr_w $ctr_w $xm $ym
+    rect m4 [expr {$xm - 2.2}] $yd1 [expr {$xm + 1.0}] [expr {$yd1 + 2.0}]
+    via via4 [expr {$xm - 2.0}] [expr {$yd1 + 0.2}] [expr {$xm - 0.4}] [expr {$yd1 + 1.8}]
+    rect m5 0 $yd1 [expr {$xm - 0.2}] [expr {$yd1 + 2.0}]
+    set xr [expr {$xm + $ctr_w + 2.36}]
     rect fillblock 0 0 [expr {$x2 + 0.5}] $top
+    rect fillblock [expr {$x2 + 0.5}] 0 $xr [expr {$ym + $ctr_w + 0.9}]
 
     # ports, in the order of the .subckt line
     pin band 1 m3 [lindex $lx(band) 0] [expr {$top - 1}] [lindex $lx(band) 1] $top
@@ -899,14 +930,16 @@ proc draw_ctl {} {
     pin vf1b 4 m3 [lindex $lx(vf1b) 0] [expr {$top - 1}] [lindex $lx(vf1b) 1] $top
     pin g1 5 m5 0 $yg1 1.6 [expr {$yg1 + 2.0}]
     pin g1b 6 m3 [lindex $lx(g1b) 0] [expr {$top - 1}] [lindex $lx(g1b) 1] $top
-    pin vdd 7 m3 [lindex $lx(vdd) 0] [expr {$top - 1}] [lindex $lx(vdd) 1] $top
-    pin vss 8 m3 [lindex $lx(vss) 0] [expr {$top - 1}] [lindex $lx(vss) 1] $top
-    pin vssin 9 m3 [lindex $lx(vssin) 0] 0 [lindex $lx(vssin) 1] 1
-    pin vssin_lb 10 m3 [lindex $lx(vssin_lb) 0] [expr {$top - 1}] [lindex $lx(vssin_lb) 1] $top
-    puts [format "ctl: %.2f x %.2f um" [expr {$x2 + 0.5}] $top]
+    pin d1 7 m5 0 $yd1 1.6 [expr {$yd1 + 2.0}]
+    pin vdd 8 m3 [lindex $lx(vdd) 0] [expr {$top - 1}] [lindex $lx(vdd) 1] $top
+    pin vss 9 m3 [lindex $lx(vss) 0] [expr {$top - 1}] [lindex $lx(vss) 1] $top
+    pin vssin 10 m3 [lindex $lx(vssin) 0] 0 [lindex $lx(vssin) 1] 1
+    pin vssin_lb 11 m3 [lindex $lx(vssin_lb) 0] [expr {$top - 1}] [lindex $lx(vssin_lb) 1] $top
+    puts [format "ctl: %.2f x %.2f um" $xr $top]
     array set ::ct [array get lx]
     set ::ct(top) $top
     set ::ct(yg1) $yg1
+    set ::ct(yd1) $yd1
 }
 
 # ---- core: the four blocks as placed, and the wires between them
@@ -1146,6 +1179,13 @@ proc draw_core {} {
     via via3 [expr {$xv + 0.1}] $ys1 [expr {$xv + 0.9}] [expr {$ys1 + 3.6}]
     rect m4 [expr {$xv - 0.2}] $ys1 [expr {$xv + 1.2}] [expr {$ys1 + 3.6}]
     via via4 [expr {$xv - 0.2}] $ys1 [expr {$xv + 1.2}] [expr {$ys1 + 3.6}]
+    # d1 to the trim: m4 off CF's bottom-plate contact strip, via4 past the plate, m5 into ctl
+    set xq [expr {$X1 + $s1(xc) + $s1(cf_w) + 1.36}]
+    set yq [expr {$Yc + $ct(yd1)}]
+    via via4 [expr {$xq + 0.8}] [expr {$yq + 0.2}] [expr {$xq + 2.4}] [expr {$yq + 1.8}]
+    wire d1t "stage1.d1 (CF's bottom plate) - ctl.d1" [list \
+        [list m4 $xq $yq [expr {$xq + 2.6}] [expr {$yq + 2.0}]] \
+        [list m5 [expr {$xq + 0.6}] $yq [expr {$Xc + 0.5}] [expr {$yq + 2.0}]]]
     set xvd [expr {$Xc + [lindex $ct(vdd) 0]}]
     set ytc [expr {$Yc + $ct(top)}]
     wire vddc "vdd - ctl.vdd" [list [list m3 $xvd $ytc [expr {$xvd + 0.5}] $yt]] 0
