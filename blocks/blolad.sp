@@ -14,7 +14,7 @@ XLpk vdd pk coil l=6.8n
 * Low band: its own ladder and input ground, its branch on d1, and the band switch
 Xladb rfin_lb ladb vssin_lb ladder_lb
 Xlb ladbc g1b g1bm vf1bc d1b glb branch_lb
-Xctl bandc vb1 vf1s vf1b g1t g1bt d1 vdc gs1 vssinc vssinbc ctl
+Xctl bandc vb1 vf1s vf1b g1t g1bt d1t vdc gs1 vssinc vssinbc ctl
 
 * Drawn gate resistances, between each gate bus and its fingers (printed by make layout)
 RgM1 g1 g1m 1.02                       ; CF lands on the bus, ahead of it
@@ -41,10 +41,10 @@ Cvssc gc gs2 0.9f
 
 * Supply: one strap from the vdd pin past bias and stage1 (taken at its far end), then a drop to
 * stage 2
-Lvdd vdd vddw 192p                     ; 191.6 x 3 um met5
-Rvdd vddw vd1 1.85
-Cvdda vdd vss 9.4f
-Cvddb vd1 gs1 9.4f
+Lvdd vdd vddw 190p                     ; 190.1 x 3 um met5
+Rvdd vddw vd1 1.84
+Cvdda vdd vss 9.3f
+Cvddb vd1 gs1 9.3f
 Lvd2 vd1 vd2w 27p                      ; 38.9 x 3 um met4
 Rvd2 vd2w vd2 0.609
 Cvd2 vd2 gs2 4.1f
@@ -54,9 +54,9 @@ Cwpka pks gs2 4.1f
 Cwpkb pk vss 4.1f
 
 * Inter-block wires
-Lwlad lad ladw 3p                      ; lad pin to Cc1, 8.7 x 4 um met3
-Rwlad ladw ladc 0.102
-Cwlad ladc gc 1.5f
+Lwlad lad ladw 2p                      ; lad pin to Cc1, 7.2 x 4 um met3
+Rwlad ladw ladc 0.084
+Cwlad ladc gc 1.3f
 Lwg1 g1c g1w 31p                       ; Cc1 spine to CF's landing, 46.4 x 4 um met5
 Rwg1 g1w g1 0.336
 Cwg1a g1c gc 2.55f
@@ -78,7 +78,7 @@ Rwout rfoutw rfout 0.155
 Cwouta rfoutc gc 2.1f
 Cwoutb rfout vss 2.1f
 Rwvb1 vb1b vb1 34.6                    ; bias feeds, 0.5 um met2, about 150 to 200 um each;
-* iref's strap (0.72 ohm in a 100 uA feed) is left out. vb1 now ends at ctl.
+* iref's strap (0.76 ohm in a 100 uA feed) is left out. vb1 now ends at ctl.
 Cwvb1a vb1b gb 5.7f
 Cwvb1b vb1 gs1 5.7f
 Rwvb2 vb2b vb2 39.6
@@ -93,23 +93,27 @@ Lwd1b d1 d1bw 45p                      ; CF's d1 strap to M1b's drain bus, 49.5 
 Rwd1b d1bw d1b 1.33
 Cwd1ba d1 gs1 3.25f
 Cwd1bb d1b glb 3.25f
+Lwd1t d1 d1tw 2p                       ; CF's bottom-plate strip to ctl's trim, 2.6 x 2 um met4 + 4.1 x 2 um met5
+Rwd1t d1tw d1t 0.120
+Cwd1ta d1 gs1 0.45f
+Cwd1tb d1t gs1 0.45f
 Lwg1t g1 g1tw 10p                      ; CF's landing to Ta, 18 x 2.4 um met5
 Rwg1t g1tw g1t 0.218
 Cwg1ta g1 gs1 0.95f
 Cwg1tb g1t gs1 0.95f
-Lwg1b g1bt g1bw 64p                    ; Tb to Cc1b's spine side, 19.8 x 1 um met3 + 64.4 x 2 um met5
-Rwg1b g1bw g1b 1.88
-Cwg1ba g1bt gs1 4.05f
-Cwg1bb g1b glb 4.05f
+Lwg1b g1bt g1bw 63p                    ; Tb to Cc1b's spine side, 19.8 x 1 um met3 + 56.4 x 2 + 6.5 x 1.8 um met5
+Rwg1b g1bw g1b 1.86
+Cwg1ba g1bt gs1 3.95f
+Cwg1bb g1b glb 3.95f
 Lvsslb glb glbw 67p                    ; M1b's vss, 29.4 x 5 um met5 + 75.8 x 8 um met4, onto
 Rvsslb glbw gs2 0.616                  ; stage1's strap 13 um short of the star
 Cvsslba glb gs2 7.45f
 Rwvf1 vf1s vf1 22.4                    ; ctl's feeds and control, 0.5 um met1 to met4
 Cwvf1a vf1s gs1 4.0f
 Cwvf1b vf1 gc 4.0f
-Rwvf1b vf1b vf1bc 15.5
-Cwvf1ba vf1b gs1 3.45f
-Cwvf1bb vf1bc glb 3.45f
+Rwvf1b vf1b vf1bc 15.1
+Cwvf1ba vf1b gs1 3.35f
+Cwvf1bb vf1bc glb 3.35f
 Rwband band bandc 18.0
 Cwbanda band vss 7.45f
 Cwbandb bandc gs1 7.45f
@@ -117,12 +121,12 @@ Rwvddc vd1 vdc 1.40
 Cwvddc vdc gs1 1.3f
 
 * The shunts' returns, each on its own strap from ctl to its pin beside its ladder's (note 38)
-Lvssin vssinc vssinw 291p              ; Ta to the vssin pin: 28.1 x 2 + 140.4 x 2.3 um met4, 139.2 x 3 um met5
-Rvssin vssinw vssin 4.89
-Cvssina vssinc gs1 14.75f
-Cvssinb vssin gc 14.75f
-Lvssinb vssinbc vssinbw 149p           ; Tb to the vssin_lb pin: met3 and met4, 96.7 x 3 um met5
-Rvssinb vssinbw vssin_lb 2.64
-Cvssinba vssinbc gs1 10.3f
-Cvssinbb vssin_lb glb 10.3f
+Lvssin vssinc vssinw 289p              ; Ta to the vssin pin: 28.1 x 2 + 140.4 x 2.3 um met4, 137.7 x 3 um met5
+Rvssin vssinw vssin 4.87
+Cvssina vssinc gs1 14.7f
+Cvssinb vssin gc 14.7f
+Lvssinb vssinbc vssinbw 147p           ; Tb to the vssin_lb pin: met3 and met4, 96.7 x 3 um met5
+Rvssinb vssinbw vssin_lb 2.61
+Cvssinba vssinbc gs1 10.2f
+Cvssinbb vssin_lb glb 10.2f
 .ends blolad
