@@ -205,12 +205,14 @@ strap of their own. The low band sits above: branch_lb (M1b as M1 with its end d
 and Cc1b in one tie ring) is placed mirrored, M1b's drain bus over CL1, fed on m4 from CF's d1
 strap between RL1's vdd stacks, and its vss dropping onto stage 1's strap near the star; ctl (band
 switch) sits in the gap right of stage 1, Ta's strap level with CF's landing, vb1 in and vf1 out
-under the channel's vb2 on m1, and g1b and vf1b up to a channel under branch_lb. lad_lb is on the
+under the channel's vb2 on m1, and g1b and vf1b up to a channel under branch_lb. ctl also holds
+the low band's d1 trim right of its lines (Ctrim, top plate on d1, bottom plate on Strim's drain),
+fed on m5 across the cell from CF's bottom-plate strip, a 4 µm strap. lad_lb is on the
 left and band at the top. The shunts' returns have pins of their own on the left edge, each on
 its own strap from ctl: vssin below lad (down the lane between Cc1 and Rf1 and along the couple's
 foot), vssin_lb below lad_lb (along the channel under branch_lb). The vss pin stays at the top of
 the first row, in the open notch right of branch_lb: any route to the outline would at least
-triple the star's 33 um strap. The core is 277.8 × 373.1 µm, 0.104 mm² (its left edge at
+triple the star's 33 um strap. The core is 276.3 × 373.1 µm, 0.103 mm² (its left edge at
 branch_lb's tie ring).
 
 `make layout` prints each wire's length, width, layer, resistance, inductance (a straight strip,

@@ -395,3 +395,14 @@ Schematic runs at tt unless named.
   the drain bus, about 3 ohm less.
 - Fix: open. The sizes and the row are the circuit's: the row's lower limit follows note 36's
   target, or CFb and CL1 go back; the layout draws the schematic's sizes.
+- Closed: the d1 trim in ctl (6af6df4: Ctrim 0.2 pF switched to vss in band 1) with CFb 11 µm,
+  both drawn (lb-layout3): zin_lb_re 32.1 ohm at ff_cold, 38.3 ohm at most over the corners.
+
+## 45. The top's wires lagged CFb's change
+- Seen: `make layout` at 6af6df4 (CFb 12.5 → 11 µm): lad, vdd, vssin, g1b, vf1b and vssin_lb
+  printed other lengths and values than blocks/blolad.sp held (vdd 190.1 against 191.6 µm, g1b
+  1.86 against 1.88 ohm).
+- Cause: the narrower branch_lb moves the core's left edge (its tie ring) 1.5 µm right and its
+  channel drops with it; the straps to the left edge and along the channel shorten, and the top
+  was not updated from the print.
+- Fix: those six wires as printed, beside the new d1 trim strap (Lwd1t, Rwd1t, Cwd1t).
