@@ -345,7 +345,7 @@ stage1, stage2, bias, branch_lb and ctl from their layouts; the ladders and coil
        Rb1 + Rf into its coupling capacitor, 1.5 us and more, and a first-cut run took 8.8 us.
      - medium
      - Rb1 and Rb2 13.5 kohm (was 20, the filter corner 4.7 MHz); Cc1b no larger than the
-       match needs; 40 um feed switches (note 45).
+       match needs; 40 um feed switches (note 46).
      - Row ``band_switch`` (S21 within 0.1 dB of settled 10 us after the edge, both directions,
        tt), bench ``band_switch``.
 

@@ -406,3 +406,44 @@ Schematic runs at tt unless named.
   channel drops with it; the straps to the left edge and along the channel shorten, and the top
   was not updated from the print.
 - Fix: those six wires as printed, beside the new d1 trim strap (Lwd1t, Rwd1t, Cwd1t).
+
+## 46. The band switch back to the main band took more than 10 us
+- Seen: `signoff sim signoff/blolad.toml band_switch --corner tt --at band=0,1` (first cut, schematic
+  low-band cells, extracted core): S21 at 1.6 GHz 0.166 dB off its settled value 10 us after the
+  edge to band 0 (2.72 dB at 5 us); 0.024 dB to band 1.
+- Cause: the newly selected gate charges through Rb1 (20 kohm), the feed switch and Rf1 (29 kohm)
+  into Cc1 (30 pF) and the Miller capacitance at the gate: about 1.8 us, and the gate must come
+  within about 5 mV of its bias (design review E3). Cc1 and Rf1 set the main band's match and noise.
+- Fix: Rb1 and Rb2 21 -> 14 um of res_high_po (13.5 kohm; the filters' corner 3 -> 4.7 MHz with
+  Cb unchanged): 0.074 dB at 10 us to band 0, 0.008 dB to band 1.
+
+## 47. ctl's inverter slowed the model's block simulations at ff_cold to minutes
+- Seen: `signoff sim signoff/blolad.toml model --corner ff_cold --samples 0`: 369 s of CPU against
+  171 s at tt, the low band's stage-1 block simulations most of it.
+- Cause: with the whole of ctl in the stage-1 block simulations, its inverter held at band = 1 made
+  every DC point at ff_cold fall back to gmin stepping under ngbehavior=hsa.
+- Fix: the block simulations take only ctl's elements on the gate buses (model/bench.py,
+  ctl_shunts), their gates at the band's rails; the shunts' conductance moves about 1 %.
+
+## 48. Two noise lines broke the NF bound's bench
+- Seen: bench nfbound at tt after benches/noise.sp took a line per band: "the noise deck needs one
+  'noise v(out) ...' line".
+- Cause: tools/nfbound.py copied the noise bench's one analysis line into its own decks.
+- Fix: it takes the line whose sweep spans the main band, and fails unless the run selected band 0.
+
+## 49. The band pin read as an inner net in the model's amplifier deck
+- Seen: bench model, model/amp.sp: "RHS invalid" at the operating point.
+- Cause: the deck read v(xd.band); band is a port of the top, so its net lives in the deck.
+- Fix: v(band).
+
+## 50. A field name in a comment was filled in
+- Seen: bench model: "unknown subckt" in model/stages.sp.
+- Cause: a comment held the @STAGEONE@ field, which the bench fills with instance lines.
+- Fix: no field names in comments.
+
+## 51. A heavy low-band stand-in took the NF bound test's power
+- Seen: tests/test_nfbound.py: the planted "no cross term" referral no longer rose above .noise
+  (-0.029 dB) once the known network held a low-band branch with the real 0.45 pF on d1.
+- Cause: the stand-in's capacitance raised .noise of the known network as much as the slip did.
+- Fix: a lighter stand-in (0.11 pF); nf_lower_minus_noise_db of the known network -0.3742 ->
+  -0.3864.
