@@ -3,8 +3,8 @@
 * ports as in benches/sparams.sp (S21 = 2 V2/E1) at the band's centre and edges. The selected
 * input is on p1, driven; the other input is ended in 50 ohm (p3); band from benches/band.sp.
 * bench.py fills the @...@ names: the corner's header and netlist from signoff, the project root,
-* the band, the order of the two inputs, the nets of the selected gate and the other gate bus, and
-* the S21 lines.
+* the band, the order of the two inputs, the top's nets (the selected gate, its device's source,
+* the other gate bus, stage 1's drain and supply, vb1, ctl's band pin and vss) and the S21 lines.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/blocks/blolad.sp
@@ -22,13 +22,14 @@ R2 p2 0 50
 set num_threads=1
 set numdgt=12
 op
-* each stage's terminals against its own ground pin (the top's straps drop a little)
-let vg1 = v(xd.@GSEL@) - v(xd.gs1)
-let vd1 = v(xd.d1) - v(xd.gs1)
-let vdd1 = v(xd.vd1) - v(xd.gs1)
-let vgx = v(xd.@GX@) - v(xd.gs1)
-let vb1 = v(xd.vb1) - v(xd.gs1)
-let vband = v(band) - v(xd.gs1)
+* each stage's terminals against its own ground (the top's straps drop a little): stage 1's
+* against the selected device's source net, ctl's band pin against ctl's vss
+let vg1 = v(xd.@GSEL@) - v(xd.@SRC@)
+let vd1 = v(xd.@DONE@) - v(xd.@SRC@)
+let vdd1 = v(xd.@VDDONE@) - v(xd.@SRC@)
+let vgx = v(xd.@GX@) - v(xd.@SRC@)
+let vb1 = v(xd.@VBONE@) - v(xd.@SRC@)
+let vband = v(xd.@BANDNET@) - v(xd.@CTLVSS@)
 let vg2 = v(xd.g2) - v(xd.gs2)
 let vd2 = v(xd.d2) - v(xd.gs2)
 let vpk = v(xd.pk) - v(xd.gs2)

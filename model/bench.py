@@ -41,11 +41,16 @@ REPLACED = {"stage1": ("g1", "g1m", "d1", "vdd", "vss"),
             "stage2": ("g2", "d2", "pk", "vdd", "vss"),
             "bias": ("iref", "vb1", "vb2", "vdd", "vss"),
             "branch_lb": ("lad", "g1", "g1m", "vf", "d1", "vss"),
-            "ctl": ("band", "vb1", "vf1", "vf1b", "g1", "g1b", "vdd", "vss")}
+            "ctl": ("band", "vb1", "vf1", "vf1b", "g1", "g1b", "d1", "vdd", "vss", "vssin",
+                    "vssin_lb")}
 KEPT = ("ladder", "ladder_lb", "couple", "coil")
 BRANCH = "branch_lb"
 BRANCH_STAGE = ("g1", "g1m", "d1", "vss")     # branch_lb_stage's ports
 BRANCH_FEED = ("lad", "g1", "vf", "vss")      # branch_lb_feed's ports
+# ctl_load's ports: ctl's elements on either gate bus or d1 (the shunts, the d1 trim), their gates
+# on band and its inverse bandx, their returns on vss and the input grounds
+CTL_LOAD = ("g1", "g1b", "d1", "band", "bandx", "vss", "vssin", "vssin_lb")
+WIRE_HOPS = 2           # series L and R elements of one drawn wire between two blocks' ports
 # Each band: its sub-folder of the run folder, the inputs' order on the top (p1 is driven), where
 # S21 is held (centre) and printed (edges), the block simulations' span and the fit's card name.
 BANDS = {0: dict(sub="", inputs="p1 p3", centre=("", 1.6e9),
@@ -181,30 +186,51 @@ def cell_lines(netlist, cell):
     return lines
 
 
-def ctl_shunts(netlist):
-    """ctl's gate shunts alone, the cell ctl_shunts (ports g1 g1b band bandx vss): its elements on
-    either gate bus, whose gates are the band pin and its inverse (bandx, ctl's inverter output,
-    inside ctl), which the block simulations drive at their rails. The rest of ctl (pull-down,
-    inverter, feed switches) acts on neither gate bus there, and its inverter, held at band = 1,
-    slowed every DC point of the low band's block simulations at ff_cold to minutes of CPU."""
+def ctl_load(netlist):
+    """ctl's elements that load stage 1 as the cell ctl_load (ports CTL_LOAD): those on either
+    gate bus or on d1 (the two gate shunts and the d1 trim's MIM), and those on their inner nodes
+    (the trim's switch behind its MIM); their gates are the band pin and its inverse (bandx,
+    ctl's inverter output, the gate of the shunt on g1b), which the block simulations drive at
+    their rails, and their returns vss, vssin and vssin_lb, which are ground there. The rest of
+    ctl (pull-down, inverter, feed switches) loads neither gate bus nor d1, and its inverter, held
+    at band = 1, slowed every DC point of the low band's block simulations at ff_cold to minutes
+    of CPU."""
     lines = cell_lines(netlist, "ctl")
     ports = lines[0].split()[2:]
     if tuple(ports) != REPLACED["ctl"]:
         raise BenchError(f"{netlist}: ctl has ports {' '.join(ports)}, expected "
                          f"{' '.join(REPLACED['ctl'])}")
     net = dict(zip(REPLACED["ctl"], ports))
-    buses = {net["g1"], net["g1b"]}
-    shunts = [(line, element_nodes(line)) for line in lines[1:-1]
-              if buses & set(element_nodes(line))]
-    inside = {n for _, nodes in shunts for n in nodes} - set(ports)
-    outside = {n for _, nodes in shunts for n in nodes} & (set(ports) - buses - {net["band"],
-                                                                                 net["vss"]})
-    if len(shunts) < 2 or len(inside) != 1 or outside:
-        raise BenchError(f"{netlist}: ctl's elements on g1 and g1b are not two shunts driven by "
-                         "band and one inverse of it")
-    bandx = inside.pop()
-    return (f".subckt ctl_shunts {net['g1']} {net['g1b']} {net['band']} {bandx} {net['vss']}\n"
-            + "\n".join(line for line, _ in shunts) + "\n.ends ctl_shunts\n")
+    elements = [(line, element_nodes(line)) for line in lines[1:-1]]
+    buses = {net["g1"], net["g1b"], net["d1"]}
+    gates = {nodes[1] for line, nodes in elements
+             if line[0] in "xX" and len(nodes) == 4 and net["g1b"] in (nodes[0], nodes[2])
+             and nodes[1] not in ports}
+    if len(gates) != 1:
+        raise BenchError(f"{netlist}: ctl's shunt on g1b is not driven by one inverse of band")
+    bandx = gates.pop()
+    taken, reach = set(), set(buses)
+    while True:
+        more = {k for k, (_, nodes) in enumerate(elements)
+                if k not in taken and reach & set(nodes)}
+        if not more:
+            break
+        taken |= more
+        reach |= {n for k in more for n in elements[k][1]} - set(ports) - {bandx}
+    part = [elements[k] for k in sorted(taken)]
+    nodes = {n for _, ns in part for n in ns}
+    outside = nodes & set(ports) - {net[p] for p in CTL_LOAD if p != "bandx"}
+    shunts = [ns for line, ns in part if line[0] in "xX" and len(ns) == 4
+              and {net["g1"], net["g1b"]} & {ns[0], ns[2]}]
+    gated = {ns[1] for line, ns in part if line[0] in "xX" and len(ns) == 4}
+    if (outside or len(shunts) < 2 or net["d1"] not in nodes
+            or not gated <= {net["band"], bandx, net["vss"]}):
+        raise BenchError(f"{netlist}: ctl's elements on g1, g1b and d1 are not two shunts and a "
+                         f"trim driven by band and one inverse of it"
+                         + (f" (they reach {', '.join(sorted(outside))})" if outside else ""))
+    names = {**net, "bandx": bandx}
+    return (f".subckt ctl_load {' '.join(names[p] for p in CTL_LOAD)}\n"
+            + "\n".join(line for line, _ in part) + "\n.ends ctl_load\n")
 
 
 def split_branch(netlist):
@@ -267,32 +293,50 @@ def read_top():
     if set(found) != set(REPLACED):
         raise BenchError(f"{TOP}: no instance of {', '.join(sorted(set(REPLACED) - set(found)))}")
     s1, lb, ctl = found["stage1"], found[BRANCH], found["ctl"]
-    joined = ((s1["d1"], lb["d1"]), (s1["g1"], ctl["g1"]), (lb["g1"], ctl["g1b"]),
-              (s1["vss"], lb["vss"]), (s1["vss"], ctl["vss"]))
-    if any(a != b for a, b in joined) or ctl["vf1"] == ctl["vf1b"]:
+    pins = next((ln.split(";")[0].split()[2:] for ln in lines
+                 if ln.split()[:1] == [".subckt"]), [])
+    joined = ((s1["d1"], lb["d1"]), (s1["d1"], ctl["d1"]), (s1["g1"], ctl["g1"]),
+              (lb["g1"], ctl["g1b"]), (s1["vss"], ctl["vss"]), (ctl["vssin"], "vssin"),
+              (ctl["vssin_lb"], "vssin_lb"))
+    if (any(not wired(kept, a, b) for a, b in joined) or ctl["vf1"] == ctl["vf1b"]
+            or not {"vssin", "vssin_lb"} <= set(pins)):
         raise BenchError(f"{TOP}: stage1, {BRANCH} and ctl are not joined as the model assumes")
     return found, kept
 
 
+def wired(lines, a, b):
+    """Whether nets a and b are one net or the two ends of a drawn wire: a chain of at most
+    WIRE_HOPS series L and R elements of the top."""
+    ends = [ln.split(";")[0].split()[1:3] for ln in lines
+            if ln.split() and ln.split()[0][0] in "lLrR" and len(ln.split()) >= 4]
+    reach = {a}
+    for _ in range(WIRE_HOPS):
+        reach |= {n for pair in ends if reach & set(pair) for n in pair}
+    return b in reach
+
+
 def band_nets(found, band):
-    """(selected gate net, selected bus, other gate bus, selected feed, other feed) of a band."""
+    """(selected gate net, selected bus, other gate bus, selected feed, other feed, selected
+    device's source net) of a band."""
     s1, lb, ctl = found["stage1"], found[BRANCH], found["ctl"]
     if band == 0:
-        return s1["g1m"], s1["g1"], lb["g1"], ctl["vf1"], ctl["vf1b"]
-    return lb["g1m"], lb["g1"], s1["g1"], ctl["vf1b"], ctl["vf1"]
+        return s1["g1m"], s1["g1"], lb["g1"], ctl["vf1"], ctl["vf1b"], s1["vss"]
+    return lb["g1m"], lb["g1"], s1["g1"], ctl["vf1b"], ctl["vf1"], lb["vss"]
 
 
 def top_model(out, band=0):
     """blocks/blolad.sp with stage1, stage2, bias, ctl and branch_lb replaced by one blolad_amp
-    instance of the band (card amp; its g1 on the selected device's gate net, behind its Rg; its
-    gx on the other branch's gate bus), branch_lb's feed cell, the gate bias lines held at 0 V
-    (increments) to the bias block's ground, and ctl's feed switches as the band sets them: the
-    selected feed on vb1, the other pulled down to vss (their on-resistance, under 0.1 kohm at
-    tt, is left out beside Rf's 29 kohm). The selected gate net must reach its bus through one
-    resistor alone."""
+    instance of the band (card amp; its g1 on the selected device's gate net, behind its Rg, its
+    s1 on that device's source net, its d1 on stage1's; its gx on the other branch's gate bus),
+    branch_lb's feed cell, the gate bias lines held at 0 V (increments) to the bias block's
+    ground, and ctl's feed switches as the band sets them: the selected feed on vb1, the other
+    pulled down to vss (their on-resistance, under 0.1 kohm at tt, is left out beside Rf's
+    29 kohm). The selected gate net must reach its bus through one resistor alone. The wires to
+    the cells that the model takes in (d1b, g1t, g1bt, the shunts' returns) stay, their far ends
+    open but for their own capacitance; the band line's wire goes."""
     found, kept = read_top()
     s1, s2, b, lb, ctl = (found[c] for c in ("stage1", "stage2", "bias", BRANCH, "ctl"))
-    gate, bus, other, feed, off = band_nets(found, band)
+    gate, bus, other, feed, off, source = band_nets(found, band)
     elements = [ln for ln in kept if ln.split() and ln.split()[0][0] not in "*.+"]
     on_gate = [ln for ln in elements if gate in ln.split(";")[0].split()[1:]]
     rg = [ln for ln in on_gate
@@ -302,13 +346,18 @@ def top_model(out, band=0):
                          f"(found {len(on_gate)} lines)")
     model = [f"* blolad_amp in place of stage1, stage2, bias, ctl and branch_lb's stage part, "
              f"band {band} (model/bench.py)",
-             f"Namp {gate} {s1['d1']} {s1['vss']} {s2['g2']} {s2['d2']} {s2['pk']} "
+             f"Namp {gate} {s1['d1']} {source} {s2['g2']} {s2['d2']} {s2['pk']} "
              f"{s2['vss']} {other} amp",
              f"Xlbf {lb['lad']} {lb['g1']} {lb['vf']} {lb['vss']} branch_lb_feed",
              f"Vb1 {b['vb1']} {b['vss']} 0",
              f"Vb2 {b['vb2']} {b['vss']} 0",
              f"Vfs {feed} {ctl['vb1']} 0",
              f"Vfo {off} {ctl['vss']} 0"]
+    # the band line's wire (band pin to ctl) carries no signal and ends at ctl: left out, so that
+    # the model's top has no use of band (the view's subcircuits have no band pin)
+    line_nets = {"band", ctl["band"]}
+    kept = [ln for ln in kept if ln.lstrip().startswith(("*", "."))
+            or not line_nets & set(ln.split(";")[0].split()[1:3])]
     at = next(i for i, ln in enumerate(kept) if ln.split() and ln.split()[0].lower() == ".ends")
     with open(out, "w", encoding="ascii") as fh:
         fh.write("\n".join(kept[:at] + model + kept[at:]) + "\n")
@@ -480,11 +529,12 @@ def iip3(folder):
 
 
 # Stage 1's instances in model/stages.sp and model/swing.sp a band: the selected device's gate
-# bus and gates on g1, the other branch's on gx, ctl's band pin on vband.
+# bus and gates on g1, the other branch's on gx, ctl's band pin on vband, the shunts' returns
+# (vssin, vssin_lb, which the top grounds through its straps) and the trim's switch on ground.
 STAGE_ONE = {0: ("Xs1 g1 g1 d1 vs1 0 stage1", "Xlb gx gx d1 0 branch_lb_stage",
-                 "Xctl g1 gx vband vbandx 0 ctl_shunts"),
+                 "Xctl g1 gx d1 vband vbandx 0 0 0 ctl_load"),
              1: ("Xs1 gx gx d1 vs1 0 stage1", "Xlb g1 g1 d1 0 branch_lb_stage",
-                 "Xctl gx g1 vband vbandx 0 ctl_shunts")}
+                 "Xctl gx g1 d1 vband vbandx 0 0 0 ctl_load")}
 
 
 def rails(band):
@@ -510,14 +560,16 @@ def fit_band(folder, band, header, netlist, temp_c):
     and passives, all in folder: (parameters, residuals)."""
     os.makedirs(folder, exist_ok=True)
     found, _ = read_top()
-    gate, _, other, _, _ = band_nets(found, band)
+    gate, _, other, _, _, source = band_nets(found, band)
     b = BANDS[band]
     fill(os.path.join(HERE, "amp.sp"), os.path.join(folder, "amp.sp"), HEADER=header,
          NETLIST=netlist, ROOT=ROOT, BAND=str(band), INPUTS=b["inputs"], GSEL=gate, GX=other,
+         SRC=source, DONE=found["stage1"]["d1"], VDDONE=found["stage1"]["vdd"],
+         VBONE=found["ctl"]["vb1"], BANDNET=found["ctl"]["band"], CTLVSS=found["ctl"]["vss"],
          S21=s21_lines(band, "transistor", "e1", "amp_s21.txt"))
     ngspice(folder, "amp.sp", ("bias.inc", "amp_s21.txt"))
     with open(os.path.join(folder, "branch_lb_stage.spice"), "w", encoding="ascii") as fh:
-        fh.write(split_branch(netlist)[0] + ctl_shunts(netlist))
+        fh.write(split_branch(netlist)[0] + ctl_load(netlist))
     # the shunts' gates at the rails: the band pin sits within BAND_PIN_V of its rail (31 uA of
     # pull-down through the driver's 1 kohm), about 1 % of the on shunt's conductance
     bias = fit.read_bias(os.path.join(folder, "bias.inc"))

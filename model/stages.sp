@@ -9,11 +9,14 @@
 *    the rest RL1's at d1 and RL2's at d2; pk's current (Fp) holds RL2's and Rd's.
 * Offsets sweep in series with the bias sources (Vg1s ...), so each grid holds the bias point.
 * Stage 1 is the selected band's input device with its gate bus and gates joined (the model's
-* stage 1 has one gate node), the shared load (stage1's RL1 and CL1), ctl's two gate shunts with
-* their gates at the band's rails, and the other branch's gate bus gx held at its bias (its
-* feedback MIM is then a capacitance to gx, the model's cxd, never in CL1). bench.py writes the
-* three instances: stage1, branch_lb_stage (branch_lb's elements on d1 and M1b's gates) and
-* ctl_shunts (ctl's elements on either gate bus), both cells in branch_lb_stage.spice.
+* stage 1 has one gate node), the shared load (stage1's RL1 and CL1), ctl's load on stage 1 (its
+* two gate shunts, their gates at the band's rails and their returns on ground, and the d1 trim,
+* on at band 1, its MIM over an off switch at band 0), and the other branch's gate bus gx held at
+* its bias (its feedback MIM is then a capacitance to gx, the model's cxd, never in CL1). The
+* top's wires between these cells (d1 to d1b, g1 to g1t, g1b to g1bt, the returns' straps) stay
+* in the model's top, not here. bench.py writes the three instances: stage1, branch_lb_stage
+* (branch_lb's elements on d1 and M1b's gates) and ctl_load (ctl's elements on either gate bus
+* or d1), both cells in branch_lb_stage.spice.
 .include @HEADER@
 .include @NETLIST@
 .include branch_lb_stage.spice

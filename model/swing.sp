@@ -5,7 +5,7 @@
 .include @NETLIST@
 .include branch_lb_stage.spice
 .include bias.inc
-* stage 1 as in model/stages.sp: the selected device, the other branch, ctl's shunts, gx at its bias
+* stage 1 as in model/stages.sp: the selected device, the other branch, ctl's load, gx at its bias
 @STAGEONE@
 Vgx gx 0 dc {vgx}
 Vband vband 0 dc @BANDLEVEL@

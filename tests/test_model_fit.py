@@ -590,20 +590,23 @@ def test_gain_rise():
 
 
 @pytest.mark.parametrize("band, amp, feeds", [
-    (0, "Namp g1m d1 gs1 g2m d2 pks gs2 g1b amp", ("Vfs vf1 vb1 0", "Vfo vf1b gs1 0")),
-    (1, "Namp g1bm d1 gs1 g2m d2 pks gs2 g1 amp", ("Vfs vf1b vb1 0", "Vfo vf1 gs1 0")),
+    (0, "Namp g1m d1 gs1 g2m d2 pks gs2 g1b amp", ("Vfs vf1s vb1 0", "Vfo vf1b gs1 0")),
+    (1, "Namp g1bm d1 glb g2m d2 pks gs2 g1 amp", ("Vfs vf1b vb1 0", "Vfo vf1s gs1 0")),
 ])
 def test_top_model_replaces_the_five_blocks(tmp_path, band, amp, feeds):
-    """Each band: the model on the selected device's gates, gx on the other branch's bus, the
-    selected feed on vb1 and the other pulled down; branch_lb's feed cell in branch_lb's place."""
+    """Each band: the model on the selected device's gates and source net, gx on the other
+    branch's bus, the selected feed on vb1 and the other pulled down; branch_lb's feed cell in
+    branch_lb's place; the wires to the cells taken in stay."""
     bench.top_model(str(tmp_path / "top.sp"), band)
     text = (tmp_path / "top.sp").read_text()
     assert amp in text
     assert all(ln in text for ln in feeds)
-    assert "Xlbf ladb g1b vf1b gs1 branch_lb_feed" in text
+    assert "Xlbf ladbc g1b vf1bc glb branch_lb_feed" in text
+    assert "Lwd1b d1 d1bw" in text and "Lwg1b g1bt g1bw" in text and "Lvssin vssinc" in text
     assert "Vb1 vb1b gb 0" in text and "Vb2 vb2b gb 0" in text
     for cell in ("stage1", "stage2", "bias", "ctl", "branch_lb"):
-        assert not any(ln.split() and ln.split()[-1] == cell for ln in text.splitlines())
+        assert not any(ln.split() and ln.split()[-1] == cell for ln in text.splitlines()
+                       if not ln.startswith("*"))
     assert "RgM1 g1 g1m" in text and "RgM1b g1b g1bm" in text and "XLpk vdd pk coil" in text
     assert "Xladb rfin_lb ladb vssin_lb ladder_lb" in text
     assert text.rstrip().endswith(".ends blolad")
@@ -621,6 +624,33 @@ def test_top_model_missing_block_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "TOP", str(tmp_path / "blolad.sp"))
     with pytest.raises(bench.BenchError, match="no instance of stage2"):
         bench.top_model(str(tmp_path / "top.sp"))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Lwd1b d1 d1bw 45p", "Lwd1b d1x d1bw 45p"),                 # d1b off d1
+    ("Lwg1t g1 g1tw 10p", "Lwg1t g1x g1tw 10p"),                 # Ta's bus off g1
+    ("Rwg1b g1bw g1b 1.88", "Rwg1b g1bw g1bx 1.88"),             # Tb's bus off g1b
+    ("Rvssin vssinw vssin 4.89", "Rvssin vssinw vss 4.89"),      # Ta's return off its pin
+    ("Xctl bandc vb1 vf1s vf1b g1t g1bt d1 ", "Xctl bandc vb1 vf1s vf1b g1t g1bt d1x "),
+])
+def test_top_model_cells_not_joined_fails(tmp_path, monkeypatch, old, new):
+    """stage1, branch_lb and ctl must meet on d1 and the gate buses, each directly or through one
+    drawn wire, and the shunts' returns must reach their pins."""
+    top = (ROOT / "blocks" / "blolad.sp").read_text()
+    assert old in top
+    (tmp_path / "blolad.sp").write_text(top.replace(old, new))
+    monkeypatch.setattr(bench, "TOP", str(tmp_path / "blolad.sp"))
+    with pytest.raises(bench.BenchError, match="not joined"):
+        bench.top_model(str(tmp_path / "top.sp"))
+
+
+def test_wired():
+    """One net, or the two ends of a chain of at most two series L and R elements."""
+    lines = ["La a aw 10p", "Ra aw b 1", "Ca b 0 1f", "Rb b c 1", "Cx c d 1f"]
+    assert bench.wired(lines, "a", "a") and bench.wired(lines, "a", "b")
+    assert bench.wired(lines, "b", "a")
+    assert not bench.wired(lines, "a", "c")      # three elements
+    assert not bench.wired(lines, "c", "d")      # a capacitor is no wire
 
 
 def test_top_model_more_on_the_gate_fails(tmp_path, monkeypatch):
@@ -688,38 +718,47 @@ def test_split_branch_garbled_fails(tmp_path, old, new, match):
         bench.split_branch(str(net))
 
 
-CTL_CELL = """.subckt ctl band vb1 vf1 vf1b g1 g1b vdd vss
+CTL_CELL = """.subckt ctl band vb1 vf1 vf1b g1 g1b d1 vdd vss vssin vssin_lb
 XRpda band pdm vss sky130_fd_pr__res_high_po w=0.35 l=30
 XMPi bandb band vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 XMNi bandb band vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 XSa vf1 bandb vb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
-XTa g1 band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
+XTa g1 band vssin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTb g1b bandb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
+XTb g1b bandb vssin_lb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
+XCtrim d1 dtrim sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XStrim dtrim band vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4
+C1 dtrim vss 0.5f
 .ends ctl
 """
 
 
-def test_ctl_shunts(tmp_path):
-    """ctl's two gate shunts alone, their gates the band pin and the inverter's output as ports."""
+def test_ctl_load(tmp_path):
+    """ctl's shunts with their returns and the d1 trim with its switch behind the MIM (an inner
+    node followed), their gates the band pin and the inverter's output as ports; not the
+    inverter, pull-down or feed switch."""
     net = tmp_path / "cells.spice"
     net.write_text(CTL_CELL)
-    lines = bench.ctl_shunts(str(net)).splitlines()
-    assert lines[0] == ".subckt ctl_shunts g1 g1b band bandb vss"
-    assert [ln.split()[0] for ln in lines[1:-1]] == ["XTa", "XTb"]
+    lines = bench.ctl_load(str(net)).splitlines()
+    assert lines[0] == ".subckt ctl_load g1 g1b d1 band bandb vss vssin vssin_lb"
+    assert [ln.split()[0] for ln in lines[1:-1]] == ["XTa", "XTb", "XCtrim", "XStrim", "C1"]
     assert "ad=1.16" in lines[1]
 
 
-@pytest.mark.parametrize("old, new", [
-    ("XTa g1 band vss", "XTa g1 bandc vss"),           # two inner gates
-    ("XTa g1 band vss", "XTa g1 band vdd"),            # a shunt to the supply
-    ("XTb g1b bandb vss vss", "XTb vf1b bandb vss vss"),   # one shunt only
+@pytest.mark.parametrize("old, new, match", [
+    ("XTa g1 band vssin", "XTa g1 bandc vssin", "not two shunts"),      # an inner gate that is
+    ("XTa g1 band vssin", "XTa g1 band vdd", "reach vdd"),              # not bandb; the supply
+    ("XTb g1b bandb vssin_lb vss", "XTb vf1b bandb vssin_lb vss", "one inverse"),  # no g1b shunt
+    ("XStrim dtrim band vss", "XStrim dtrim band vb1", "reach vb1"),    # the trim to the feed
+    ("XCtrim d1 dtrim", "XCtrim vdd dtrim", "and a trim"),              # no trim on d1
+    (" vss vssin vssin_lb\n", " vss vssin\n", "ports"),
 ])
-def test_ctl_shunts_unlike_fails(tmp_path, old, new):
+def test_ctl_load_unlike_fails(tmp_path, old, new, match):
     net = tmp_path / "cells.spice"
+    assert old in CTL_CELL
     net.write_text(CTL_CELL.replace(old, new))
-    with pytest.raises(bench.BenchError, match="not two shunts"):
-        bench.ctl_shunts(str(net))
+    with pytest.raises(bench.BenchError, match=match):
+        bench.ctl_load(str(net))
 
 
 def test_s21_lines():
