@@ -327,7 +327,8 @@ def band_nets(found, band):
 def top_model(out, band=0):
     """blocks/blolad.sp with stage1, stage2, bias, ctl and branch_lb replaced by one blolad_amp
     instance of the band (card amp; its g1 on the selected device's gate net, behind its Rg, its
-    s1 on that device's source net, its d1 on stage1's; its gx on the other branch's gate bus),
+    s1 on that device's source net, its d1 and sup1 (RL1's return) on stage1's d1 and supply; its
+    gx on the other branch's gate bus),
     branch_lb's feed cell, the gate bias lines held at 0 V (increments) to the bias block's
     ground, and ctl's feed switches as the band sets them: the selected feed on vb1, the other
     pulled down to vss (their on-resistance, under 0.1 kohm at tt, is left out beside Rf's
@@ -346,7 +347,7 @@ def top_model(out, band=0):
                          f"(found {len(on_gate)} lines)")
     model = [f"* blolad_amp in place of stage1, stage2, bias, ctl and branch_lb's stage part, "
              f"band {band} (model/bench.py)",
-             f"Namp {gate} {s1['d1']} {source} {s2['g2']} {s2['d2']} {s2['pk']} "
+             f"Namp {gate} {s1['d1']} {source} {s1['vdd']} {s2['g2']} {s2['d2']} {s2['pk']} "
              f"{s2['vss']} {other} amp",
              f"Xlbf {lb['lad']} {lb['g1']} {lb['vf']} {lb['vss']} branch_lb_feed",
              f"Vb1 {b['vb1']} {b['vss']} 0",

@@ -22,6 +22,9 @@
 // of M1's channel noise at 1.6 GHz (tt); RL1, RL2 and Rd thermal. The gate feeds, RgM1,
 // RgM2, the coils and the wires make their own noise as netlist elements.
 // Stage 1 has one gate node, behind RgM1: the cell's bus (CF's plate) and M1's gates joined.
+// RL1's current, V(d1)/rl1, returns to stage 1's supply net (sup1), not to the source net: on the
+// source strap M1's drain current alone degenerates the stage. With sup1 and s1 joined, as in the
+// block simulations, the current at d1 is the fitted series, unchanged.
 // Two bands share d1: stage 1 is the selected band's input device (M1 on g1, or M1b on g1b), fitted
 // from block simulations that hold the other branch deselected, and gx is that other branch's gate
 // bus: its shunt switch on (rx, with its thermal noise), its gate capacitance (cx) and its
@@ -31,9 +34,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module blolad_amp(g1, d1, s1, g2, d2, pk, s2, gx);
-    inout g1, d1, s1, g2, d2, pk, s2, gx;
-    electrical g1, d1, s1, g2, d2, pk, s2, gx;
+module blolad_amp(g1, d1, s1, sup1, g2, d2, pk, s2, gx);
+    inout g1, d1, s1, sup1, g2, d2, pk, s2, gx;
+    electrical g1, d1, s1, sup1, g2, d2, pk, s2, gx;
 
     // stage 1: M1, RL1, CF, CL1 (RL1 is in go1, to s1: vdd is AC ground)
     parameter real gm1 = 0.0;          // a10, S
@@ -52,7 +55,7 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2, gx);
     parameter real gamma1 = 0.0;       // M1's white channel noise factor
     parameter real kf1 = 0.0;          // M1's flicker noise at 1 Hz, A^2/Hz
     parameter real ef1 = 1.0;          // its frequency exponent
-    parameter real rl1 = 1.0 from (0:inf);  // RL1 alone, for its noise (go1 holds it with ro1)
+    parameter real rl1 = 1.0 from (0:inf);  // RL1 alone, d1 to sup1 (go1 holds it with ro1)
     // the deselected branch's gate bus
     parameter real rx = 1e9 from (0:inf);   // its shunt switch, on, to s1
     parameter real cx = 0.0;           // its gate bus to s1
@@ -118,13 +121,16 @@ module blolad_amp(g1, d1, s1, g2, d2, pk, s2, gx);
                      + beyond(u1, v1, b40_1, b50_1, b60_1, b70_1, b31_1, b41_1, b51_1, b61_1,
                               b22_1, b32_1, b42_1, b52_1);
         I(d1, s1) <+ cl1*ddt(vd1);
+        // RL1 to its own return: its share of go1 leaves the source net
+        I(d1, s1) <+ -vd1/rl1;
+        I(d1, sup1) <+ V(d1, sup1)/rl1;
         // eq. 9: the Miller branch CBC from g1 to d1, Cpi1 in parallel at the gate
         I(g1, d1) <+ cbc*ddt(V(g1, d1));
         I(g1, s1) <+ cgs1*ddt(vg1);
         // noise at d1: M1's channel (eq. 11: input noise 4kT gamma/gm1), RL1
         I(d1, s1) <+ white_noise(4*`P_K*$temperature*gamma1*gm1, "m1");
         I(d1, s1) <+ flicker_noise(kf1, ef1, "m1_flicker");
-        I(d1, s1) <+ white_noise(4*`P_K*$temperature/rl1, "rl1");
+        I(d1, sup1) <+ white_noise(4*`P_K*$temperature/rl1, "rl1");
         // the deselected branch: held by its shunt, a capacitance to d1
         I(gx, s1) <+ V(gx, s1)/rx + cx*ddt(V(gx, s1));
         I(gx, d1) <+ cxd*ddt(V(gx, d1));

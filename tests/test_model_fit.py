@@ -416,7 +416,7 @@ def run_model(tmp_path, params, lines):
     assert res.returncode == 0, res.stdout + res.stderr
     (tmp_path / "params.inc").write_text(fit.model_card("amp", params))
     deck = ["* blolad_amp alone", ".include params.inc",
-            "Namp g1 d1 0 g2 d2 pk 0 gx amp", *lines[0], ".control", "pre_osdi blolad.osdi",
+            "Namp g1 d1 0 0 g2 d2 pk 0 gx amp", *lines[0], ".control", "pre_osdi blolad.osdi",
             "set num_threads=1", "set numdgt=15", *lines[1], ".endc", ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
     res = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
@@ -446,6 +446,19 @@ def test_model_dc_current_is_its_taylor_series(tmp_path):
          'echo "fig_i2 = $&b"']))
     assert fig["fig_i1"] == pytest.approx(poly(TAYLOR1, x1, y1), rel=ECHO_REL)
     assert fig["fig_i2"] == pytest.approx(poly(TAYLOR2, x2, y2), rel=ECHO_REL)
+
+
+def test_model_rl1_returns_to_sup1(tmp_path):
+    """RL1's current, V(d1, sup1)/rl1, flows into sup1; the source net takes the rest of the
+    fitted current, so that with sup1 and s1 joined the current at d1 is the series alone."""
+    x1, y1 = 0.012, -0.05
+    fig = run_model(tmp_path, model_params(), (
+        [f"Vg1 g1 0 {x1}", f"Vd1 d1 0 {y1}", "Vs1 s1 0 0", "Vsup sup1 0 0", "Vg2 g2 0 0",
+         "Vd2 d2 0 0", "Vpk pk 0 0", "Namq g1 d1 s1 sup1 g2 d2 pk 0 gx amp"],
+        ["op", "let a = i(Vs1)", "let b = i(Vsup)", 'echo "fig_is = $&a"',
+         'echo "fig_isup = $&b"']))
+    assert fig["fig_isup"] == pytest.approx(y1 / RL1, rel=ECHO_REL)
+    assert fig["fig_is"] == pytest.approx(poly(TAYLOR1, x1, y1) - y1 / RL1, rel=ECHO_REL)
 
 
 def test_model_current_past_the_bias(tmp_path):
@@ -590,8 +603,8 @@ def test_gain_rise():
 
 
 @pytest.mark.parametrize("band, amp, feeds", [
-    (0, "Namp g1m d1 gs1 g2m d2 pks gs2 g1b amp", ("Vfs vf1s vb1 0", "Vfo vf1b gs1 0")),
-    (1, "Namp g1bm d1 glb g2m d2 pks gs2 g1 amp", ("Vfs vf1b vb1 0", "Vfo vf1s gs1 0")),
+    (0, "Namp g1m d1 gs1 vd1 g2m d2 pks gs2 g1b amp", ("Vfs vf1s vb1 0", "Vfo vf1b gs1 0")),
+    (1, "Namp g1bm d1 glb vd1 g2m d2 pks gs2 g1 amp", ("Vfs vf1b vb1 0", "Vfo vf1s gs1 0")),
 ])
 def test_top_model_replaces_the_five_blocks(tmp_path, band, amp, feeds):
     """Each band: the model on the selected device's gates and source net, gx on the other
