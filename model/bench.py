@@ -317,18 +317,19 @@ def wired(lines, a, b):
 
 def band_nets(found, band):
     """(selected gate net, selected bus, other gate bus, selected feed, other feed, selected
-    device's source net) of a band."""
+    device's source net, the other bus's shunt return) of a band."""
     s1, lb, ctl = found["stage1"], found[BRANCH], found["ctl"]
     if band == 0:
-        return s1["g1m"], s1["g1"], lb["g1"], ctl["vf1"], ctl["vf1b"], s1["vss"]
-    return lb["g1m"], lb["g1"], s1["g1"], ctl["vf1b"], ctl["vf1"], lb["vss"]
+        return (s1["g1m"], s1["g1"], lb["g1"], ctl["vf1"], ctl["vf1b"], s1["vss"],
+                ctl["vssin_lb"])
+    return lb["g1m"], lb["g1"], s1["g1"], ctl["vf1b"], ctl["vf1"], lb["vss"], ctl["vssin"]
 
 
 def top_model(out, band=0):
     """blocks/blolad.sp with stage1, stage2, bias, ctl and branch_lb replaced by one blolad_amp
     instance of the band (card amp; its g1 on the selected device's gate net, behind its Rg, its
     s1 on that device's source net, its d1 and sup1 (RL1's return) on stage1's d1 and supply; its
-    gx on the other branch's gate bus),
+    gx on the other branch's gate bus, its sx on that bus's shunt return),
     branch_lb's feed cell, the gate bias lines held at 0 V (increments) to the bias block's
     ground, and ctl's feed switches as the band sets them: the selected feed on vb1, the other
     pulled down to vss (their on-resistance, under 0.1 kohm at tt, is left out beside Rf's
@@ -337,7 +338,7 @@ def top_model(out, band=0):
     open but for their own capacitance; the band line's wire goes."""
     found, kept = read_top()
     s1, s2, b, lb, ctl = (found[c] for c in ("stage1", "stage2", "bias", BRANCH, "ctl"))
-    gate, bus, other, feed, off, source = band_nets(found, band)
+    gate, bus, other, feed, off, source, ret = band_nets(found, band)
     elements = [ln for ln in kept if ln.split() and ln.split()[0][0] not in "*.+"]
     on_gate = [ln for ln in elements if gate in ln.split(";")[0].split()[1:]]
     rg = [ln for ln in on_gate
@@ -348,7 +349,7 @@ def top_model(out, band=0):
     model = [f"* blolad_amp in place of stage1, stage2, bias, ctl and branch_lb's stage part, "
              f"band {band} (model/bench.py)",
              f"Namp {gate} {s1['d1']} {source} {s1['vdd']} {s2['g2']} {s2['d2']} {s2['pk']} "
-             f"{s2['vss']} {other} amp",
+             f"{s2['vss']} {other} {ret} amp",
              f"Xlbf {lb['lad']} {lb['g1']} {lb['vf']} {lb['vss']} branch_lb_feed",
              f"Vb1 {b['vb1']} {b['vss']} 0",
              f"Vb2 {b['vb2']} {b['vss']} 0",
@@ -561,7 +562,7 @@ def fit_band(folder, band, header, netlist, temp_c):
     and passives, all in folder: (parameters, residuals)."""
     os.makedirs(folder, exist_ok=True)
     found, _ = read_top()
-    gate, _, other, _, _, source = band_nets(found, band)
+    gate, _, other, _, _, source, _ = band_nets(found, band)
     b = BANDS[band]
     fill(os.path.join(HERE, "amp.sp"), os.path.join(folder, "amp.sp"), HEADER=header,
          NETLIST=netlist, ROOT=ROOT, BAND=str(band), INPUTS=b["inputs"], GSEL=gate, GX=other,

@@ -27,16 +27,17 @@
 // block simulations, the current at d1 is the fitted series, unchanged.
 // Two bands share d1: stage 1 is the selected band's input device (M1 on g1, or M1b on g1b), fitted
 // from block simulations that hold the other branch deselected, and gx is that other branch's gate
-// bus: its shunt switch on (rx, with its thermal noise), its gate capacitance (cx) and its
-// capacitance to d1 (cxd: its feedback MIM and the off device's Cgd). The deselected device's drain
-// junction and dummies at d1 are in cl1. The bench instantiates the module once a band, each with
-// its band's fit, on that band's nodes.
+// bus: its shunt switch on (rx, with its thermal noise, to the shunt's own return sx, which the
+// top takes to that input's ground pin off stage 1's source strap), its gate capacitance (cx) and
+// its capacitance to d1 (cxd: its feedback MIM and the off device's Cgd). The deselected device's
+// drain junction and dummies at d1 are in cl1. The bench instantiates the module once a band,
+// each with its band's fit, on that band's nodes.
 `include "disciplines.vams"
 `include "constants.vams"
 
-module blolad_amp(g1, d1, s1, sup1, g2, d2, pk, s2, gx);
-    inout g1, d1, s1, sup1, g2, d2, pk, s2, gx;
-    electrical g1, d1, s1, sup1, g2, d2, pk, s2, gx;
+module blolad_amp(g1, d1, s1, sup1, g2, d2, pk, s2, gx, sx);
+    inout g1, d1, s1, sup1, g2, d2, pk, s2, gx, sx;
+    electrical g1, d1, s1, sup1, g2, d2, pk, s2, gx, sx;
 
     // stage 1: M1, RL1, CF, CL1 (RL1 is in go1, to s1: vdd is AC ground)
     parameter real gm1 = 0.0;          // a10, S
@@ -57,7 +58,7 @@ module blolad_amp(g1, d1, s1, sup1, g2, d2, pk, s2, gx);
     parameter real ef1 = 1.0;          // its frequency exponent
     parameter real rl1 = 1.0 from (0:inf);  // RL1 alone, d1 to sup1 (go1 holds it with ro1)
     // the deselected branch's gate bus
-    parameter real rx = 1e9 from (0:inf);   // its shunt switch, on, to s1
+    parameter real rx = 1e9 from (0:inf);   // its shunt switch, on, to its return sx
     parameter real cx = 0.0;           // its gate bus to s1
     parameter real cxd = 0.0;          // its gate bus to d1: CF (or CFb) and the off device's Cgd
     // stage 2: M2, RL2 to pk, Rd across Lpk (pk to s2: vdd is AC ground)
@@ -132,9 +133,10 @@ module blolad_amp(g1, d1, s1, sup1, g2, d2, pk, s2, gx);
         I(d1, s1) <+ flicker_noise(kf1, ef1, "m1_flicker");
         I(d1, sup1) <+ white_noise(4*`P_K*$temperature/rl1, "rl1");
         // the deselected branch: held by its shunt, a capacitance to d1
-        I(gx, s1) <+ V(gx, s1)/rx + cx*ddt(V(gx, s1));
+        I(gx, sx) <+ V(gx, sx)/rx;
+        I(gx, s1) <+ cx*ddt(V(gx, s1));
         I(gx, d1) <+ cxd*ddt(V(gx, d1));
-        I(gx, s1) <+ white_noise(4*`P_K*$temperature/rx, "rx");
+        I(gx, sx) <+ white_noise(4*`P_K*$temperature/rx, "rx");
 
         // stage 2: gm2 into the shunt-peaked load, RL2 to pk, Lpk (netlist) || Rd to AC ground
         I(d2, s2) <+ taylor3(u2, v2, gm2, go2, a20_2, a11_2, a02_2, a30_2, a21_2, a12_2, a03_2)

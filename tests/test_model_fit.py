@@ -416,7 +416,7 @@ def run_model(tmp_path, params, lines):
     assert res.returncode == 0, res.stdout + res.stderr
     (tmp_path / "params.inc").write_text(fit.model_card("amp", params))
     deck = ["* blolad_amp alone", ".include params.inc",
-            "Namp g1 d1 0 0 g2 d2 pk 0 gx amp", *lines[0], ".control", "pre_osdi blolad.osdi",
+            "Namp g1 d1 0 0 g2 d2 pk 0 gx 0 amp", *lines[0], ".control", "pre_osdi blolad.osdi",
             "set num_threads=1", "set numdgt=15", *lines[1], ".endc", ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
     res = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
@@ -454,7 +454,7 @@ def test_model_rl1_returns_to_sup1(tmp_path):
     x1, y1 = 0.012, -0.05
     fig = run_model(tmp_path, model_params(), (
         [f"Vg1 g1 0 {x1}", f"Vd1 d1 0 {y1}", "Vs1 s1 0 0", "Vsup sup1 0 0", "Vg2 g2 0 0",
-         "Vd2 d2 0 0", "Vpk pk 0 0", "Namq g1 d1 s1 sup1 g2 d2 pk 0 gx amp"],
+         "Vd2 d2 0 0", "Vpk pk 0 0", "Namq g1 d1 s1 sup1 g2 d2 pk 0 gx 0 amp"],
         ["op", "let a = i(Vs1)", "let b = i(Vsup)", 'echo "fig_is = $&a"',
          'echo "fig_isup = $&b"']))
     assert fig["fig_isup"] == pytest.approx(y1 / RL1, rel=ECHO_REL)
@@ -520,6 +520,20 @@ def test_model_deselected_gate_bus(tmp_path):
     assert fig["fig_ydxi"] == pytest.approx(-w * c["cxd"], rel=ECHO_REL)
     assert fig["fig_ydxr"] == pytest.approx(0, abs=1e-12)
     assert fig["fig_ygxi"] == pytest.approx(0, abs=1e-12)
+
+
+def test_model_shunt_returns_to_sx(tmp_path):
+    """The deselected bus's shunt rx returns to sx, its capacitance cx to s1."""
+    f = 1.6e9
+    fig = run_model(tmp_path, model_params(), (
+        ["Vgx gx 0 dc 0 ac 1", "Vs1 s1 0 dc 0", "Vsx sx 0 dc 0", "Vg1 g1 0 dc 0", "Vd1 d1 0 dc 0",
+         "Vg2 g2 0 dc 0", "Vd2 d2 0 dc 0", "Vpk pk 0 dc 0", "Namq g1 d1 s1 0 g2 d2 pk 0 gx sx amp"],
+        [f"ac lin 1 {f} {f}", "let a = real(i(Vsx))", "let b = imag(i(Vsx))",
+         "let c = real(i(Vs1))", 'echo "fig_sxr = $&a"', 'echo "fig_sxi = $&b"',
+         'echo "fig_s1r = $&c"']))
+    assert fig["fig_sxr"] == pytest.approx(1 / RX, rel=ECHO_REL)
+    assert fig["fig_sxi"] == pytest.approx(0, abs=1e-12)
+    assert fig["fig_s1r"] == pytest.approx(0, abs=1e-12)
 
 
 @pytest.mark.parametrize("f", [0.8e9, 2.5e9])
@@ -603,8 +617,8 @@ def test_gain_rise():
 
 
 @pytest.mark.parametrize("band, amp, feeds", [
-    (0, "Namp g1m d1 gs1 vd1 g2m d2 pks gs2 g1b amp", ("Vfs vf1s vb1 0", "Vfo vf1b gs1 0")),
-    (1, "Namp g1bm d1 glb vd1 g2m d2 pks gs2 g1 amp", ("Vfs vf1b vb1 0", "Vfo vf1s gs1 0")),
+    (0, "Namp g1m d1 gs1 vd1 g2m d2 pks gs2 g1b vssinbc amp", ("Vfs vf1s vb1 0", "Vfo vf1b gs1 0")),
+    (1, "Namp g1bm d1 glb vd1 g2m d2 pks gs2 g1 vssinc amp", ("Vfs vf1b vb1 0", "Vfo vf1s gs1 0")),
 ])
 def test_top_model_replaces_the_five_blocks(tmp_path, band, amp, feeds):
     """Each band: the model on the selected device's gates and source net, gx on the other
