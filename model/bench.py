@@ -217,9 +217,19 @@ def ctl_load(netlist):
             break
         taken |= more
         reach |= {n for k in more for n in elements[k][1]} - set(ports) - {bandx}
-    part = [elements[k] for k in sorted(taken)]
+    # an extracted capacitor to another of ctl's ports (vdd, vb1, a feed: each held at DC) goes
+    # to vss, the block simulations' AC ground
+    others = set(ports) - {net[p] for p in CTL_LOAD if p != "bandx"}
+    part = []
+    for k in sorted(taken):
+        line, ns = elements[k]
+        if line[0] in "cC" and len(ns) == 2 and others & set(ns):
+            words = line.split()
+            words[1:3] = [net["vss"] if n in others else n for n in words[1:3]]
+            line, ns = " ".join(words), element_nodes(" ".join(words))
+        part.append((line, ns))
     nodes = {n for _, ns in part for n in ns}
-    outside = nodes & set(ports) - {net[p] for p in CTL_LOAD if p != "bandx"}
+    outside = nodes & others
     shunts = [ns for line, ns in part if line[0] in "xX" and len(ns) == 4
               and {net["g1"], net["g1b"]} & {ns[0], ns[2]}]
     gated = {ns[1] for line, ns in part if line[0] in "xX" and len(ns) == 4}

@@ -772,6 +772,15 @@ def test_ctl_load(tmp_path):
     assert "ad=1.16" in lines[1]
 
 
+def test_ctl_load_stray_to_another_port(tmp_path):
+    """An extracted capacitor from d1 or a gate bus to another of ctl's ports (held at DC) goes
+    to vss; a device there is no load of stage 1 and fails."""
+    net = tmp_path / "cells.spice"
+    net.write_text(CTL_CELL.replace("C1 dtrim vss 0.5f", "C1 dtrim vss 0.5f\nC2 d1 vdd 0.3f"))
+    lines = bench.ctl_load(str(net)).splitlines()
+    assert "C2 d1 vss 0.3f" in lines
+
+
 @pytest.mark.parametrize("old, new, match", [
     ("XTa g1 band vssin", "XTa g1 bandc vssin", "not two shunts"),      # an inner gate that is
     ("XTa g1 band vssin", "XTa g1 band vdd", "reach vdd"),              # not bandb; the supply
