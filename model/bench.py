@@ -46,7 +46,7 @@ REPLACED = {"stage1": ("g1", "g1m", "d1", "vdd", "vss"),
 KEPT = ("ladder", "ladder_lb", "couple", "coil")
 BRANCH = "branch_lb"
 BRANCH_STAGE = ("g1", "g1m", "d1", "vss")     # branch_lb_stage's ports
-BRANCH_FEED = ("lad", "g1", "vf", "vss")      # branch_lb_feed's ports
+BRANCH_FEED = ("lad", "g1", "g1m", "vf", "d1", "vss")   # branch_lb_feed's ports
 # ctl_load's ports: ctl's elements on either gate bus or d1 (the shunts, the d1 trim), their gates
 # on band and its inverse bandx, their returns on vss and the input grounds
 CTL_LOAD = ("g1", "g1b", "d1", "band", "bandx", "vss", "vssin", "vssin_lb")
@@ -246,8 +246,9 @@ def ctl_load(netlist):
 def split_branch(netlist):
     """branch_lb of signoff's netlist as two cells: branch_lb_stage (ports g1 g1m d1 vss: every
     element on d1 or on M1b's gates, so M1b, its dummies and CFb, which the fit holds) and
-    branch_lb_feed (ports lad g1 vf vss: the rest, Cc1b and Rf1b, which stay netlist elements).
-    Returns the two cells' texts."""
+    branch_lb_feed (ports lad g1 g1m vf d1 vss: the rest, Cc1b and Rf1b, and the extraction's
+    capacitors from d1 or M1b's gates to the input or the feed, which stay netlist elements
+    beside the fit that never saw them). Returns the two cells' texts."""
     lines = cell_lines(netlist, BRANCH)
     ports = lines[0].split()[2:]
     if tuple(ports) != REPLACED[BRANCH]:
@@ -257,7 +258,9 @@ def split_branch(netlist):
     stage, feed = [], []
     for line in lines[1:-1]:
         nodes = element_nodes(line)
-        (stage if {net["d1"], net["g1m"]} & set(nodes) else feed).append((line, nodes))
+        stray = line[0] in "cC" and {net["lad"], net["vf"]} & set(nodes)
+        on_stage = {net["d1"], net["g1m"]} & set(nodes)
+        (stage if on_stage and not stray else feed).append((line, nodes))
     for name, part, allowed in (("branch_lb_stage", stage, BRANCH_STAGE),
                                 ("branch_lb_feed", feed, BRANCH_FEED)):
         if not part:
@@ -360,7 +363,7 @@ def top_model(out, band=0):
              f"band {band} (model/bench.py)",
              f"Namp {gate} {s1['d1']} {source} {s1['vdd']} {s2['g2']} {s2['d2']} {s2['pk']} "
              f"{s2['vss']} {other} {ret} amp",
-             f"Xlbf {lb['lad']} {lb['g1']} {lb['vf']} {lb['vss']} branch_lb_feed",
+             "Xlbf " + " ".join(lb[p] for p in BRANCH_FEED) + " branch_lb_feed",
              f"Vb1 {b['vb1']} {b['vss']} 0",
              f"Vb2 {b['vb2']} {b['vss']} 0",
              f"Vfs {feed} {ctl['vb1']} 0",

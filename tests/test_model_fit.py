@@ -628,7 +628,7 @@ def test_top_model_replaces_the_five_blocks(tmp_path, band, amp, feeds):
     text = (tmp_path / "top.sp").read_text()
     assert amp in text
     assert all(ln in text for ln in feeds)
-    assert "Xlbf ladbc g1b vf1bc glb branch_lb_feed" in text
+    assert "Xlbf ladbc g1b g1bm vf1bc d1b glb branch_lb_feed" in text
     assert "Lwd1b d1 d1bw" in text and "Lwg1b g1bt g1bw" in text and "Lvssin vssinc" in text
     assert "Vb1 vb1b gb 0" in text and "Vb2 vb2b gb 0" in text
     for cell in ("stage1", "stage2", "bias", "ctl", "branch_lb"):
@@ -712,7 +712,7 @@ def test_passives_keeps_ladders_couple_coil_and_the_branch_feed(tmp_path):
                    ".subckt ladder_lb a b c\nXL1 a c coil l=9n\n.ends ladder_lb\n" + BRANCH_CELL)
     bench.passives(str(net), str(tmp_path / "p.spice"))
     text = (tmp_path / "p.spice").read_text()
-    for cell in ("ladder", "ladder_lb", "couple", "coil", "branch_lb_feed lad g1 vf vss"):
+    for cell in ("ladder", "ladder_lb", "couple", "coil", "branch_lb_feed lad g1 g1m vf d1 vss"):
         assert f".subckt {cell}" in text
     assert "stage1" not in text and "XM1" not in text and "XCF" not in text
     net.write_text("* cells\n.subckt couple a b\nC1 a b 1p\n.ends couple\n")
@@ -729,12 +729,23 @@ def test_split_branch(tmp_path):
     assert stage.splitlines()[0] == ".subckt branch_lb_stage g1 g1m d1 vss"
     assert [ln.split()[0] for ln in stage.splitlines()[1:-1]] == ["XM1", "XMD1", "C1", "XCF"]
     assert "+ ad=0.39" not in stage and "ad=0.39 as=0.39" in stage     # continuation joined
-    assert feed.splitlines()[0] == ".subckt branch_lb_feed lad g1 vf vss"
+    assert feed.splitlines()[0] == ".subckt branch_lb_feed lad g1 g1m vf d1 vss"
     assert [ln.split()[0] for ln in feed.splitlines()[1:-1]] == ["XCc1a", "XRf1"]
 
 
+def test_split_branch_strays_to_the_input_stay_netlist(tmp_path):
+    """An extracted capacitor from d1 or M1b's gates to the input or the feed goes to the feed
+    part, beside the fit, which never sees the input."""
+    net = tmp_path / "cells.spice"
+    net.write_text(BRANCH_CELL.replace("C1 d1 vss 1.5f", "C1 d1 vss 1.5f\nCw2 d1 lad 0.1f\n"
+                                       "Cw3 g1m vf 0.2f"))
+    stage, feed = bench.split_branch(str(net))
+    assert "Cw2" not in stage and "Cw3" not in stage
+    assert [ln.split()[0] for ln in feed.splitlines()[1:-1]] == ["XCc1a", "XRf1", "Cw2", "Cw3"]
+
+
 @pytest.mark.parametrize("old, new, match", [
-    ("C1 d1 vss 1.5f", "C1 d1 lad 1.5f", "branch_lb_stage would need lad"),
+    ("XMD1 d1 vss vss vss", "XMD1 d1 lad vss vss", "branch_lb_stage would need lad"),
     (".subckt branch_lb lad g1 g1m vf d1 vss", ".subckt branch_lb lad g1 g1m d1 vss", "ports"),
     ("C1 d1 vss 1.5f", "B1 d1 vss v=0", "cannot read"),
 ])

@@ -23,7 +23,8 @@ Cd2 d2 vss 0.16p
 Lc p m {l}
 Rc m n {2*3.14159265*1.6e9*l/10}
 .ends coil
-.subckt branch_lb_feed lad g1 vf vss
+.subckt branch_lb_feed lad g1 g1m vf d1 vss
 Cc1 lad g1 20p
 Rf1 vf g1 29k
+Cw2 d1 lad 0.12f
 .ends branch_lb_feed
