@@ -341,7 +341,9 @@ amplifier's operating point in one band. The ladders, coils, coupling capacitors
 top-level wires stay netlist elements around it. It reads like the equations:
 
 - the input is eq. 9's Miller branch CBC from g1 to d1, with Cpi1 in parallel at the gate;
-- stage 1 is gm1 into go1 (RL1 ∥ ro1) and CL1, which sets the pole of eq. 3;
+- stage 1 is gm1 into go1 (RL1 ∥ ro1) and CL1, which sets the pole of eq. 3; RL1's share of go1
+  returns to stage 1's supply net (terminal sup1), so that M1's current alone flows in its source
+  strap, as in the circuit;
 - stage 2 is gm2 into RL2, which runs to pk, where the netlist coil Lpk and Rd meet;
 - each stage's drain current is its Taylor series to third order in gate and drain voltage,
   i = Σ ajk·vgs^j·vds^k, so the second-order products of stage 1 reach stage 2 through Cc2 and mix
@@ -358,10 +360,14 @@ top-level wires stay netlist elements around it. It reads like the equations:
   netlist elements;
 - both bands share d1, so the model is fitted and instantiated once a band: stage 1 is the
   selected input device (M1 at band = 0, M1b at band = 1) with the shared load, and a terminal gx
-  is the deselected branch's gate bus, held by its shunt switch (rx, with its thermal noise), with
-  its capacitance to ground (cx) and to d1 (cxd: that branch's feedback MIM and its off device's
-  Cgd). The deselected device's drain junction and dummies are in CL1. The feed switches' on
-  resistance (under 0.1 kΩ at tt, beside Rf's 29 kΩ) is left out.
+  is the deselected branch's gate bus, held by its shunt switch (rx, with its thermal noise, to a
+  terminal sx on that shunt's return strap to its input's ground pin), with its capacitance to
+  ground (cx) and to d1 (cxd: that branch's feedback MIM and its off device's Cgd). The
+  deselected device's drain junction and dummies and ctl's d1 trim (0.2 pF to vss at band = 1;
+  its MIM over the off switch at band = 0) are in CL1. Stage 1's source is the selected device's
+  own ground net (M1b's strap at band = 1). The top's wires to the cells that the model takes in
+  (d1 to d1b, the gate straps to the shunts) stay as stubs; the band line's wire is left out.
+  The feed switches' on resistance (under 0.1 kΩ at tt, beside Rf's 29 kΩ) is left out.
 
 CF sits inside CBC, fitted from the extracted stage 1, and is never added again. The bench `model`
 (model/bench.py) simulates the cells at each corner through signoff's header and netlist (the

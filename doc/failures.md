@@ -395,3 +395,41 @@ Schematic runs at tt unless named.
   the drain bus, about 3 ohm less.
 - Fix: open. The sizes and the row are the circuit's: the row's lower limit follows note 36's
   target, or CFb and CL1 go back; the layout draws the schematic's sizes.
+
+## 52. The model bench could not read the top with the low band's drawn wires
+- Seen: tests/test_model_fit.py and bench model: "cannot read the instance of ctl: Xctl bandc vb1
+  vf1s vf1b g1t g1bt d1 vdc gs1 vssinc vssinbc ctl"; then model/view.py: "band is used inside the
+  top".
+- Cause: model/bench.py took ctl's old eight ports and required stage1, branch_lb and ctl to share
+  d1, the gate buses and vss by name; the top now joins them through drawn wires, ctl gained d1
+  (the trim) and its shunts' returns vssin and vssin_lb, M1b has its own ground glb, and the band
+  line has a wire.
+- Fix: the cells joined by name or through one drawn wire (series L and R); the stage-1 block
+  simulations hold ctl_load (the shunts, their returns on ground, and the d1 trim with its switch
+  at the band's rail); the low band's model on glb, its bias read against it; the band line's wire
+  left out of the model's top.
+
+## 53. The model read S21 0.2 dB high on the new top
+- Seen: bench model at tt, schematic: s21_err_db 0.044 -> 0.21 dB (model high at every frequency,
+  0.27 dB at 0.8 GHz), s21_lb_err_db 0.073 -> 0.15 dB, with every fitted value as before.
+- Cause: the model returned RL1's current and the deselected bus's shunt current to stage 1's
+  source net, so its ground strap (82 pH, 0.79 ohm) carried 0.038 A per volt of gate drive at
+  1.6 GHz against the transistors' 0.056: too little degeneration. The old top hid it: with an
+  ideal strap that model read 0.13 dB low.
+- Fix: blolad_amp's terminals sup1 (RL1 to stage 1's supply net) and sx (the shunt to its own
+  return strap): 0.006 dB at tt, the low band 0.049 dB.
+
+## 54. Every extracted bench stopped at ctl: no d1 on the drawn cell
+- Seen: `signoff sim signoff/blolad.toml nfbound --corner tt --samples 0` at 6af6df4: "ctl can't
+  be extracted: the port d1 has no label on a drawn shape of the top cell".
+- Cause: the d1 trim went into ctl's schematic first (6af6df4); its layout came later.
+- Fix: drawn on lb-layout3 (848c2de). Until that is merged, the model's branch runs on the
+  schematic; main with it runs extracted.
+
+## 55. The extracted branch_lb failed the model's split
+- Seen: bench model on the extracted core: "branch_lb_stage would need lad".
+- Cause: branch_lb as drawn holds 0.12 fF from d1 to lad, and the split put every element on d1 in
+  the fit's part, whose block simulations have no input.
+- Fix: the extraction's capacitors from d1 or M1b's gates to the input or the feed stay netlist
+  elements in branch_lb_feed; ctl_load takes capacitors to ctl's DC ports (vdd, vb1, the feeds)
+  to vss.
