@@ -656,9 +656,9 @@ def test_top_model_missing_block_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("old, new", [
     ("Lwd1b d1 d1bw 45p", "Lwd1b d1x d1bw 45p"),                 # d1b off d1
     ("Lwg1t g1 g1tw 10p", "Lwg1t g1x g1tw 10p"),                 # Ta's bus off g1
-    ("Rwg1b g1bw g1b 1.88", "Rwg1b g1bw g1bx 1.88"),             # Tb's bus off g1b
-    ("Rvssin vssinw vssin 4.89", "Rvssin vssinw vss 4.89"),      # Ta's return off its pin
-    ("Xctl bandc vb1 vf1s vf1b g1t g1bt d1 ", "Xctl bandc vb1 vf1s vf1b g1t g1bt d1x "),
+    ("Rwg1b g1bw g1b 1.86", "Rwg1b g1bw g1bx 1.86"),             # Tb's bus off g1b
+    ("Rvssin vssinw vssin 4.87", "Rvssin vssinw vss 4.87"),      # Ta's return off its pin
+    ("Lwd1t d1 d1tw 2p", "Lwd1t d1x d1tw 2p"),                   # the trim's strap off d1
 ])
 def test_top_model_cells_not_joined_fails(tmp_path, monkeypatch, old, new):
     """stage1, branch_lb and ctl must meet on d1 and the gate buses, each directly or through one
