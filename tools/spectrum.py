@@ -24,7 +24,7 @@ EQUAL_TONES_DB = 0.1                   # the two tones' available powers agree w
 # function.sp: supply ramp, tones from TONES_ON; windows A (early) and B (late) after it.
 GAIN_FILE = "function.txt"
 GAIN_FREQS = (0.8e9, 1.6e9, 2.5e9)
-TONES_ON = 10e-6
+TONES_ON = 20e-6
 GAIN_WINDOWS = ((TONES_ON + 20e-9, TONES_ON + 40e-9), (TONES_ON + 180e-9, TONES_ON + 200e-9))
 SETTLE_TOL_DB = 0.005                  # the gains of windows A and B agree within this
 # band_switch.sp: bursts 5, 10 and 30 us after the band edge, each read over its last 20 ns; the

@@ -486,3 +486,15 @@ Schematic runs at tt unless named.
 - Fix: the extraction's capacitors from d1 or M1b's gates to the input or the feed stay netlist
   elements in branch_lb_feed; ctl_load takes capacitors to ctl's DC ports (vdd, vb1, the feeds)
   to vss.
+
+## 56. The function bench read an unsettled bias after the band switch came in
+- Seen: `signoff sim signoff/blolad.toml function --samples 0`, every corner but one: "not settled:
+  the gains move by 0.0072 dB between windows (at most 0.005 dB)" at tt; before the low band the
+  same bench moved 0.0002 dB.
+- Cause: the bench's reference is a current source that is live at the transient's initial
+  operating point, where the supply is still 0 V. Before, M1's gate took the reference's level
+  there through Rf1 and started settled; now the feed switch Sa is off until ctl's inverter has a
+  supply, M1's gate starts from 0 V and charges through Rb1, Sa and Rf1 into Cc1 with about
+  1.5 us: 1.3 mV low at 10 us, 0.15 mV at 14 us.
+- Fix: the tones start 20 us after the ramp (benches/function.sp, tools/spectrum.py TONES_ON);
+  the settling check between the two windows stays at 0.005 dB.
