@@ -32,6 +32,7 @@ XTb g1b bandb vssin_lb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10
 * d1 trim, low band only: with CL1 at 3 um for the main band, the low band's Miller R at g1b fell
 * to 27 ohm at ff_cold; 0.2 pF more at d1 lifts it 12 % at every corner (design review E1)
 XCtrim d1 dtrim sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XStrim dtrim band vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Strim: 16 um, ~25 ohm at tt (Q ~ 50 against Ctrim at 0.6 GHz); 8 um read as 1.5 % of go1
+XStrim dtrim band vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 mult=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ctl

@@ -23,7 +23,7 @@ XRL1d vdd d1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
 * above stage 1's pole (vd1 ~ iin/(jw CBC)). Top plate on g1, bottom plate on d1.
 XCF g1 d1 sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 * CL1: 3 x 3 um, 0.02 pF. d1's load was 17 x 17 um (0.59 pF) with Cpi2 and the drawn load, for
-* the Miller R ~50 ohm; the deselected low-band branch (CFb 0.32 pF, M1b's Cgd and drain junction)
+* the Miller R ~50 ohm; the deselected low-band branch (CFb 0.25 pF, M1b's Cgd and drain junction)
 * now stands there in its place (design review E1)
 XCL1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends stage1

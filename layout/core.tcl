@@ -811,7 +811,7 @@ proc draw_ctl {} {
     set xdev 11.0        ;# device column centre
     set yg1 8.8          ;# g1 strap, as the core places it: the cell clears the couple's ring
     set yd1 12.8         ;# d1 strap, 1.8 um above g1's (met5.2), level with CF's bottom plate
-    set wtr 2.0          ;# Strim: 4 fingers of 2 um, ~50 ohm on against Ctrim's 1.3 kohm at 0.6 GHz
+    set wtr 4.0          ;# Strim: 4 fingers of 4 um, ~25 ohm on against Ctrim's 1.3 kohm at 0.6 GHz
     set ntr 4
     set xtr 32.5         ;# Strim's centre, right of the lines
     set ytr 4.65         ;# its ring's foot level with Ta's

@@ -188,7 +188,7 @@ an input's ground, and the deselected input's current never runs in stage 1's so
 | input ladder | `blocks/ladder.sp` | L1 11.3 nH ∥ C1 0.81 pF shunt at rfin, L2 4.2 nH series | no: off core with its coils |
 | low-band ladder | `blocks/ladder_lb.sp` | L1b 62 nH ∥ C1b 16.5×16.5 µm ≈ 0.55 pF shunt at rfin_lb, L2b 20 nH series, centred on noise (design review E2) | no: off core with its coils |
 | coupling and gate feed | `blocks/couple.sp` | Cc1 16 × 30×30 µm MIM ≈ 30 pF, Cc2 2 × 29×29 µm ≈ 3.4 pF, Cout 12 × 29×29 µm ≈ 20.4 pF; Rf1, Rf2 29 kΩ (res_high_po) | yes |
-| first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm) and a dummy finger at each row end, 5.2 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF on its own port g1; CL1 3×3 µm ≈ 0.02 pF, the off low-band branch (0.57 pF) the rest of d1's load | yes |
+| first stage | `blocks/stage1.sp` | M1 207 × (2 µm / 0.15 µm) and a dummy finger at each row end, 5.2 mA; RL1 4 legs ≈ 180 Ω; CF 9.5×9.5 µm ≈ 0.19 pF on its own port g1; CL1 3×3 µm ≈ 0.02 pF, the off low-band branch (about 0.5 pF) the rest of d1's load | yes |
 | second stage | `blocks/stage2.sp` | M2 169 × (2 µm / 0.15 µm) and a dummy finger at each row end, 6.1 mA; RL2 6 legs ≈ 51 Ω; Rd 2 legs ≈ 255 Ω across Lpk; local decoupling | yes |
 | bias | `blocks/bias.sp` | 4-finger diode replica of the M1/M2 unit with dummies, two RC gate filters (13.5 kΩ, 2.5 pF) | yes |
 | low-band branch | `blocks/branch_lb.sp` | Cc1b 13 × 30×30 µm ≈ 23.6 pF, Rf1b 29 kΩ; M1b as M1 (207 fingers and its end dummies) on the shared d1; CFb 11×11 µm ≈ 0.25 pF | yes |
