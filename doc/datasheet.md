@@ -1,15 +1,18 @@
 # Blolad datasheet
 
 Blolad is a wideband low-noise amplifier IP on SKY130 for the front end of a multi-band receiver.
-It gives at least 10 dB of gain from 0.8 to 2.5 GHz through a single input match, with 50-ohm ports,
-from a 1.8 V supply (1.62 to 1.98 V, -40 to 85 C) at about 21 mW. It is built for dynamic range.
+It gives at least 10 dB of gain from 0.8 to 2.5 GHz through a single input match, and at least
+10 dB from 0.4 to 0.8 GHz on a second input with its own match, selected by the pin band, with
+50-ohm ports, from a 1.8 V supply (1.62 to 1.98 V, -40 to 85 C) at about 21 mW in either band. It
+is built for dynamic range.
 
 Every figure below says whether it comes from the model, the schematic or the extracted layout,
 and names the run that made it. The generated tables are written by `make results`
 (tools/datasheet.py) from the run folders of one `signoff run signoff/blolad.toml`, the same run as
 the README's results table. The compression, mismatch and IIP3 tables come from their own records
-(`make compression`, `make mismatch` and `make iip3-corners`), each naming its commit. "Extracted" means that couple, stage1, stage2 and bias are their
-extracted layouts (C only) and the ladder and coils are netlists, as they stay off the core.
+(`make compression`, `make mismatch` and `make iip3-corners`), each naming its commit. "Extracted" means that couple, stage1, stage2, bias, branch_lb
+and ctl are their extracted layouts (C only) and the ladders and coils are netlists, as they stay
+off the core.
 
 ## How it works
 
@@ -42,9 +45,11 @@ flows through the input's ground.
 |---|---|
 | input ladder | L1 11.3 nH ∥ C1 0.81 pF shunt, L2 4.2 nH series (coils Q = 10 at 1.6 GHz, off core) |
 | coupling and gate feed | Cc1 ≈ 30 pF, Cc2 ≈ 3.4 pF, Cout ≈ 20.4 pF (MIM), Rf1 and Rf2 29 kohm (res_high_po) |
-| first stage | M1 207 × 2 µm / 0.15 µm, RL1 ≈ 180 ohm, CF ≈ 0.19 pF, CL1 ≈ 0.02 pF beside the off low-band branch's 0.57 pF |
+| first stage | M1 207 × 2 µm / 0.15 µm, RL1 ≈ 180 ohm, CF ≈ 0.19 pF, CL1 ≈ 0.02 pF beside the off low-band branch (about 0.5 pF) |
+| low-band input | ladder L1b 62 nH ∥ C1b 0.55 pF, L2b 20 nH (off core); Cc1b ≈ 23.6 pF, Rf1b 29 kohm, M1b as M1, CFb ≈ 0.25 pF |
+| band switch | pull-down and inverter; feed switches and pull-downs; gate shunts to vssin, vssin_lb; d1 trim 0.2 pF, on in the low band |
 | second stage | M2 169 × 2 µm / 0.15 µm, RL2 ≈ 51 ohm, Rd ≈ 255 ohm across Lpk, decoupling |
-| bias | 4-finger diode replica with dummies, two RC gate filters |
+| bias | 4-finger diode replica with dummies, two RC gate filters (13.5 kohm, 2.5 pF) |
 
 ## Ports
 
@@ -514,16 +519,21 @@ Both made by `make plots` (tools/plots.py), extracted core, `signoff sim` at eac
 
 ![The assembled core](plots/layout.png)
 
-`make layout` draws couple, stage1, stage2 and bias with the kit's generators through Magic
-(layout/core.tcl), and the cell core that places them and draws the wires between them
-(273.7 × 197.2 µm); `make layout-plot` draws this picture from the GDS. M1 and M2 have their gates
-contacted at both ends and a dummy finger at each row end; with the poly necks, M1's gate
-resistance is 1.02 ohm and M2's 1.21 ohm, as the layout script prints them. The top carries both,
-RgM1 behind CF's landing, and each drawn wire's R, L and C (README, Layout).
+`make layout` draws couple, stage1, stage2, bias, branch_lb and ctl with the kit's generators
+through Magic (layout/core.tcl), and the cell core that places them and draws the wires between
+them (276.3 × 373.1 µm); `make layout-plot` draws this picture from the GDS. M1, M1b and M2 have
+their gates contacted at both ends and a dummy finger at each row end; with the poly necks, M1's
+and M1b's gate resistance is 1.02 ohm and M2's 1.21 ohm, as the layout script prints them. The
+top carries all three, RgM1 behind CF's landing, and each drawn wire's R, L and C (README,
+Layout).
 
 ## Views
 
-Touchstone files of the extracted amplifier (ports rfin and rfout, 50 ohm, 10 MHz to 20 GHz) are in
-`views/`: `blolad_tt.s2p`, `blolad_ss_hot.s2p` (least gain) and `blolad_ff_cold.s2p` (most gain).
-`make views` writes them from the bench sparams (tools/touchstone.py) and reads each back against
-the bench's S21 at 0.8, 1.6 and 2.5 GHz. Their comment lines name the commit and the corner.
+Touchstone files of the extracted amplifier (50 ohm, 10 MHz to 20 GHz) are in `views/`, a
+two-port per band with the other input ended in 50 ohm: `blolad_CORNER.s2p` from rfin to rfout in
+the main band and `blolad_lb_CORNER.s2p` from rfin_lb to rfout in the low band, at tt, ss_hot
+(least gain) and ff_cold (most gain). `make views` writes them from the bench sparams
+(tools/touchstone.py) and reads each back against the bench's S21 at the band's spot frequencies.
+Their comment lines name the commit, the corner and the band. The deselected input's reflection
+is not in them; the bench prints S21, S11 and mu with that input open or shorted beside its 50 ohm
+ends (rows open_short_*).
