@@ -106,14 +106,16 @@ lock:
 	signoff lock
 
 # Datasheet plots (committed PNGs, generated here): sparams and noise at every corner of
-# signoff/blolad.toml in each band, one bench at one corner a run, then tools/plots.py draws doc/plots/*.png.
+# signoff/blolad.toml in each band, one bench at one corner a run (at band 1 the main band's rows
+# read as not measured and signoff sim exits 1: the run's files are what counts, and plots.py
+# fails on a missing or garbled one), then tools/plots.py draws doc/plots/*.png.
 PLOT_CORNERS := tt ss_cold ss_hot ss_hot_rlow ff_cold ss_hot_rlow_chigh
 plots: layout
 	rm -rf build/plots
 	@for c in $(PLOT_CORNERS); do for b in sparams noise; do \
 	  signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 > /dev/null || exit 1; \
 	  mkdir -p build/plots/$$c && cp -r build/signoff/blolad.sim.$$b/spec/$$b/$$c build/plots/$$c/$$b; \
-	  signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 --at band=1 > /dev/null || exit 1; \
+	  signoff sim signoff/blolad.toml $$b --corner $$c --samples 0 --at band=1 > /dev/null; \
 	  cp -r $$(ls -d build/signoff/blolad.sim.$$b/spec/$$b/$${c}_band_1* | grep -v lgnd) build/plots/$$c/$${b}_lb; \
 	done; done
 	PLOT_RUN="make plots, commit $(COMMIT), extracted core" $(PYTHON) tools/plots.py doc/plots build/plots
