@@ -229,3 +229,14 @@ def test_spread_table_needs_one_nominal(tmp_path):
     records = simtable.read_values([values_file(tmp_path, SAMPLES + ["s21,tt,14.6,dB,schematic"])])
     with pytest.raises(simtable.TableError, match="nominal"):
         simtable.spread_table(records, ["s21_mismatch"], 5, SPECS)
+
+
+def test_a_file_with_header_only_fails(tmp_path):
+    # one corner's sweep whose every run failed leaves a header alone: the table must not
+    # quietly leave that corner out
+    good = tmp_path / "tt.csv"
+    good.write_text("row,where,value,unit,netlist\nmu,tt lgnd=0.1n,1.01,,extracted\n")
+    empty = tmp_path / "ff_cold.csv"
+    empty.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(simtable.TableError, match="no records"):
+        simtable.read_values([str(good), str(empty)])

@@ -33,6 +33,7 @@ def read_values(paths):
                 header = next(reader, None)
                 if tuple(header or ()) != COLUMNS:
                     raise TableError(f"{path}: header is {header}, not {list(COLUMNS)}")
+                before = len(records)
                 for number, fields in enumerate(reader, start=2):
                     if len(fields) != len(COLUMNS):
                         raise TableError(f"{path}:{number}: {len(fields)} fields")
@@ -40,6 +41,8 @@ def read_values(paths):
                     if not math.isfinite(value):
                         raise TableError(f"{path}:{number}: value {fields[2]}")
                     records.append((fields[0], fields[1], value, fields[3], fields[4]))
+                if len(records) == before:
+                    raise TableError(f"{path}: no records (every run of it failed?)")
         except OSError as error:
             raise TableError(str(error)) from error
     if not records:

@@ -498,3 +498,12 @@ Schematic runs at tt unless named.
   1.5 us: 1.3 mV low at 10 us, 0.15 mV at 14 us.
 - Fix: the tones start 20 us after the ramp (benches/function.sp, tools/spectrum.py TONES_ON);
   the settling check between the two windows stays at 0.005 dB.
+
+## 57. A ground sweep with a whole corner missing was written as a record
+- Seen: `make records RECORDS=ground-sweep` at b226250 ended with exit 0 and a doc/ground_sweep.md
+  that had tt alone: every ff_cold run had been killed (ngspice exit code -9, the machine out of
+  memory with ten record clones and CI at once), and that corner's values.csv held its header
+  only.
+- Cause: tools/simtable.py read all the files as one list of records and failed only when the
+  whole list was empty.
+- Fix: each file must hold a record (tests/test_simtable.py); the sweep was run again.
