@@ -23,7 +23,7 @@ COMMIT = $${RECORD_COMMIT:-$$(git describe --always --dirty 2> /dev/null || echo
 need = @for t in $(1); do command -v $$t > /dev/null 2>&1 || { echo "make $@: $$t is not on PATH" >&2; exit 1; }; done
 kit = @[ -f "$(MAGICRC)" ] || { echo "make $@: no sky130A kit under PDK_ROOT=$(PDK_ROOT) (set PDK_ROOT)" >&2; exit 1; }
 
-.PHONY: records all bench netlist netlist-check tests layout layout-plot check lock plots nf-bound-plot ground-sweep crossings iip3-corners iip3-doc results results-runs results-doc datasheet-doc compression views model-view mismatch clean
+.PHONY: records all bench netlist netlist-check tests layout layout-plot check lock plots nf-bound-plot ground-sweep crossings iip3-corners iip3-doc results results-runs results-doc datasheet-doc compression views model-view mismatch mismatch-doc clean
 
 all: check
 
@@ -316,8 +316,12 @@ mismatch: layout
 	  tail -n 1 build/mismatch/$$b.log | grep -q "^Not a sign-off" || { echo "mismatch: $$b did not run" >&2; exit 1; }; \
 	  cp build/signoff/mismatch.sim.$$b/spec/values.csv build/mismatch/$$b.csv; \
 	done
+	$(MAKE) --no-print-directory mismatch-doc
+
+# The document alone, from the records in build/mismatch (the commit is the one the runs were made at).
+mismatch-doc:
 	{ echo "# Mismatch at tt"; echo; \
-	  echo "Made by \`make mismatch\` (tools/simtable.py), commit $$(cat build/mismatch/commit): extracted core (couple, stage1, stage2 and bias from Magic, capacitance; ladder and coils schematic)."; \
+	  echo "Made by \`make mismatch\` (tools/simtable.py), commit $$(cat build/mismatch/commit): extracted core (couple, stage1, stage2, bias, branch_lb and ctl from Magic, capacitance; ladders and coils schematic)."; \
 	  echo "Runs: \`signoff sim signoff/extra/mismatch.toml sparams --corner tt --samples $(MISMATCH_SAMPLES) -j 2\` ($$(cat build/mismatch/sparams.seconds) s) and the same for noise ($$(cat build/mismatch/noise.seconds) s); their last lines: \"$$(tail -n 1 build/mismatch/sparams.log | sed 's/; runs in.*//')\" and \"$$(tail -n 1 build/mismatch/noise.log | sed 's/; runs in.*//')\"."; \
 	  echo "Each sample is one run with the kit's device mismatch (fixed seeds 1 to $(MISMATCH_SAMPLES)); a run that gave no figure is counted under failed runs. Nominal: the same bench at tt without mismatch. Std dev over the samples, n - 1."; echo; \
 	  $(PYTHON) tools/simtable.py --spread signoff/extra/mismatch.toml $(MISMATCH_SAMPLES) s21_mismatch,s11_mismatch,mu_mismatch,nf_mismatch build/mismatch/sparams.csv build/mismatch/noise.csv; \
