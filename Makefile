@@ -128,7 +128,7 @@ nf-bound-plot: layout
 	tail -n 1 build/nfbound/sim.log | grep -q "^Not a sign-off" || { echo "nf-bound-plot: nfbound did not run" >&2; exit 1; }
 	cp -r build/signoff/blolad.sim.nfbound/spec/nfbound/tt build/nfbound/tt
 	$(PYTHON) tools/nfbound.py --plot build/nfbound/tt doc/plots/nf_bound.png \
-	  "bench nfbound at tt ($$(tail -n 1 build/nfbound/sim.log | sed 's/; runs in.*//; s/^Not a sign-off. //'); couple, stage1, stage2 and bias their extracted layouts, C only): .noise of the whole amplifier; linear model, lower bound and eqs. 10, 12, 13 on its block simulations. make nf-bound-plot, commit $(COMMIT)"
+	  "bench nfbound at tt ($$(tail -n 1 build/nfbound/sim.log | sed 's/; runs in.*//; s/^Not a sign-off. //'); every drawn cell its extracted layout, C only): .noise of the whole amplifier; linear model, lower bound and eqs. 10, 12, 13 on its block simulations. make nf-bound-plot, commit $(COMMIT)"
 
 # Ground bond sweep: 0 to 1 nH in each ground bond (50 mohm) at tt and ff_cold, bench sparams;
 # doc/ground_sweep.md gives the largest inductance that keeps mu above 1. signoff sim exits 1 when a

@@ -118,8 +118,8 @@ def document(folder, commit, corners):
         "ss_hot_rlow, and at tt, where the model bench runs that deck itself. Both measure IIP3 "
         "with tools/spectrum.py on the same stimulus.",
         "Runs: `signoff sim signoff/blolad.toml BENCH --corner CORNER --samples 0`; their last "
-        "lines: " + "; ".join(f'"{t}"' for t in sorted(lasts)) + " (couple, stage1, stage2 and "
-        "bias are their extracted layouts, only the ladder and coils schematic).",
+        "lines: " + "; ".join(f'"{t}"' for t in sorted(lasts)) + " (every drawn cell is its "
+        "extracted layout, only the ladders and coils schematic).",
         "",
         "| Corner | Two-tone IIP3, transistors (dBm) | From bench | Two-tone IM3 slope | Model IIP3 "
         "(dBm) | Model IM3 slope | Model − two-tone (dB) | S21 at 1.6 GHz, transistors / model (dB) "
