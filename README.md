@@ -36,82 +36,112 @@ make bench   # the main job: the layout, then every bench once at tt on the extr
 make check   # the tests: pytest, the layout, signoff run on each configuration, the pending list
 ```
 
-`make bench` took 1341 s on a fresh clone with an empty HOME and PDK_ROOT unset (commit eda9f5d,
-two simulations at a time, `JOBS=2`, on 8 cores, the layout included; CI ran beside it for its
-last 12 minutes, so alone it takes less). The bench `model` is most of it: at tt it runs the
+`make bench` took 1331 s on a fresh clone with an empty HOME and PDK_ROOT unset (commit b226250,
+two simulations at a time, `JOBS=2`, on 8 cores, the layout included; the records' runs went on
+beside it, so alone it takes less). The bench `model` is most of it: at tt it runs the
 transistors' two-tone, compression sweep and noise beside the model's. It
 needs ngspice 45, OpenVAF, Magic, `signoff` and the sky130A kit under PDK_ROOT (default
 `/opt/pdk`); a missing one stops it with one line. signoff labels a row "on the schematic"
-whenever any cell is a netlist: here the ladder, never drawn; the four drawn blocks are their
-extractions, as its last line, "Schematic of ladder", says.
+whenever any cell is a netlist: here the two ladders, never drawn; the six drawn blocks are their
+extractions, as its last line, "Schematic of ladder, ladder_lb", says.
 
 Typical figures, tt (1.8 V, 27 C), extracted core, from that `make bench` run:
 
-| Figure | tt |
+| Figure, main band (band = 0, rfin) | tt |
 |---|---|
-| S21 at 0.8 / 1.6 / 2.5 GHz | 21.3 / 17.5 / 13.8 dB |
-| S11, worst from 0.8 to 2.5 GHz | -12.4 dB |
-| NF at 0.8 / 1.6 / 2.5 GHz | 3.41 / 2.29 / 2.85 dB |
+| S21 at 0.8 / 1.6 / 2.5 GHz | 20.9 / 17.0 / 13.3 dB |
+| S11, worst from 0.8 to 2.5 GHz | -11.9 dB |
+| NF at 0.8 / 1.6 / 2.5 GHz | 3.40 / 2.36 / 3.05 dB |
 | IIP3, tones at 1.6 and 1.8 GHz (two-tone on the transistors) | -10.8 dBm |
-| mu, least from 10 MHz to 20 GHz | 1.008 at 10 MHz; 1.080 above 100 MHz |
-| Supply power, reference included | 20.6 mW |
+| Gain from rfin_lb, below S21 | at least 43.2 dB |
+| mu, least from 10 MHz to 20 GHz | 1.008 at 10 MHz; 1.093 above 100 MHz |
+| Supply power, reference included | 20.5 mW |
+
+| Figure, low band (band = 1, rfin_lb) | tt |
+|---|---|
+| S21 at 0.4 / 0.6 / 0.8 GHz | 23.8 / 21.8 / 19.3 dB |
+| S11, worst from 0.4 to 0.8 GHz | -9.5 dB |
+| NF, worst from 0.4 to 0.8 GHz | 3.83 dB (at 0.4 GHz) |
+| IIP3, tones at 0.6 and 0.65 GHz (two-tone on the transistors) | -13.3 dBm |
+| Gain from rfin, below S21 | at least 47.9 dB |
+| S21 off its settled value 10 µs after a band edge, to band 0 / to band 1 | 0.071 / 0.026 dB |
 
 ## Results
 
 <!-- results: make results -->
 
-Made by `make results` (tools/simtable.py), commit eda9f5d.
+Made by `make results` (tools/simtable.py), commit b226250.
 Schematic: `signoff sim signoff/blolad.toml BENCH --schematic`, each bench at every corner, every block its schematic.
-Extracted: `signoff run signoff/blolad.toml` (2291 s), couple, stage1, stage2 and bias their extracted layouts (C), the ladder and coils schematic; its last line: "SIGNOFF PASS blolad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals".
-The schematic has no block-level layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge.
+Extracted: `signoff run signoff/blolad.toml` (2706 s), couple, stage1, stage2, bias, branch_lb and ctl their extracted layouts (C), the ladders and coils schematic; its last line: "SIGNOFF PASS blolad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals".
+The schematic has no block-level layout loads (the drawn blocks' schematics carry no wire-load estimates, and CF, CFb and CL1 are sized for the extracted loads), so it reads high in S21 at the top edge. Rows at band = 1 are the low band's.
 Worst figure of each row over the corners (and mismatch samples, where the row takes them), with where it fell.
 
 | Row | Limit | Schematic, worst | Extracted, worst | State |
 |---|---|---|---|---|
-| s21 | >= 10 dB | 13.25 dB (ss_hot) | 11.05 dB (ss_hot) | met |
-| s11 | <= -6 dB | -8.185 dB (ss_hot_rlow) | -10.5 dB (ss_hot_rlow) | met |
-| nf | <= 5 dB | 4.512 dB (ss_hot) | 4.309 dB (ss_hot) | met |
-| iip3 | >= -15 dBm | -12.99 dBm (ff_cold) | -12.15 dBm (ss_cold) | met |
-| iip3_schematic | >= -15 dBm | -11.76 dBm (tt) | -10.83 dBm (tt) | met |
+| s21 | >= 10 dB | 13.12 dB (ss_hot) | 10.5 dB (ss_hot) | met |
+| s11 | <= -6 dB | -8.224 dB (ss_hot_rlow) | -10.26 dB (ss_hot_rlow) | met |
+| nf | <= 5 dB | 4.492 dB (ss_hot) | 4.491 dB (ss_hot) | met |
+| iip3 | >= -15 dBm | -12.64 dBm (ff_cold) | -11.94 dBm (ss_cold) | met |
+| iip3_schematic | >= -15 dBm | -11.6 dBm (tt) | -10.76 dBm (tt) | met |
 | mu | >= 1.001 | 1.006 (ss_hot_rlow) | 1.006 (ss_hot_rlow) | met |
-| power | <= 42 mW | 20.56 mW (tt) | 20.56 mW (tt) | met |
-| model_s21 | <= 1 dB | 0.0798 dB (ss_hot_rlow) | 0.0407 dB (ss_hot_rlow) | met |
-| stability | <= -40 dB | -85.78 dB (ss_hot_rlow) | -85.34 dB (ss_hot) | met |
-| function_tt | >= 10 dB | 16.2 dB (tt) | 13.83 dB (tt) | met |
-| function | >= 10 dB | 13.25 dB (ss_hot) | 11.05 dB (ss_hot) | met |
-| s21_mismatch | >= 10 dB | 15.77 dB (tt sample 2) | 13.61 dB (tt sample 1) | met |
-| nf_stretch | <= 3.5 dB | 3.593 dB (tt) | 3.41 dB (tt) | met, stretch |
-| iip3_stretch | >= -10 dBm | -11.76 dBm (tt) | -10.83 dBm (tt) | missed, stretch |
-| model_nf | <= 0.5 dB | 0.03314 dB (ss_hot) | 0.03573 dB (ss_hot) | met |
+| power | <= 42 mW | 20.55 mW (tt) | 20.55 mW (tt) | met |
+| model_s21 | <= 1 dB | 0.0306 dB (ss_hot_rlow) | 0.0325 dB (ss_hot_rlow) | met |
+| stability | <= -40 dB | -86.15 dB (ss_hot_rlow) | -84.59 dB (ss_hot) | met |
+| function_tt | >= 10 dB | 16.05 dB (tt) | 13.28 dB (tt) | met |
+| function | >= 10 dB | 13.12 dB (ss_hot) | 10.5 dB (ss_hot) | met |
+| s21_mismatch | >= 10 dB | 15.62 dB (tt sample 2) | 13.06 dB (tt sample 1) | met |
+| nf_stretch | <= 3.5 dB | 3.577 dB (tt) | 3.399 dB (tt) | met, stretch |
+| iip3_stretch | >= -10 dBm | -11.6 dBm (tt) | -10.76 dBm (tt) | missed, stretch |
+| model_s21_lb | <= 1 dB | 0.0567 dB (ss_hot_rlow) | 0.0643 dB (ss_hot_rlow) | met |
+| model_nf | <= 0.5 dB | 0.03547 dB (ss_hot_rlow_chigh) | 0.0231 dB (ss_hot) | met |
 | mu_ground | >= 1.001 | 1.006 (ss_hot_rlow lgnd=0.1n rgnd=0.05) | 1.006 (ss_hot_rlow lgnd=0.1n rgnd=0.05) | met |
-| stability_ground | <= -40 dB | -85.89 dB (ss_hot_rlow lgnd=0.1n rgnd=0.05) | -85.63 dB (ss_hot_rlow lgnd=0.1n rgnd=0.05) | met |
-| power_corners | <= 42 mW | 24.77 mW (ff_cold) | 24.77 mW (ff_cold) | met |
-| nf_linear | <= 0.3 dB | 0.01584 dB (ss_hot_rlow) | 0.012 dB (ss_hot) | met |
-| nf_bound | <= 2 dB | 0.8855 dB (ss_hot_rlow) | 0.2578 dB (ss_hot) | met |
-| nf_lower_bound | <= 0 dB | -0.1631 dB (ff_cold) | -0.1778 dB (ff_cold) | met |
-| mu_margin | >= 1.02 | 1.166 (ss_cold lgnd=0.1n rgnd=0.05) | 1.12 (ss_hot lgnd=0.1n rgnd=0.05) | met |
-| model_p1db | <= 1 dB | 0.1928 dB (ss_hot_rlow) | 0.2678 dB (tt) | met |
+| stability_ground | <= -40 dB | -86.21 dB (ss_hot_rlow lgnd=0.1n rgnd=0.05) | -85.4 dB (ss_hot lgnd=0.1n rgnd=0.05) | met |
+| power_corners | <= 42 mW | 24.66 mW (ff_cold) | 24.62 mW (ff_cold) | met |
+| nf_linear | <= 0.3 dB | 0.03433 dB (ss_hot_rlow) | 0.02087 dB (ss_hot_rlow) | met |
+| nf_bound | <= 2 dB | 0.7133 dB (ss_hot_rlow) | 0.5651 dB (ss_hot_rlow_chigh) | met |
+| nf_lower_bound | <= 0 dB | -0.1604 dB (ff_cold) | -0.1801 dB (ff_cold) | met |
+| mu_margin | >= 1.02 | 1.357 (ss_hot lgnd=0.1n rgnd=0.05) | 1.146 (ff_cold lgnd=0.1n rgnd=0.05) | met |
+| model_p1db | <= 1 dB | 0.03113 dB (tt) | 0.0466 dB (ss_cold) | met |
 | model_gain_monotonic | <= 0.01 dB | 0 dB (tt) | 0 dB (tt) | met |
+| s21_lb | >= 10 dB | 18.61 dB (ss_hot_rlow_chigh band=1) | 16.64 dB (ss_hot_rlow_chigh band=1) | met |
+| s11_lb | <= -6 dB | -5.574 dB (ss_hot_rlow band=1) | -7.101 dB (ss_hot_rlow band=1) | met |
+| nf_lb | <= 5 dB | 4.681 dB (ss_hot band=1) | 4.576 dB (ss_hot band=1) | met |
+| mu_lb | >= 1.001 | 1.006 (ss_hot_rlow band=1 lgnd=0.1n rgnd=0.05) | 1.006 (ss_hot_rlow band=1 lgnd=0.1n rgnd=0.05) | met |
+| stability_lb | <= -40 dB | -66.49 dB (ss_hot band=1 lgnd=0.1n rgnd=0.05) | -62.4 dB (ss_hot band=1 lgnd=0.1n rgnd=0.05) | met |
+| isolation | >= 20 dB | 39.65 dB (ss_hot) | 38.85 dB (ss_hot) | met |
+| isolation_lb | >= 20 dB | 42.96 dB (ss_hot band=1) | 43.77 dB (ss_hot band=1) | met |
+| open_short_s21 | >= 10 dB | 13.11 dB (ss_hot) | 10.49 dB (ss_hot) | met |
+| open_short_s11 | <= -6 dB | -8.219 dB (ss_hot_rlow) | -10.25 dB (ss_hot_rlow) | met |
+| open_short_mu | >= 1.001 | 1.006 (ss_hot_rlow) | 1.006 (ss_hot_rlow) | met |
+| open_short_s21_lb | >= 10 dB | 18.6 dB (ss_hot_rlow_chigh band=1) | 16.64 dB (ss_hot_rlow_chigh band=1) | met |
+| open_short_s11_lb | <= -6 dB | -5.573 dB (ss_hot_rlow band=1) | -7.1 dB (ss_hot_rlow band=1) | met |
+| open_short_mu_lb | >= 1.001 | 1.006 (ss_hot_rlow band=1) | 1.006 (ss_hot_rlow band=1) | met |
+| band_switch | <= 0.1 dB | 0.0513 dB (tt band=0) | 0.0708 dB (tt band=0) | met |
+| iip3_lb | >= -15 dBm | -14.66 dBm (tt) | -13.34 dBm (tt) | met |
+| power_lb | <= 42 mW | 20.6 mW (tt band=1) | 20.6 mW (tt band=1) | met |
 
 S21 (dB) at 0.8, 1.6 and 2.5 GHz on the extracted core (same run, bench sparams) at tt, the least corner (ss_hot) and the greatest (ff_cold):
 
 | corner | S21 0.8 GHz (dB) | S21 1.6 GHz (dB) | S21 2.5 GHz (dB) |
 |---|---|---|---|
-| tt | 21.27 | 17.45 | 13.83 |
-| ss_hot | 18.32 | 14.51 | 11.05 |
-| ff_cold | 24.27 | 19.87 | 16.23 |
+| tt | 20.9 | 17.03 | 13.28 |
+| ss_hot | 17.96 | 14.09 | 10.5 |
+| ff_cold | 24.03 | 19.58 | 15.83 |
 <!-- end of results -->
 
 Between the marks above, the table is generated by `make results` (also `doc/results.md`). On a
 real ground, with 0.1 nH and 50 mΩ in each ground bond, the rows `mu_ground` and `mu_margin` hold
 at every corner; the largest bond inductance that keeps mu above 1 lies between 0.4 and 0.5 nH at
 tt and between 0.25 and 0.3 nH at ff_cold, the corners swept (`make ground-sweep`,
-`doc/ground_sweep.md`, commit 68751fc, extracted core with the drawn wires in the top).
+`doc/ground_sweep.md`, commit b226250, extracted core with the drawn wires in the top, the low
+band's branch present and off).
 
 Every record that the documents quote (results, compression, mismatch of 100 samples, the IIP3
 corners, the crossings, the ground sweep, the Touchstone views and the plots) comes from one
-commit of a clean tree, eda9f5d: `make records RECORDS=TARGET` run once a target, each in a
-fresh clone of that commit (`make records` alone runs them all in turn; it refuses a dirty tree
+commit of a clean tree, b226250: `make records RECORDS=TARGET` run once a target, each in a
+fresh clone of that commit (the mismatch and IIP3-corner documents and the NF-bound plot's caption
+were written again later from those runs' own data by `make mismatch-doc`, `make iip3-doc` and the
+plot step, after their labels were corrected to name the six drawn cells) (`make records` alone runs them all in turn; it refuses a dirty tree
 and pins the commit for all its runs). The datasheet, `doc/datasheet.md`, gives the Miller form of the input
 impedance with ro1, the NF estimate of eq. 10 and the lower bound, tables at every corner, the
 model, its parameters and its use as a view, linearity, mismatch and the Touchstone views. Design
@@ -121,9 +151,9 @@ building: `doc/failures.md`.
 The row mu is "mu > 1" in the specification; signoff judges it against 1.001, so that a figure
 that equals 1 within the simulation's accuracy does not pass. Its least falls at 10 MHz, the
 sweep's lowest point, at every corner, where both ports are nearly lossless (Cout's size is set
-there: `blocks/couple.sp`). Above 100 MHz the least is 1.072 (ss_hot) with ideal grounds and 1.120
-(ss_hot) with 0.1 nH and 50 mohm in each ground bond, the row mu_margin (same run as the table).
-With `layout` and `parasitics = "c"` on the four drawn cells, every bench of `signoff run
+there: `blocks/couple.sp`). Above 100 MHz the least is 1.083 (ss_hot) with ideal grounds and 1.146
+(ff_cold) with 0.1 nH and 50 mohm in each ground bond, the row mu_margin (same run as the table).
+With `layout` and `parasitics = "c"` on the six drawn cells, every bench of `signoff run
 signoff/blolad.toml` runs their extractions.
 
 IIP3 at every corner comes from the Verilog-A model (`model/blolad.va`), fitted at each corner
@@ -259,10 +289,13 @@ SIGNOFF OPEN means that every failing item is on the pending list.
 - Tests (the README's test command, which CI runs): `make check` — the measurement code's tests
   (`make tests`, pytest), the layout (`make layout`), then `signoff run` whole on each
   configuration in `signoff/`, then the pending list; it fails on SIGNOFF FAIL or ERROR.
-  `.ci/run` on a clean clone with an empty HOME took 1537 s (26 minutes) at commit 2eb6abd on 8
-  cores, with a `make bench` beside it for its first 12 minutes, every configuration ending
-  SIGNOFF PASS; the bench model (the transistors' compression, noise and two-tone beside the
-  model's) and the planted faults are most of it.
+  `.ci/run` on a clean clone with an empty HOME took 2796 s (47 minutes) and 134 CPU-minutes
+  at commit 95c8d73 on 8 cores, every configuration ending SIGNOFF PASS, with the records' clones
+  running beside it for its last 30 minutes. That is over the 30-minute aim and the 120
+  CPU-minute budget: the transistors' compression sweep in the bench model (about 4.7
+  CPU-minutes a corner on the larger extracted core, run again at every corner by the cf_plate
+  fault, whose corners signoff runs two at a time: 29 minutes of the run) and the function bench
+  (about 5 CPU-minutes a corner) are most of it.
 - The drawn core: `make layout` (GDS, and the gate resistances it prints), `make layout-plot`.
 - Records outside CI, all from one clean commit: `make records` (it refuses a dirty tree), or one
   at a time: `make results` (README results, datasheet tables), `make ground-sweep`,
