@@ -5,8 +5,9 @@ Each finding of the design reviews, with its failing case, its severity, the fix
 for none) and the test or run that covers it today. Severity: *high* where a binding row would
 fail, *medium* where a row would pass for the wrong reason or without margin, *low* for an error in
 the plan that no row would show. Figures named "extracted" are from the extracted core (couple, stage1,
-stage2 and bias from their layouts, the ladder and coils schematic). Worst figures over the six
-corners are those of ``make results`` at commit eda9f5d (``doc/results.md``); per-corner figures of the benches
+stage2, bias, branch_lb and ctl from their layouts, the ladders and coils schematic), the low band's
+branch present and off in the main band's rows. Worst figures over the six corners in the
+"covered by" column are those of ``make results`` at commit b226250 (``doc/results.md``); per-corner figures of the benches
 ``nfbound`` and ``model`` are in the datasheet's generated tables from the same run.
 
 First review of the plan
@@ -25,27 +26,27 @@ First review of the plan
      - A ladder with its -3 dB points on the band edges gives S11 = -3 dB at 0.8 and 2.5 GHz.
      - high
      - Return-loss point on the edges (Omega = 0.62), then L1 11.3 nH and C1 0.81 pF against the corners.
-     - Row ``s11`` at every corner; ``sparams`` has both edges as points. Extracted: S11 at most -10.50 dB (ss_hot_rlow).
+     - Row ``s11`` at every corner; ``sparams`` has both edges as points. Extracted: S11 at most -10.26 dB (ss_hot_rlow).
    * - R2
      - Stage 1's pole is pinned inside the band by the match, so S21 tilts down across the band
        (about 7 dB at tt, extracted) and the top edge sets the gain.
      - high
      - S21 budgeted from 2.5 GHz; gm1, gm2 raised, Lpk 6.8 nH; CF and CL1 re-centred on the layout
        loads.
-     - Row ``s21`` at every corner, ss_hot_rlow_chigh included; README shows 0.8, 1.6 and 2.5 GHz. Extracted: S21 at least 11.05 dB (ss_hot, at 2.5 GHz); at tt 21.27, 17.45 and 13.83 dB at
+     - Row ``s21`` at every corner, ss_hot_rlow_chigh included; README shows 0.8, 1.6 and 2.5 GHz. Extracted: S21 at least 10.50 dB (ss_hot, at 2.5 GHz); at tt 20.90, 17.03 and 13.28 dB at
        0.8, 1.6 and 2.5 GHz.
    * - R3
      - Eq. 1 used outside its range misses the Miller resistance and C2.
      - medium
      - Sizes and the model use eq. 9 with Cpi1 in parallel.
      - ``tests/test_miller.py`` (eq. 9 against ngspice AC of ``tests/cases/miller_stage1.sp``); row
-       ``model_s21`` at every corner (bench ``model``: at most 0.041 dB, ss_hot_rlow, extracted
+       ``model_s21`` at every corner (bench ``model``: at most 0.033 dB, ss_hot_rlow, extracted
        core); ``tests/test_miller.py`` also with ro1 (D9).
    * - R4
      - Coil loss at 0.8 GHz was half counted and never cascaded: NF near 4.9 dB at 85 C.
      - high
      - L1 11.3 nH, Rf 29 kohm, M1 at gm/Id 13; the source resistor held at 290 K.
-     - Row ``nf`` at every corner. Extracted: NF at most 4.31 dB (ss_hot).
+     - Row ``nf`` at every corner. Extracted: NF at most 4.49 dB (ss_hot).
    * - R5
      - The corners did not bound gain, match or noise.
      - high
@@ -70,7 +71,7 @@ First review of the plan
      - mu > 1 does not prove that the terminated amplifier has no unstable pole.
      - high
      - Bench ``kick``: real-edge kicks at port 1, g1 and g2.
-     - Rows ``stability`` and ``stability_ground`` at every corner. Extracted: ringing at most -85.3 dB (ss_hot), -85.6 dB with the ground bonds.
+     - Rows ``stability`` and ``stability_ground`` at every corner. Extracted: ringing at most -84.6 dB (ss_hot), -85.4 dB with the ground bonds.
 
 Second review of the plan
 -------------------------
@@ -96,8 +97,8 @@ Second review of the plan
        simulated.
      - high
      - A sixth corner ``ss_hot_rlow_chigh``.
-     - Every row at that corner. Extracted there: S21 11.29 dB, S11 -12.44 dB, NF 4.20 dB, mu 1.0098
-       (``make results``); ss_hot, not this crossing, turned out the least S21 (11.05 dB).
+     - Every row at that corner. Extracted there: S21 10.77 dB, S11 -12.27 dB, NF 4.32 dB, mu 1.010
+       (``make results``); ss_hot, not this crossing, turned out the least S21 (10.50 dB).
 
 Errors in the plan found while building
 ---------------------------------------
@@ -175,12 +176,12 @@ Review of the layout, model and NF-bound plan
      - Loads put into the top first (9.82 dB seen), then CF 0.29 -> 0.23 pF and CL1 1.25 -> 0.74 pF;
        once drawn, the extraction carries the loads and CF 0.19 pF, CL1 0.59 pF are re-centred on
        it (``doc/failures.md`` 13 and 21).
-     - Row ``s21`` on the extracted core at every corner. Extracted: S21 at 2.5 GHz at ss_hot 11.05 dB.
+     - Row ``s21`` on the extracted core at every corner. Extracted: S21 at 2.5 GHz at ss_hot 10.50 dB.
    * - L2
      - The input shunt raises NF at 2.5 GHz: ss_hot 4.12 -> 4.8 dB there.
      - high
      - The same re-centring; NF checked at every band point.
-     - Row ``nf`` on the extracted core at every corner. Extracted: NF at most 4.31 dB (ss_hot).
+     - Row ``nf`` on the extracted core at every corner. Extracted: NF at most 4.49 dB (ss_hot).
    * - L3
      - M1's gate resistance (2.3-3.9 ohm) is invisible to a capacitance-only extraction and to
        .noise.
@@ -194,23 +195,23 @@ Review of the layout, model and NF-bound plan
      - The ladder's shunt returns to its own pin ``vssin``; the vss pad lands on M2's source and the
        other blocks reach it in a star; Rd across Lpk.
      - Rows ``mu_ground`` and ``stability_ground`` at every corner (0.1 nH and 50 mohm in each
-       bond); ``make ground-sweep`` (``doc/ground_sweep.md``). Extracted: mu_ground at least 1.006, ringing -85.6 dB; the largest bond inductance that keeps
+       bond); ``make ground-sweep`` (``doc/ground_sweep.md``). Extracted: mu_ground at least 1.006, ringing -85.4 dB; the largest bond inductance that keeps
        mu above 1 is 0.4 nH at tt and 0.25 nH at ff_cold (the next steps, 0.5 and 0.3 nH, miss).
    * - L5
      - The NF-bound check as first written could not pass or fail for the right reasons.
      - medium
      - Like with like: the bound on the extracted input network, the linear model within 0.3 dB,
        the bound within 2 dB at both edges.
-     - Rows ``nf_linear`` (at most 0.012 dB off, ss_hot) and ``nf_bound`` (at most 0.26 dB off,
-       ss_hot) at every corner, bench ``nfbound`` (``signoff sim`` at each corner, extracted core);
+     - Rows ``nf_linear`` (at most 0.021 dB off, ss_hot_rlow) and ``nf_bound`` (at most 0.57 dB off,
+       ss_hot_rlow_chigh) at every corner, bench ``nfbound`` (``signoff sim`` at each corner, extracted core);
        ``tests/test_nfbound.py`` with the planted bugs ``nfbound_cap2`` and ``nfbound_edges``.
 
 Review of the drawn core
 ------------------------
 
 Findings on the signed-off design, read with its layout, its model and its NF bound. Figures of
-D6 to D9 are from ``make records`` at commit eda9f5d (``signoff run signoff/blolad.toml``, extracted
-core).
+D6 to D9 in the "covered by" column are from ``make records`` at commit b226250 (``signoff run
+signoff/blolad.toml``, extracted core); those in the failing cases are the review's own.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +271,7 @@ core).
        P1dB + 6 dB (``model/swing.sp``); beyond the clamps the current stops
        (``doc/failures.md`` 29).
      - Rows ``model_p1db`` (model P1dB within 1 dB of the transistors' ``benches/compress.sp``,
-       run in the same folder; at most 0.27 dB, tt) and ``model_gain_monotonic`` (the model's gain
+       run in the same folder; at most 0.047 dB, ss_cold) and ``model_gain_monotonic`` (the model's gain
        never rises with drive up to P1dB + 5 dB), every corner; ``tests/test_model_fit.py``.
    * - D7
      - The model's noise was partial: RL1, RL2, Rd and M2 noiseless, gamma read at 1.6 GHz only;
@@ -280,7 +281,7 @@ core).
        flicker term over the band, RL1, RL2 and Rd thermal; the gate feeds, RgM1, RgM2 and the
        coils as netlist elements (``doc/failures.md`` 30, 31).
      - Row ``model_nf`` (model NF against the transistors' ``benches/noise.sp`` at every point
-       from 0.8 to 2.5 GHz, every corner; at most 0.036 dB, ss_hot); ``tests/test_model_fit.py`` runs each
+       from 0.8 to 2.5 GHz, every corner; at most 0.023 dB, ss_hot); ``tests/test_model_fit.py`` runs each
        noise source of the compiled model.
    * - D8
      - Eq. 10 was called a bound but landed on both sides of ``.noise`` (+0.26 dB at 0.8 GHz at
@@ -330,16 +331,18 @@ stage1, stage2, bias, branch_lb and ctl from their layouts; the ladders and coil
        ``doc/failures.md`` 38); the off branch then stands at d1 as CFb, Cgd1b and Cdb1b, in
        place of most of CL1 (17 -> 3 um, note 35); a d1 trim switched in for the low band keeps
        its Miller R (note 44).
-     - Rows ``isolation`` and ``isolation_lb`` (at least 20 dB, every corner), ``open_short_*``
-       (the deselected input open or shorted), and every main-band row with the branch present,
-       extracted.
+     - Rows ``isolation`` and ``isolation_lb`` (at least 20 dB, every corner; extracted at least
+       38.9 and 43.8 dB, ss_hot), ``open_short_*`` (the deselected input open or shorted; S11 at
+       most -10.25 and -7.10 dB), and every main-band row with the branch present, extracted (S21
+       at least 10.50 dB, ss_hot).
    * - E2
      - The prototype low-band ladder (L1b 11 nH, L2b 17 nH) misses the noise row: 6.65 dB at
        0.4 GHz at tt, the coils' Q only 2.5 there.
      - high
      - The ladder centred on noise first: L1b 62 nH (Rp 450 ohm at 0.4 GHz), C1b 0.55 pF, L2b
        20 nH, Cc1b 23.6 pF (note 37).
-     - Row ``nf_lb`` (at most 5 dB, every corner); rows ``s21_lb`` and ``s11_lb``.
+     - Row ``nf_lb`` (at most 5 dB, every corner; extracted at most 4.58 dB, ss_hot); rows
+       ``s21_lb`` (at least 16.64 dB) and ``s11_lb`` (at most -7.10 dB, ss_hot_rlow).
    * - E3
      - The band switch's settling was put at 0.9 us; the newly selected gate charges through
        Rb1 + Rf into its coupling capacitor, 1.5 us and more, and a first-cut run took 8.8 us.
@@ -347,7 +350,7 @@ stage1, stage2, bias, branch_lb and ctl from their layouts; the ladders and coil
      - Rb1 and Rb2 13.5 kohm (was 20, the filter corner 4.7 MHz); Cc1b no larger than the
        match needs; 40 um feed switches (note 46).
      - Row ``band_switch`` (S21 within 0.1 dB of settled 10 us after the edge, both directions,
-       tt), bench ``band_switch``.
+       tt; extracted 0.071 dB to band 0, 0.026 dB to band 1), bench ``band_switch``.
 
 A new user's first run
 ----------------------
