@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from sparams import read_band
 from wrdata import MeasureError, read_columns
 
 R0 = 50.0  # port impedance, ohm
@@ -293,15 +294,7 @@ def switch_errors(gains, settled=SWITCH_SETTLED):
 
 
 def cmd_switch(folder):
-    band_path = os.path.join(folder, "band.txt")
-    try:
-        with open(band_path, encoding="ascii") as handle:
-            band = float(handle.read().strip())
-    except (OSError, ValueError) as err:
-        raise MeasureError(f"{band_path}: no band ({err})") from None
-    if band not in SWITCH_TONES:
-        raise MeasureError(f"{band_path}: band {band:g} is neither 0 nor 1")
-    f, emf_name = SWITCH_TONES[int(band)]
+    f, emf_name = SWITCH_TONES[read_band(folder)]
     gains = {}
     for k, name in SWITCH_FILES.items():
         path = os.path.join(folder, name)
